@@ -1,0 +1,108 @@
+// ======================================================================
+// main.rs    emitcells command line
+// ======================================================================
+
+use anyhow::{bail, Result};
+use std::path::PathBuf;
+
+use emitcells::{check, draw, place, rules, template};
+
+fn usage() -> ! {
+    eprintln!("usage: emitcells rules    [--kit NAME] [--out build/rules.toml]");
+    eprintln!("       emitcells template [--kit NAME] [--out build/template.toml]");
+    eprintln!("       emitcells check    CELL.cdl [--expect DEVICES CLOCK]");
+    eprintln!("       emitcells place    CELL.cdl [--out build/plan]");
+    eprintln!("       emitcells draw     CELL [--plan build/plan] [--gds build/gds] [--lef build/lef]");
+    std::process::exit(2);
+}
+
+// ----------------------------------------------------------------------
+// Arguments
+// ----------------------------------------------------------------------
+
+pub struct Arguments {
+    pub positional: Vec<String>,
+    pub options:    Vec<(String, Vec<String>)>,
+}
+
+impl Arguments {
+    fn parse(words: &[String]) -> Arguments {
+        let mut positional = Vec::new();
+        let mut options: Vec<(String, Vec<String>)> = Vec::new();
+        for word in words {
+            if let Some(name) = word.strip_prefix("--") {
+                options.push((name.to_string(), Vec::new()));
+            } else if let Some(last) = options.last_mut() {
+                last.1.push(word.clone());
+            } else {
+                positional.push(word.clone());
+            }
+        }
+        Arguments { positional, options }
+    }
+
+    pub fn value(&self, name: &str, default: &str) -> String {
+        self.options
+            .iter()
+            .find(|(key, _)| key == name)
+            .and_then(|(_, values)| values.first().cloned())
+            .unwrap_or_else(|| default.to_string())
+    }
+
+    pub fn values(&self, name: &str) -> Option<Vec<String>> {
+        self.options.iter().find(|(key, _)| key == name).map(|(_, values)| values.clone())
+    }
+}
+
+fn pdk_root() -> Result<PathBuf> {
+    match std::env::var("PDK_ROOT") {
+        Ok(path) if !path.is_empty() => Ok(PathBuf::from(path)),
+        _ => bail!("PDK_ROOT is not set"),
+    }
+}
+
+// ----------------------------------------------------------------------
+// Subcommands
+// ----------------------------------------------------------------------
+
+fn run(words: Vec<String>) -> Result<()> {
+    let Some(command) = words.first() else { usage() };
+    let arguments = Arguments::parse(&words[1..]);
+    match command.as_str() {
+        "rules" => {
+            let kit = arguments.value("kit", "ihp-sg13g2");
+            let table = rules::RuleTable::from_kit(&pdk_root()?, &kit)?;
+            write(&arguments.value("out", "build/rules.toml"), &table.to_toml())
+        }
+        "template" => {
+            let kit = arguments.value("kit", "ihp-sg13g2");
+            let measured = template::Template::from_kit(&pdk_root()?, &kit)?;
+            write(&arguments.value("out", "build/template.toml"), &measured.to_toml())
+        }
+        "check" => check::main(&arguments.positional, arguments.values("expect")),
+        "place" => place::main(&arguments.positional, &arguments.value("out", "build/plan")),
+        "draw" => draw::main(
+            &arguments.positional,
+            &arguments.value("plan", "build/plan"),
+            &arguments.value("gds", "build/gds"),
+            &arguments.value("lef", "build/lef"),
+        ),
+        _ => usage(),
+    }
+}
+
+fn write(path: &str, text: &str) -> Result<()> {
+    if let Some(folder) = std::path::Path::new(path).parent() {
+        std::fs::create_dir_all(folder)?;
+    }
+    std::fs::write(path, text)?;
+    Ok(())
+}
+
+fn main() {
+    let words: Vec<String> = std::env::args().skip(1).collect();
+    if let Err(error) = run(words) {
+        eprintln!("emitcells: {error:#}");
+        std::process::exit(1);
+    }
+}
