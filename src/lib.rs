@@ -4,7 +4,9 @@
 
 pub mod check;
 pub mod draw;
+pub mod grid;
 pub mod netlist;
 pub mod place;
+pub mod plan;
 pub mod rules;
 pub mod template;

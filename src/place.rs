@@ -2,8 +2,1089 @@
 // place.rs    placement and routing through z3
 // ======================================================================
 
-use anyhow::{bail, Result};
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::time::Instant;
 
-pub fn main(cells: &[String], _out: &str) -> Result<()> {
-    bail!("place not built for {cells:?}")
+use crate::grid::Grid;
+use crate::netlist::{parse_cdl, Polarity, Subckt};
+use crate::plan::{Edge, Node, Pin, PlacedDevice, Plan, Query, Vertex};
+use crate::rules::RuleTable;
+use crate::template::Template;
+
+pub const RANDOM_SEED:    u32 = 7;
+pub const RESOURCE_LIMIT: u64 = 400_000_000;
+const LEVEL_BITS:         u32 = 10;
+
+// ----------------------------------------------------------------------
+// Problem
+// ----------------------------------------------------------------------
+
+#[derive(Clone, Debug)]
+struct Device {
+    name:   String,
+    n:      bool,
+    gate:   usize,
+    drain:  usize,
+    source: usize,
+    width:  i64,
+    length: i64,
+}
+
+#[derive(Clone, Debug)]
+struct Candidate {
+    track: i64,
+    slot:  usize,
+    first: usize,
+    last:  usize,
+}
+
+// A designated terminal of each net is the root of its routing tree.
+#[derive(Clone, Copy, Debug)]
+enum Root {
+    Rail,
+    Gate(usize),
+    Drain(usize),
+    Source(usize),
+}
+
+pub struct Problem<'a> {
+    grid:       &'a Grid,
+    pub cell:   String,
+    ports:      Vec<String>,
+    sites:      i64,
+    gates:      usize,
+    slots:      usize,
+    rows:       usize,
+    nets:       Vec<String>,
+    devices:    Vec<Device>,
+    vss:        usize,
+    vdd:        usize,
+    local:      BTreeSet<usize>,
+    roots:      Vec<Root>,
+    candidates: BTreeMap<usize, Vec<Candidate>>,
+    pub text:   String,
+}
+
+pub fn load_inputs(build: &Path) -> Result<Grid> {
+    let rules = RuleTable::from_toml(
+        &std::fs::read_to_string(build.join("rules.toml")).context("reading build/rules.toml")?,
+    )?;
+    let template = Template::from_toml(
+        &std::fs::read_to_string(build.join("template.toml")).context("reading build/template.toml")?,
+    )?;
+    Grid::new(&rules, &template)
+}
+
+impl<'a> Problem<'a> {
+    pub fn new(grid: &'a Grid, cell: &Subckt, sites: i64) -> Result<Problem<'a>> {
+        let mut nets: Vec<String> = Vec::new();
+        let index = |name: &str, nets: &mut Vec<String>| -> usize {
+            match nets.iter().position(|net| net == name) {
+                Some(found) => found,
+                None => {
+                    nets.push(name.to_string());
+                    nets.len() - 1
+                }
+            }
+        };
+        for port in &cell.ports {
+            index(port, &mut nets);
+        }
+        let mut devices = Vec::new();
+        for device in &cell.devices {
+            if device.fingers != 1 {
+                bail!("{}: device {} has {} fingers, and only single fingers are placed", cell.name, device.name, device.fingers);
+            }
+            let n = device.polarity == Polarity::N;
+            if !grid.fits(n, device.width) {
+                bail!("{}: device {} is {} nm wide, more than its strip holds", cell.name, device.name, device.width);
+            }
+            devices.push(Device {
+                name:   device.name.clone(),
+                n,
+                gate:   index(&device.gate, &mut nets),
+                drain:  index(&device.drain, &mut nets),
+                source: index(&device.source, &mut nets),
+                width:  device.width,
+                length: device.length,
+            });
+        }
+        let vss = nets.iter().position(|net| net == "VSS").ok_or_else(|| anyhow!("{}: no VSS net", cell.name))?;
+        let vdd = nets.iter().position(|net| net == "VDD").ok_or_else(|| anyhow!("{}: no VDD net", cell.name))?;
+        if devices.iter().any(|device| device.length != grid.gate_length) {
+            bail!("{}: every gate must be {} nm long", cell.name, grid.gate_length);
+        }
+
+        // Nets whose only terminals are two diffusions of one strip
+        let mut local = BTreeSet::new();
+        for net in 0..nets.len() {
+            if net == vss || net == vdd || cell.ports.contains(&nets[net]) {
+                continue;
+            }
+            let gates = devices.iter().filter(|device| device.gate == net).count();
+            let ends: Vec<bool> = devices
+                .iter()
+                .flat_map(|device| {
+                    let mut found = Vec::new();
+                    if device.drain == net {
+                        found.push(device.n);
+                    }
+                    if device.source == net {
+                        found.push(device.n);
+                    }
+                    found
+                })
+                .collect();
+            if gates == 0 && ends.len() == 2 && ends[0] == ends[1] {
+                local.insert(net);
+            }
+        }
+
+        let mut roots = vec![Root::Rail; nets.len()];
+        for net in 0..nets.len() {
+            if net == vss || net == vdd {
+                continue;
+            }
+            let found = devices.iter().enumerate().find_map(|(number, device)| {
+                if device.gate == net {
+                    Some(Root::Gate(number))
+                } else if device.drain == net {
+                    Some(Root::Drain(number))
+                } else if device.source == net {
+                    Some(Root::Source(number))
+                } else {
+                    None
+                }
+            });
+            roots[net] = found.ok_or_else(|| anyhow!("{}: net {} reaches no device", cell.name, nets[net]))?;
+        }
+
+        let gates = grid.gate_slots(sites);
+        let slots = 2 * gates + 1;
+        let rows = grid.rows.len();
+
+        let mut problem = Problem {
+            grid,
+            cell: cell.name.clone(),
+            ports: cell.ports.clone(),
+            sites,
+            gates,
+            slots,
+            rows,
+            nets,
+            devices,
+            vss,
+            vdd,
+            local,
+            roots,
+            candidates: BTreeMap::new(),
+            text: String::new(),
+        };
+        problem.find_candidates();
+        problem.write();
+        Ok(problem)
+    }
+
+    fn signal_ports(&self) -> Vec<usize> {
+        self.ports
+            .iter()
+            .filter(|port| *port != "VDD" && *port != "VSS")
+            .map(|port| self.nets.iter().position(|net| net == port).unwrap())
+            .collect()
+    }
+
+    // Pin bars sit on the slot nearest a Metal2 track, over enough rows to
+    // hold two Via1 landings on the block router's Metal1 tracks.
+    fn find_candidates(&mut self) {
+        let grid = self.grid;
+        let heights = grid.track_heights();
+        let mut found = Vec::new();
+        for track in grid.tracks(self.sites) {
+            let nearest = (0..self.slots).min_by_key(|slot| (grid.slot_x(*slot) - track).abs());
+            let Some(slot) = nearest else { continue };
+            if (grid.slot_x(slot) - track).abs() > grid.pin_reach {
+                continue;
+            }
+            for first in 0..self.rows {
+                for last in first + 1..self.rows {
+                    let low = grid.rows[first] - grid.metal1_width / 2 + grid.via1_pad_y / 2;
+                    let high = grid.rows[last] + grid.metal1_width / 2 - grid.via1_pad_y / 2;
+                    let landings = heights.iter().filter(|y| **y >= low && **y <= high).count();
+                    if landings >= 2 {
+                        found.push(Candidate { track, slot, first, last });
+                        break;
+                    }
+                }
+            }
+        }
+        for net in self.signal_ports() {
+            self.candidates.insert(net, found.clone());
+        }
+    }
+
+    // ------------------------------------------------------------------
+    // Names
+    // ------------------------------------------------------------------
+
+    fn placed(&self, device: usize, gate: isize) -> String {
+        if gate < 0 || gate as usize >= self.gates {
+            "false".into()
+        } else {
+            format!("p_{device}_{gate}")
+        }
+    }
+
+    fn strip_devices(&self, n: bool) -> Vec<usize> {
+        (0..self.devices.len()).filter(|d| self.devices[*d].n == n).collect()
+    }
+
+    fn strip(n: bool) -> &'static str {
+        if n {
+            "n"
+        } else {
+            "p"
+        }
+    }
+
+    // ------------------------------------------------------------------
+    // SMT-LIB2 text
+    // ------------------------------------------------------------------
+
+    fn write(&mut self) {
+        let mut out = String::new();
+        let nets = self.nets.len();
+        let (gates, slots, rows) = (self.gates, self.slots, self.rows);
+        let grid = self.grid;
+
+        writeln!(out, "; {} in {} sites, {} gate columns, {} rows", self.cell, self.sites, gates, rows).unwrap();
+        writeln!(out, "(set-option :random-seed {RANDOM_SEED})").unwrap();
+        writeln!(out, "(set-option :rlimit {RESOURCE_LIMIT})").unwrap();
+        let bools = |out: &mut String, name: String| {
+            writeln!(out, "(declare-const {name} Bool)").unwrap();
+        };
+        let assert = |out: &mut String, body: String| {
+            writeln!(out, "(assert {body})").unwrap();
+        };
+        let or = |terms: &[String]| -> String {
+            match terms.len() {
+                0 => "false".into(),
+                1 => terms[0].clone(),
+                _ => format!("(or {})", terms.join(" ")),
+            }
+        };
+        let and = |terms: &[String]| -> String {
+            match terms.len() {
+                0 => "true".into(),
+                1 => terms[0].clone(),
+                _ => format!("(and {})", terms.join(" ")),
+            }
+        };
+        let at_most_one = |out: &mut String, terms: &[String]| {
+            if terms.len() > 1 {
+                writeln!(out, "(assert ((_ at-most 1) {}))", terms.join(" ")).unwrap();
+            }
+        };
+
+        // Placement
+        writeln!(out, "\n; placement").unwrap();
+        for device in 0..self.devices.len() {
+            bools(&mut out, format!("o_{device}"));
+            let choices: Vec<String> = (0..gates).map(|gate| format!("p_{device}_{gate}")).collect();
+            for choice in &choices {
+                bools(&mut out, choice.clone());
+            }
+            assert(&mut out, or(&choices));
+            at_most_one(&mut out, &choices);
+        }
+        for n in [true, false] {
+            let members = self.strip_devices(n);
+            for gate in 0..gates {
+                let terms: Vec<String> = members.iter().map(|d| format!("p_{d}_{gate}")).collect();
+                at_most_one(&mut out, &terms);
+            }
+        }
+
+        // Diffusion nodes
+        writeln!(out, "\n; diffusion nodes").unwrap();
+        for n in [true, false] {
+            let s = Self::strip(n);
+            let members = self.strip_devices(n);
+            for node in 0..=gates {
+                let mut reasons: Vec<Vec<String>> = vec![Vec::new(); nets];
+                for &d in &members {
+                    let device = &self.devices[d];
+                    let left = self.placed(d, node as isize);
+                    let right = self.placed(d, node as isize - 1);
+                    if left != "false" {
+                        reasons[device.source].push(format!("(and {left} (not o_{d}))"));
+                        reasons[device.drain].push(format!("(and {left} o_{d})"));
+                    }
+                    if right != "false" {
+                        reasons[device.drain].push(format!("(and {right} (not o_{d}))"));
+                        reasons[device.source].push(format!("(and {right} o_{d})"));
+                    }
+                }
+                let mut present = Vec::new();
+                for net in 0..nets {
+                    let name = format!("dn_{s}_{node}_{net}");
+                    let why = or(&reasons[net]);
+                    writeln!(out, "(define-fun {name} () Bool {why})").unwrap();
+                    if why != "false" {
+                        present.push(name);
+                    }
+                }
+                at_most_one(&mut out, &present);
+                let beside: Vec<String> = members
+                    .iter()
+                    .flat_map(|d| [self.placed(*d, node as isize - 1), self.placed(*d, node as isize)])
+                    .filter(|term| term != "false")
+                    .collect();
+                let left: Vec<String> = members
+                    .iter()
+                    .map(|d| self.placed(*d, node as isize - 1))
+                    .filter(|term| term != "false")
+                    .collect();
+                let right: Vec<String> = members
+                    .iter()
+                    .map(|d| self.placed(*d, node as isize))
+                    .filter(|term| term != "false")
+                    .collect();
+                writeln!(out, "(define-fun du_{s}_{node} () Bool {})", or(&beside)).unwrap();
+                let shared = format!("(and {} {})", or(&left), or(&right));
+                let local: Vec<String> = self.local.iter().map(|net| format!("dn_{s}_{node}_{net}")).collect();
+                writeln!(
+                    out,
+                    "(define-fun c_{s}_{node} () Bool (and du_{s}_{node} (not (and {shared} {}))))",
+                    or(&local)
+                )
+                .unwrap();
+
+                // Contact rows lie inside the narrowest device at the node
+                for row in 0..rows {
+                    let holders: Vec<usize> =
+                        members.iter().copied().filter(|d| grid.contact_rows(n, self.devices[*d].width).contains(&row)).collect();
+                    if holders.is_empty() {
+                        writeln!(out, "(define-fun cr_{s}_{node}_{row} () Bool false)").unwrap();
+                        continue;
+                    }
+                    let blockers: Vec<String> = members
+                        .iter()
+                        .filter(|d| !holders.contains(d))
+                        .flat_map(|d| [self.placed(*d, node as isize - 1), self.placed(*d, node as isize)])
+                        .filter(|term| term != "false")
+                        .collect();
+                    writeln!(out, "(define-fun cr_{s}_{node}_{row} () Bool (and c_{s}_{node} (not {})))", or(&blockers)).unwrap();
+                }
+            }
+        }
+
+        // Metal1
+        writeln!(out, "\n; metal1").unwrap();
+        for slot in 0..slots {
+            for row in 0..rows {
+                let names: Vec<String> = (0..nets).map(|net| format!("m_{slot}_{row}_{net}")).collect();
+                for name in &names {
+                    bools(&mut out, name.clone());
+                }
+                at_most_one(&mut out, &names);
+                writeln!(out, "(define-fun mu_{slot}_{row} () Bool {})", or(&names)).unwrap();
+                bools(&mut out, format!("h_{slot}_{row}"));
+                bools(&mut out, format!("v_{slot}_{row}"));
+            }
+            bools(&mut out, format!("rs_{slot}"));
+            bools(&mut out, format!("rd_{slot}"));
+        }
+        for slot in 0..slots {
+            for row in 0..rows {
+                let same = |a: (usize, usize), b: (usize, usize)| -> String {
+                    let terms: Vec<String> =
+                        (0..nets).map(|net| format!("(= m_{}_{}_{net} m_{}_{}_{net})", a.0, a.1, b.0, b.1)).collect();
+                    and(&terms)
+                };
+                if slot + 1 < slots {
+                    assert(&mut out, format!("(=> h_{slot}_{row} (and mu_{slot}_{row} {}))", same((slot, row), (slot + 1, row))));
+                    assert(&mut out, format!("(=> (and mu_{slot}_{row} mu_{}_{row}) h_{slot}_{row})", slot + 1));
+                    assert(&mut out, format!("(not (and v_{slot}_{row} v_{}_{row}))", slot + 1));
+                } else {
+                    assert(&mut out, format!("(not h_{slot}_{row})"));
+                }
+                if row + 1 < rows {
+                    assert(&mut out, format!("(=> v_{slot}_{row} (and mu_{slot}_{row} {}))", same((slot, row), (slot, row + 1))));
+                } else {
+                    assert(&mut out, format!("(not v_{slot}_{row})"));
+                }
+            }
+            let (top, vss, vdd) = (rows - 1, self.vss, self.vdd);
+            assert(&mut out, format!("(=> rs_{slot} m_{slot}_0_{vss})"));
+            assert(&mut out, format!("(=> rd_{slot} m_{slot}_{top}_{vdd})"));
+            if slot + 1 < slots {
+                assert(&mut out, format!("(not (and rs_{slot} rs_{}))", slot + 1));
+                assert(&mut out, format!("(not (and rd_{slot} rd_{}))", slot + 1));
+            }
+        }
+
+        // Contacts on diffusion
+        for n in [true, false] {
+            let s = Self::strip(n);
+            for node in 0..=gates {
+                let slot = 2 * node;
+                for row in 0..rows {
+                    for net in 0..nets {
+                        assert(&mut out, format!("(=> (and cr_{s}_{node}_{row} dn_{s}_{node}_{net}) m_{slot}_{row}_{net})"));
+                    }
+                    if row + 1 < rows {
+                        assert(&mut out, format!("(=> (and cr_{s}_{node}_{row} cr_{s}_{node}_{}) v_{slot}_{row})", row + 1));
+                    }
+                }
+            }
+        }
+
+        // Poly
+        writeln!(out, "\n; poly").unwrap();
+        for gate in 0..gates {
+            for row in 0..rows {
+                let names: Vec<String> = (0..nets).map(|net| format!("q_{gate}_{row}_{net}")).collect();
+                for name in &names {
+                    bools(&mut out, name.clone());
+                }
+                at_most_one(&mut out, &names);
+                writeln!(out, "(define-fun qu_{gate}_{row} () Bool {})", or(&names)).unwrap();
+                bools(&mut out, format!("qv_{gate}_{row}"));
+                bools(&mut out, format!("k_{gate}_{row}"));
+            }
+        }
+        for gate in 0..gates {
+            for row in 0..rows {
+                if row + 1 < rows {
+                    let same: Vec<String> =
+                        (0..nets).map(|net| format!("(= q_{gate}_{row}_{net} q_{gate}_{}_{net})", row + 1)).collect();
+                    assert(&mut out, format!("(=> qv_{gate}_{row} (and qu_{gate}_{row} {}))", and(&same)));
+                    assert(&mut out, format!("(=> (and qu_{gate}_{row} qu_{gate}_{}) qv_{gate}_{row})", row + 1));
+                } else {
+                    assert(&mut out, format!("(not qv_{gate}_{row})"));
+                }
+            }
+            for n in [true, false] {
+                let s = Self::strip(n);
+                let members = self.strip_devices(n);
+                for row in 0..rows {
+                    let guards: Vec<String> = members
+                        .iter()
+                        .filter(|d| grid.guarded_rows(n, self.devices[**d].width).contains(&row))
+                        .flat_map(|d| {
+                            [-1isize, 0, 1].map(|step| self.placed(*d, gate as isize + step))
+                        })
+                        .filter(|term| term != "false")
+                        .collect();
+                    writeln!(out, "(define-fun gr_{s}_{gate}_{row} () Bool {})", or(&guards)).unwrap();
+                    let owners: Vec<String> = members
+                        .iter()
+                        .map(|d| format!("(and p_{d}_{gate} q_{gate}_{row}_{})", self.devices[*d].gate))
+                        .collect();
+                    assert(&mut out, format!("(=> (and qu_{gate}_{row} gr_{s}_{gate}_{row}) {})", or(&owners)));
+                }
+            }
+            for (d, device) in self.devices.iter().enumerate() {
+                let own = grid.own_rows(device.n, device.width);
+                for &row in &own {
+                    assert(&mut out, format!("(=> p_{d}_{gate} q_{gate}_{row}_{})", device.gate));
+                    if own.contains(&(row + 1)) {
+                        assert(&mut out, format!("(=> p_{d}_{gate} qv_{gate}_{row})"));
+                    }
+                }
+            }
+
+            // Gate contacts
+            let slot = 2 * gate + 1;
+            for row in 0..rows {
+                let same: Vec<String> =
+                    (0..nets).map(|net| format!("(= q_{gate}_{row}_{net} m_{slot}_{row}_{net})")).collect();
+                assert(
+                    &mut out,
+                    format!(
+                        "(=> k_{gate}_{row} (and qu_{gate}_{row} {} (not gr_n_{gate}_{row}) (not gr_p_{gate}_{row})))",
+                        and(&same)
+                    ),
+                );
+            }
+        }
+
+        // Metal2 and Via1
+        writeln!(out, "\n; metal2").unwrap();
+        for gate in 0..gates {
+            let slot = 2 * gate + 1;
+            for row in 0..rows {
+                let names: Vec<String> = (0..nets).map(|net| format!("x_{gate}_{row}_{net}")).collect();
+                for name in &names {
+                    bools(&mut out, name.clone());
+                }
+                at_most_one(&mut out, &names);
+                writeln!(out, "(define-fun xu_{gate}_{row} () Bool {})", or(&names)).unwrap();
+                bools(&mut out, format!("xv_{gate}_{row}"));
+                bools(&mut out, format!("y_{gate}_{row}"));
+            }
+            for row in 0..rows {
+                let up = |k: usize| -> String {
+                    if k < rows {
+                        format!("xu_{gate}_{k}")
+                    } else {
+                        "false".into()
+                    }
+                };
+                let down = |k: isize| -> String {
+                    if k >= 0 {
+                        format!("xu_{gate}_{k}")
+                    } else {
+                        "false".into()
+                    }
+                };
+                let r = row as isize;
+                assert(
+                    &mut out,
+                    format!(
+                        "(=> xu_{gate}_{row} (or (and {} {}) (and {} {}) (and {} {})))",
+                        down(r - 1),
+                        down(r - 2),
+                        down(r - 1),
+                        up(row + 1),
+                        up(row + 1),
+                        up(row + 2)
+                    ),
+                );
+                if row + 1 < rows {
+                    let same: Vec<String> =
+                        (0..nets).map(|net| format!("(= x_{gate}_{row}_{net} x_{gate}_{}_{net})", row + 1)).collect();
+                    assert(&mut out, format!("(=> xv_{gate}_{row} (and xu_{gate}_{row} {}))", and(&same)));
+                    assert(&mut out, format!("(=> (and xu_{gate}_{row} xu_{gate}_{}) xv_{gate}_{row})", row + 1));
+                    assert(&mut out, format!("(not (and y_{gate}_{row} y_{gate}_{}))", row + 1));
+                } else {
+                    assert(&mut out, format!("(not xv_{gate}_{row})"));
+                }
+                if row == 0 || row + 1 == rows {
+                    assert(&mut out, format!("(not y_{gate}_{row})"));
+                    continue;
+                }
+                let same: Vec<String> =
+                    (0..nets).map(|net| format!("(= x_{gate}_{row}_{net} m_{slot}_{row}_{net})")).collect();
+                let mut clear: Vec<String> = Vec::new();
+                for column in [slot - 1, slot + 1] {
+                    if column < slots {
+                        clear.push(format!("(not mu_{column}_{})", row - 1));
+                        clear.push(format!("(not mu_{column}_{})", row + 1));
+                    }
+                }
+                clear.push(format!("(=> mu_{slot}_{} v_{slot}_{})", row - 1, row - 1));
+                clear.push(format!("(=> mu_{slot}_{} v_{slot}_{row})", row + 1));
+                assert(
+                    &mut out,
+                    format!("(=> y_{gate}_{row} (and xu_{gate}_{row} mu_{slot}_{row} {} {}))", and(&same), and(&clear)),
+                );
+            }
+        }
+
+        // Pins
+        writeln!(out, "\n; pins").unwrap();
+        let blocking = grid.metal2_width + grid.metal2_space;
+        for (net, candidates) in &self.candidates {
+            let mut names = Vec::new();
+            for (number, candidate) in candidates.iter().enumerate() {
+                let name = format!("pin_{net}_{number}");
+                bools(&mut out, name.clone());
+                let mut terms = Vec::new();
+                for row in candidate.first..=candidate.last {
+                    terms.push(format!("m_{}_{row}_{net}", candidate.slot));
+                    if row < candidate.last {
+                        terms.push(format!("v_{}_{row}", candidate.slot));
+                    }
+                }
+                for gate in 0..gates {
+                    if (grid.slot_x(2 * gate + 1) - candidate.track).abs() < blocking {
+                        for row in 0..rows {
+                            terms.push(format!("(not xu_{gate}_{row})"));
+                        }
+                    }
+                }
+                assert(&mut out, format!("(=> {name} {})", and(&terms)));
+                names.push(name);
+            }
+            assert(&mut out, or(&names));
+        }
+
+        // Metal1 pieces of at least three vertices keep M1.d
+        writeln!(out, "\n; metal1 area").unwrap();
+        let metal1_edges = |slot: usize, row: usize| -> Vec<(String, Option<(usize, usize)>)> {
+            let mut edges = Vec::new();
+            if slot > 0 {
+                edges.push((format!("h_{}_{row}", slot - 1), Some((slot - 1, row))));
+            }
+            if slot + 1 < slots {
+                edges.push((format!("h_{slot}_{row}"), Some((slot + 1, row))));
+            }
+            if row > 0 {
+                edges.push((format!("v_{slot}_{}", row - 1), Some((slot, row - 1))));
+            }
+            if row + 1 < rows {
+                edges.push((format!("v_{slot}_{row}"), Some((slot, row + 1))));
+            }
+            if row == 0 {
+                edges.push((format!("rs_{slot}"), None));
+            }
+            if row + 1 == rows {
+                edges.push((format!("rd_{slot}"), None));
+            }
+            edges
+        };
+        for slot in 0..slots {
+            for row in 0..rows {
+                let edges = metal1_edges(slot, row);
+                let mut pairs = Vec::new();
+                for a in 0..edges.len() {
+                    for b in a + 1..edges.len() {
+                        pairs.push(format!("(and {} {})", edges[a].0, edges[b].0));
+                    }
+                }
+                writeln!(out, "(define-fun deg2_{slot}_{row} () Bool {})", or(&pairs)).unwrap();
+            }
+        }
+        for slot in 0..slots {
+            for row in 0..rows {
+                let mut options = vec![format!("deg2_{slot}_{row}")];
+                for (edge, other) in metal1_edges(slot, row) {
+                    match other {
+                        Some((s, r)) => options.push(format!("(and {edge} deg2_{s}_{r})")),
+                        None => options.push(edge),
+                    }
+                }
+                assert(&mut out, format!("(=> mu_{slot}_{row} {})", or(&options)));
+            }
+        }
+
+        // Routing trees
+        writeln!(out, "\n; routing trees").unwrap();
+        let bits = LEVEL_BITS;
+        let level = |name: String| -> String { format!("l{name}") };
+        let mut vertices: Vec<(String, String, String, Vec<(String, String)>)> = Vec::new();
+        for slot in 0..slots {
+            for row in 0..rows {
+                let mut neighbours: Vec<(String, String)> = Vec::new();
+                for (edge, other) in metal1_edges(slot, row) {
+                    match other {
+                        Some((s, r)) => neighbours.push((edge, level(format!("m_{s}_{r}")))),
+                        None => neighbours.push((edge, "rail".into())),
+                    }
+                }
+                if slot % 2 == 1 {
+                    let gate = slot / 2;
+                    neighbours.push((format!("k_{gate}_{row}"), level(format!("q_{gate}_{row}"))));
+                    neighbours.push((format!("y_{gate}_{row}"), level(format!("x_{gate}_{row}"))));
+                } else {
+                    let node = slot / 2;
+                    for s in ["n", "p"] {
+                        neighbours.push((format!("cr_{s}_{node}_{row}"), level(format!("d_{s}_{node}"))));
+                    }
+                }
+                vertices.push((format!("m_{slot}_{row}"), format!("mu_{slot}_{row}"), "false".into(), neighbours));
+            }
+        }
+        for gate in 0..gates {
+            for row in 0..rows {
+                let mut neighbours = vec![
+                    (format!("k_{gate}_{row}"), level(format!("m_{}_{row}", 2 * gate + 1))),
+                ];
+                if row > 0 {
+                    neighbours.push((format!("qv_{gate}_{}", row - 1), level(format!("q_{gate}_{}", row - 1))));
+                }
+                if row + 1 < rows {
+                    neighbours.push((format!("qv_{gate}_{row}"), level(format!("q_{gate}_{}", row + 1))));
+                }
+                let mut root = Vec::new();
+                for (d, device) in self.devices.iter().enumerate() {
+                    let base = if device.n { 0 } else { rows - 1 };
+                    if base == row {
+                        if let Root::Gate(owner) = self.roots[device.gate] {
+                            if owner == d {
+                                root.push(format!("p_{d}_{gate}"));
+                            }
+                        }
+                    }
+                }
+                vertices.push((format!("q_{gate}_{row}"), format!("qu_{gate}_{row}"), or(&root), neighbours));
+
+                let mut neighbours = vec![(format!("y_{gate}_{row}"), level(format!("m_{}_{row}", 2 * gate + 1)))];
+                if row > 0 {
+                    neighbours.push((format!("xv_{gate}_{}", row - 1), level(format!("x_{gate}_{}", row - 1))));
+                }
+                if row + 1 < rows {
+                    neighbours.push((format!("xv_{gate}_{row}"), level(format!("x_{gate}_{}", row + 1))));
+                }
+                vertices.push((format!("x_{gate}_{row}"), format!("xu_{gate}_{row}"), "false".into(), neighbours));
+            }
+        }
+        for n in [true, false] {
+            let s = Self::strip(n);
+            for node in 0..=gates {
+                let neighbours: Vec<(String, String)> = (0..rows)
+                    .map(|row| (format!("cr_{s}_{node}_{row}"), level(format!("m_{}_{row}", 2 * node))))
+                    .collect();
+                let mut root = Vec::new();
+                for (d, device) in self.devices.iter().enumerate() {
+                    if device.n != n {
+                        continue;
+                    }
+                    for (net, drain) in [(device.drain, true), (device.source, false)] {
+                        let owner = match self.roots[net] {
+                            Root::Drain(owner) if drain => owner,
+                            Root::Source(owner) if !drain => owner,
+                            _ => continue,
+                        };
+                        if owner != d {
+                            continue;
+                        }
+                        // The drain sits right of the gate unless flipped.
+                        let here = self.placed(d, node as isize);
+                        let before = self.placed(d, node as isize - 1);
+                        if drain {
+                            root.push(format!("(and {here} o_{d})"));
+                            root.push(format!("(and {before} (not o_{d}))"));
+                        } else {
+                            root.push(format!("(and {here} (not o_{d}))"));
+                            root.push(format!("(and {before} o_{d})"));
+                        }
+                    }
+                }
+                vertices.push((format!("d_{s}_{node}"), format!("du_{s}_{node}"), or(&root), neighbours));
+            }
+        }
+        writeln!(out, "(define-fun lrail () (_ BitVec {bits}) (_ bv0 {bits}))").unwrap();
+        for (name, _, _, _) in &vertices {
+            writeln!(out, "(declare-const l{name} (_ BitVec {bits}))").unwrap();
+        }
+        for (name, used, root, neighbours) in &vertices {
+            let options: Vec<String> = neighbours
+                .iter()
+                .map(|(edge, other)| format!("(and {edge} (bvult {} l{name}))", if other == "rail" { "lrail".to_string() } else { other.clone() }))
+                .collect();
+            assert(&mut out, format!("(=> (and {used} (not {root})) {})", or(&options)));
+        }
+
+        self.text = out;
+    }
+
+    // ------------------------------------------------------------------
+    // Answer
+    // ------------------------------------------------------------------
+
+    fn query_names(&self) -> Vec<String> {
+        let mut names = Vec::new();
+        for device in 0..self.devices.len() {
+            names.push(format!("o_{device}"));
+            for gate in 0..self.gates {
+                names.push(format!("p_{device}_{gate}"));
+            }
+        }
+        for slot in 0..self.slots {
+            for row in 0..self.rows {
+                for net in 0..self.nets.len() {
+                    names.push(format!("m_{slot}_{row}_{net}"));
+                }
+                names.push(format!("h_{slot}_{row}"));
+                names.push(format!("v_{slot}_{row}"));
+            }
+            names.push(format!("rs_{slot}"));
+            names.push(format!("rd_{slot}"));
+        }
+        for gate in 0..self.gates {
+            for row in 0..self.rows {
+                for net in 0..self.nets.len() {
+                    names.push(format!("q_{gate}_{row}_{net}"));
+                    names.push(format!("x_{gate}_{row}_{net}"));
+                }
+                for prefix in ["qv", "k", "xv", "y"] {
+                    names.push(format!("{prefix}_{gate}_{row}"));
+                }
+            }
+        }
+        for n in ["n", "p"] {
+            for node in 0..=self.gates {
+                for row in 0..self.rows {
+                    names.push(format!("cr_{n}_{node}_{row}"));
+                }
+            }
+        }
+        for (net, candidates) in &self.candidates {
+            for number in 0..candidates.len() {
+                names.push(format!("pin_{net}_{number}"));
+            }
+        }
+        names
+    }
+
+    pub fn full_text(&self) -> String {
+        let names = self.query_names();
+        let mut text = self.text.clone();
+        text.push_str("\n(check-sat)\n");
+        text.push_str(&format!("(get-value ({}))\n", names.join(" ")));
+        text
+    }
+
+    pub fn plan(&self, values: &BTreeMap<String, bool>) -> Result<Plan> {
+        let value = |name: String| -> Result<bool> {
+            values.get(&name).copied().ok_or_else(|| anyhow!("{}: the model has no value for {name}", self.cell))
+        };
+        let mut plan = Plan {
+            cell: self.cell.clone(),
+            ports: self.ports.clone(),
+            sites: self.sites,
+            gates: self.gates,
+            ..Plan::default()
+        };
+        for (d, device) in self.devices.iter().enumerate() {
+            let mut gate = None;
+            for slot in 0..self.gates {
+                if value(format!("p_{d}_{slot}"))? {
+                    gate = Some(slot);
+                }
+            }
+            let gate = gate.ok_or_else(|| anyhow!("{}: device {} has no column in the model", self.cell, device.name))?;
+            plan.devices.push(PlacedDevice {
+                name: device.name.clone(),
+                n: device.n,
+                gate,
+                flipped: value(format!("o_{d}"))?,
+                width: device.width,
+                length: device.length,
+                net: self.nets[device.gate].clone(),
+            });
+        }
+        for n in [true, false] {
+            let s = Self::strip(n);
+            for node in 0..=self.gates {
+                let mut net = None;
+                for placed in plan.devices.iter().filter(|placed| placed.n == n) {
+                    let device = &self.devices[self.devices.iter().position(|d| d.name == placed.name).unwrap()];
+                    let (left, right) = if placed.flipped { (device.drain, device.source) } else { (device.source, device.drain) };
+                    if placed.gate == node {
+                        net = Some(left);
+                    }
+                    if placed.gate + 1 == node {
+                        net = Some(right);
+                    }
+                }
+                let Some(net) = net else { continue };
+                let mut contact_rows = Vec::new();
+                for row in 0..self.rows {
+                    if value(format!("cr_{s}_{node}_{row}"))? {
+                        contact_rows.push(row);
+                    }
+                }
+                plan.nodes.push(Node { n, index: node, net: self.nets[net].clone(), contact_rows });
+            }
+        }
+        let net_at = |prefix: &str, column: usize, row: usize| -> Result<Option<String>> {
+            let mut found = None;
+            for net in 0..self.nets.len() {
+                if value(format!("{prefix}_{column}_{row}_{net}"))? {
+                    found = Some(self.nets[net].clone());
+                }
+            }
+            Ok(found)
+        };
+        for slot in 0..self.slots {
+            for row in 0..self.rows {
+                if let Some(net) = net_at("m", slot, row)? {
+                    plan.metal1.push(Vertex { column: slot, row, net });
+                }
+                if value(format!("h_{slot}_{row}"))? {
+                    plan.metal1_right.push(Edge { column: slot, row });
+                }
+                if value(format!("v_{slot}_{row}"))? {
+                    plan.metal1_up.push(Edge { column: slot, row });
+                }
+            }
+            if value(format!("rs_{slot}"))? {
+                plan.vss_stubs.push(slot);
+            }
+            if value(format!("rd_{slot}"))? {
+                plan.vdd_stubs.push(slot);
+            }
+        }
+        for gate in 0..self.gates {
+            for row in 0..self.rows {
+                if let Some(net) = net_at("q", gate, row)? {
+                    plan.poly.push(Vertex { column: gate, row, net });
+                }
+                if let Some(net) = net_at("x", gate, row)? {
+                    plan.metal2.push(Vertex { column: gate, row, net });
+                }
+                for (prefix, list) in [
+                    ("qv", &mut plan.poly_up),
+                    ("k", &mut plan.gate_contacts),
+                    ("xv", &mut plan.metal2_up),
+                    ("y", &mut plan.vias),
+                ] {
+                    if value(format!("{prefix}_{gate}_{row}"))? {
+                        list.push(Edge { column: gate, row });
+                    }
+                }
+            }
+        }
+        for (net, candidates) in &self.candidates {
+            for (number, candidate) in candidates.iter().enumerate() {
+                if value(format!("pin_{net}_{number}"))? {
+                    plan.pins.push(Pin {
+                        net: self.nets[*net].clone(),
+                        track: candidate.track,
+                        slot: candidate.slot,
+                        first: candidate.first,
+                        last: candidate.last,
+                    });
+                    break;
+                }
+            }
+        }
+        plan.wire_length = (plan.metal1_right.len()
+            + plan.metal1_up.len()
+            + plan.poly_up.len()
+            + plan.metal2_up.len()
+            + plan.vias.len()
+            + plan.gate_contacts.len()
+            + plan.vss_stubs.len()
+            + plan.vdd_stubs.len()) as i64;
+        Ok(plan)
+    }
+}
+
+// ----------------------------------------------------------------------
+// Solver
+// ----------------------------------------------------------------------
+
+pub enum Answer {
+    Sat(BTreeMap<String, bool>),
+    Unsat,
+}
+
+pub fn solver_path() -> Result<PathBuf> {
+    if let Ok(path) = std::env::var("EMITCELLS_Z3") {
+        if !path.is_empty() {
+            return Ok(PathBuf::from(path));
+        }
+    }
+    let local = PathBuf::from("build/venv/bin/z3");
+    if local.exists() {
+        return Ok(local);
+    }
+    bail!("no z3 binary: set EMITCELLS_Z3 or run make to install build/venv")
+}
+
+pub fn parse_answer(cell: &str, output: &str) -> Result<Answer> {
+    let mut lines = output.lines();
+    let first = lines.next().unwrap_or("").trim();
+    match first {
+        "unsat" => return Ok(Answer::Unsat),
+        "sat" => {}
+        "unknown" => bail!("{cell}: z3 answered unknown (resource limit or incomplete search)"),
+        other => bail!("{cell}: z3 gave no answer: {}", if other.is_empty() { "empty output" } else { other }),
+    }
+    let rest: String = lines.collect::<Vec<_>>().join(" ");
+    let tokens: Vec<&str> = rest
+        .split(|c: char| c == '(' || c == ')' || c.is_whitespace())
+        .filter(|token| !token.is_empty())
+        .collect();
+    if tokens.is_empty() || tokens.len() % 2 != 0 {
+        bail!("{cell}: z3 model could not be read");
+    }
+    let mut values = BTreeMap::new();
+    for pair in tokens.chunks(2) {
+        let value = match pair[1] {
+            "true" => true,
+            "false" => false,
+            other => bail!("{cell}: z3 model gives {} the value {other}", pair[0]),
+        };
+        values.insert(pair[0].to_string(), value);
+    }
+    Ok(Answer::Sat(values))
+}
+
+pub fn solve(text: &str, file: &Path, cell: &str) -> Result<(Answer, f64)> {
+    std::fs::write(file, text).with_context(|| format!("writing {}", file.display()))?;
+    let solver = solver_path()?;
+    let start = Instant::now();
+    let output = Command::new(&solver)
+        .arg("-smt2")
+        .arg(file)
+        .output()
+        .with_context(|| format!("running {}", solver.display()))?;
+    let seconds = start.elapsed().as_secs_f64();
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let answer = parse_answer(cell, &stdout)?;
+    if !output.status.success() && !matches!(answer, Answer::Unsat) {
+        bail!("{cell}: z3 exited with {}", output.status);
+    }
+    Ok((answer, seconds))
+}
+
+// ----------------------------------------------------------------------
+// Width search
+// ----------------------------------------------------------------------
+
+pub fn place(grid: &Grid, cell: &Subckt, folder: &Path) -> Result<Plan> {
+    std::fs::create_dir_all(folder)?;
+    let queries = folder.join(&cell.name);
+    std::fs::create_dir_all(&queries)?;
+    let widest = [true, false]
+        .iter()
+        .map(|n| cell.devices.iter().filter(|d| (d.polarity == Polarity::N) == *n).count())
+        .max()
+        .unwrap_or(0);
+    let lower = grid.lower_bound_sites(widest);
+    let mut history = Vec::new();
+    for sites in lower..=2 * lower {
+        let problem = Problem::new(grid, cell, sites)?;
+        let file = queries.join(format!("sites_{sites:02}.smt2"));
+        let (answer, seconds) = solve(&problem.full_text(), &file, &cell.name)?;
+        let name = file.display().to_string();
+        match answer {
+            Answer::Unsat => {
+                eprintln!("{}: {sites} sites unsat ({seconds:.1} s)", cell.name);
+                history.push(Query { sites, answer: "unsat".into(), seconds, file: name });
+            }
+            Answer::Sat(values) => {
+                eprintln!("{}: {sites} sites sat ({seconds:.1} s)", cell.name);
+                history.push(Query { sites, answer: "sat".into(), seconds, file: name });
+                let mut plan = problem.plan(&values)?;
+                plan.lower_bound = lower;
+                plan.queries = history;
+                return Ok(plan);
+            }
+        }
+    }
+    bail!("{}: unroutable up to {} sites", cell.name, 2 * lower)
+}
+
+pub fn main(cells: &[String], out: &str) -> Result<()> {
+    if cells.is_empty() {
+        bail!("place needs at least one CDL file");
+    }
+    let grid = load_inputs(Path::new("build"))?;
+    for path in cells {
+        let text = std::fs::read_to_string(path).with_context(|| format!("reading {path}"))?;
+        for cell in parse_cdl(&text)? {
+            let folder = Path::new(out);
+            let plan = place(&grid, &cell, folder)?;
+            plan.write(&folder.join(format!("{}.toml", cell.name)))?;
+            println!(
+                "{}: {} sites, lower bound {}, {} queries, {:.1} s",
+                cell.name,
+                plan.sites,
+                plan.lower_bound,
+                plan.queries.len(),
+                plan.queries.iter().map(|query| query.seconds).sum::<f64>()
+            );
+        }
+    }
+    Ok(())
 }
