@@ -164,10 +164,13 @@ pub fn build(grid: &Grid, plan: &Plan) -> Result<Layout> {
         );
     }
 
-    // Diffusion contacts
+    // Every contact gets an end cap across the column, because a contact
+    // at a Metal1 corner may not lack enclosure on two adjacent sides.
+    let capped = grid.contact + 2 * grid.metal1_endcap;
     for node in &plan.nodes {
         for &row in &node.contact_rows {
             layout.add(Layer::Cont, Rect::around(x(2 * node.index), y(row), grid.contact, grid.contact), Some(&node.net));
+            layout.add(Layer::Metal1, Rect::around(x(2 * node.index), y(row), capped, grid.metal1_width), Some(&node.net));
         }
     }
 
@@ -188,6 +191,7 @@ pub fn build(grid: &Grid, plan: &Plan) -> Result<Layout> {
         let centre = x(2 * contact.column + 1);
         layout.add(Layer::GatPoly, Rect::around(centre, y(contact.row), grid.pad, grid.pad), net);
         layout.add(Layer::Cont, Rect::around(centre, y(contact.row), grid.contact, grid.contact), net);
+        layout.add(Layer::Metal1, Rect::around(centre, y(contact.row), capped, grid.metal1_width), net);
     }
 
     // Metal1
@@ -237,12 +241,12 @@ pub fn build(grid: &Grid, plan: &Plan) -> Result<Layout> {
         plan.metal2.iter().map(|vertex| ((vertex.column, vertex.row), vertex.net.as_str())).collect();
     for via in &plan.vias {
         let net = metal2_net.get(&(via.column, via.row)).copied();
-        let centre = x(2 * via.column + 1);
+        let centre = x(2 * via.column);
         layout.add(Layer::Via1, Rect::around(centre, y(via.row), grid.via1, grid.via1), net);
         layout.add(Layer::Metal1, Rect::around(centre, y(via.row), grid.via1_pad_x, grid.via1_pad_y), net);
     }
     for vertex in &plan.metal2 {
-        let centre = x(2 * vertex.column + 1);
+        let centre = x(2 * vertex.column);
         layout.add(
             Layer::Metal2,
             Rect::around(centre, y(vertex.row), grid.metal2_width, 2 * grid.metal2_reach),
@@ -251,7 +255,7 @@ pub fn build(grid: &Grid, plan: &Plan) -> Result<Layout> {
     }
     for edge in &plan.metal2_up {
         let net = metal2_net.get(&(edge.column, edge.row)).copied();
-        let centre = x(2 * edge.column + 1);
+        let centre = x(2 * edge.column);
         layout.add(
             Layer::Metal2,
             Rect::new(centre - grid.metal2_width / 2, y(edge.row), centre + grid.metal2_width / 2, y(edge.row + 1)),

@@ -65,6 +65,9 @@ pub struct Grid {
     pub via1_pad_x:       i64,
     pub via1_pad_y:       i64,
     pub metal2_reach:     i64,
+    pub row_pitch:        i64,
+    pub metal1_pair_area: bool,
+    pub via1_rows_clear:  bool,
     pub pin_reach:        i64,
     pub template:         Template,
 }
@@ -106,6 +109,7 @@ impl Grid {
         let nwell_p_enclose  = length("NW.c", Kind::Enclosure)?;
         let nwell_n_space    = length("NW.d", Kind::Space)?;
         let psd_pgate        = length("pSD.i", Kind::Enclosure)?;
+        let psd_p_enclose    = length("pSD.c", Kind::Enclosure)?;
         let psd_ngate        = length("pSD.j", Kind::Space)?;
 
         // Contacted gate pitch is the only x pitch, so Cnt.f sets every
@@ -135,7 +139,10 @@ impl Grid {
                 None => half,
             }
         };
-        let edge_activ  = clearance("Activ", activ_space);
+        // The p strip also needs its pSD and NWell overhangs to reach.
+        let edge_activ  = clearance("Activ", activ_space)
+            .max(psd_p_enclose - template.psd_overhang)
+            .max(nwell_p_enclose - template.nwell_overhang);
         let edge_poly   = clearance("GatPoly", poly_space);
         let edge_metal1 = clearance("Metal1", metal1_space);
         let left_margin = (edge_activ + diffusion_reach)
@@ -149,8 +156,14 @@ impl Grid {
         let p_bottom_limit = (template.nwell.y0 + nwell_p_enclose).max(template.psd_nwell.y0 + psd_pgate);
 
         // Metal1 rows clear both rails by M1.b and put the first row on a
-        // contact of the n strip.
-        let row_pitch = metal1_width + metal1_space;
+        // contact of the n strip. The pitch also clears a Via1 pad from the
+        // wires on the rows beside it.
+        let via1_pad_x = via1 + 2 * via1_in_metal1;
+        let via1_pad_y = via1 + 2 * via1_endcap;
+        let row_pitch = round_up(
+            (metal1_width + metal1_space).max(via1_pad_y / 2 + metal1_space + metal1_width / 2),
+            resolution,
+        );
         let first = round_up(
             (template.vss_rail.y1 + metal1_space + metal1_width / 2).max(n_bottom + diffusion_reach),
             resolution,
@@ -161,9 +174,15 @@ impl Grid {
             bail!("only {} Metal1 rows fit between the rails", rows.len());
         }
 
-        let via1_pad_x   = via1 + 2 * via1_in_metal1;
-        let via1_pad_y   = via1 + 2 * via1_endcap;
-        let metal2_reach = via1 / 2 + via1_endcap.max(metal2_endcap);
+        // Metal2 ends reach far enough for a two-row jumper to meet M2.d.
+        let area_length = (metal2_area * 1.0e6 / metal2_width as f64).ceil() as i64;
+        let metal2_reach = round_up(
+            (via1 / 2 + via1_endcap.max(metal2_endcap)).max((area_length - row_pitch + 1) / 2),
+            resolution,
+        );
+        let metal1_pair_area = ((row_pitch + metal1_width) * metal1_width) as f64 * 1.0e-6 >= metal1_area;
+        let via1_rows_clear = row_pitch - via1_pad_y / 2 - metal1_width / 2 >= metal1_space;
+
         let pin_reach    = (2 * half_pitch - metal1_width / 2 - metal1_space - via1_pad_x / 2)
             .min(2 * half_pitch - via1_pad_x / 2 - metal1_space - via1_pad_x / 2);
 
@@ -211,6 +230,9 @@ impl Grid {
             via1_pad_x,
             via1_pad_y,
             metal2_reach,
+            row_pitch,
+            metal1_pair_area,
+            via1_rows_clear,
             pin_reach,
             template: template.clone(),
         })

@@ -5,8 +5,9 @@
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write as _;
+use std::io::{BufRead, BufReader, Write};
 use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
 use std::time::Instant;
 
 use crate::grid::Grid;
@@ -17,7 +18,6 @@ use crate::template::Template;
 
 pub const RANDOM_SEED:    u32 = 7;
 pub const RESOURCE_LIMIT: u64 = 400_000_000;
-const LEVEL_BITS:         u32 = 10;
 
 // ----------------------------------------------------------------------
 // Problem
@@ -66,7 +66,23 @@ pub struct Problem<'a> {
     local:      BTreeSet<usize>,
     roots:      Vec<Root>,
     candidates: BTreeMap<usize, Vec<Candidate>>,
+    graph:      Graph,
     pub text:   String,
+    placement_text: String,
+}
+
+#[derive(Clone, Debug, Default)]
+struct GraphVertex {
+    name:  String,
+    roots: Vec<(usize, String)>,
+    fixed: Option<usize>,
+}
+
+// Edges are named by the Boolean that switches them on.
+#[derive(Clone, Debug, Default)]
+struct Graph {
+    vertices: Vec<GraphVertex>,
+    edges:    Vec<(String, usize, usize)>,
 }
 
 pub fn load_inputs(build: &Path) -> Result<Grid> {
@@ -182,7 +198,9 @@ impl<'a> Problem<'a> {
             local,
             roots,
             candidates: BTreeMap::new(),
+            graph: Graph::default(),
             text: String::new(),
+            placement_text: String::new(),
         };
         problem.find_candidates();
         problem.write();
@@ -363,7 +381,9 @@ impl<'a> Problem<'a> {
                 )
                 .unwrap();
 
-                // Contact rows lie inside the narrowest device at the node
+                // Contact rows lie inside the narrowest device at the node,
+                // and the solver keeps only those that the wiring wants.
+                let mut chosen = Vec::new();
                 for row in 0..rows {
                     let holders: Vec<usize> =
                         members.iter().copied().filter(|d| grid.contact_rows(n, self.devices[*d].width).contains(&row)).collect();
@@ -377,10 +397,15 @@ impl<'a> Problem<'a> {
                         .flat_map(|d| [self.placed(*d, node as isize - 1), self.placed(*d, node as isize)])
                         .filter(|term| term != "false")
                         .collect();
-                    writeln!(out, "(define-fun cr_{s}_{node}_{row} () Bool (and c_{s}_{node} (not {})))", or(&blockers)).unwrap();
+                    bools(&mut out, format!("cr_{s}_{node}_{row}"));
+                    assert(&mut out, format!("(=> cr_{s}_{node}_{row} (and c_{s}_{node} (not {})))", or(&blockers)));
+                    chosen.push(format!("cr_{s}_{node}_{row}"));
                 }
+                assert(&mut out, format!("(=> c_{s}_{node} {})", or(&chosen)));
             }
         }
+
+        self.placement_text = out.clone();
 
         // Metal1
         writeln!(out, "\n; metal1").unwrap();
@@ -510,13 +535,18 @@ impl<'a> Problem<'a> {
                         and(&same)
                     ),
                 );
+                if row + 1 < rows {
+                    assert(&mut out, format!("(not (and k_{gate}_{row} k_{gate}_{}))", row + 1));
+                }
             }
         }
 
         // Metal2 and Via1
         writeln!(out, "\n; metal2").unwrap();
-        for gate in 0..gates {
-            let slot = 2 * gate + 1;
+        // Metal2 runs over diffusion columns, whose diagonal neighbours are
+        // gate columns and mostly free for the via's Metal1 pad.
+        for gate in 0..=gates {
+            let slot = 2 * gate;
             for row in 0..rows {
                 let names: Vec<String> = (0..nets).map(|net| format!("x_{gate}_{row}_{net}")).collect();
                 for name in &names {
@@ -543,18 +573,8 @@ impl<'a> Problem<'a> {
                     }
                 };
                 let r = row as isize;
-                assert(
-                    &mut out,
-                    format!(
-                        "(=> xu_{gate}_{row} (or (and {} {}) (and {} {}) (and {} {})))",
-                        down(r - 1),
-                        down(r - 2),
-                        down(r - 1),
-                        up(row + 1),
-                        up(row + 1),
-                        up(row + 2)
-                    ),
-                );
+                // A jumper spans at least two rows, which meets M2.d.
+                assert(&mut out, format!("(=> xu_{gate}_{row} (or {} {}))", down(r - 1), up(row + 1)));
                 if row + 1 < rows {
                     let same: Vec<String> =
                         (0..nets).map(|net| format!("(= x_{gate}_{row}_{net} x_{gate}_{}_{net})", row + 1)).collect();
@@ -564,21 +584,38 @@ impl<'a> Problem<'a> {
                 } else {
                     assert(&mut out, format!("(not xv_{gate}_{row})"));
                 }
-                if row == 0 || row + 1 == rows {
-                    assert(&mut out, format!("(not y_{gate}_{row})"));
-                    continue;
-                }
                 let same: Vec<String> =
                     (0..nets).map(|net| format!("(= x_{gate}_{row}_{net} m_{slot}_{row}_{net})")).collect();
                 let mut clear: Vec<String> = Vec::new();
-                for column in [slot - 1, slot + 1] {
-                    if column < slots {
-                        clear.push(format!("(not mu_{column}_{})", row - 1));
-                        clear.push(format!("(not mu_{column}_{})", row + 1));
+                // The pad is taller than a wire, so no wire may run up or
+                // down beside it in the next column.
+                for column in [slot.wrapping_sub(1), slot + 1] {
+                    if column >= slots {
+                        continue;
+                    }
+                    if row > 0 {
+                        clear.push(format!("(not v_{column}_{})", row - 1));
+                        if !grid.via1_rows_clear {
+                            clear.push(format!("(not mu_{column}_{})", row - 1));
+                        }
+                    } else {
+                        clear.push(format!("(not rs_{column})"));
+                    }
+                    if row + 1 < rows {
+                        clear.push(format!("(not v_{column}_{row})"));
+                        if !grid.via1_rows_clear {
+                            clear.push(format!("(not mu_{column}_{})", row + 1));
+                        }
+                    } else {
+                        clear.push(format!("(not rd_{column})"));
                     }
                 }
-                clear.push(format!("(=> mu_{slot}_{} v_{slot}_{})", row - 1, row - 1));
-                clear.push(format!("(=> mu_{slot}_{} v_{slot}_{row})", row + 1));
+                if row > 0 && !grid.via1_rows_clear {
+                    clear.push(format!("(=> mu_{slot}_{} v_{slot}_{})", row - 1, row - 1));
+                }
+                if row + 1 < rows && !grid.via1_rows_clear {
+                    clear.push(format!("(=> mu_{slot}_{} v_{slot}_{row})", row + 1));
+                }
                 assert(
                     &mut out,
                     format!("(=> y_{gate}_{row} (and xu_{gate}_{row} mu_{slot}_{row} {} {}))", and(&same), and(&clear)),
@@ -601,9 +638,11 @@ impl<'a> Problem<'a> {
                         terms.push(format!("v_{}_{row}", candidate.slot));
                     }
                 }
-                for gate in 0..gates {
-                    if (grid.slot_x(2 * gate + 1) - candidate.track).abs() < blocking {
-                        for row in 0..rows {
+                // Keep the Metal2 track clear beside the pin so the block
+                // router can land and leave upwards.
+                for gate in 0..=gates {
+                    if (grid.slot_x(2 * gate) - candidate.track).abs() < blocking {
+                        for row in candidate.first.saturating_sub(1)..=(candidate.last + 1).min(rows - 1) {
                             terms.push(format!("(not xu_{gate}_{row})"));
                         }
                     }
@@ -653,6 +692,14 @@ impl<'a> Problem<'a> {
         for slot in 0..slots {
             for row in 0..rows {
                 let mut options = vec![format!("deg2_{slot}_{row}")];
+                if grid.metal1_pair_area {
+                    if row > 0 {
+                        options.push(format!("v_{slot}_{}", row - 1));
+                    }
+                    if row + 1 < rows {
+                        options.push(format!("v_{slot}_{row}"));
+                    }
+                }
                 for (edge, other) in metal1_edges(slot, row) {
                     match other {
                         Some((s, r)) => options.push(format!("(and {edge} deg2_{s}_{r})")),
@@ -663,115 +710,220 @@ impl<'a> Problem<'a> {
             }
         }
 
-        // Routing trees
+        self.build_graph();
+        self.write_trees(&mut out);
+        self.text = out;
+    }
+
+    // Every used vertex that is not its net's root has a used edge to a
+    // neighbour of lower level, so each net is one tree.
+    fn write_trees(&self, out: &mut String) {
+        let graph = &self.graph;
         writeln!(out, "\n; routing trees").unwrap();
-        let bits = LEVEL_BITS;
-        let level = |name: String| -> String { format!("l{name}") };
-        let mut vertices: Vec<(String, String, String, Vec<(String, String)>)> = Vec::new();
+        let used = |name: &str| -> String {
+            if let Some(rest) = name.strip_prefix("dn_") {
+                format!("du_{rest}")
+            } else {
+                format!("{}u{}", &name[..1], &name[1..])
+            }
+        };
+        for vertex in &graph.vertices {
+            if vertex.fixed.is_some() {
+                writeln!(out, "(define-fun l_{} () Int 0)", vertex.name).unwrap();
+            } else {
+                writeln!(out, "(declare-const l_{} Int)", vertex.name).unwrap();
+            }
+        }
+        let mut neighbours: Vec<Vec<(String, usize)>> = vec![Vec::new(); graph.vertices.len()];
+        for (literal, a, b) in &graph.edges {
+            neighbours[*a].push((literal.clone(), *b));
+            neighbours[*b].push((literal.clone(), *a));
+        }
+        for (index, vertex) in graph.vertices.iter().enumerate() {
+            if vertex.fixed.is_some() {
+                continue;
+            }
+            let roots: Vec<String> = vertex.roots.iter().map(|(_, expression)| expression.clone()).collect();
+            let options: Vec<String> = neighbours[index]
+                .iter()
+                .map(|(literal, other)| format!("(and {literal} (< l_{} l_{}))", graph.vertices[*other].name, vertex.name))
+                .collect();
+            writeln!(
+                out,
+                "(assert (=> (and {} (not (or false {}))) (or false {})))",
+                used(&vertex.name),
+                roots.join(" "),
+                options.join(" ")
+            )
+            .unwrap();
+        }
+    }
+
+    // Columns whose n and p devices share a gate net need no gate wiring.
+    fn placement_objective(&self) -> String {
+        let mut terms = Vec::new();
+        for gate in 0..self.gates {
+            let mut pairs = Vec::new();
+            for (a, first) in self.devices.iter().enumerate() {
+                for (b, second) in self.devices.iter().enumerate() {
+                    if first.n && !second.n && first.gate == second.gate {
+                        pairs.push(format!("(and p_{a}_{gate} p_{b}_{gate})"));
+                    }
+                }
+            }
+            if !pairs.is_empty() {
+                terms.push(format!("(ite (or {}) 1 0)", pairs.join(" ")));
+            }
+        }
+        let mut text = String::new();
+        if !terms.is_empty() {
+            text.push_str(&format!("(maximize (+ 0 {}))\n", terms.join(" ")));
+        }
+
+        text
+    }
+
+    fn placement_names(&self) -> Vec<String> {
+        let mut names = Vec::new();
+        for device in 0..self.devices.len() {
+            names.push(format!("o_{device}"));
+            for gate in 0..self.gates {
+                names.push(format!("p_{device}_{gate}"));
+            }
+        }
+        names
+    }
+
+    // The literals that pin a placement, and the clause that forbids it
+    fn placement_literals(&self, values: &BTreeMap<String, bool>) -> Result<Vec<String>> {
+        let mut literals = Vec::new();
+        for name in self.placement_names() {
+            let value = values.get(&name).copied().ok_or_else(|| anyhow!("{}: no value for {name}", self.cell))?;
+            if name.starts_with("o_") {
+                literals.push(if value { name } else { format!("(not {name})") });
+            } else if value {
+                literals.push(name);
+            }
+        }
+        Ok(literals)
+    }
+
+    // ------------------------------------------------------------------
+    // Connectivity graph
+    // ------------------------------------------------------------------
+
+    // Routing trees are not written up front. Each net's reach from its
+    // root is checked on every answer, and a cut is added where it fails.
+    fn build_graph(&mut self) {
+        let (gates, slots, rows) = (self.gates, self.slots, self.rows);
+        let mut graph = Graph::default();
+        let add = |graph: &mut Graph, name: String| -> usize {
+            graph.vertices.push(GraphVertex { name, roots: Vec::new(), fixed: None });
+            graph.vertices.len() - 1
+        };
+        let vss_rail = add(&mut graph, "rail_vss".into());
+        let vdd_rail = add(&mut graph, "rail_vdd".into());
+        graph.vertices[vss_rail].fixed = Some(self.vss);
+        graph.vertices[vdd_rail].fixed = Some(self.vdd);
+        let mut metal1 = vec![vec![0; rows]; slots];
         for slot in 0..slots {
             for row in 0..rows {
-                let mut neighbours: Vec<(String, String)> = Vec::new();
-                for (edge, other) in metal1_edges(slot, row) {
-                    match other {
-                        Some((s, r)) => neighbours.push((edge, level(format!("m_{s}_{r}")))),
-                        None => neighbours.push((edge, "rail".into())),
-                    }
-                }
-                if slot % 2 == 1 {
-                    let gate = slot / 2;
-                    neighbours.push((format!("k_{gate}_{row}"), level(format!("q_{gate}_{row}"))));
-                    neighbours.push((format!("y_{gate}_{row}"), level(format!("x_{gate}_{row}"))));
-                } else {
-                    let node = slot / 2;
-                    for s in ["n", "p"] {
-                        neighbours.push((format!("cr_{s}_{node}_{row}"), level(format!("d_{s}_{node}"))));
-                    }
-                }
-                vertices.push((format!("m_{slot}_{row}"), format!("mu_{slot}_{row}"), "false".into(), neighbours));
+                metal1[slot][row] = add(&mut graph, format!("m_{slot}_{row}"));
             }
+        }
+        let mut poly = vec![vec![0; rows]; gates];
+        let mut metal2 = vec![vec![0; rows]; gates + 1];
+        for gate in 0..gates {
+            for row in 0..rows {
+                poly[gate][row] = add(&mut graph, format!("q_{gate}_{row}"));
+            }
+        }
+        for column in 0..=gates {
+            for row in 0..rows {
+                metal2[column][row] = add(&mut graph, format!("x_{column}_{row}"));
+            }
+        }
+        let mut nodes = BTreeMap::new();
+        for n in [true, false] {
+            let s = Self::strip(n);
+            for node in 0..=gates {
+                nodes.insert((n, node), add(&mut graph, format!("dn_{s}_{node}")));
+            }
+        }
+
+        // Edges
+        for slot in 0..slots {
+            for row in 0..rows {
+                if slot + 1 < slots {
+                    graph.edges.push((format!("h_{slot}_{row}"), metal1[slot][row], metal1[slot + 1][row]));
+                }
+                if row + 1 < rows {
+                    graph.edges.push((format!("v_{slot}_{row}"), metal1[slot][row], metal1[slot][row + 1]));
+                }
+            }
+            graph.edges.push((format!("rs_{slot}"), metal1[slot][0], vss_rail));
+            graph.edges.push((format!("rd_{slot}"), metal1[slot][rows - 1], vdd_rail));
         }
         for gate in 0..gates {
             for row in 0..rows {
-                let mut neighbours = vec![
-                    (format!("k_{gate}_{row}"), level(format!("m_{}_{row}", 2 * gate + 1))),
-                ];
-                if row > 0 {
-                    neighbours.push((format!("qv_{gate}_{}", row - 1), level(format!("q_{gate}_{}", row - 1))));
-                }
+                graph.edges.push((format!("k_{gate}_{row}"), poly[gate][row], metal1[2 * gate + 1][row]));
                 if row + 1 < rows {
-                    neighbours.push((format!("qv_{gate}_{row}"), level(format!("q_{gate}_{}", row + 1))));
+                    graph.edges.push((format!("qv_{gate}_{row}"), poly[gate][row], poly[gate][row + 1]));
                 }
-                let mut root = Vec::new();
-                for (d, device) in self.devices.iter().enumerate() {
-                    let base = if device.n { 0 } else { rows - 1 };
-                    if base == row {
-                        if let Root::Gate(owner) = self.roots[device.gate] {
-                            if owner == d {
-                                root.push(format!("p_{d}_{gate}"));
-                            }
-                        }
-                    }
-                }
-                vertices.push((format!("q_{gate}_{row}"), format!("qu_{gate}_{row}"), or(&root), neighbours));
-
-                let mut neighbours = vec![(format!("y_{gate}_{row}"), level(format!("m_{}_{row}", 2 * gate + 1)))];
-                if row > 0 {
-                    neighbours.push((format!("xv_{gate}_{}", row - 1), level(format!("x_{gate}_{}", row - 1))));
-                }
+            }
+        }
+        for column in 0..=gates {
+            for row in 0..rows {
+                graph.edges.push((format!("y_{column}_{row}"), metal2[column][row], metal1[2 * column][row]));
                 if row + 1 < rows {
-                    neighbours.push((format!("xv_{gate}_{row}"), level(format!("x_{gate}_{}", row + 1))));
+                    graph.edges.push((format!("xv_{column}_{row}"), metal2[column][row], metal2[column][row + 1]));
                 }
-                vertices.push((format!("x_{gate}_{row}"), format!("xu_{gate}_{row}"), "false".into(), neighbours));
             }
         }
         for n in [true, false] {
             let s = Self::strip(n);
             for node in 0..=gates {
-                let neighbours: Vec<(String, String)> = (0..rows)
-                    .map(|row| (format!("cr_{s}_{node}_{row}"), level(format!("m_{}_{row}", 2 * node))))
-                    .collect();
-                let mut root = Vec::new();
-                for (d, device) in self.devices.iter().enumerate() {
-                    if device.n != n {
-                        continue;
-                    }
-                    for (net, drain) in [(device.drain, true), (device.source, false)] {
-                        let owner = match self.roots[net] {
-                            Root::Drain(owner) if drain => owner,
-                            Root::Source(owner) if !drain => owner,
-                            _ => continue,
-                        };
-                        if owner != d {
-                            continue;
-                        }
-                        // The drain sits right of the gate unless flipped.
-                        let here = self.placed(d, node as isize);
-                        let before = self.placed(d, node as isize - 1);
-                        if drain {
-                            root.push(format!("(and {here} o_{d})"));
-                            root.push(format!("(and {before} (not o_{d}))"));
-                        } else {
-                            root.push(format!("(and {here} (not o_{d}))"));
-                            root.push(format!("(and {before} o_{d})"));
-                        }
-                    }
+                for row in 0..rows {
+                    graph.edges.push((format!("cr_{s}_{node}_{row}"), nodes[&(n, node)], metal1[2 * node][row]));
                 }
-                vertices.push((format!("d_{s}_{node}"), format!("du_{s}_{node}"), or(&root), neighbours));
             }
         }
-        writeln!(out, "(define-fun lrail () (_ BitVec {bits}) (_ bv0 {bits}))").unwrap();
-        for (name, _, _, _) in &vertices {
-            writeln!(out, "(declare-const l{name} (_ BitVec {bits}))").unwrap();
-        }
-        for (name, used, root, neighbours) in &vertices {
-            let options: Vec<String> = neighbours
-                .iter()
-                .map(|(edge, other)| format!("(and {edge} (bvult {} l{name}))", if other == "rail" { "lrail".to_string() } else { other.clone() }))
-                .collect();
-            assert(&mut out, format!("(=> (and {used} (not {root})) {})", or(&options)));
-        }
 
-        self.text = out;
+        // Roots
+        for (d, device) in self.devices.iter().enumerate() {
+            let s = Self::strip(device.n);
+            let base = if device.n { 0 } else { rows - 1 };
+            if let Root::Gate(owner) = self.roots[device.gate] {
+                if owner == d {
+                    for gate in 0..gates {
+                        graph.vertices[poly[gate][base]].roots.push((device.gate, format!("p_{d}_{gate}")));
+                    }
+                }
+            }
+            for (net, drain) in [(device.drain, true), (device.source, false)] {
+                let owner = match self.roots[net] {
+                    Root::Drain(owner) if drain => owner,
+                    Root::Source(owner) if !drain => owner,
+                    _ => continue,
+                };
+                if owner != d {
+                    continue;
+                }
+                // The drain sits right of the gate unless flipped.
+                for node in 0..=gates {
+                    let here = self.placed(d, node as isize);
+                    let before = self.placed(d, node as isize - 1);
+                    let expression = if drain {
+                        format!("(or (and {here} o_{d}) (and {before} (not o_{d})))")
+                    } else {
+                        format!("(or (and {here} (not o_{d})) (and {before} o_{d}))")
+                    };
+                    graph.vertices[nodes[&(device.n, node)]].roots.push((net, expression));
+                }
+                let _ = s;
+            }
+        }
+        self.graph = graph;
     }
 
     // ------------------------------------------------------------------
@@ -801,10 +953,19 @@ impl<'a> Problem<'a> {
             for row in 0..self.rows {
                 for net in 0..self.nets.len() {
                     names.push(format!("q_{gate}_{row}_{net}"));
-                    names.push(format!("x_{gate}_{row}_{net}"));
                 }
-                for prefix in ["qv", "k", "xv", "y"] {
+                for prefix in ["qv", "k"] {
                     names.push(format!("{prefix}_{gate}_{row}"));
+                }
+            }
+        }
+        for column in 0..=self.gates {
+            for row in 0..self.rows {
+                for net in 0..self.nets.len() {
+                    names.push(format!("x_{column}_{row}_{net}"));
+                }
+                for prefix in ["xv", "y"] {
+                    names.push(format!("{prefix}_{column}_{row}"));
                 }
             }
         }
@@ -812,6 +973,9 @@ impl<'a> Problem<'a> {
             for node in 0..=self.gates {
                 for row in 0..self.rows {
                     names.push(format!("cr_{n}_{node}_{row}"));
+                }
+                for net in 0..self.nets.len() {
+                    names.push(format!("dn_{n}_{node}_{net}"));
                 }
             }
         }
@@ -823,12 +987,209 @@ impl<'a> Problem<'a> {
         names
     }
 
-    pub fn full_text(&self) -> String {
-        let names = self.query_names();
-        let mut text = self.text.clone();
-        text.push_str("\n(check-sat)\n");
-        text.push_str(&format!("(get-value ({}))\n", names.join(" ")));
-        text
+    // Each component of a net that misses the net's root must be left by
+    // one of its boundary edges, unless the root moves into it.
+    pub fn cuts(&self, values: &BTreeMap<String, bool>) -> Result<Vec<String>> {
+        let graph = &self.graph;
+        let value = |name: &str| -> Result<bool> {
+            values.get(name).copied().ok_or_else(|| anyhow!("{}: the model has no value for {name}", self.cell))
+        };
+        let mut net_of = vec![None; graph.vertices.len()];
+        for (index, vertex) in graph.vertices.iter().enumerate() {
+            if let Some(fixed) = vertex.fixed {
+                net_of[index] = Some(fixed);
+                continue;
+            }
+            for net in 0..self.nets.len() {
+                if value(&format!("{}_{net}", vertex.name))? {
+                    net_of[index] = Some(net);
+                }
+            }
+        }
+
+        let mut parent: Vec<usize> = (0..graph.vertices.len()).collect();
+        fn find(parent: &mut Vec<usize>, mut item: usize) -> usize {
+            while parent[item] != item {
+                parent[item] = parent[parent[item]];
+                item = parent[item];
+            }
+            item
+        }
+        for (literal, a, b) in &graph.edges {
+            if value(literal)? {
+                if net_of[*a].is_none() || net_of[*a] != net_of[*b] {
+                    bail!("{}: edge {literal} joins two nets in the model", self.cell);
+                }
+                let (ra, rb) = (find(&mut parent, *a), find(&mut parent, *b));
+                parent[ra] = rb;
+            }
+        }
+
+        let mut rooted = vec![false; graph.vertices.len()];
+        for (index, vertex) in graph.vertices.iter().enumerate() {
+            let is_root = match vertex.fixed {
+                Some(_) => true,
+                None => {
+                    let mut found = false;
+                    for (net, expression) in &vertex.roots {
+                        if net_of[index] == Some(*net) && self.evaluate(expression, values)? {
+                            found = true;
+                        }
+                    }
+                    found
+                }
+            };
+            if is_root {
+                let component = find(&mut parent, index);
+                rooted[component] = true;
+            }
+        }
+
+        let mut members: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
+        for index in 0..graph.vertices.len() {
+            if net_of[index].is_some() {
+                let component = find(&mut parent, index);
+                if !rooted[component] {
+                    members.entry(component).or_default().push(index);
+                }
+            }
+        }
+        let mut cuts = Vec::new();
+        for set in members.values() {
+            let net = net_of[set[0]].unwrap();
+            if !set.iter().any(|v| self.is_terminal(&graph.vertices[*v].name, values)) {
+                continue;
+            }
+            let inside: BTreeSet<usize> = set.iter().copied().collect();
+            let used: Vec<String> = set.iter().map(|v| format!("{}_{net}", graph.vertices[*v].name)).collect();
+            let mut escapes: Vec<String> = Vec::new();
+            for v in set {
+                for (root_net, expression) in &graph.vertices[*v].roots {
+                    if *root_net == net {
+                        escapes.push(expression.clone());
+                    }
+                }
+            }
+            for (literal, a, b) in &graph.edges {
+                let (here, there) = match (inside.contains(a), inside.contains(b)) {
+                    (true, false) => (*a, *b),
+                    (false, true) => (*b, *a),
+                    _ => continue,
+                };
+                let _ = there;
+                escapes.push(format!("(and {literal} {}_{net})", graph.vertices[here].name));
+            }
+            cuts.push(format!("(=> (or {}) (or false {}))", used.join(" "), escapes.join(" ")));
+        }
+        Ok(cuts)
+    }
+
+    // Diffusion nodes, gate ends and pin bars must reach their root. Any
+    // other piece that does not is dropped from the plan.
+    fn is_terminal(&self, name: &str, values: &BTreeMap<String, bool>) -> bool {
+        if name.starts_with("dn_") {
+            return true;
+        }
+        let parts: Vec<usize> = name.split('_').skip(1).filter_map(|part| part.parse().ok()).collect();
+        if parts.len() != 2 {
+            return false;
+        }
+        let (column, row) = (parts[0], parts[1]);
+        if name.starts_with("q_") {
+            return self.devices.iter().enumerate().any(|(d, device)| {
+                let base = if device.n { 0 } else { self.rows - 1 };
+                base == row && values.get(&format!("p_{d}_{column}")).copied().unwrap_or(false)
+            });
+        }
+        if name.starts_with("m_") {
+            return self.candidates.iter().any(|(net, list)| {
+                list.iter().enumerate().any(|(number, candidate)| {
+                    candidate.slot == column
+                        && (candidate.first..=candidate.last).contains(&row)
+                        && values.get(&format!("pin_{net}_{number}")).copied().unwrap_or(false)
+                })
+            });
+        }
+        false
+    }
+
+    pub fn loose_pieces(&self, values: &BTreeMap<String, bool>) -> Result<BTreeSet<String>> {
+        let graph = &self.graph;
+        let mut net_of = vec![None; graph.vertices.len()];
+        for (index, vertex) in graph.vertices.iter().enumerate() {
+            if let Some(fixed) = vertex.fixed {
+                net_of[index] = Some(fixed);
+                continue;
+            }
+            for net in 0..self.nets.len() {
+                if values.get(&format!("{}_{net}", vertex.name)).copied().unwrap_or(false) {
+                    net_of[index] = Some(net);
+                }
+            }
+        }
+        let mut parent: Vec<usize> = (0..graph.vertices.len()).collect();
+        fn find(parent: &mut Vec<usize>, mut item: usize) -> usize {
+            while parent[item] != item {
+                parent[item] = parent[parent[item]];
+                item = parent[item];
+            }
+            item
+        }
+        for (literal, a, b) in &graph.edges {
+            if values.get(literal).copied().unwrap_or(false) {
+                let (ra, rb) = (find(&mut parent, *a), find(&mut parent, *b));
+                parent[ra] = rb;
+            }
+        }
+        let mut kept = BTreeSet::new();
+        for (index, vertex) in graph.vertices.iter().enumerate() {
+            if net_of[index].is_some() && (vertex.fixed.is_some() || self.is_terminal(&vertex.name, values)) {
+                kept.insert(find(&mut parent, index));
+            }
+        }
+        let mut loose = BTreeSet::new();
+        for (index, vertex) in graph.vertices.iter().enumerate() {
+            if net_of[index].is_some() && !kept.contains(&find(&mut parent, index)) {
+                loose.insert(vertex.name.clone());
+            }
+        }
+        Ok(loose)
+    }
+
+    // Root conditions are conjunctions and disjunctions of placement literals.
+    fn evaluate(&self, expression: &str, values: &BTreeMap<String, bool>) -> Result<bool> {
+        let tokens: Vec<String> = expression
+            .replace('(', " ( ")
+            .replace(')', " ) ")
+            .split_whitespace()
+            .map(str::to_string)
+            .collect();
+        fn term(tokens: &[String], at: &mut usize, values: &BTreeMap<String, bool>) -> Result<bool> {
+            let token = tokens.get(*at).ok_or_else(|| anyhow!("root condition ends early"))?.clone();
+            *at += 1;
+            if token != "(" {
+                return match token.as_str() {
+                    "true" => Ok(true),
+                    "false" => Ok(false),
+                    name => values.get(name).copied().ok_or_else(|| anyhow!("root condition names {name}")),
+                };
+            }
+            let operator = tokens.get(*at).ok_or_else(|| anyhow!("root condition ends early"))?.clone();
+            *at += 1;
+            let mut arguments = Vec::new();
+            while tokens.get(*at).map(String::as_str) != Some(")") {
+                arguments.push(term(tokens, at, values)?);
+            }
+            *at += 1;
+            match operator.as_str() {
+                "and" => Ok(arguments.iter().all(|a| *a)),
+                "or" => Ok(arguments.iter().any(|a| *a)),
+                "not" if arguments.len() == 1 => Ok(!arguments[0]),
+                other => bail!("root condition uses {other}"),
+            }
+        }
+        let mut at = 0;
+        term(&tokens, &mut at, values)
     }
 
     pub fn plan(&self, values: &BTreeMap<String, bool>) -> Result<Plan> {
@@ -884,7 +1245,11 @@ impl<'a> Problem<'a> {
                 plan.nodes.push(Node { n, index: node, net: self.nets[net].clone(), contact_rows });
             }
         }
+        let loose = self.loose_pieces(values)?;
         let net_at = |prefix: &str, column: usize, row: usize| -> Result<Option<String>> {
+            if loose.contains(&format!("{prefix}_{column}_{row}")) {
+                return Ok(None);
+            }
             let mut found = None;
             for net in 0..self.nets.len() {
                 if value(format!("{prefix}_{column}_{row}_{net}"))? {
@@ -898,10 +1263,11 @@ impl<'a> Problem<'a> {
                 if let Some(net) = net_at("m", slot, row)? {
                     plan.metal1.push(Vertex { column: slot, row, net });
                 }
-                if value(format!("h_{slot}_{row}"))? {
+                let kept = !loose.contains(&format!("m_{slot}_{row}"));
+                if kept && value(format!("h_{slot}_{row}"))? {
                     plan.metal1_right.push(Edge { column: slot, row });
                 }
-                if value(format!("v_{slot}_{row}"))? {
+                if kept && value(format!("v_{slot}_{row}"))? {
                     plan.metal1_up.push(Edge { column: slot, row });
                 }
             }
@@ -917,17 +1283,21 @@ impl<'a> Problem<'a> {
                 if let Some(net) = net_at("q", gate, row)? {
                     plan.poly.push(Vertex { column: gate, row, net });
                 }
-                if let Some(net) = net_at("x", gate, row)? {
-                    plan.metal2.push(Vertex { column: gate, row, net });
-                }
-                for (prefix, list) in [
-                    ("qv", &mut plan.poly_up),
-                    ("k", &mut plan.gate_contacts),
-                    ("xv", &mut plan.metal2_up),
-                    ("y", &mut plan.vias),
-                ] {
-                    if value(format!("{prefix}_{gate}_{row}"))? {
+                for (prefix, list) in [("qv", &mut plan.poly_up), ("k", &mut plan.gate_contacts)] {
+                    if !loose.contains(&format!("q_{gate}_{row}")) && value(format!("{prefix}_{gate}_{row}"))? {
                         list.push(Edge { column: gate, row });
+                    }
+                }
+            }
+        }
+        for column in 0..=self.gates {
+            for row in 0..self.rows {
+                if let Some(net) = net_at("x", column, row)? {
+                    plan.metal2.push(Vertex { column, row, net });
+                }
+                for (prefix, list) in [("xv", &mut plan.metal2_up), ("y", &mut plan.vias)] {
+                    if !loose.contains(&format!("x_{column}_{row}")) && value(format!("{prefix}_{column}_{row}"))? {
+                        list.push(Edge { column, row });
                     }
                 }
             }
@@ -967,6 +1337,8 @@ pub enum Answer {
     Unsat,
 }
 
+pub const CUT_ROUNDS: usize = 400;
+
 pub fn solver_path() -> Result<PathBuf> {
     if let Ok(path) = std::env::var("EMITCELLS_Z3") {
         if !path.is_empty() {
@@ -980,17 +1352,8 @@ pub fn solver_path() -> Result<PathBuf> {
     bail!("no z3 binary: set EMITCELLS_Z3 or run make to install build/venv")
 }
 
-pub fn parse_answer(cell: &str, output: &str) -> Result<Answer> {
-    let mut lines = output.lines();
-    let first = lines.next().unwrap_or("").trim();
-    match first {
-        "unsat" => return Ok(Answer::Unsat),
-        "sat" => {}
-        "unknown" => bail!("{cell}: z3 answered unknown (resource limit or incomplete search)"),
-        other => bail!("{cell}: z3 gave no answer: {}", if other.is_empty() { "empty output" } else { other }),
-    }
-    let rest: String = lines.collect::<Vec<_>>().join(" ");
-    let tokens: Vec<&str> = rest
+pub fn parse_values(cell: &str, text: &str) -> Result<BTreeMap<String, bool>> {
+    let tokens: Vec<&str> = text
         .split(|c: char| c == '(' || c == ')' || c.is_whitespace())
         .filter(|token| !token.is_empty())
         .collect();
@@ -1006,31 +1369,105 @@ pub fn parse_answer(cell: &str, output: &str) -> Result<Answer> {
         };
         values.insert(pair[0].to_string(), value);
     }
-    Ok(Answer::Sat(values))
+    Ok(values)
 }
 
-pub fn solve(text: &str, file: &Path, cell: &str) -> Result<(Answer, f64)> {
-    std::fs::write(file, text).with_context(|| format!("writing {}", file.display()))?;
-    let solver = solver_path()?;
-    let start = Instant::now();
-    let output = Command::new(&solver)
-        .arg("-smt2")
-        .arg(file)
-        .output()
-        .with_context(|| format!("running {}", solver.display()))?;
-    let seconds = start.elapsed().as_secs_f64();
-    let stdout = String::from_utf8_lossy(&output.stdout);
-    let answer = parse_answer(cell, &stdout)?;
-    if !output.status.success() && !matches!(answer, Answer::Unsat) {
-        bail!("{cell}: z3 exited with {}", output.status);
+// One z3 process holds a width's problem while cuts are added to it.
+struct Session {
+    child:      Child,
+    input:      ChildStdin,
+    output:     BufReader<ChildStdout>,
+    transcript: String,
+    cell:       String,
+}
+
+impl Session {
+    fn start(cell: &str) -> Result<Session> {
+        let solver = solver_path()?;
+        let mut child = Command::new(&solver)
+            .arg("-in")
+            .arg("-smt2")
+            .stdin(Stdio::piped())
+            .stdout(Stdio::piped())
+            .stderr(Stdio::null())
+            .spawn()
+            .with_context(|| format!("running {}", solver.display()))?;
+        let input = child.stdin.take().ok_or_else(|| anyhow!("z3 has no input pipe"))?;
+        let output = BufReader::new(child.stdout.take().ok_or_else(|| anyhow!("z3 has no output pipe"))?);
+        Ok(Session { child, input, output, transcript: String::new(), cell: cell.to_string() })
     }
-    Ok((answer, seconds))
+
+    fn send(&mut self, text: &str) -> Result<()> {
+        self.transcript.push_str(text);
+        self.input.write_all(text.as_bytes()).with_context(|| format!("{}: z3 stopped reading", self.cell))?;
+        self.input.flush()?;
+        Ok(())
+    }
+
+    fn line(&mut self) -> Result<String> {
+        let mut line = String::new();
+        let count = self.output.read_line(&mut line)?;
+        if count == 0 {
+            bail!("{}: z3 ended without an answer", self.cell);
+        }
+        Ok(line.trim().to_string())
+    }
+
+    fn check(&mut self) -> Result<bool> {
+        self.send("(check-sat)\n")?;
+        let answer = self.line()?;
+        match answer.as_str() {
+            "sat" => Ok(true),
+            "unsat" => Ok(false),
+            "unknown" => bail!("{}: z3 answered unknown (resource limit or incomplete search)", self.cell),
+            other => bail!("{}: z3 gave no answer: {other}", self.cell),
+        }
+    }
+
+    fn values(&mut self, names: &[String]) -> Result<BTreeMap<String, bool>> {
+        self.send(&format!("(get-value ({}))\n", names.join(" ")))?;
+        let mut text = String::new();
+        let mut depth = 0i64;
+        loop {
+            let line = self.line()?;
+            if line.starts_with("(error") {
+                bail!("{}: z3 refused the model query: {line}", self.cell);
+            }
+            depth += line.matches('(').count() as i64 - line.matches(')').count() as i64;
+            text.push_str(&line);
+            text.push(' ');
+            if depth <= 0 {
+                break;
+            }
+        }
+        parse_values(&self.cell, &text)
+    }
+
+    fn finish(mut self, file: &Path) -> Result<()> {
+        let _ = self.send("(exit)\n");
+        let _ = self.child.wait();
+        std::fs::write(file, &self.transcript).with_context(|| format!("writing {}", file.display()))
+    }
+}
+
+fn run_query(problem: &Problem, text: &str, names: &[String], file: &Path) -> Result<(Option<BTreeMap<String, bool>>, f64)> {
+    let start = Instant::now();
+    let mut session = Session::start(&problem.cell)?;
+    session.send(text)?;
+    let outcome = if session.check()? { Some(session.values(names)?) } else { None };
+    session.finish(file)?;
+    Ok((outcome, start.elapsed().as_secs_f64()))
 }
 
 // ----------------------------------------------------------------------
 // Width search
 // ----------------------------------------------------------------------
 
+pub const PLACEMENT_TRIES: usize = 6;
+
+// Placement is solved first, with the most shared gate columns, and routing
+// then on that placement. A placement that cannot be routed is forbidden and
+// the next one tried, up to a fixed count at each width.
 pub fn place(grid: &Grid, cell: &Subckt, folder: &Path) -> Result<Plan> {
     std::fs::create_dir_all(folder)?;
     let queries = folder.join(&cell.name);
@@ -1044,21 +1481,49 @@ pub fn place(grid: &Grid, cell: &Subckt, folder: &Path) -> Result<Plan> {
     let mut history = Vec::new();
     for sites in lower..=2 * lower {
         let problem = Problem::new(grid, cell, sites)?;
-        let file = queries.join(format!("sites_{sites:02}.smt2"));
-        let (answer, seconds) = solve(&problem.full_text(), &file, &cell.name)?;
-        let name = file.display().to_string();
-        match answer {
-            Answer::Unsat => {
-                eprintln!("{}: {sites} sites unsat ({seconds:.1} s)", cell.name);
-                history.push(Query { sites, answer: "unsat".into(), seconds, file: name });
+        let mut forbidden: Vec<String> = Vec::new();
+        for attempt in 1..=PLACEMENT_TRIES {
+            let mut text = problem.placement_text.clone();
+            for clause in &forbidden {
+                text.push_str(&format!("(assert (not (and {clause})))\n"));
             }
-            Answer::Sat(values) => {
-                eprintln!("{}: {sites} sites sat ({seconds:.1} s)", cell.name);
-                history.push(Query { sites, answer: "sat".into(), seconds, file: name });
-                let mut plan = problem.plan(&values)?;
-                plan.lower_bound = lower;
-                plan.queries = history;
-                return Ok(plan);
+            text.push_str(&problem.placement_objective());
+            let file = queries.join(format!("sites_{sites:02}_placement_{attempt}.smt2"));
+            let (outcome, seconds) = run_query(&problem, &text, &problem.placement_names(), &file)?;
+            let name = file.display().to_string();
+            let Some(placement) = outcome else {
+                eprintln!("{}: {sites} sites, placement {attempt} unsat ({seconds:.1} s)", cell.name);
+                history.push(Query { sites, answer: "placement unsat".into(), seconds, rounds: attempt, file: name });
+                break;
+            };
+            history.push(Query { sites, answer: "placement sat".into(), seconds, rounds: attempt, file: name });
+            let literals = problem.placement_literals(&placement)?;
+
+            let mut text = problem.text.clone();
+            for literal in &literals {
+                text.push_str(&format!("(assert {literal})\n"));
+            }
+            let file = queries.join(format!("sites_{sites:02}_routing_{attempt}.smt2"));
+            let (outcome, seconds) = run_query(&problem, &text, &problem.query_names(), &file)?;
+            let name = file.display().to_string();
+            match outcome {
+                None => {
+                    eprintln!("{}: {sites} sites, routing {attempt} unsat ({seconds:.1} s)", cell.name);
+                    history.push(Query { sites, answer: "routing unsat".into(), seconds, rounds: attempt, file: name });
+                    forbidden.push(literals.join(" "));
+                }
+                Some(values) => {
+                    eprintln!("{}: {sites} sites, routing {attempt} sat ({seconds:.1} s)", cell.name);
+                    history.push(Query { sites, answer: "routing sat".into(), seconds, rounds: attempt, file: name });
+                    let cuts = problem.cuts(&values)?;
+                    if !cuts.is_empty() {
+                        bail!("{}: the solver's routing leaves {} pieces unconnected", cell.name, cuts.len());
+                    }
+                    let mut plan = problem.plan(&values)?;
+                    plan.lower_bound = lower;
+                    plan.queries = history;
+                    return Ok(plan);
+                }
             }
         }
     }

@@ -52,10 +52,12 @@ pub struct Query {
     pub sites:   i64,
     pub answer:  String,
     pub seconds: f64,
+    pub rounds:  usize,
     pub file:    String,
 }
 
-// Metal1 columns are slots, poly and Metal2 columns are gate slots.
+// Metal1 columns are slots, poly columns gate slots and Metal2 columns
+// diffusion slots.
 #[derive(Clone, Debug, Default, PartialEq, Serialize, Deserialize)]
 pub struct Plan {
     pub cell:         String,

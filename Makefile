@@ -1,0 +1,79 @@
+# ======================================================================
+# Makefile    EmitCells build, test and sign-off
+# ======================================================================
+
+CELLS       := ltcff_neg_1
+BUILD       := build
+PYTHON      ?= python3
+
+# Relative paths keep the fault copies that signoff makes self-contained.
+export CARGO_TARGET_DIR := $(BUILD)/target
+export EMITCELLS_Z3     := $(BUILD)/venv/bin/z3
+
+EMITCELLS   := $(BUILD)/target/release/emitcells
+EXPECT_ltcff_neg_1 := 16 4
+
+GDS         := $(CELLS:%=$(BUILD)/gds/%.gds)
+PLANS       := $(CELLS:%=$(BUILD)/plan/%.toml)
+CHECKS      := $(CELLS:%=$(BUILD)/check/%.txt)
+
+.PHONY: all gds check views test signoff clean
+.DELETE_ON_ERROR:
+
+all: check gds
+
+# ----------------------------------------------------------------------
+# Tools
+# ----------------------------------------------------------------------
+
+$(EMITCELLS): Cargo.toml Cargo.lock $(wildcard src/*.rs)
+	cargo build --release --locked
+	touch $@
+
+$(EMITCELLS_Z3): requirements.txt
+	$(PYTHON) -m venv $(BUILD)/venv
+	$(BUILD)/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------
+# Stages
+# ----------------------------------------------------------------------
+
+$(BUILD)/rules.toml: $(EMITCELLS)
+	$(EMITCELLS) rules --out $@
+
+$(BUILD)/template.toml: $(EMITCELLS)
+	$(EMITCELLS) template --out $@
+
+$(BUILD)/check/%.txt: cells/%.cdl $(EMITCELLS)
+	$(EMITCELLS) check $< --expect $(EXPECT_$*)
+
+$(BUILD)/plan/%.toml: cells/%.cdl $(BUILD)/rules.toml $(BUILD)/template.toml $(EMITCELLS_Z3) $(EMITCELLS)
+	$(EMITCELLS) place $< --out $(BUILD)/plan
+
+$(BUILD)/gds/%.gds: $(BUILD)/plan/%.toml $(EMITCELLS)
+	$(EMITCELLS) draw $* --plan $(BUILD)/plan --gds $(BUILD)/gds --lef $(BUILD)/lef
+
+check: $(CHECKS)
+
+gds: $(GDS)
+
+# Committed LEF views are refreshed only on request, so sign-off can
+# compare them with a fresh build.
+views: gds
+	mkdir -p lef
+	cp $(CELLS:%=$(BUILD)/lef/%.lef) lef/
+
+# ----------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------
+
+test: all
+	cargo test --release --locked
+	signoff run signoff/emitcells.toml
+
+signoff: all
+	signoff run signoff/emitcells.toml
+
+clean:
+	rm -rf $(BUILD)/gds $(BUILD)/lef $(BUILD)/plan $(BUILD)/check $(BUILD)/signoff

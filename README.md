@@ -1,0 +1,68 @@
+# EmitCells
+
+## 1. Overview
+
+EmitCells is a small library of single-phase, low-clock-power flip-flops for IHP SG13G2 together with the Rust generator that draws them. The generator, `emitcells`, reads a transistor netlist written in CDL and the rule values from the kit's own DRC decks, and writes each cell as GDS and LEF. Liberty, Verilog models and datasheets will follow from the extracted layout. The cells are drawn to the row height, rails and edge profile measured from `sg13g2_stdcell`, so they sit in its rows and abut its cells.
+
+## 2. Cells
+
+Release 1 holds three falling-edge D flip-flops. Only the first is built so far.
+
+| cell          | function                                          | devices | clock devices | state     |
+|---------------|---------------------------------------------------|---------|---------------|-----------|
+| `ltcff_neg_1` | low transistor count flip-flop                    | 16      | 4             | built     |
+| `ulpff_neg_1` | flip-flop whose node A1 holds while D and Q are 1 | 22      | 4             | not built |
+| `tgff_neg_1`  | transmission-gate master-slave reference          | 24      | 12            | not built |
+
+Every cell has the ports `CLK`, `D`, `Q`, `VDD` and `VSS`, and captures data on the falling edge of `CLK`. The schematics are in `cells/`, and `emitcells check` recounts their devices and clock devices against the table above.
+
+## 3. Stages
+
+Data flows one way, from the kit and the schematic to the views, as EmitCells Architecture, Section 1, sets out. The first five stages exist now. Extraction belongs to the sign-off command, and the last four are not written yet.
+
+| stage        | input                            | output                                         | tool                      | state     |
+|--------------|----------------------------------|------------------------------------------------|---------------------------|-----------|
+| rules        | kit KLayout DRC decks and values | `build/rules.toml`                             | `emitcells rules`         | built     |
+| template     | kit cell GDS and LEF             | `build/template.toml`                          | `emitcells template`      | built     |
+| check        | `cells/<cell>.cdl`               | device counts, static check report             | `emitcells check`         | built     |
+| place        | netlist, rules, template         | `build/plan/<cell>.toml`                       | `emitcells place` with z3 | built     |
+| draw         | plan, rules, template            | `build/gds/<cell>.gds`, `build/lef/<cell>.lef` | `emitcells draw`          | built     |
+| extract      | GDS and CDL                      | `build/extracted/<cell>.spice`                 | `signoff extract`         | signoff's |
+| characterise | extracted netlist, kit models    | `build/lib/emitcells_<corner>.lib`             | `emitcells characterise`  | not yet   |
+| verilog      | Liberty                          | `build/verilog/<cell>.v`                       | `emitcells verilog`       | not yet   |
+| block        | Liberty, LEF, GDS and RTL        | routed demonstrator block                      | OpenROAD-flow-scripts     | not yet   |
+| datasheet    | Liberty and sign-off report      | `doc/datasheets/<cell>.md`                     | `emitcells datasheet`     | not yet   |
+
+## 4. Set-up
+
+Set `PDK_ROOT` to the folder that holds `ihp-sg13g2`, then run the two commands below from the repository's root.
+
+```
+make
+make test
+```
+
+`make` builds every cell and view. `make test` runs every test and then the sign-off. CI runs `.ci/run` on a fresh clone, which installs what the build needs, runs the same two steps, prints the pending list and prints the time and counted runs of each step.
+
+## 5. Tools
+
+The project needs the following tools on the machine.
+
+| tool               | used for                                                                                |
+|--------------------|-----------------------------------------------------------------------------------------|
+| Rust with cargo    | building `emitcells`, with crates from crates.io at the versions locked in `Cargo.lock` |
+| Python 3 with venv | `build/venv`, into which the build installs the pinned `z3-solver` from PyPI            |
+| IHP SG13G2 kit     | rule decks, kit cells and device models, found under `PDK_ROOT`                         |
+| ngspice            | the tests that simulate a netlist                                                       |
+| make and patch     | the build, and the fault patches that the sign-off plants                               |
+| `signoff`          | the project's sign-off                                                                  |
+
+`emitcells place` writes each solver query as SMT-LIB2 text and calls the z3 binary of `build/venv`, so the solver's version is the one pinned in `requirements.txt` and not whatever z3 the machine has.
+
+`signoff` is the machine's sign-off command, and the project uses it as its sign-off through `signoff run signoff/emitcells.toml`. Only `SIGNOFF PASS` on its last line counts as signed off. Every item that is not met yet stands in `signoff/pending`, one row each with its reason.
+
+## 6. Views
+
+GDS and LEF are written directly with the `gds21` and `lef21` crates, and the generator uses no KLayout database fallback (`klayout.db`).
+
+The LEF views in `lef/` are committed, and `make views` refreshes them from a fresh build. `make test` builds every view before the sign-off, which compares each committed LEF with the one just built, so a committed view that was not refreshed fails.
