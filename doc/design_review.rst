@@ -133,3 +133,77 @@ severity, the fix, and the test or run that covers it.
        Metal1 to Metal5.
      - Not built yet. The demonstrator block and its routed check are not
        written.
+
+3. Cases from the second review
+===============================
+
+A second reading of the plan raised three cases. None of the parts they
+touch is built yet, so none was simulated here. Each case stands as a row
+of ``signoff/pending`` and its rule is written below for the part that will
+carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Case
+     - Rule for the part
+     - State
+   * - S1
+     - The capture pattern moves D only a setup time before a falling edge,
+       so D equals Q at every rising edge. A slow rising CLK with D changed
+       while CLK was low can let A1 rise before N1 wins and move Q on the
+       wrong edge. Stronger P1 and P2 and a weaker P5 widen this window.
+     - ``capture.sp`` changes D both ways while CLK is low, raises CLK at
+       the slowest allowed slew, and counts any change of Q at a rising
+       edge as a failure. The sizing study judges its candidates on these
+       cycles too.
+     - Not built yet. Listed as ``emitcells:case:capture_rising_edge``.
+   * - S2
+     - The secondary latch feeds back from the loaded Q pin, so a short
+       CLK low phase at a large load can lose a captured value that a
+       light-load width measurement would pass.
+     - The minimum CLK-low width is measured with Q at its largest
+       permitted load, for both captured values, and the worst result is
+       written to Liberty.
+     - Not built yet. Listed as ``emitcells:case:pulse_width_load``.
+   * - S3
+     - The capture rows of the specification give only failure counts over
+       20 samples, without the setup time, the injected charge or a margin
+       row. A weak cell can pass 20 samples most of the time.
+     - The specification states the setup time and the charge for each
+       supply, and a row for each flip-flop judges the margin as mean less
+       three sigma. The specification is locked, so this is a request to
+       its owner.
+     - Not built yet. Listed as ``emitcells:case:capture_limits``.
+
+4. Generator choices
+====================
+
+Building the placer and router showed where the model of EmitCells
+Architecture, Section 6, had to be narrowed to stay decidable within a
+resource count. The choices are listed here with their effect.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Choice
+     - Effect
+   * - Columns on one pitch, half the contacted gate pitch, set by Cnt.a,
+       Cnt.f and Gat.a
+     - Every contacted spacing sits at its rule value and a changed Cnt.f
+       moves every column. Uncontacted diffusion between gates keeps the
+       contacted pitch, so no x compaction below it is done.
+   * - Metal1 row pitch set by a Via1 pad and M1.b
+     - A via needs no rule about its diagonal neighbours. Seven rows fit
+       between the rails.
+   * - Placement solved first, then routing on that placement
+     - Each routing query is small enough to decide. A width is refuted only
+       for the placements tried there, unless the placement query itself is
+       unsat, which refutes the width outright.
+   * - Connectivity as one path from each terminal to its net's root
+     - The path is held by edge counts at each vertex, with no ordering
+       variables. Level variables over the whole graph left queries
+       undecided.

@@ -186,6 +186,15 @@ pub fn build(grid: &Grid, plan: &Plan) -> Result<Layout> {
             net,
         );
     }
+    for edge in &plan.poly_right {
+        let net = poly_net.get(&(edge.column, edge.row)).copied();
+        let half = grid.gate_length / 2;
+        layout.add(
+            Layer::GatPoly,
+            Rect::new(x(2 * edge.column + 1), y(edge.row) - half, x(2 * edge.column + 3), y(edge.row) + half),
+            net,
+        );
+    }
     for contact in &plan.gate_contacts {
         let net = poly_net.get(&(contact.column, contact.row)).copied();
         let centre = x(2 * contact.column + 1);
@@ -241,12 +250,12 @@ pub fn build(grid: &Grid, plan: &Plan) -> Result<Layout> {
         plan.metal2.iter().map(|vertex| ((vertex.column, vertex.row), vertex.net.as_str())).collect();
     for via in &plan.vias {
         let net = metal2_net.get(&(via.column, via.row)).copied();
-        let centre = x(2 * via.column);
+        let centre = x(via.column);
         layout.add(Layer::Via1, Rect::around(centre, y(via.row), grid.via1, grid.via1), net);
         layout.add(Layer::Metal1, Rect::around(centre, y(via.row), grid.via1_pad_x, grid.via1_pad_y), net);
     }
     for vertex in &plan.metal2 {
-        let centre = x(2 * vertex.column);
+        let centre = x(vertex.column);
         layout.add(
             Layer::Metal2,
             Rect::around(centre, y(vertex.row), grid.metal2_width, 2 * grid.metal2_reach),
@@ -255,7 +264,7 @@ pub fn build(grid: &Grid, plan: &Plan) -> Result<Layout> {
     }
     for edge in &plan.metal2_up {
         let net = metal2_net.get(&(edge.column, edge.row)).copied();
-        let centre = x(2 * edge.column);
+        let centre = x(edge.column);
         layout.add(
             Layer::Metal2,
             Rect::new(centre - grid.metal2_width / 2, y(edge.row), centre + grid.metal2_width / 2, y(edge.row + 1)),

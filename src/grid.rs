@@ -334,6 +334,23 @@ impl Grid {
             .collect()
     }
 
+    // Rows where another net's poly would meet this gate's end cap
+    pub fn capped_rows(&self, n: bool, width: i64) -> Vec<usize> {
+        let reach = self.poly_endcap + self.poly_space + self.gate_length / 2;
+        self.rows
+            .iter()
+            .enumerate()
+            .filter(|(_, y)| {
+                if n {
+                    **y < self.n_top(width) + reach
+                } else {
+                    **y > self.p_bottom(width) - reach
+                }
+            })
+            .map(|(row, _)| row)
+            .collect()
+    }
+
     // Rows too near this device's diffusion for other poly or a gate contact
     pub fn guarded_rows(&self, n: bool, width: i64) -> Vec<usize> {
         self.rows

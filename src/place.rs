@@ -69,6 +69,7 @@ pub struct Problem<'a> {
     graph:      Graph,
     pub text:   String,
     placement_text: String,
+    pub base_text: String,
 }
 
 #[derive(Clone, Debug, Default)]
@@ -201,6 +202,7 @@ impl<'a> Problem<'a> {
             graph: Graph::default(),
             text: String::new(),
             placement_text: String::new(),
+            base_text: String::new(),
         };
         problem.find_candidates();
         problem.write();
@@ -479,18 +481,42 @@ impl<'a> Problem<'a> {
                 at_most_one(&mut out, &names);
                 writeln!(out, "(define-fun qu_{gate}_{row} () Bool {})", or(&names)).unwrap();
                 bools(&mut out, format!("qv_{gate}_{row}"));
+                bools(&mut out, format!("qh_{gate}_{row}"));
                 bools(&mut out, format!("k_{gate}_{row}"));
             }
         }
+        let mut jumpers = Vec::new();
         for gate in 0..gates {
             for row in 0..rows {
+                // Poly lines of two nets one row apart clear Gat.b, but a
+                // gate contact pad beside either does not.
                 if row + 1 < rows {
                     let same: Vec<String> =
                         (0..nets).map(|net| format!("(= q_{gate}_{row}_{net} q_{gate}_{}_{net})", row + 1)).collect();
                     assert(&mut out, format!("(=> qv_{gate}_{row} (and qu_{gate}_{row} {}))", and(&same)));
-                    assert(&mut out, format!("(=> (and qu_{gate}_{row} qu_{gate}_{}) qv_{gate}_{row})", row + 1));
+                    assert(
+                        &mut out,
+                        format!(
+                            "(=> (and qu_{gate}_{row} qu_{gate}_{next} (not {same})) (not (or k_{gate}_{row} k_{gate}_{next})))",
+                            next = row + 1,
+                            same = and(&same)
+                        ),
+                    );
                 } else {
                     assert(&mut out, format!("(not qv_{gate}_{row})"));
+                }
+
+                // Poly jumpers run across the band between the strips only.
+                if gate + 1 < gates {
+                    let same: Vec<String> =
+                        (0..nets).map(|net| format!("(= q_{gate}_{row}_{net} q_{}_{row}_{net})", gate + 1)).collect();
+                    let next = gate + 1;
+                    jumpers.push(format!(
+                        "(=> qh_{gate}_{row} (and qu_{gate}_{row} {} (not gr_n_{gate}_{row}) (not gr_p_{gate}_{row}) (not gr_n_{next}_{row}) (not gr_p_{next}_{row}) (not fr_{gate}_{row}) (not fr_{next}_{row})))",
+                        and(&same)
+                    ));
+                } else {
+                    jumpers.push(format!("(not qh_{gate}_{row})"));
                 }
             }
             for n in [true, false] {
@@ -512,6 +538,28 @@ impl<'a> Problem<'a> {
                         .collect();
                     assert(&mut out, format!("(=> (and qu_{gate}_{row} gr_{s}_{gate}_{row}) {})", or(&owners)));
                 }
+            }
+            let mut foreign = Vec::new();
+            for row in 0..rows {
+                let near: Vec<String> = self
+                    .devices
+                    .iter()
+                    .enumerate()
+                    .filter(|(_, device)| grid.capped_rows(device.n, device.width).contains(&row))
+                    .map(|(d, _)| format!("p_{d}_{gate}"))
+                    .collect();
+                writeln!(out, "(define-fun fr_{gate}_{row} () Bool {})", or(&near)).unwrap();
+                let owners: Vec<String> = self
+                    .devices
+                    .iter()
+                    .enumerate()
+                    .filter(|(_, device)| grid.capped_rows(device.n, device.width).contains(&row))
+                    .map(|(d, device)| format!("(and p_{d}_{gate} q_{gate}_{row}_{})", device.gate))
+                    .collect();
+                foreign.push(format!("(=> (and qu_{gate}_{row} fr_{gate}_{row}) {})", or(&owners)));
+            }
+            for rule in foreign {
+                assert(&mut out, rule);
             }
             for (d, device) in self.devices.iter().enumerate() {
                 let own = grid.own_rows(device.n, device.width);
@@ -541,12 +589,16 @@ impl<'a> Problem<'a> {
             }
         }
 
+        for rule in jumpers {
+            assert(&mut out, rule);
+        }
+
         // Metal2 and Via1
         writeln!(out, "\n; metal2").unwrap();
-        // Metal2 runs over diffusion columns, whose diagonal neighbours are
-        // gate columns and mostly free for the via's Metal1 pad.
-        for gate in 0..=gates {
-            let slot = 2 * gate;
+        // Metal2 may run over any slot. Jumpers on neighbouring slots keep
+        // two rows apart to clear M2.b.
+        for gate in 0..slots {
+            let slot = gate;
             for row in 0..rows {
                 let names: Vec<String> = (0..nets).map(|net| format!("x_{gate}_{row}_{net}")).collect();
                 for name in &names {
@@ -623,6 +675,14 @@ impl<'a> Problem<'a> {
             }
         }
 
+        for slot in 0..slots.saturating_sub(1) {
+            for row in 0..rows {
+                for other in row.saturating_sub(1)..=(row + 1).min(rows - 1) {
+                    assert(&mut out, format!("(not (and xu_{slot}_{row} xu_{}_{other}))", slot + 1));
+                }
+            }
+        }
+
         // Pins
         writeln!(out, "\n; pins").unwrap();
         let blocking = grid.metal2_width + grid.metal2_space;
@@ -640,8 +700,8 @@ impl<'a> Problem<'a> {
                 }
                 // Keep the Metal2 track clear beside the pin so the block
                 // router can land and leave upwards.
-                for gate in 0..=gates {
-                    if (grid.slot_x(2 * gate) - candidate.track).abs() < blocking {
+                for gate in 0..slots {
+                    if (grid.slot_x(gate) - candidate.track).abs() < blocking {
                         for row in candidate.first.saturating_sub(1)..=(candidate.last + 1).min(rows - 1) {
                             terms.push(format!("(not xu_{gate}_{row})"));
                         }
@@ -711,6 +771,7 @@ impl<'a> Problem<'a> {
         }
 
         self.build_graph();
+        self.base_text = out.clone();
         self.write_trees(&mut out);
         self.text = out;
     }
@@ -760,7 +821,7 @@ impl<'a> Problem<'a> {
     }
 
     // Columns whose n and p devices share a gate net need no gate wiring.
-    fn placement_objective(&self) -> String {
+    fn shared_columns(&self) -> Vec<String> {
         let mut terms = Vec::new();
         for gate in 0..self.gates {
             let mut pairs = Vec::new();
@@ -772,14 +833,70 @@ impl<'a> Problem<'a> {
                 }
             }
             if !pairs.is_empty() {
-                terms.push(format!("(ite (or {}) 1 0)", pairs.join(" ")));
+                terms.push(format!("(or {})", pairs.join(" ")));
             }
         }
-        let mut text = String::new();
-        if !terms.is_empty() {
-            text.push_str(&format!("(maximize (+ 0 {}))\n", terms.join(" ")));
-        }
+        terms
+    }
 
+    fn count_shared(&self, values: &BTreeMap<String, bool>) -> Result<usize> {
+        let mut count = 0;
+        for term in self.shared_columns() {
+            if self.evaluate(&term, values)? {
+                count += 1;
+            }
+        }
+        Ok(count)
+    }
+
+    // Mirror images route alike, so the first device keeps to the left half.
+    fn mirror_text(&self) -> String {
+        let last = self.gates.saturating_sub(1);
+        let right: Vec<String> = (0..self.gates).filter(|gate| 2 * gate > last).map(|gate| format!("(not p_0_{gate})")).collect();
+        if right.is_empty() {
+            String::new()
+        } else {
+            format!("(assert (and {}))\n", right.join(" "))
+        }
+    }
+
+    // At least the given shared columns, and no signal net wider than
+    // the given number of gate columns from its first terminal to its last
+    fn placement_bounds(&self, shared: usize, span: usize) -> String {
+        let terms = self.shared_columns();
+        let mut text = String::new();
+        if shared > 0 {
+            text.push_str(&format!("(assert ((_ at-least {shared}) {}))\n", terms.join(" ")));
+        }
+        for net in 0..self.nets.len() {
+            if net == self.vss || net == self.vdd {
+                continue;
+            }
+            let members: Vec<usize> = (0..self.devices.len())
+                .filter(|d| {
+                    let device = &self.devices[*d];
+                    device.gate == net || device.drain == net || device.source == net
+                })
+                .collect();
+            if members.len() < 2 {
+                continue;
+            }
+            for gate in 0..self.gates {
+                let here: Vec<String> = members.iter().map(|d| format!("p_{d}_{gate}")).collect();
+                let before = if gate == 0 { "false".to_string() } else { format!("sl_{net}_{}", gate - 1) };
+                text.push_str(&format!("(define-fun sl_{net}_{gate} () Bool (or {before} {}))\n", here.join(" ")));
+            }
+            for gate in (0..self.gates).rev() {
+                let here: Vec<String> = members.iter().map(|d| format!("p_{d}_{gate}")).collect();
+                let after = if gate + 1 == self.gates { "false".to_string() } else { format!("sr_{net}_{}", gate + 1) };
+                text.push_str(&format!("(define-fun sr_{net}_{gate} () Bool (or {after} {}))\n", here.join(" ")));
+            }
+            for gate in 0..self.gates {
+                if gate + span + 1 < self.gates {
+                    text.push_str(&format!("(assert (not (and sl_{net}_{gate} sr_{net}_{})))\n", gate + span + 1));
+                }
+            }
+        }
         text
     }
 
@@ -792,6 +909,215 @@ impl<'a> Problem<'a> {
             }
         }
         names
+    }
+
+    // With the placement fixed, a net may only use columns near its own
+    // terminals. This keeps each routing query small.
+    fn net_windows(&self, values: &BTreeMap<String, bool>) -> Result<Vec<String>> {
+        let mut low = vec![usize::MAX; self.nets.len()];
+        let mut high = vec![0usize; self.nets.len()];
+        for (d, device) in self.devices.iter().enumerate() {
+            let gate = (0..self.gates)
+                .find(|gate| values.get(&format!("p_{d}_{gate}")).copied().unwrap_or(false))
+                .ok_or_else(|| anyhow!("{}: device {} has no column", self.cell, device.name))?;
+            for (net, slot) in [(device.gate, 2 * gate + 1), (device.drain, 2 * gate), (device.source, 2 * gate + 2)] {
+                low[net] = low[net].min(slot.saturating_sub(1));
+                high[net] = high[net].max(slot + 1);
+            }
+        }
+        let mut limits = Vec::new();
+        for net in 0..self.nets.len() {
+            if net == self.vss || net == self.vdd {
+                continue;
+            }
+            let first = low[net].saturating_sub(NET_MARGIN);
+            let last = high[net] + NET_MARGIN;
+            for slot in (0..self.slots).filter(|slot| *slot < first || *slot > last) {
+                for row in 0..self.rows {
+                    limits.push(format!("(assert (not m_{slot}_{row}_{net}))"));
+                    limits.push(format!("(assert (not x_{slot}_{row}_{net}))"));
+                    if slot % 2 == 1 {
+                        limits.push(format!("(assert (not q_{}_{row}_{net}))", slot / 2));
+                    }
+                }
+            }
+        }
+        Ok(limits)
+    }
+
+    fn mirror(&self, literals: &[String]) -> Vec<String> {
+        let last = self.gates.saturating_sub(1);
+        literals
+            .iter()
+            .map(|literal| match literal.rsplit_once('_') {
+                Some((head, gate)) if literal.starts_with("p_") => {
+                    format!("{head}_{}", last - gate.parse::<usize>().unwrap_or(0))
+                }
+                _ => literal.clone(),
+            })
+            .collect()
+    }
+
+    // Slot of a graph vertex, for the net windows
+    fn vertex_slot(name: &str) -> Option<usize> {
+        let parts: Vec<&str> = name.split('_').collect();
+        match parts.as_slice() {
+            ["m", slot, _] => slot.parse().ok(),
+            ["q", gate, _] => gate.parse::<usize>().ok().map(|gate| 2 * gate + 1),
+            ["x", column, _] => column.parse().ok(),
+            ["dn", _, node] => node.parse::<usize>().ok().map(|node| 2 * node),
+            _ => None,
+        }
+    }
+
+    // With the columns fixed every terminal is one of at most two known
+    // vertices, chosen by the device's orientation. Each terminal but the
+    // root is joined to the root by a path: its ends have one path edge
+    // and every other vertex on it two. This needs no ordering variables,
+    // only counts.
+    pub fn path_text(&self, values: Option<&BTreeMap<String, bool>>) -> Result<String> {
+        let graph = &self.graph;
+        let index: BTreeMap<&str, usize> =
+            graph.vertices.iter().enumerate().map(|(number, vertex)| (vertex.name.as_str(), number)).collect();
+        let rows = self.rows;
+        let mut terminals: Vec<Vec<Vec<(String, usize)>>> = vec![Vec::new(); self.nets.len()];
+        let mut low = vec![usize::MAX; self.nets.len()];
+        let mut high = vec![0usize; self.nets.len()];
+        terminals[self.vss].push(vec![("true".into(), index["rail_vss"])]);
+        terminals[self.vdd].push(vec![("true".into(), index["rail_vdd"])]);
+        for (d, device) in self.devices.iter().enumerate() {
+            let columns: Vec<usize> = match values {
+                Some(values) => {
+                    let gate = (0..self.gates)
+                        .find(|gate| values.get(&format!("p_{d}_{gate}")).copied().unwrap_or(false))
+                        .ok_or_else(|| anyhow!("{}: device {} has no column", self.cell, device.name))?;
+                    vec![gate]
+                }
+                None => (0..self.gates).collect(),
+            };
+            let s = Self::strip(device.n);
+            let base = if device.n { 0 } else { rows - 1 };
+            let (mut gates, mut sources, mut drains) = (Vec::new(), Vec::new(), Vec::new());
+            for &gate in &columns {
+                let at = if values.is_some() { "true".to_string() } else { format!("p_{d}_{gate}") };
+                let left = index[format!("dn_{s}_{gate}").as_str()];
+                let right = index[format!("dn_{s}_{}", gate + 1).as_str()];
+                gates.push((at.clone(), index[format!("q_{gate}_{base}").as_str()]));
+                sources.push((format!("(and {at} (not o_{d}))"), left));
+                sources.push((format!("(and {at} o_{d})"), right));
+                drains.push((format!("(and {at} o_{d})"), left));
+                drains.push((format!("(and {at} (not o_{d}))"), right));
+                for net in [device.gate, device.drain, device.source] {
+                    low[net] = low[net].min(2 * gate);
+                    high[net] = high[net].max(2 * gate + 2);
+                }
+            }
+            terminals[device.gate].push(gates);
+            terminals[device.source].push(sources);
+            terminals[device.drain].push(drains);
+        }
+
+        let mut out = String::new();
+        let mut edges: Vec<(String, usize, usize)> = graph.edges.clone();
+        let mut pin_vertex = BTreeMap::new();
+        for (net, candidates) in &self.candidates {
+            let virtual_vertex = graph.vertices.len() + pin_vertex.len();
+            pin_vertex.insert(*net, virtual_vertex);
+            for (number, candidate) in candidates.iter().enumerate() {
+                let bar = index[format!("m_{}_{}", candidate.slot, candidate.first).as_str()];
+                edges.push((format!("pin_{net}_{number}"), virtual_vertex, bar));
+            }
+            terminals[*net].push(vec![("true".into(), virtual_vertex)]);
+        }
+        let carries = |vertex: usize, net: usize| -> String {
+            if vertex >= graph.vertices.len() {
+                "true".to_string()
+            } else if let Some(fixed) = graph.vertices[vertex].fixed {
+                if fixed == net { "true".into() } else { "false".into() }
+            } else {
+                format!("{}_{net}", graph.vertices[vertex].name)
+            }
+        };
+        let inside = |vertex: usize, net: usize| -> bool {
+            if vertex >= graph.vertices.len() {
+                return pin_vertex.get(&net) == Some(&vertex);
+            }
+            let vertex = &graph.vertices[vertex];
+            if let Some(fixed) = vertex.fixed {
+                return fixed == net;
+            }
+            if net == self.vss || net == self.vdd {
+                return true;
+            }
+            match Self::vertex_slot(&vertex.name) {
+                Some(slot) => slot + NET_MARGIN >= low[net] && slot <= high[net] + NET_MARGIN,
+                None => true,
+            }
+        };
+
+        writeln!(out, "\n; terminal paths").unwrap();
+        for net in 0..self.nets.len() {
+            let Some((root, sinks)) = terminals[net].split_first() else { continue };
+            let usable: Vec<usize> = (0..edges.len())
+                .filter(|e| inside(edges[*e].1, net) && inside(edges[*e].2, net))
+                .collect();
+            for (number, sink) in sinks.iter().enumerate() {
+                let path = format!("f{net}_{number}");
+                let mut incident: BTreeMap<usize, Vec<String>> = BTreeMap::new();
+                let mut all = Vec::new();
+                for &e in &usable {
+                    let (literal, a, b) = &edges[e];
+                    let name = format!("{path}_{e}");
+                    writeln!(out, "(declare-const {name} Bool)").unwrap();
+                    writeln!(out, "(assert (=> {name} (and {literal} {} {})))", carries(*a, net), carries(*b, net)).unwrap();
+                    incident.entry(*a).or_default().push(name.clone());
+                    incident.entry(*b).or_default().push(name.clone());
+                    all.push(name);
+                }
+                let exactly_one = |vertex: usize| -> String {
+                    match incident.get(&vertex) {
+                        Some(list) => format!("((_ pbeq 1 {}) {})", vec!["1"; list.len()].join(" "), list.join(" ")),
+                        None => "false".into(),
+                    }
+                };
+
+                // Ends of the path, or no path where both ends meet
+                let mut ends: BTreeMap<usize, Vec<String>> = BTreeMap::new();
+                for (root_when, root_at) in root {
+                    for (sink_when, sink_at) in sink {
+                        let when = format!("(and {root_when} {sink_when})");
+                        if root_at == sink_at {
+                            writeln!(out, "(assert (=> {when} (not (or false {}))))", all.join(" ")).unwrap();
+                        } else {
+                            writeln!(out, "(assert (=> {when} (and {} {})))", exactly_one(*root_at), exactly_one(*sink_at)).unwrap();
+                            ends.entry(*root_at).or_default().push(when.clone());
+                            ends.entry(*sink_at).or_default().push(when);
+                        }
+                    }
+                }
+                for (vertex, list) in &incident {
+                    // A pin's stand-in vertex ends a path and never joins two bars.
+                    if *vertex >= graph.vertices.len() {
+                        writeln!(out, "(assert ((_ at-most 1) {}))", list.join(" ")).unwrap();
+                    }
+                    let end = match ends.get(vertex) {
+                        Some(conditions) => format!("(or {})", conditions.join(" ")),
+                        None => "false".into(),
+                    };
+                    if list.len() < 2 {
+                        for name in list {
+                            writeln!(out, "(assert (=> {name} {end}))").unwrap();
+                        }
+                        continue;
+                    }
+                    writeln!(out, "(assert ((_ at-most 2) {}))", list.join(" ")).unwrap();
+                    for name in list {
+                        writeln!(out, "(assert (=> (and {name} (not {end})) ((_ at-least 2) {})))", list.join(" ")).unwrap();
+                    }
+                }
+            }
+        }
+        Ok(out)
     }
 
     // The literals that pin a placement, and the clause that forbids it
@@ -832,13 +1158,13 @@ impl<'a> Problem<'a> {
             }
         }
         let mut poly = vec![vec![0; rows]; gates];
-        let mut metal2 = vec![vec![0; rows]; gates + 1];
+        let mut metal2 = vec![vec![0; rows]; slots];
         for gate in 0..gates {
             for row in 0..rows {
                 poly[gate][row] = add(&mut graph, format!("q_{gate}_{row}"));
             }
         }
-        for column in 0..=gates {
+        for column in 0..slots {
             for row in 0..rows {
                 metal2[column][row] = add(&mut graph, format!("x_{column}_{row}"));
             }
@@ -870,11 +1196,14 @@ impl<'a> Problem<'a> {
                 if row + 1 < rows {
                     graph.edges.push((format!("qv_{gate}_{row}"), poly[gate][row], poly[gate][row + 1]));
                 }
+                if gate + 1 < gates {
+                    graph.edges.push((format!("qh_{gate}_{row}"), poly[gate][row], poly[gate + 1][row]));
+                }
             }
         }
-        for column in 0..=gates {
+        for column in 0..slots {
             for row in 0..rows {
-                graph.edges.push((format!("y_{column}_{row}"), metal2[column][row], metal1[2 * column][row]));
+                graph.edges.push((format!("y_{column}_{row}"), metal2[column][row], metal1[column][row]));
                 if row + 1 < rows {
                     graph.edges.push((format!("xv_{column}_{row}"), metal2[column][row], metal2[column][row + 1]));
                 }
@@ -930,7 +1259,7 @@ impl<'a> Problem<'a> {
     // Answer
     // ------------------------------------------------------------------
 
-    fn query_names(&self) -> Vec<String> {
+    pub fn query_names(&self) -> Vec<String> {
         let mut names = Vec::new();
         for device in 0..self.devices.len() {
             names.push(format!("o_{device}"));
@@ -954,12 +1283,12 @@ impl<'a> Problem<'a> {
                 for net in 0..self.nets.len() {
                     names.push(format!("q_{gate}_{row}_{net}"));
                 }
-                for prefix in ["qv", "k"] {
+                for prefix in ["qv", "qh", "k"] {
                     names.push(format!("{prefix}_{gate}_{row}"));
                 }
             }
         }
-        for column in 0..=self.gates {
+        for column in 0..self.slots {
             for row in 0..self.rows {
                 for net in 0..self.nets.len() {
                     names.push(format!("x_{column}_{row}_{net}"));
@@ -1283,14 +1612,14 @@ impl<'a> Problem<'a> {
                 if let Some(net) = net_at("q", gate, row)? {
                     plan.poly.push(Vertex { column: gate, row, net });
                 }
-                for (prefix, list) in [("qv", &mut plan.poly_up), ("k", &mut plan.gate_contacts)] {
+                for (prefix, list) in [("qv", &mut plan.poly_up), ("qh", &mut plan.poly_right), ("k", &mut plan.gate_contacts)] {
                     if !loose.contains(&format!("q_{gate}_{row}")) && value(format!("{prefix}_{gate}_{row}"))? {
                         list.push(Edge { column: gate, row });
                     }
                 }
             }
         }
-        for column in 0..=self.gates {
+        for column in 0..self.slots {
             for row in 0..self.rows {
                 if let Some(net) = net_at("x", column, row)? {
                     plan.metal2.push(Vertex { column, row, net });
@@ -1319,6 +1648,7 @@ impl<'a> Problem<'a> {
         plan.wire_length = (plan.metal1_right.len()
             + plan.metal1_up.len()
             + plan.poly_up.len()
+            + plan.poly_right.len()
             + plan.metal2_up.len()
             + plan.vias.len()
             + plan.gate_contacts.len()
@@ -1337,7 +1667,7 @@ pub enum Answer {
     Unsat,
 }
 
-pub const CUT_ROUNDS: usize = 400;
+pub const CUT_ROUNDS: usize = 3000;
 
 pub fn solver_path() -> Result<PathBuf> {
     if let Ok(path) = std::env::var("EMITCELLS_Z3") {
@@ -1450,8 +1780,41 @@ impl Session {
     }
 }
 
-fn run_query(problem: &Problem, text: &str, names: &[String], file: &Path) -> Result<(Option<BTreeMap<String, bool>>, f64)> {
+// Routing without level variables: each answer's nets are traced, and a
+// cut is added for every piece that misses its root, until none is left.
+pub fn route_with_cuts(problem: &Problem, text: &str, file: &Path) -> Result<(Option<BTreeMap<String, bool>>, f64, usize)> {
     let start = Instant::now();
+    std::fs::write(file, format!("{text}(check-sat)\n")).with_context(|| format!("writing {}", file.display()))?;
+    let names = problem.query_names();
+    let mut session = Session::start(&problem.cell)?;
+    session.send(text)?;
+    let mut rounds = 0;
+    let outcome = loop {
+        rounds += 1;
+        if rounds > CUT_ROUNDS {
+            session.finish(file)?;
+            bail!("{}: still disconnected after {CUT_ROUNDS} rounds of cuts", problem.cell);
+        }
+        if !session.check()? {
+            break None;
+        }
+        let values = session.values(&names)?;
+        let cuts = problem.cuts(&values)?;
+        if cuts.is_empty() {
+            break Some(values);
+        }
+        session.send(&format!("; round {rounds}\n"))?;
+        for cut in cuts {
+            session.send(&format!("(assert {cut})\n"))?;
+        }
+    };
+    session.finish(file)?;
+    Ok((outcome, start.elapsed().as_secs_f64(), rounds))
+}
+
+pub fn run_query(problem: &Problem, text: &str, names: &[String], file: &Path) -> Result<(Option<BTreeMap<String, bool>>, f64)> {
+    let start = Instant::now();
+    std::fs::write(file, format!("{text}(check-sat)\n")).with_context(|| format!("writing {}", file.display()))?;
     let mut session = Session::start(&problem.cell)?;
     session.send(text)?;
     let outcome = if session.check()? { Some(session.values(names)?) } else { None };
@@ -1464,6 +1827,7 @@ fn run_query(problem: &Problem, text: &str, names: &[String], file: &Path) -> Re
 // ----------------------------------------------------------------------
 
 pub const PLACEMENT_TRIES: usize = 6;
+pub const NET_MARGIN:      usize = 4;
 
 // Placement is solved first, with the most shared gate columns, and routing
 // then on that placement. A placement that cannot be routed is forbidden and
@@ -1478,31 +1842,72 @@ pub fn place(grid: &Grid, cell: &Subckt, folder: &Path) -> Result<Plan> {
         .max()
         .unwrap_or(0);
     let lower = grid.lower_bound_sites(widest);
+    search(grid, cell, &queries, lower, 2 * lower)
+}
+
+pub fn search(grid: &Grid, cell: &Subckt, queries: &Path, lower: i64, upper: i64) -> Result<Plan> {
     let mut history = Vec::new();
-    for sites in lower..=2 * lower {
+    for sites in lower..=upper {
         let problem = Problem::new(grid, cell, sites)?;
         let mut forbidden: Vec<String> = Vec::new();
         for attempt in 1..=PLACEMENT_TRIES {
             let mut text = problem.placement_text.clone();
+            text.push_str(&problem.mirror_text());
             for clause in &forbidden {
                 text.push_str(&format!("(assert (not (and {clause})))\n"));
             }
-            text.push_str(&problem.placement_objective());
-            let file = queries.join(format!("sites_{sites:02}_placement_{attempt}.smt2"));
-            let (outcome, seconds) = run_query(&problem, &text, &problem.placement_names(), &file)?;
-            let name = file.display().to_string();
+
+            // Most shared gate columns first, then the least spread
+            let mut most = text.clone();
+            for term in problem.shared_columns() {
+                most.push_str(&format!("(assert-soft {term} :id shared)\n"));
+            }
+            let file = queries.join(format!("sites_{sites:02}_columns_{attempt}.smt2"));
+            let (outcome, seconds) = run_query(&problem, &most, &problem.placement_names(), &file)?;
+            let shared = match &outcome {
+                Some(values) => problem.count_shared(values)?,
+                None => 0,
+            };
+            history.push(Query {
+                sites,
+                answer: if outcome.is_some() { "columns sat".into() } else { "columns unsat".into() },
+                seconds,
+                rounds: attempt,
+                file: file.display().to_string(),
+            });
+            // The narrowest bound on every net's span that still places
+            let mut outcome = None;
+            let (mut seconds, mut name) = (0.0, String::new());
+            for span in 1..problem.gates.max(2) {
+                let mut bounded = text.clone();
+                bounded.push_str(&problem.placement_bounds(shared, span));
+                let file = queries.join(format!("sites_{sites:02}_placement_{attempt}_span_{span:02}.smt2"));
+                let (found, time) = run_query(&problem, &bounded, &problem.placement_names(), &file)?;
+                seconds += time;
+                name = file.display().to_string();
+                if found.is_some() {
+                    outcome = found;
+                    break;
+                }
+            }
             let Some(placement) = outcome else {
                 eprintln!("{}: {sites} sites, placement {attempt} unsat ({seconds:.1} s)", cell.name);
                 history.push(Query { sites, answer: "placement unsat".into(), seconds, rounds: attempt, file: name });
                 break;
             };
             history.push(Query { sites, answer: "placement sat".into(), seconds, rounds: attempt, file: name });
-            let literals = problem.placement_literals(&placement)?;
+            let literals: Vec<String> =
+                problem.placement_literals(&placement)?.into_iter().filter(|literal| literal.starts_with("p_")).collect();
 
-            let mut text = problem.text.clone();
+            let mut text = problem.base_text.clone();
             for literal in &literals {
                 text.push_str(&format!("(assert {literal})\n"));
             }
+            for limit in problem.net_windows(&placement)? {
+                text.push_str(&limit);
+                text.push('\n');
+            }
+            text.push_str(&problem.path_text(Some(&placement))?);
             let file = queries.join(format!("sites_{sites:02}_routing_{attempt}.smt2"));
             let (outcome, seconds) = run_query(&problem, &text, &problem.query_names(), &file)?;
             let name = file.display().to_string();
@@ -1511,13 +1916,14 @@ pub fn place(grid: &Grid, cell: &Subckt, folder: &Path) -> Result<Plan> {
                     eprintln!("{}: {sites} sites, routing {attempt} unsat ({seconds:.1} s)", cell.name);
                     history.push(Query { sites, answer: "routing unsat".into(), seconds, rounds: attempt, file: name });
                     forbidden.push(literals.join(" "));
+                    forbidden.push(problem.mirror(&literals).join(" "));
                 }
                 Some(values) => {
                     eprintln!("{}: {sites} sites, routing {attempt} sat ({seconds:.1} s)", cell.name);
                     history.push(Query { sites, answer: "routing sat".into(), seconds, rounds: attempt, file: name });
                     let cuts = problem.cuts(&values)?;
-                    if !cuts.is_empty() {
-                        bail!("{}: the solver's routing leaves {} pieces unconnected", cell.name, cuts.len());
+                    if let Some(first) = cuts.first() {
+                        bail!("{}: the solver's routing leaves {} pieces unconnected, first {first}", cell.name, cuts.len());
                     }
                     let mut plan = problem.plan(&values)?;
                     plan.lower_bound = lower;
@@ -1527,7 +1933,7 @@ pub fn place(grid: &Grid, cell: &Subckt, folder: &Path) -> Result<Plan> {
             }
         }
     }
-    bail!("{}: unroutable up to {} sites", cell.name, 2 * lower)
+    bail!("{}: unroutable up to {upper} sites", cell.name)
 }
 
 pub fn main(cells: &[String], out: &str) -> Result<()> {

@@ -56,8 +56,7 @@ pub struct Query {
     pub file:    String,
 }
 
-// Metal1 columns are slots, poly columns gate slots and Metal2 columns
-// diffusion slots.
+// Metal1 and Metal2 columns are slots and poly columns gate slots.
 #[derive(Clone, Debug, Default, PartialEq, Serialize, Deserialize)]
 pub struct Plan {
     pub cell:         String,
@@ -74,6 +73,7 @@ pub struct Plan {
     pub vdd_stubs:    Vec<usize>,
     pub poly:         Vec<Vertex>,
     pub poly_up:      Vec<Edge>,
+    pub poly_right:   Vec<Edge>,
     pub gate_contacts: Vec<Edge>,
     pub metal2:       Vec<Vertex>,
     pub metal2_up:    Vec<Edge>,
