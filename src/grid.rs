@@ -69,6 +69,7 @@ pub struct Grid {
     pub metal1_pair_area: bool,
     pub via1_rows_clear:  bool,
     pub pin_reach:        i64,
+    pub pin_reach_wire:   i64,
     pub template:         Template,
 }
 
@@ -183,8 +184,8 @@ impl Grid {
         let metal1_pair_area = ((row_pitch + metal1_width) * metal1_width) as f64 * 1.0e-6 >= metal1_area;
         let via1_rows_clear = row_pitch - via1_pad_y / 2 - metal1_width / 2 >= metal1_space;
 
-        let pin_reach    = (2 * half_pitch - metal1_width / 2 - metal1_space - via1_pad_x / 2)
-            .min(2 * half_pitch - via1_pad_x / 2 - metal1_space - via1_pad_x / 2);
+        let pin_reach_wire = 2 * half_pitch - metal1_width / 2 - metal1_space - via1_pad_x / 2;
+        let pin_reach = pin_reach_wire.min(2 * half_pitch - via1_pad_x / 2 - metal1_space - via1_pad_x / 2);
 
         Ok(Grid {
             resolution,
@@ -234,6 +235,7 @@ impl Grid {
             metal1_pair_area,
             via1_rows_clear,
             pin_reach,
+            pin_reach_wire,
             template: template.clone(),
         })
     }

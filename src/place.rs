@@ -223,12 +223,18 @@ impl<'a> Problem<'a> {
         let grid = self.grid;
         let heights = grid.track_heights();
         let mut found = Vec::new();
+        // A gate slot a little further off may still hold the pin if no
+        // Via1 pad stands two slots away, and keeps diffusion straps free.
+        let mut places = Vec::new();
         for track in grid.tracks(self.sites) {
-            let nearest = (0..self.slots).min_by_key(|slot| (grid.slot_x(*slot) - track).abs());
-            let Some(slot) = nearest else { continue };
-            if (grid.slot_x(slot) - track).abs() > grid.pin_reach {
-                continue;
+            for slot in 0..self.slots {
+                let distance = (grid.slot_x(slot) - track).abs();
+                if distance <= grid.pin_reach || (slot % 2 == 1 && distance <= grid.pin_reach_wire) {
+                    places.push((track, slot));
+                }
             }
+        }
+        for (track, slot) in places {
             for first in 0..self.rows {
                 for last in first + 1..self.rows {
                     let low = grid.rows[first] - grid.metal1_width / 2 + grid.via1_pad_y / 2;
@@ -685,7 +691,6 @@ impl<'a> Problem<'a> {
 
         // Pins
         writeln!(out, "\n; pins").unwrap();
-        let blocking = grid.metal2_width + grid.metal2_space;
         for (net, candidates) in &self.candidates {
             let mut names = Vec::new();
             for (number, candidate) in candidates.iter().enumerate() {
@@ -697,13 +702,11 @@ impl<'a> Problem<'a> {
                     if row < candidate.last {
                         terms.push(format!("v_{}_{row}", candidate.slot));
                     }
-                }
-                // Keep the Metal2 track clear beside the pin so the block
-                // router can land and leave upwards.
-                for gate in 0..slots {
-                    if (grid.slot_x(gate) - candidate.track).abs() < blocking {
-                        for row in candidate.first.saturating_sub(1)..=(candidate.last + 1).min(rows - 1) {
-                            terms.push(format!("(not xu_{gate}_{row})"));
+                    if (grid.slot_x(candidate.slot) - candidate.track).abs() > grid.pin_reach {
+                        for other in [candidate.slot.wrapping_sub(2), candidate.slot + 2] {
+                            if other < slots {
+                                terms.push(format!("(not y_{other}_{row})"));
+                            }
                         }
                     }
                 }
@@ -834,6 +837,29 @@ impl<'a> Problem<'a> {
             }
             if !pairs.is_empty() {
                 terms.push(format!("(or {})", pairs.join(" ")));
+            }
+        }
+        terms
+    }
+
+    // Each signal port has a terminal on a slot where its pin can stand.
+    fn pin_friendly(&self) -> Vec<String> {
+        let mut terms = Vec::new();
+        for (net, candidates) in &self.candidates {
+            let slots: BTreeSet<usize> = candidates.iter().map(|candidate| candidate.slot).collect();
+            let mut options = Vec::new();
+            for (d, device) in self.devices.iter().enumerate() {
+                for gate in 0..self.gates {
+                    let gate_here = device.gate == *net && slots.contains(&(2 * gate + 1));
+                    let diffusion_here = (device.drain == *net || device.source == *net)
+                        && (slots.contains(&(2 * gate)) || slots.contains(&(2 * gate + 2)));
+                    if gate_here || diffusion_here {
+                        options.push(format!("p_{d}_{gate}"));
+                    }
+                }
+            }
+            if !options.is_empty() {
+                terms.push(format!("(or {})", options.join(" ")));
             }
         }
         terms
@@ -1857,8 +1883,11 @@ pub fn search(grid: &Grid, cell: &Subckt, queries: &Path, lower: i64, upper: i64
                 text.push_str(&format!("(assert (not (and {clause})))\n"));
             }
 
-            // Most shared gate columns first, then the least spread
+            // Pins beside their terminals first, then most shared gate
+            // columns, then the least spread
             let mut most = text.clone();
+            let friendly = format!("(and true {})", problem.pin_friendly().join(" "));
+            most.push_str(&format!("(assert-soft {friendly} :id pins)\n"));
             for term in problem.shared_columns() {
                 most.push_str(&format!("(assert-soft {term} :id shared)\n"));
             }
@@ -1868,6 +1897,11 @@ pub fn search(grid: &Grid, cell: &Subckt, queries: &Path, lower: i64, upper: i64
                 Some(values) => problem.count_shared(values)?,
                 None => 0,
             };
+            if let Some(values) = &outcome {
+                if problem.evaluate(&friendly, values)? {
+                    text.push_str(&format!("(assert {friendly})\n"));
+                }
+            }
             history.push(Query {
                 sites,
                 answer: if outcome.is_some() { "columns sat".into() } else { "columns unsat".into() },
