@@ -98,6 +98,8 @@ impl Layout {
 // ----------------------------------------------------------------------
 
 pub fn build(grid: &Grid, plan: &Plan) -> Result<Layout> {
+    let narrowest = plan.devices.iter().filter(|device| device.n).map(|device| device.width).min().unwrap_or(0);
+    let grid = &grid.for_cell(narrowest);
     let template = &grid.template;
     let width = plan.sites * grid.site;
     let height = template.height;
@@ -177,6 +179,15 @@ pub fn build(grid: &Grid, plan: &Plan) -> Result<Layout> {
     // Poly wiring and gate contacts
     let poly_net: BTreeMap<(usize, usize), &str> =
         plan.poly.iter().map(|vertex| ((vertex.column, vertex.row), vertex.net.as_str())).collect();
+    // Squares on used vertices keep poly corners full width.
+    for vertex in &plan.poly {
+        let centre = x(2 * vertex.column + 1);
+        layout.add(
+            Layer::GatPoly,
+            Rect::around(centre, y(vertex.row), grid.gate_length, grid.gate_length),
+            Some(&vertex.net),
+        );
+    }
     for edge in &plan.poly_up {
         let net = poly_net.get(&(edge.column, edge.row)).copied();
         let centre = x(2 * edge.column + 1);
@@ -275,8 +286,8 @@ pub fn build(grid: &Grid, plan: &Plan) -> Result<Layout> {
     // Pins take every Metal1 shape of their net, as the kit's cells do.
     let half_pad = grid.via1_pad_x / 2;
     for pin in &plan.pins {
-        let low = y(pin.first) - half_metal1;
-        let high = y(pin.last) + half_metal1;
+        let low = y(pin.first) - grid.pin_cap;
+        let high = y(pin.last) + grid.pin_cap;
         let left = (x(pin.slot) - half_metal1).min(pin.track - half_pad);
         let right = (x(pin.slot) + half_metal1).max(pin.track + half_pad);
         layout.add(Layer::Metal1, Rect::new(left, low, right, high), Some(&pin.net));

@@ -68,6 +68,7 @@ pub struct Grid {
     pub row_pitch:        i64,
     pub metal1_pair_area: bool,
     pub via1_rows_clear:  bool,
+    pub pin_cap:          i64,
     pub pin_reach:        i64,
     pub pin_reach_wire:   i64,
     pub template:         Template,
@@ -161,14 +162,20 @@ impl Grid {
         // wires on the rows beside it.
         let via1_pad_x = via1 + 2 * via1_in_metal1;
         let via1_pad_y = via1 + 2 * via1_endcap;
-        let row_pitch = round_up(
+        // Where the block router's Metal1 pitch is wide enough, the rows sit
+        // on its tracks, so a pin of two rows holds two Via1 landings.
+        let needed = round_up(
             (metal1_width + metal1_space).max(via1_pad_y / 2 + metal1_space + metal1_width / 2),
             resolution,
         );
-        let first = round_up(
-            (template.vss_rail.y1 + metal1_space + metal1_width / 2).max(n_bottom + diffusion_reach),
-            resolution,
-        );
+        let lowest = (template.vss_rail.y1 + metal1_space + metal1_width / 2).max(n_bottom + diffusion_reach);
+        let (row_pitch, first) = if template.metal1_pitch >= needed {
+            let pitch = template.metal1_pitch;
+            let steps = (lowest - template.metal1_offset + pitch - 1).div_euclid(pitch);
+            (pitch, template.metal1_offset + steps * pitch)
+        } else {
+            (needed, round_up(lowest, resolution))
+        };
         let last = template.vdd_rail.y0 - metal1_space - metal1_width / 2;
         let rows: Vec<i64> = (0..).map(|k| first + k * row_pitch).take_while(|y| *y <= last).collect();
         if rows.len() < 6 {
@@ -183,6 +190,7 @@ impl Grid {
         );
         let metal1_pair_area = ((row_pitch + metal1_width) * metal1_width) as f64 * 1.0e-6 >= metal1_area;
         let via1_rows_clear = row_pitch - via1_pad_y / 2 - metal1_width / 2 >= metal1_space;
+        let pin_cap = if via1_rows_clear { via1_pad_y / 2 } else { metal1_width / 2 };
 
         let pin_reach_wire = 2 * half_pitch - metal1_width / 2 - metal1_space - via1_pad_x / 2;
         let pin_reach = pin_reach_wire.min(2 * half_pitch - via1_pad_x / 2 - metal1_space - via1_pad_x / 2);
@@ -234,10 +242,19 @@ impl Grid {
             row_pitch,
             metal1_pair_area,
             via1_rows_clear,
+            pin_cap,
             pin_reach,
             pin_reach_wire,
             template: template.clone(),
         })
+    }
+
+    // The n strip rises until its narrowest device holds a contact on the
+    // first row, which leaves the most rows free above it.
+    pub fn for_cell(&self, narrowest_n: i64) -> Grid {
+        let mut grid = self.clone();
+        grid.n_bottom = self.n_bottom.max(self.rows[0] + self.diffusion_reach - narrowest_n);
+        grid
     }
 
     // ------------------------------------------------------------------

@@ -237,8 +237,8 @@ impl<'a> Problem<'a> {
         for (track, slot) in places {
             for first in 0..self.rows {
                 for last in first + 1..self.rows {
-                    let low = grid.rows[first] - grid.metal1_width / 2 + grid.via1_pad_y / 2;
-                    let high = grid.rows[last] + grid.metal1_width / 2 - grid.via1_pad_y / 2;
+                    let low = grid.rows[first] - grid.pin_cap + grid.via1_pad_y / 2;
+                    let high = grid.rows[last] + grid.pin_cap - grid.via1_pad_y / 2;
                     let landings = heights.iter().filter(|y| **y >= low && **y <= high).count();
                     if landings >= 2 {
                         found.push(Candidate { track, slot, first, last });
@@ -701,6 +701,27 @@ impl<'a> Problem<'a> {
                     terms.push(format!("m_{}_{row}_{net}", candidate.slot));
                     if row < candidate.last {
                         terms.push(format!("v_{}_{row}", candidate.slot));
+                    }
+                    if grid.pin_cap > grid.metal1_width / 2 && (row == candidate.first || row == candidate.last) {
+                        // The bar's end caps reach past its end rows, so no
+                        // wire climbs beside them and no Via1 pad waits there.
+                        let beyond = if row == candidate.first { row.checked_sub(1) } else { Some(row + 1).filter(|r| *r < rows) };
+                        if let Some(next) = beyond {
+                            terms.push(format!("(not y_{}_{next})", candidate.slot));
+                        }
+                        for other in [candidate.slot.wrapping_sub(1), candidate.slot + 1] {
+                            if other >= slots {
+                                continue;
+                            }
+                            match beyond {
+                                Some(next) => {
+                                    terms.push(format!("(not v_{other}_{})", next.min(row)));
+                                    terms.push(format!("(not y_{other}_{next})"));
+                                }
+                                None if row == 0 => terms.push(format!("(not rs_{other})")),
+                                None => terms.push(format!("(not rd_{other})")),
+                            }
+                        }
                     }
                     if (grid.slot_x(candidate.slot) - candidate.track).abs() > grid.pin_reach {
                         for other in [candidate.slot.wrapping_sub(2), candidate.slot + 2] {
@@ -1858,6 +1879,10 @@ pub const NET_MARGIN:      usize = 4;
 // Placement is solved first, with the most shared gate columns, and routing
 // then on that placement. A placement that cannot be routed is forbidden and
 // the next one tried, up to a fixed count at each width.
+pub fn narrowest_n(cell: &Subckt) -> i64 {
+    cell.devices.iter().filter(|d| d.polarity == Polarity::N).map(|d| d.width).min().unwrap_or(0)
+}
+
 pub fn place(grid: &Grid, cell: &Subckt, folder: &Path) -> Result<Plan> {
     std::fs::create_dir_all(folder)?;
     let queries = folder.join(&cell.name);
@@ -1872,6 +1897,7 @@ pub fn place(grid: &Grid, cell: &Subckt, folder: &Path) -> Result<Plan> {
 }
 
 pub fn search(grid: &Grid, cell: &Subckt, queries: &Path, lower: i64, upper: i64) -> Result<Plan> {
+    let grid = &grid.for_cell(narrowest_n(cell));
     let mut history = Vec::new();
     for sites in lower..=upper {
         let problem = Problem::new(grid, cell, sites)?;
