@@ -13,8 +13,7 @@ export EMITCELLS_Z3     := $(BUILD)/venv/bin/z3
 EMITCELLS   := $(BUILD)/target/release/emitcells
 EXPECT_ltcff_neg_1 := 16 4
 
-GDS         := $(CELLS:%=$(BUILD)/gds/%.gds)
-PLANS       := $(CELLS:%=$(BUILD)/plan/%.toml)
+GDS         := $(CELLS:%=$(BUILD)/gds/%.done)
 CHECKS      := $(CELLS:%=$(BUILD)/check/%.txt)
 
 .PHONY: all gds check views test signoff clean
@@ -48,11 +47,22 @@ $(BUILD)/template.toml: $(EMITCELLS)
 $(BUILD)/check/%.txt: cells/%.cdl $(EMITCELLS)
 	$(EMITCELLS) check $< --expect $(EXPECT_$*)
 
-$(BUILD)/plan/%.toml: cells/%.cdl $(BUILD)/rules.toml $(BUILD)/template.toml $(EMITCELLS_Z3) $(EMITCELLS)
-	$(EMITCELLS) place $< --out $(BUILD)/plan
+# A cell that the solver finds unroutable leaves a record instead of a
+# plan. The build goes on, and sign-off fails every check of that cell.
+$(BUILD)/plan/%.done: cells/%.cdl $(BUILD)/rules.toml $(BUILD)/template.toml $(EMITCELLS_Z3) $(EMITCELLS)
+	rm -f $(BUILD)/plan/$*.toml $(BUILD)/plan/$*.unroutable
+	$(EMITCELLS) place $< --out $(BUILD)/plan || test -f $(BUILD)/plan/$*.unroutable
+	touch $@
 
-$(BUILD)/gds/%.gds: $(BUILD)/plan/%.toml $(EMITCELLS)
-	$(EMITCELLS) draw $* --plan $(BUILD)/plan --gds $(BUILD)/gds --lef $(BUILD)/lef
+$(BUILD)/gds/%.done: $(BUILD)/plan/%.done $(EMITCELLS)
+	mkdir -p $(BUILD)/gds
+	if [ -f $(BUILD)/plan/$*.toml ]; then \
+	    $(EMITCELLS) draw $* --plan $(BUILD)/plan --gds $(BUILD)/gds --lef $(BUILD)/lef; \
+	else \
+	    rm -f $(BUILD)/gds/$*.gds $(BUILD)/lef/$*.lef; \
+	    echo "$*: no layout, the solver's record is $(BUILD)/plan/$*.unroutable"; \
+	fi
+	touch $@
 
 check: $(CHECKS)
 
@@ -62,7 +72,9 @@ gds: $(GDS)
 # compare them with a fresh build.
 views: gds
 	mkdir -p lef
-	cp $(CELLS:%=$(BUILD)/lef/%.lef) lef/
+	for cell in $(CELLS); do \
+	    if [ -f $(BUILD)/lef/$$cell.lef ]; then cp $(BUILD)/lef/$$cell.lef lef/; fi; \
+	done
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

@@ -1993,6 +1993,18 @@ pub fn search(grid: &Grid, cell: &Subckt, queries: &Path, lower: i64, upper: i64
             }
         }
     }
+    // The record of an unroutable cell lets the build go on to sign-off,
+    // where the missing layout fails every check of that cell.
+    if let Some(folder) = queries.parent() {
+        let mut record = format!(
+            "# Written by emitcells place: {} found no routing from {lower} to {upper} sites.\n",
+            cell.name
+        );
+        for query in &history {
+            record.push_str(&format!("{} sites  {:<16} {:>8.1} s  {}\n", query.sites, query.answer, query.seconds, query.file));
+        }
+        std::fs::write(folder.join(format!("{}.unroutable", cell.name)), record)?;
+    }
     bail!("{}: unroutable up to {upper} sites", cell.name)
 }
 
