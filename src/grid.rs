@@ -337,52 +337,33 @@ impl Grid {
             .collect()
     }
 
-    // Rows that the gate poly of a device covers with its end cap
-    pub fn own_rows(&self, n: bool, width: i64) -> Vec<usize> {
+    // Rows within a reach of the inner edge of a device's diffusion, the
+    // edge that faces the other strip. The reach itself counts only where
+    // asked.
+    fn rows_within(&self, n: bool, width: i64, reach: i64, inclusive: bool) -> Vec<usize> {
         self.rows
             .iter()
             .enumerate()
             .filter(|(_, y)| {
-                if n {
-                    **y <= self.n_top(width) + self.poly_endcap
-                } else {
-                    **y >= self.p_bottom(width) - self.poly_endcap
-                }
+                let distance = if n { **y - self.n_top(width) } else { self.p_bottom(width) - **y };
+                distance < reach || (inclusive && distance == reach)
             })
             .map(|(row, _)| row)
             .collect()
+    }
+
+    // Rows that the gate poly of a device covers with its end cap
+    pub fn own_rows(&self, n: bool, width: i64) -> Vec<usize> {
+        self.rows_within(n, width, self.poly_endcap, true)
     }
 
     // Rows where another net's poly would meet this gate's end cap
     pub fn capped_rows(&self, n: bool, width: i64) -> Vec<usize> {
-        let reach = self.poly_endcap + self.poly_space + self.gate_length / 2;
-        self.rows
-            .iter()
-            .enumerate()
-            .filter(|(_, y)| {
-                if n {
-                    **y < self.n_top(width) + reach
-                } else {
-                    **y > self.p_bottom(width) - reach
-                }
-            })
-            .map(|(row, _)| row)
-            .collect()
+        self.rows_within(n, width, self.poly_endcap + self.poly_space + self.gate_length / 2, false)
     }
 
     // Rows too near this device's diffusion for other poly or a gate contact
     pub fn guarded_rows(&self, n: bool, width: i64) -> Vec<usize> {
-        self.rows
-            .iter()
-            .enumerate()
-            .filter(|(_, y)| {
-                if n {
-                    **y < self.n_top(width) + self.pad_clearance
-                } else {
-                    **y > self.p_bottom(width) - self.pad_clearance
-                }
-            })
-            .map(|(row, _)| row)
-            .collect()
+        self.rows_within(n, width, self.pad_clearance, false)
     }
 }

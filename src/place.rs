@@ -69,7 +69,6 @@ pub struct Problem<'a> {
     graph:      Graph,
     pub text:   String,
     placement_text: String,
-    pub base_text: String,
 }
 
 #[derive(Clone, Debug, Default)]
@@ -202,7 +201,6 @@ impl<'a> Problem<'a> {
             graph: Graph::default(),
             text: String::new(),
             placement_text: String::new(),
-            base_text: String::new(),
         };
         problem.find_candidates();
         problem.write();
@@ -795,53 +793,7 @@ impl<'a> Problem<'a> {
         }
 
         self.build_graph();
-        self.base_text = out.clone();
-        self.write_trees(&mut out);
         self.text = out;
-    }
-
-    // Every used vertex that is not its net's root has a used edge to a
-    // neighbour of lower level, so each net is one tree.
-    fn write_trees(&self, out: &mut String) {
-        let graph = &self.graph;
-        writeln!(out, "\n; routing trees").unwrap();
-        let used = |name: &str| -> String {
-            if let Some(rest) = name.strip_prefix("dn_") {
-                format!("du_{rest}")
-            } else {
-                format!("{}u{}", &name[..1], &name[1..])
-            }
-        };
-        for vertex in &graph.vertices {
-            if vertex.fixed.is_some() {
-                writeln!(out, "(define-fun l_{} () Int 0)", vertex.name).unwrap();
-            } else {
-                writeln!(out, "(declare-const l_{} Int)", vertex.name).unwrap();
-            }
-        }
-        let mut neighbours: Vec<Vec<(String, usize)>> = vec![Vec::new(); graph.vertices.len()];
-        for (literal, a, b) in &graph.edges {
-            neighbours[*a].push((literal.clone(), *b));
-            neighbours[*b].push((literal.clone(), *a));
-        }
-        for (index, vertex) in graph.vertices.iter().enumerate() {
-            if vertex.fixed.is_some() {
-                continue;
-            }
-            let roots: Vec<String> = vertex.roots.iter().map(|(_, expression)| expression.clone()).collect();
-            let options: Vec<String> = neighbours[index]
-                .iter()
-                .map(|(literal, other)| format!("(and {literal} (< l_{} l_{}))", graph.vertices[*other].name, vertex.name))
-                .collect();
-            writeln!(
-                out,
-                "(assert (=> (and {} (not (or false {}))) (or false {})))",
-                used(&vertex.name),
-                roots.join(" "),
-                options.join(" ")
-            )
-            .unwrap();
-        }
     }
 
     // Columns whose n and p devices share a gate net need no gate wiring.
@@ -1185,8 +1137,9 @@ impl<'a> Problem<'a> {
     // Connectivity graph
     // ------------------------------------------------------------------
 
-    // Routing trees are not written up front. Each net's reach from its
-    // root is checked on every answer, and a cut is added where it fails.
+    // The graph joins every layer's vertices by the Booleans that switch
+    // its edges. Terminal paths run on it, and every answer is traced on it
+    // to prove each net one piece.
     fn build_graph(&mut self) {
         let (gates, slots, rows) = (self.gates, self.slots, self.rows);
         let mut graph = Graph::default();
@@ -1365,7 +1318,8 @@ impl<'a> Problem<'a> {
 
     // Each component of a net that misses the net's root must be left by
     // one of its boundary edges, unless the root moves into it.
-    pub fn cuts(&self, values: &BTreeMap<String, bool>) -> Result<Vec<String>> {
+    // The net on every vertex and the piece each vertex belongs to
+    fn pieces(&self, values: &BTreeMap<String, bool>) -> Result<(Vec<Option<usize>>, Vec<usize>)> {
         let graph = &self.graph;
         let value = |name: &str| -> Result<bool> {
             values.get(name).copied().ok_or_else(|| anyhow!("{}: the model has no value for {name}", self.cell))
@@ -1384,7 +1338,7 @@ impl<'a> Problem<'a> {
         }
 
         let mut parent: Vec<usize> = (0..graph.vertices.len()).collect();
-        fn find(parent: &mut Vec<usize>, mut item: usize) -> usize {
+        fn find(parent: &mut [usize], mut item: usize) -> usize {
             while parent[item] != item {
                 parent[item] = parent[parent[item]];
                 item = parent[item];
@@ -1400,6 +1354,13 @@ impl<'a> Problem<'a> {
                 parent[ra] = rb;
             }
         }
+        let piece = (0..graph.vertices.len()).map(|index| find(&mut parent, index)).collect();
+        Ok((net_of, piece))
+    }
+
+    pub fn cuts(&self, values: &BTreeMap<String, bool>) -> Result<Vec<String>> {
+        let graph = &self.graph;
+        let (net_of, piece) = self.pieces(values)?;
 
         let mut rooted = vec![false; graph.vertices.len()];
         for (index, vertex) in graph.vertices.iter().enumerate() {
@@ -1416,7 +1377,7 @@ impl<'a> Problem<'a> {
                 }
             };
             if is_root {
-                let component = find(&mut parent, index);
+                let component = piece[index];
                 rooted[component] = true;
             }
         }
@@ -1424,7 +1385,7 @@ impl<'a> Problem<'a> {
         let mut members: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
         for index in 0..graph.vertices.len() {
             if net_of[index].is_some() {
-                let component = find(&mut parent, index);
+                let component = piece[index];
                 if !rooted[component] {
                     members.entry(component).or_default().push(index);
                 }
@@ -1491,41 +1452,16 @@ impl<'a> Problem<'a> {
 
     pub fn loose_pieces(&self, values: &BTreeMap<String, bool>) -> Result<BTreeSet<String>> {
         let graph = &self.graph;
-        let mut net_of = vec![None; graph.vertices.len()];
-        for (index, vertex) in graph.vertices.iter().enumerate() {
-            if let Some(fixed) = vertex.fixed {
-                net_of[index] = Some(fixed);
-                continue;
-            }
-            for net in 0..self.nets.len() {
-                if values.get(&format!("{}_{net}", vertex.name)).copied().unwrap_or(false) {
-                    net_of[index] = Some(net);
-                }
-            }
-        }
-        let mut parent: Vec<usize> = (0..graph.vertices.len()).collect();
-        fn find(parent: &mut Vec<usize>, mut item: usize) -> usize {
-            while parent[item] != item {
-                parent[item] = parent[parent[item]];
-                item = parent[item];
-            }
-            item
-        }
-        for (literal, a, b) in &graph.edges {
-            if values.get(literal).copied().unwrap_or(false) {
-                let (ra, rb) = (find(&mut parent, *a), find(&mut parent, *b));
-                parent[ra] = rb;
-            }
-        }
+        let (net_of, piece) = self.pieces(values)?;
         let mut kept = BTreeSet::new();
         for (index, vertex) in graph.vertices.iter().enumerate() {
             if net_of[index].is_some() && (vertex.fixed.is_some() || self.is_terminal(&vertex.name, values)) {
-                kept.insert(find(&mut parent, index));
+                kept.insert(piece[index]);
             }
         }
         let mut loose = BTreeSet::new();
         for (index, vertex) in graph.vertices.iter().enumerate() {
-            if net_of[index].is_some() && !kept.contains(&find(&mut parent, index)) {
+            if net_of[index].is_some() && !kept.contains(&piece[index]) {
                 loose.insert(vertex.name.clone());
             }
         }
@@ -1709,13 +1645,6 @@ impl<'a> Problem<'a> {
 // Solver
 // ----------------------------------------------------------------------
 
-pub enum Answer {
-    Sat(BTreeMap<String, bool>),
-    Unsat,
-}
-
-pub const CUT_ROUNDS: usize = 3000;
-
 pub fn solver_path() -> Result<PathBuf> {
     if let Ok(path) = std::env::var("EMITCELLS_Z3") {
         if !path.is_empty() {
@@ -1827,38 +1756,6 @@ impl Session {
     }
 }
 
-// Routing without level variables: each answer's nets are traced, and a
-// cut is added for every piece that misses its root, until none is left.
-pub fn route_with_cuts(problem: &Problem, text: &str, file: &Path) -> Result<(Option<BTreeMap<String, bool>>, f64, usize)> {
-    let start = Instant::now();
-    std::fs::write(file, format!("{text}(check-sat)\n")).with_context(|| format!("writing {}", file.display()))?;
-    let names = problem.query_names();
-    let mut session = Session::start(&problem.cell)?;
-    session.send(text)?;
-    let mut rounds = 0;
-    let outcome = loop {
-        rounds += 1;
-        if rounds > CUT_ROUNDS {
-            session.finish(file)?;
-            bail!("{}: still disconnected after {CUT_ROUNDS} rounds of cuts", problem.cell);
-        }
-        if !session.check()? {
-            break None;
-        }
-        let values = session.values(&names)?;
-        let cuts = problem.cuts(&values)?;
-        if cuts.is_empty() {
-            break Some(values);
-        }
-        session.send(&format!("; round {rounds}\n"))?;
-        for cut in cuts {
-            session.send(&format!("(assert {cut})\n"))?;
-        }
-    };
-    session.finish(file)?;
-    Ok((outcome, start.elapsed().as_secs_f64(), rounds))
-}
-
 pub fn run_query(problem: &Problem, text: &str, names: &[String], file: &Path) -> Result<(Option<BTreeMap<String, bool>>, f64)> {
     let start = Instant::now();
     std::fs::write(file, format!("{text}(check-sat)\n")).with_context(|| format!("writing {}", file.display()))?;
@@ -1932,7 +1829,7 @@ pub fn search(grid: &Grid, cell: &Subckt, queries: &Path, lower: i64, upper: i64
                 sites,
                 answer: if outcome.is_some() { "columns sat".into() } else { "columns unsat".into() },
                 seconds,
-                rounds: attempt,
+                attempt,
                 file: file.display().to_string(),
             });
             // The narrowest bound on every net's span that still places
@@ -1952,14 +1849,14 @@ pub fn search(grid: &Grid, cell: &Subckt, queries: &Path, lower: i64, upper: i64
             }
             let Some(placement) = outcome else {
                 eprintln!("{}: {sites} sites, placement {attempt} unsat ({seconds:.1} s)", cell.name);
-                history.push(Query { sites, answer: "placement unsat".into(), seconds, rounds: attempt, file: name });
+                history.push(Query { sites, answer: "placement unsat".into(), seconds, attempt, file: name });
                 break;
             };
-            history.push(Query { sites, answer: "placement sat".into(), seconds, rounds: attempt, file: name });
+            history.push(Query { sites, answer: "placement sat".into(), seconds, attempt, file: name });
             let literals: Vec<String> =
                 problem.placement_literals(&placement)?.into_iter().filter(|literal| literal.starts_with("p_")).collect();
 
-            let mut text = problem.base_text.clone();
+            let mut text = problem.text.clone();
             for literal in &literals {
                 text.push_str(&format!("(assert {literal})\n"));
             }
@@ -1974,13 +1871,13 @@ pub fn search(grid: &Grid, cell: &Subckt, queries: &Path, lower: i64, upper: i64
             match outcome {
                 None => {
                     eprintln!("{}: {sites} sites, routing {attempt} unsat ({seconds:.1} s)", cell.name);
-                    history.push(Query { sites, answer: "routing unsat".into(), seconds, rounds: attempt, file: name });
+                    history.push(Query { sites, answer: "routing unsat".into(), seconds, attempt, file: name });
                     forbidden.push(literals.join(" "));
                     forbidden.push(problem.mirror(&literals).join(" "));
                 }
                 Some(values) => {
                     eprintln!("{}: {sites} sites, routing {attempt} sat ({seconds:.1} s)", cell.name);
-                    history.push(Query { sites, answer: "routing sat".into(), seconds, rounds: attempt, file: name });
+                    history.push(Query { sites, answer: "routing sat".into(), seconds, attempt, file: name });
                     let cuts = problem.cuts(&values)?;
                     if let Some(first) = cuts.first() {
                         bail!("{}: the solver's routing leaves {} pieces unconnected, first {first}", cell.name, cuts.len());

@@ -52,7 +52,7 @@ pub struct Query {
     pub sites:   i64,
     pub answer:  String,
     pub seconds: f64,
-    pub rounds:  usize,
+    pub attempt: usize,
     pub file:    String,
 }
 

@@ -65,6 +65,7 @@ fn same_layer_crossing_is_rejected() {
     solver_ready();
     let grid = kit_grid();
     let nand = cell("tests/cases/place/nand2.cdl");
+    let grid = grid.for_cell(place::narrowest_n(&nand));
     let problem = Problem::new(&grid, &nand, 6).unwrap();
     let folder = scratch("crossing");
     assert!(!answer(&problem, &plan_text(4), &folder, "crossing.smt2"), "a Metal1 crossing was accepted");

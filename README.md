@@ -6,11 +6,11 @@ EmitCells is a small library of single-phase, low-clock-power flip-flops for IHP
 
 ## 2. Cells
 
-Release 1 holds three falling-edge D flip-flops. Only the first is built so far.
+Release 1 holds three falling-edge D flip-flops. Only the first has a schematic so far, and the generator has not yet found a routed layout for it.
 
 | cell          | function                                          | devices | clock devices | state     |
 |---------------|---------------------------------------------------|---------|---------------|-----------|
-| `ltcff_neg_1` | low transistor count flip-flop                    | 16      | 4             | built     |
+| `ltcff_neg_1` | low transistor count flip-flop                    | 16      | 4             | schematic |
 | `ulpff_neg_1` | flip-flop whose node A1 holds while D and Q are 1 | 22      | 4             | not built |
 | `tgff_neg_1`  | transmission-gate master-slave reference          | 24      | 12            | not built |
 
@@ -42,7 +42,7 @@ make
 make test
 ```
 
-`make` builds every cell and view. `make test` runs every test and then the sign-off. CI runs `.ci/run` on a fresh clone, which installs what the build needs, runs the same two steps, prints the pending list and prints the time and counted runs of each step.
+`make` builds every cell and view. A cell for which `emitcells place` finds no routing up to twice its least width leaves the solver's record in `build/plan/<cell>.unroutable` instead of a layout, and the build goes on to the sign-off, where every check of that cell fails and stands in `signoff/pending`. At present this is the case for `ltcff_neg_1`. `make test` runs every test and then the sign-off. CI runs `.ci/run` on a fresh clone, which installs what the build needs, runs the same two steps, prints the pending list and prints the time and counted runs of each step.
 
 ## 5. Tools
 
