@@ -1770,7 +1770,7 @@ pub fn run_query(problem: &Problem, text: &str, names: &[String], file: &Path) -
 // Width search
 // ----------------------------------------------------------------------
 
-pub const PLACEMENT_TRIES: usize = 6;
+pub const PLACEMENT_TRIES: usize = 3;
 pub const NET_MARGIN:      usize = 4;
 
 // Placement is solved first, with the most shared gate columns, and routing
