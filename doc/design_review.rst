@@ -159,7 +159,7 @@ carry it.
        the slowest allowed slew, and counts any change of Q at a rising
        edge as a failure. The sizing study judges its candidates on these
        cycles too.
-     - Not built yet. Listed as ``emitcells:case:capture_rising_edge``.
+     - Not built yet. Listed as ``review:case:capture_rising_edge``.
    * - S2
      - The secondary latch feeds back from the loaded Q pin, so a short
        CLK low phase at a large load can lose a captured value that a
@@ -167,7 +167,7 @@ carry it.
      - The minimum CLK-low width is measured with Q at its largest
        permitted load, for both captured values, and the worst result is
        written to Liberty.
-     - Not built yet. Listed as ``emitcells:case:pulse_width_load``.
+     - Not built yet. Listed as ``review:case:pulse_width_load``.
    * - S3
      - The capture rows of the specification give only failure counts over
        20 samples, without the setup time, the injected charge or a margin
@@ -176,7 +176,7 @@ carry it.
        supply, and a row for each flip-flop judges the margin as mean less
        three sigma. The specification is locked, so this is a request to
        its owner.
-     - Not built yet. Listed as ``emitcells:case:capture_limits``.
+     - Not built yet. Listed as ``review:case:capture_limits``.
 
 4. Generator choices
 ====================
