@@ -70,9 +70,10 @@ severity, the fix, and the test or run that covers it.
      - medium
      - Lower Cnt.f, which sets every contacted gate pitch, and add a
        compaction objective that holds each spacing at its rule value.
-     - The ``[[fault]]`` entry with
-       ``tests/faults/rule_spacing_minus_grid.patch``, which lowers Cnt.f by
-       5 nm in the rules reader and must turn drc from pass to fail.
+     - The patch ``tests/faults/rule_spacing_minus_grid.patch``, which
+       lowers Cnt.f by 5 nm in the rules reader and must turn drc from pass
+       to fail. It becomes a ``[[fault]]`` entry once ltcff_neg_1 has a
+       layout, and stands in the pending list until then.
    * - R6
      - The planned CI steps summed to 93 minutes on 2 cores before
        ``cargo test``, against 60 asked.
@@ -99,8 +100,9 @@ severity, the fix, and the test or run that covers it.
      - Give each fault the narrowest build that shows it, ``make gds`` for a
        generator patch and the GDS and extraction for a CDL patch, and never
        rebuild Liberty or the block for a fault.
-     - Each fault's narrow build (``make gds`` for the rules reader fault),
-       and the time of the faults check in CI's step table.
+     - Each fault's narrow build (``make gds`` for both generator faults),
+       and the time of the faults check in CI's step table. Not run yet,
+       since the faults wait for a layout of ltcff_neg_1.
    * - R9
      - Twenty mismatch samples without a failure pass keepers that fail 5%
        of the time in 36% of seed sets.
