@@ -838,16 +838,6 @@ impl<'a> Problem<'a> {
         terms
     }
 
-    fn count_shared(&self, values: &BTreeMap<String, bool>) -> Result<usize> {
-        let mut count = 0;
-        for term in self.shared_columns() {
-            if self.evaluate(&term, values)? {
-                count += 1;
-            }
-        }
-        Ok(count)
-    }
-
     // Mirror images route alike, so the first device keeps to the left half.
     fn mirror_text(&self) -> String {
         let last = self.gates.saturating_sub(1);
@@ -1807,31 +1797,42 @@ pub fn search(grid: &Grid, cell: &Subckt, queries: &Path, lower: i64, upper: i64
             }
 
             // Pins beside their terminals first, then most shared gate
-            // columns, then the least spread
-            let mut most = text.clone();
+            // columns, then the least spread. Plain queries from the most
+            // shared columns a strip pair can have downwards keep each one
+            // quick, where an optimising query stalled on wide cells.
+            let terms = problem.shared_columns();
             let friendly = format!("(and true {})", problem.pin_friendly().join(" "));
-            most.push_str(&format!("(assert-soft {friendly} :id pins)\n"));
-            for term in problem.shared_columns() {
-                most.push_str(&format!("(assert-soft {term} :id shared)\n"));
-            }
-            let file = queries.join(format!("sites_{sites:02}_columns_{attempt}.smt2"));
-            let (outcome, seconds) = run_query(&problem, &most, &problem.placement_names(), &file)?;
-            let shared = match &outcome {
-                Some(values) => problem.count_shared(values)?,
-                None => 0,
-            };
-            if let Some(values) = &outcome {
-                if problem.evaluate(&friendly, values)? {
-                    text.push_str(&format!("(assert {friendly})\n"));
+            let most = problem.strip_devices(true).len().min(problem.strip_devices(false).len()).min(terms.len());
+            let mut shared = None;
+            'columns: for want in (0..=most).rev() {
+                for pins in [true, false] {
+                    let mut query = text.clone();
+                    if want > 0 {
+                        query.push_str(&format!("(assert ((_ at-least {want}) {}))\n", terms.join(" ")));
+                    }
+                    if pins {
+                        query.push_str(&format!("(assert {friendly})\n"));
+                    }
+                    let tag = if pins { "pins" } else { "columns" };
+                    let file = queries.join(format!("sites_{sites:02}_{tag}_{attempt}_{want:02}.smt2"));
+                    let (found, seconds) = run_query(&problem, &query, &problem.placement_names(), &file)?;
+                    history.push(Query {
+                        sites,
+                        answer: if found.is_some() { format!("{tag} sat") } else { format!("{tag} unsat") },
+                        seconds,
+                        attempt,
+                        file: file.display().to_string(),
+                    });
+                    if found.is_some() {
+                        if pins {
+                            text.push_str(&format!("(assert {friendly})\n"));
+                        }
+                        shared = Some(want);
+                        break 'columns;
+                    }
                 }
             }
-            history.push(Query {
-                sites,
-                answer: if outcome.is_some() { "columns sat".into() } else { "columns unsat".into() },
-                seconds,
-                attempt,
-                file: file.display().to_string(),
-            });
+            let shared = shared.unwrap_or(0);
             // The narrowest bound on every net's span that still places
             let mut outcome = None;
             let (mut seconds, mut name) = (0.0, String::new());
