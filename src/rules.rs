@@ -35,13 +35,26 @@ pub struct Source {
     pub value: f64,
 }
 
+// Width and run length hold a conditional rule's thresholds in um, as the
+// JSON gives them, each with the key's own line as its source.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Rule {
-    pub name:    String,
-    pub kind:    Kind,
-    pub sense:   Sense,
-    pub value:   f64,
-    pub sources: Vec<Source>,
+    pub name:       String,
+    pub kind:       Kind,
+    pub sense:      Sense,
+    pub value:      f64,
+    pub sources:    Vec<Source>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub width:      Option<Source>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub run_length: Option<Source>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct ConditionalSpace {
+    pub space_nm:      i64,
+    pub width_nm:      i64,
+    pub run_length_nm: i64,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -51,11 +64,11 @@ pub struct RuleTable {
 }
 
 // Rules the generator asks for
-pub const GENERATOR_RULES: [&str; 37] = [
+pub const GENERATOR_RULES: [&str; 38] = [
     "Act.a", "Act.b",
     "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Gat.e",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2",
-    "M1.a", "M1.b", "M1.c1", "M1.d",
+    "M1.a", "M1.b", "M1.c1", "M1.d", "M1.e",
     "V1.a", "V1.b", "V1.c", "V1.c1",
     "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d",
     "NW.c", "NW.d", "NW.e",
@@ -117,11 +130,33 @@ impl RuleTable {
         if kind == Kind::Area {
             bail!("rule {name} is an area in um2, not a length");
         }
+        self.on_grid(name, "value", rule.value)
+    }
 
-        let nanometres = rule.value * 1000.0;
+    pub fn conditional_space_nm(&self, name: &str) -> Result<ConditionalSpace> {
+        let space_nm = self.length_nm(name, Kind::Space)?;
+        let rule = self.rule(name)?;
+        let Some(width) = &rule.width else {
+            bail!("rule {name} holds no width condition");
+        };
+        let Some(run_length) = &rule.run_length else {
+            bail!("rule {name} holds no run-length condition");
+        };
+        Ok(ConditionalSpace {
+            space_nm,
+            width_nm:      self.on_grid(name, "width", width.value)?,
+            run_length_nm: self.on_grid(name, "run length", run_length.value)?,
+        })
+    }
+
+    fn on_grid(&self, name: &str, what: &str, value: f64) -> Result<i64> {
+        if !value.is_finite() {
+            bail!("rule {name} {what} {value} is not a length");
+        }
+        let nanometres = value * 1000.0;
         let whole = nanometres.round();
         if (nanometres - whole).abs() > 1e-6 || whole as i64 % self.grid_nm != 0 {
-            bail!("rule {name} value {} um is off the {} nm grid", rule.value, self.grid_nm);
+            bail!("rule {name} {what} {value} um is off the {} nm grid", self.grid_nm);
         }
         Ok(whole as i64)
     }
@@ -177,17 +212,21 @@ impl RuleTable {
 
 // One deck's statement of a rule
 struct Statement {
-    name:    String,
-    kind:    Kind,
-    sense:   Sense,
-    fixed:   bool,
-    value:   f64,
-    place:   String,
-    sources: Vec<Source>,
+    name:       String,
+    kind:       Kind,
+    sense:      Sense,
+    fixed:      bool,
+    value:      f64,
+    place:      String,
+    sources:    Vec<Source>,
+    width:      Option<Source>,
+    run_length: Option<Source>,
 }
 
 // Every rule's value is settled here and nowhere else. Where both decks
-// state a rule the stricter value is used, because signoff runs both.
+// state a rule the stricter value is used, because signoff runs both. Its
+// width and run length must be alike in every statement, since the same
+// space under another condition is another rule.
 fn settle(name: &str, statements: Vec<Statement>) -> Result<Rule> {
     let Some(first) = statements.first() else {
         bail!("rule {name} is stated in neither DRC deck");
@@ -199,7 +238,12 @@ fn settle(name: &str, statements: Vec<Statement>) -> Result<Rule> {
                 first.sense, first.kind, first.place, other.sense, other.kind, other.place
             );
         }
+        if conditions(other) != conditions(first) {
+            bail!("rule {name} states unlike width or run-length conditions at {} and at {}", first.place, other.place);
+        }
     }
+    let width      = first.width.clone();
+    let run_length = first.run_length.clone();
 
     let values = statements.iter().map(|statement| statement.value);
     let value = match first.sense {
@@ -224,7 +268,14 @@ fn settle(name: &str, statements: Vec<Statement>) -> Result<Rule> {
         sense:   first.sense,
         value,
         sources: statements.into_iter().flat_map(|statement| statement.sources).collect(),
+        width,
+        run_length,
     })
+}
+
+fn conditions(statement: &Statement) -> (Option<f64>, Option<f64>) {
+    let value = |condition: &Option<Source>| condition.as_ref().map(|source| source.value);
+    (value(&statement.width), value(&statement.run_length))
 }
 
 // ----------------------------------------------------------------------
@@ -425,6 +476,9 @@ fn main_statements(kit_folder: &Path, file: &str, values: &ValueFile, wanted: &[
             value: parse_value(&name, stated_value(&description), &comment_place)?,
         };
         let json = values.value(&name, &key, &place(file, read_line))?;
+        let block = Block { name: &name, description: &description, lines: &lines, range: index + 1..end, file };
+        let width = block.condition("wider than", "width", &format!("{key}_w"), values)?;
+        let run_length = block.condition("parallel run", "run-length", &format!("{key}_cr"), values)?;
         statements.push(Statement {
             name,
             kind,
@@ -433,9 +487,54 @@ fn main_statements(kit_folder: &Path, file: &str, values: &ValueFile, wanted: &[
             value:   json.value,
             place:   comment_place,
             sources: vec![comment, json],
+            width,
+            run_length,
         });
     }
     Ok(statements)
+}
+
+// A rule's comment and the deck lines up to the next rule comment
+struct Block<'a> {
+    name:        &'a str,
+    description: &'a str,
+    lines:       &'a [&'a str],
+    range:       Range<usize>,
+    file:        &'a str,
+}
+
+impl Block<'_> {
+    // A condition named in the comment must be read in the block, and the
+    // other way round. The deck halves the width key for its sizing, so
+    // the table keeps the key's own value.
+    fn condition(&self, phrase: &str, what: &str, key: &str, values: &ValueFile) -> Result<Option<Source>> {
+        let name = self.name;
+        let comment_place = place(self.file, self.range.start);
+        let named = names(self.description, phrase);
+        let reads = |index: &usize| !is_comment(self.lines[*index]) && reads_key(self.lines[*index], key);
+        let read = self.range.clone().find(reads);
+        match (named, read) {
+            (false, None) => Ok(None),
+            (true, Some(index)) => values.value(name, key, &place(self.file, index + 1)).map(Some),
+            (true, None) => bail!(
+                "rule {name} at {comment_place} names a {what} condition but its block never reads drc_rules['{key}']"
+            ),
+            (false, Some(index)) => bail!(
+                "rule {name} reads drc_rules['{key}'] at {} but its comment at {comment_place} names no {what}",
+                place(self.file, index + 1)
+            ),
+        }
+    }
+}
+
+// Phrase in a description, whatever its spacing and case
+fn names(description: &str, phrase: &str) -> bool {
+    let words: Vec<&str> = description.split_whitespace().collect();
+    words.join(" ").to_lowercase().contains(phrase)
+}
+
+fn reads_key(line: &str, key: &str) -> bool {
+    line.contains(&format!("drc_rules['{key}']")) || line.contains(&format!("drc_rules[\"{key}\"]"))
 }
 
 // Number closing a rule comment
@@ -625,6 +724,13 @@ fn extra_statements(kit_folder: &Path, wanted: &[&str]) -> Result<Vec<Statement>
         };
         let value = parse_value(name, value, &here)?;
         let (kind, sense, fixed) = classify(name, words, &here)?;
+
+        // This deck writes a condition only into its description, so a
+        // conditional rule here stops the run rather than lose its width.
+        if names(words, "wider than") || names(words, "parallel run") {
+            bail!("rule {name} at {here} states a width or run-length condition, read only from the main deck's keys");
+        }
+
         statements.push(Statement {
             name: name.clone(),
             kind,
@@ -633,7 +739,55 @@ fn extra_statements(kit_folder: &Path, wanted: &[&str]) -> Result<Vec<Statement>
             value,
             place: here,
             sources: vec![Source { file: file.clone(), line: index + 1, value }],
+            width: None,
+            run_length: None,
         });
     }
     Ok(statements)
+}
+
+// ----------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const CONTINUED: [&str; 5] = [
+        "  # Rule M1.e: Min. space of Metal1 lines if, at least one line is wider ",
+        "  # than 0.3 µm and the parallel run is more than 1.0 µm is 0.22 um",
+        "  m1_e_value = drc_rules['M1_e'].to_f",
+        "  # Rule M1.f: Min. space of Metal1 lines if, at least one line is wider",
+        "  # than 10.0 µm and the parallel run is more than 10.0 µm is 0.60 um",
+    ];
+
+    #[test]
+    fn comment_continues_to_the_stated_value() {
+        let (name, description) = rule_comment(&CONTINUED, 0).unwrap();
+        assert_eq!(name, "M1.e");
+        assert!(description.ends_with("wider than 0.3 µm and the parallel run is more than 1.0 µm is 0.22 um"));
+        assert_eq!(stated_value(&description), "0.22");
+    }
+
+    #[test]
+    fn comment_stops_at_the_next_rule() {
+        let lines = [CONTINUED[0], CONTINUED[3], CONTINUED[4]];
+        let (_, description) = rule_comment(&lines, 0).unwrap();
+        assert!(description.ends_with("is wider"), "{description}");
+        assert_eq!(rule_comment(&lines, 1).unwrap().0, "M1.f");
+    }
+
+    #[test]
+    fn phrase_is_found_across_spacing_and_case() {
+        assert!(names("line is Wider   than 0.3 µm", "wider than"));
+        assert!(!names("line is wider", "wider than"));
+    }
+
+    #[test]
+    fn key_read_in_either_quotes() {
+        assert!(reads_key("m1_e_width = drc_rules['M1_e_w'].to_f / 2", "M1_e_w"));
+        assert!(reads_key("m1_e_width = drc_rules[\"M1_e_w\"].to_f / 2", "M1_e_w"));
+        assert!(!reads_key("m1_e_width = drc_rules['M1_e_w2'].to_f / 2", "M1_e_w"));
+    }
 }

@@ -2,7 +2,7 @@
 // rules.rs    tests of the rules table reader
 // ======================================================================
 
-use emitcells::rules::{Kind, RuleTable, Sense};
+use emitcells::rules::{ConditionalSpace, Kind, RuleTable, Sense};
 use std::fs;
 use std::path::{Path, PathBuf};
 
@@ -15,10 +15,12 @@ const VALUE_FILE: &str = "rule_decks/sg13g2_tech_default.json";
 const GATE_ANGLE_RULE: &str =
     "output(\"Gat.f\", \"45-degree and 90-degree angles for GatPoly on Activ area are not allowed\")";
 
-const REQUIRED: [&str; 37] = [
+const WIDE_SPACE: ConditionalSpace = ConditionalSpace { space_nm: 220, width_nm: 300, run_length_nm: 1000 };
+
+const REQUIRED: [&str; 38] = [
     "Act.a", "Act.b", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Gat.e",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2",
-    "M1.a", "M1.b", "M1.c1", "M1.d", "V1.a", "V1.b", "V1.c", "V1.c1",
+    "M1.a", "M1.b", "M1.c1", "M1.d", "M1.e", "V1.a", "V1.b", "V1.c", "V1.c1",
     "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d", "NW.c", "NW.d", "NW.e",
     "pSD.c", "pSD.d", "pSD.i", "pSD.j", "LU.a", "LU.b",
 ];
@@ -54,17 +56,40 @@ fn copy_tree(from: &Path, to: &Path) {
 
 // scratch copy with one edit
 fn edited(test: &str, file: &str, from: &str, to: &str) -> PathBuf {
+    edited_many(test, &[(file, from, to)])
+}
+
+fn edited_many(test: &str, edits: &[(&str, &str, &str)]) -> PathBuf {
     let root = Path::new(env!("CARGO_TARGET_TMPDIR")).join("rules").join(test);
     if root.exists() {
         fs::remove_dir_all(&root).unwrap();
     }
     copy_tree(&case("main_stricter"), &root);
 
-    let path = root.join(KIT).join(DRC).join(file);
-    let text = fs::read_to_string(&path).unwrap();
-    assert!(text.contains(from), "{} does not contain {from:?}", path.display());
-    fs::write(&path, text.replacen(from, to, 1)).unwrap();
+    for (file, from, to) in edits {
+        let path = root.join(KIT).join(DRC).join(file);
+        let text = fs::read_to_string(&path).unwrap();
+        assert!(text.contains(from), "{} does not contain {from:?}", path.display());
+        fs::write(&path, text.replacen(from, to, 1)).unwrap();
+    }
     root
+}
+
+// Second M1.e block reading the keys M1_e2, M1_e2_w and M1_e2_cr
+fn second_wide_space(test: &str, width: &str) -> PathBuf {
+    let block = [
+        "  # Rule M1.e: Min. space of Metal1 lines if, at least one line is wider than 0.3 µm and the",
+        "  # parallel run is more than 1.0 µm is 0.22 um",
+        "  m1_e2_value = drc_rules['M1_e2'].to_f",
+        "  m1_e2_width = drc_rules['M1_e2_w'].to_f / 2",
+        "  m1_e2_length = drc_rules['M1_e2_cr'].to_f",
+        "  metal1_drw.output('M1.e', \"M1.e : #{m1_e2_width} #{m1_e2_length} #{m1_e2_value} um\")",
+        "",
+        "  # Rule V1.a:",
+    ]
+    .join("\n");
+    let keys = format!("\"M1_e2\": 0.22,\n  \"M1_e2_w\": {width},\n  \"M1_e2_cr\": 1.0,\n  \"LBE_h\"");
+    edited_many(test, &[(MAIN_DECK, "  # Rule V1.a:", &block), (VALUE_FILE, "\"LBE_h\"", &keys)])
 }
 
 fn contact_width(value: &str) -> String {
@@ -306,4 +331,195 @@ fn decks_disagreeing_on_kind_fail() {
     let root = edited("kind_conflict", EXTRA_DECK, "Min. Cont space = 0.17", "Min. Cont width = 0.17");
     let error = error_of(&root);
     assert!(error.contains("Cnt.b"), "{error}");
+}
+
+// ----------------------------------------------------------------------
+// Space beside wide lines
+// ----------------------------------------------------------------------
+
+#[test]
+fn installed_kit_gives_wide_metal1_space_with_width_and_run_length() {
+    let table = installed();
+    let kit_folder = pdk_root().join(KIT);
+    assert_eq!(table.conditional_space_nm("M1.e").unwrap(), WIDE_SPACE);
+
+    let rule = table.rule("M1.e").unwrap();
+    assert_eq!((rule.kind, rule.sense, rule.value), (Kind::Space, Sense::Min, 0.22));
+    let width = rule.width.as_ref().expect("M1.e has a width");
+    let run_length = rule.run_length.as_ref().expect("M1.e has a run length");
+    assert_eq!((width.value, run_length.value), (0.3, 1.0));
+
+    for (source, key) in [(width, "\"M1_e_w\""), (run_length, "\"M1_e_cr\"")] {
+        assert_eq!(source.file, format!("{DRC}/{VALUE_FILE}"));
+        let text = fs::read_to_string(kit_folder.join(&source.file)).unwrap();
+        let line = text.lines().nth(source.line - 1).unwrap();
+        assert!(line.contains(key), "M1.e names line {} of the JSON, which reads {line}", source.line);
+    }
+}
+
+#[test]
+fn installed_kit_states_wide_metal1_space_in_the_main_deck_only() {
+    let table = installed();
+    let rule = table.rule("M1.e").unwrap();
+
+    // The comment runs over two lines and closes with the stated value.
+    let stated: Vec<(String, f64)> = rule.sources.iter().map(|source| (source.file.clone(), source.value)).collect();
+    let metal1_deck = format!("{DRC}/rule_decks/beol/5_16_metal1.drc");
+    assert_eq!(stated, [(metal1_deck, 0.22), (format!("{DRC}/{VALUE_FILE}"), 0.22)]);
+}
+
+#[test]
+fn rules_without_conditions_hold_no_width_or_run_length() {
+    let table = installed();
+    for name in REQUIRED.iter().filter(|name| **name != "M1.e") {
+        let rule = table.rule(name).unwrap();
+        assert!(rule.width.is_none() && rule.run_length.is_none(), "{name} holds a condition");
+    }
+    assert!(!table.to_toml().contains("[rules.\"M1.b\".width]"));
+}
+
+#[test]
+fn deck_copy_gives_wide_metal1_space() {
+    for case_name in ["main_stricter", "extra_stricter"] {
+        let table = RuleTable::from_kit(&case(case_name), KIT).unwrap();
+        assert_eq!(table.conditional_space_nm("M1.e").unwrap(), WIDE_SPACE);
+
+        let rule = table.rule("M1.e").unwrap();
+        let lines: Vec<usize> = rule.sources.iter().map(|source| source.line).collect();
+        assert_eq!(lines, [65, 26]);
+        assert_eq!(rule.width.as_ref().unwrap().line, 27);
+        assert_eq!(rule.run_length.as_ref().unwrap().line, 28);
+    }
+}
+
+#[test]
+fn missing_width_key_fails_with_the_rule_name() {
+    let root = edited("missing_width_key", VALUE_FILE, "\"M1_e_w\": 0.3,", "");
+    let error = error_of(&root);
+    assert!(error.contains("M1.e") && error.contains("M1_e_w"), "{error}");
+}
+
+#[test]
+fn block_not_reading_the_width_key_fails_with_the_rule_name() {
+    let root = edited("width_not_read", MAIN_DECK, "m1_e_width = drc_rules['M1_e_w'].to_f / 2", "m1_e_width = 0.15");
+    let error = error_of(&root);
+    assert!(error.contains("M1.e") && error.contains("M1_e_w"), "{error}");
+}
+
+#[test]
+fn block_not_reading_the_run_length_key_fails_with_the_rule_name() {
+    let root = edited("run_length_not_read", MAIN_DECK, "m1_e_length = drc_rules['M1_e_cr'].to_f", "m1_e_length = 1.0");
+    let error = error_of(&root);
+    assert!(error.contains("M1.e") && error.contains("M1_e_cr"), "{error}");
+}
+
+#[test]
+fn width_key_read_without_a_width_in_the_comment_fails() {
+    let root = edited("width_not_named", MAIN_DECK, "at least one line is wider", "at least one line is broader");
+    let error = error_of(&root);
+    assert!(error.contains("M1.e") && error.contains("M1_e_w"), "{error}");
+}
+
+#[test]
+fn garbled_run_length_fails_with_name_file_and_line() {
+    let root = edited("garbled_run_length", VALUE_FILE, "\"M1_e_cr\": 1.0,", "\"M1_e_cr\": \"1.0 um\",");
+    let error = error_of(&root);
+    assert!(error.contains("M1.e") && error.contains("sg13g2_tech_default.json line 28"), "{error}");
+}
+
+#[test]
+fn wide_space_stated_twice_alike_keeps_both_sources() {
+    let root = second_wide_space("wide_space_alike", "0.3");
+    let table = RuleTable::from_kit(&root, KIT).unwrap();
+    assert_eq!(table.conditional_space_nm("M1.e").unwrap(), WIDE_SPACE);
+    assert_eq!(table.rule("M1.e").unwrap().sources.len(), 4);
+}
+
+#[test]
+fn wide_space_stated_twice_with_unlike_widths_fails() {
+    let root = second_wide_space("wide_space_unlike", "0.35");
+    let error = error_of(&root);
+    assert!(error.contains("M1.e"), "{error}");
+}
+
+#[test]
+fn wide_space_in_the_extra_deck_fails_with_the_rule_name() {
+    let stated = "output(\"M1.e\", \"Min. space of Metal1 lines if, at least one line is wider than 0.3 µm and \
+                  the parallel run is more than 1.0 µm = 0.22\")";
+    let root = edited("wide_space_extra", EXTRA_DECK, GATE_ANGLE_RULE, stated);
+    let error = error_of(&root);
+    assert!(error.contains("M1.e") && error.contains("sg13g2_maximal.drc line 70"), "{error}");
+}
+
+#[test]
+fn wide_space_without_width_fails_with_the_rule_name() {
+    let mut table = installed();
+    table.rules.get_mut("M1.e").unwrap().width = None;
+    let error = table.conditional_space_nm("M1.e").unwrap_err().to_string();
+    assert!(error.contains("M1.e") && error.contains("width"), "{error}");
+
+    let mut table = installed();
+    table.rules.get_mut("M1.e").unwrap().run_length = None;
+    let error = table.conditional_space_nm("M1.e").unwrap_err().to_string();
+    assert!(error.contains("M1.e") && error.contains("run-length"), "{error}");
+}
+
+#[test]
+fn wide_space_of_a_rule_without_conditions_fails_with_its_name() {
+    let table = installed();
+    let error = table.conditional_space_nm("M1.b").unwrap_err().to_string();
+    assert!(error.contains("M1.b"), "{error}");
+    let error = table.conditional_space_nm("M1.a").unwrap_err().to_string();
+    assert!(error.contains("M1.a"), "{error}");
+}
+
+#[test]
+fn wide_space_width_one_nanometre_off_the_grid_fails() {
+    let root = edited("width_off_grid", VALUE_FILE, "\"M1_e_w\": 0.3,", "\"M1_e_w\": 0.301,");
+    let table = RuleTable::from_kit(&root, KIT).unwrap();
+    let error = table.conditional_space_nm("M1.e").unwrap_err().to_string();
+    assert!(error.contains("M1.e") && error.contains("width"), "{error}");
+}
+
+#[test]
+fn wide_space_width_one_grid_step_up_passes() {
+    let root = edited("width_on_grid", VALUE_FILE, "\"M1_e_w\": 0.3,", "\"M1_e_w\": 0.305,");
+    let table = RuleTable::from_kit(&root, KIT).unwrap();
+    assert_eq!(table.conditional_space_nm("M1.e").unwrap().width_nm, 305);
+}
+
+#[test]
+fn wide_space_run_length_one_nanometre_off_the_grid_fails() {
+    let root = edited("run_length_off_grid", VALUE_FILE, "\"M1_e_cr\": 1.0,", "\"M1_e_cr\": 1.001,");
+    let table = RuleTable::from_kit(&root, KIT).unwrap();
+    let error = table.conditional_space_nm("M1.e").unwrap_err().to_string();
+    assert!(error.contains("M1.e") && error.contains("run length"), "{error}");
+}
+
+#[test]
+fn wide_space_with_a_value_that_is_not_a_number_fails() {
+    let mut table = installed();
+    table.rules.get_mut("M1.e").unwrap().run_length.as_mut().unwrap().value = f64::NAN;
+    let error = table.conditional_space_nm("M1.e").unwrap_err().to_string();
+    assert!(error.contains("M1.e"), "{error}");
+}
+
+#[test]
+fn toml_round_trip_keeps_width_and_run_length() {
+    let table = installed();
+    let back = RuleTable::from_toml(&table.to_toml()).unwrap();
+    let rule = back.rule("M1.e").unwrap();
+    assert_eq!(rule.width, table.rule("M1.e").unwrap().width);
+    assert_eq!(rule.run_length, table.rule("M1.e").unwrap().run_length);
+    assert_eq!(back.conditional_space_nm("M1.e").unwrap(), WIDE_SPACE);
+}
+
+// The parser names the line and the column, not the rule.
+#[test]
+fn toml_with_a_garbled_width_fails() {
+    let text = installed().to_toml().replacen("value = 0.3\n", "value = \"0.3 um\"\n", 1);
+    let line = text.lines().position(|line| line == "value = \"0.3 um\"").unwrap() + 1;
+    assert_eq!(text.lines().nth(line - 4).unwrap(), "[rules.\"M1.e\".width]");
+    let error = format!("{:#}", RuleTable::from_toml(&text).unwrap_err());
+    assert!(error.contains(&format!("line {line}")), "{error}");
 }

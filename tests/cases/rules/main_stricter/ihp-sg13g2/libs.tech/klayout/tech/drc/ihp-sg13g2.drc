@@ -62,6 +62,16 @@ if FEOL
   m1_b_value = drc_rules['M1_b'].to_f
   metal1_drw.space(m1_b_value.um, euclidian).output('M1.b', "M1.b : Min. Metal1 space or notch: #{m1_b_value} µm")
 
+  # Rule M1.e: Min. space of Metal1 lines if, at least one line is wider 
+  # than 0.3 µm and the parallel run is more than 1.0 µm is 0.22 um
+  m1_e_value = drc_rules['M1_e'].to_f
+  m1_e_width = drc_rules['M1_e_w'].to_f / 2
+  m1_e_length = drc_rules['M1_e_cr'].to_f
+  m1_e_wide = metal1_drw.sized(-1 * m1_e_width.um).sized(m1_e_width.um)
+  m1_e_l = metal1_drw.sep(m1_e_wide, m1_e_value.um, projection_limits(m1_e_length.um + 0.001.um, nil))
+  m1_e_l.output('M1.e',
+                "M1.e Min. space of Metal1 lines if, at least one line is wider than #{m1_e_width} µm and the parallel run is more than #{m1_e_length} µm is #{m1_e_value} um")
+
   # Rule V1.a: Min. and max. Via1 width is 0.19µm
   v1_a_value = drc_rules['V1_a'].to_f
   via1_drw.without_bbox_width(v1_a_value.um, euclidian).output('V1.a', "V1.a : Min. and max. Via1 width: #{v1_a_value} µm")
