@@ -2,22 +2,29 @@
 # Makefile    EmitCells build, test and sign-off
 # ======================================================================
 
-CELLS       := ltcff_neg_1
+CELLS       ?= ltcff_neg_1
 BUILD       := build
 PYTHON      ?= python3
+
+# Devices and clock devices of each cell, from EmitCells Architecture,
+# Section 2. A cell listed in CELLS without a line here fails its check.
+EXPECT_ltcff_neg_1 := 16 4
 
 # Relative paths keep the fault copies that signoff makes self-contained.
 export CARGO_TARGET_DIR := $(BUILD)/target
 export EMITCELLS_Z3     := $(BUILD)/venv/bin/z3
 
 EMITCELLS   := $(BUILD)/target/release/emitcells
-EXPECT_ltcff_neg_1 := 16 4
 
+PLANS       := $(CELLS:%=$(BUILD)/plan/%.done)
 GDS         := $(CELLS:%=$(BUILD)/gds/%.done)
 CHECKS      := $(CELLS:%=$(BUILD)/check/%.txt)
 
 .PHONY: all gds check views test signoff clean
 .DELETE_ON_ERROR:
+
+# Plan markers are kept, or make would delete them after drawing.
+.SECONDARY: $(PLANS)
 
 all: check gds
 
@@ -45,10 +52,12 @@ $(BUILD)/template.toml: $(EMITCELLS)
 	$(EMITCELLS) template --out $@
 
 $(BUILD)/check/%.txt: cells/%.cdl $(EMITCELLS)
+	$(if $(EXPECT_$*),,$(error $*: no expected counts, add EXPECT_$* to the Makefile))
 	$(EMITCELLS) check $< --expect $(EXPECT_$*)
 
 # A cell that the solver finds unroutable leaves a record instead of a
-# plan. The build goes on, and sign-off fails every check of that cell.
+# plan. The build goes on, draw then removes any stale GDS and LEF of the
+# cell, and sign-off fails every check of that cell.
 $(BUILD)/plan/%.done: cells/%.cdl $(BUILD)/rules.toml $(BUILD)/template.toml $(EMITCELLS_Z3) $(EMITCELLS)
 	rm -f $(BUILD)/plan/$*.toml $(BUILD)/plan/$*.unroutable
 	$(EMITCELLS) place $< --out $(BUILD)/plan || test -f $(BUILD)/plan/$*.unroutable
@@ -56,12 +65,7 @@ $(BUILD)/plan/%.done: cells/%.cdl $(BUILD)/rules.toml $(BUILD)/template.toml $(E
 
 $(BUILD)/gds/%.done: $(BUILD)/plan/%.done $(EMITCELLS)
 	mkdir -p $(BUILD)/gds
-	if [ -f $(BUILD)/plan/$*.toml ]; then \
-	    $(EMITCELLS) draw $* --plan $(BUILD)/plan --gds $(BUILD)/gds --lef $(BUILD)/lef; \
-	else \
-	    rm -f $(BUILD)/gds/$*.gds $(BUILD)/lef/$*.lef; \
-	    echo "$*: no layout, the solver's record is $(BUILD)/plan/$*.unroutable"; \
-	fi
+	$(EMITCELLS) draw $* --plan $(BUILD)/plan --gds $(BUILD)/gds --lef $(BUILD)/lef
 	touch $@
 
 check: $(CHECKS)

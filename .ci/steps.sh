@@ -124,13 +124,20 @@ step_follow_make() {
 # Counted runs
 # ----------------------------------------------------------------------
 
-# Only plans and reports newer than the marker belong to this run.
+# Only plans, records and reports newer than the marker belong to this
+# run. A cell that the solver found unroutable leaves a record and no plan.
 step_count_queries() {
     local marker=$1
-    local plans
+    local plans records unroutable=
     mapfile -t plans < <(find build/plan -maxdepth 1 -name '*.toml' -newer "$marker" 2>/dev/null | sort)
+    mapfile -t records < <(find build/plan -maxdepth 1 -name '*.unroutable' -newer "$marker" 2>/dev/null | sort)
+    if (( ${#records[@]} == 1 )); then
+        unroutable="1 cell unroutable"
+    elif (( ${#records[@]} > 1 )); then
+        unroutable="${#records[@]} cells unroutable"
+    fi
     if (( ${#plans[@]} == 0 )); then
-        step_runs_record place "no plan written"
+        step_runs_record place "no plan written${unroutable:+, $unroutable}"
         return 0
     fi
 
@@ -154,13 +161,13 @@ plans = len(sys.argv) - 1
 print(f"{queries}\t{round(seconds * 1e6)}\t{plans} plan{'' if plans == 1 else 's'}")
 PYTHON
     ); then
-        step_runs_record place "plan unreadable"
+        step_runs_record place "plan unreadable${unroutable:+, $unroutable}"
         return 0
     fi
 
     local queries microseconds plans
     IFS=$'\t' read -r queries microseconds plans <<< "$counted"
-    step_runs_record place "$queries solver queries"
+    step_runs_record place "$queries solver queries${unroutable:+, $unroutable}"
     step_part_record place z3 "$microseconds" "$queries queries in $plans"
 }
 

@@ -6,10 +6,12 @@ EmitCells Design Review Findings
 ========
 
 EmitCells Design Review, Section 2, lists twelve findings, R1 to R12, made
-before any design work. The architecture was changed to fix each of them.
-This document keeps the project's own record of them, with the test or run
-in this repository that covers each fix. A finding whose part is not built
-yet says so, and gains its test when the part is written.
+before any design work, and its Section 4 lists fourteen more, R13 to R26,
+made when placement and routing were revised after the first build of the
+generator. The architecture was changed to fix each of them. This document
+keeps the project's own record of them, with the test or run in this
+repository that covers each fix. A finding whose part is not built yet says
+so, and gains its test when the part is written.
 
 2. Findings
 ===========
@@ -70,10 +72,10 @@ severity, the fix, and the test or run that covers it.
      - medium
      - Lower Cnt.f, which sets every contacted gate pitch, and add a
        compaction objective that holds each spacing at its rule value.
-     - The patch ``tests/faults/rule_spacing_minus_grid.patch``, which
-       lowers Cnt.f by 5 nm in the rules reader and must turn drc from pass
-       to fail. It becomes a ``[[fault]]`` entry once ltcff_neg_1 has a
-       layout, and stands in the pending list until then.
+     - The ``[[fault]]`` entry for
+       ``tests/faults/rule_spacing_minus_grid.patch``, which lowers Cnt.f by
+       5 nm in the rules reader, rebuilds ltcff_neg_1 and must turn drc from
+       pass to fail.
    * - R6
      - The planned CI steps summed to 93 minutes on 2 cores before
        ``cargo test``, against 60 asked.
@@ -82,8 +84,8 @@ severity, the fix, and the test or run that covers it.
        characterisation grids to 5 x 5 delay and 2 x 2 constraint, and print
        the runs and time of each CI step.
      - The step table that CI prints at the end of every run, with solver
-       queries counted from the cell plans and the time of each sign-off
-       check.
+       queries counted from the cell plans, the cells left unroutable, and
+       the time of each sign-off check.
    * - R7
      - Release 2 takes characterisation and benches past the 120-minute
        hard limit on 2 cores.
@@ -100,9 +102,9 @@ severity, the fix, and the test or run that covers it.
      - Give each fault the narrowest build that shows it, ``make gds`` for a
        generator patch and the GDS and extraction for a CDL patch, and never
        rebuild Liberty or the block for a fault.
-     - Each fault's narrow build (``make gds`` for both generator faults),
-       and the time of the faults check in CI's step table. Not run yet,
-       since the faults wait for a layout of ltcff_neg_1.
+     - The ``[[fault]]`` entries of both generator faults, whose narrow
+       build is ``make gds CELLS=ltcff_neg_1``, and the time of the faults
+       check in CI's step table. The two CDL faults are not written yet.
    * - R9
      - Twenty mismatch samples without a failure pass keepers that fail 5%
        of the time in 36% of seed sets.
@@ -136,13 +138,169 @@ severity, the fix, and the test or run that covers it.
      - Not built yet. The demonstrator block and its routed check are not
        written.
 
-3. Cases from the second review
+3. Placement and routing revision
+=================================
+
+The first build of the generator found no routing for ltcff_neg_1 from 12
+to 20 sites. EmitCells Architecture, Section 6, was rewritten to fix the
+causes, and the findings R13 to R26 cover that revision. The following
+table gives them in the same form as Section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The placement query chose orders in which six or seven nets crossed
+       one gate-column boundary against four free Metal1 rows, so no
+       placement from 12 to 20 sites routed.
+     - high
+     - Bound the nets crossing each boundary, with one more for each gate
+       contact and pin, by a threshold T raised from its least ``sat``
+       value.
+     - The tests ``boundary_count_refuses_one_below_least`` and
+       ``shared_diffusion_is_not_counted`` in ``tests/placement.rs``, and
+       ltcff_neg_1 routed in CI.
+   * - R14
+     - Metal1 rows on the block's track heights wasted a row at each rail,
+       and an NMOS strip placed from the first row alone left the narrowest
+       NMOS device without a contact row.
+     - high
+     - Derive the rows from the rules and the rails, and raise the NMOS
+       strip until its narrowest device holds a contact row, for any row
+       set.
+     - ``tests/grid.rs``, tests ``rows_clear_rails_by_m1e_and_pads_by_m1b``
+       and ``narrowest_nmos_holds_a_contact_row_for_any_row_set``.
+   * - R15
+     - Two Metal2 landings asked of every pin left no routing up to 16
+       sites. With one landing, all three pins routed at 14 sites.
+     - high
+     - One access point for each pin, as the kit's ``sg13g2_dfrbpq_1`` CLK
+       pin has, and a second where the width allows it.
+     - ``tests/landing.rs``, which measures the access points on the drawn
+       shapes, and the test ``routed_pins_have_a_clear_access_point`` in
+       ``tests/place.rs``. The routed block is not built yet.
+   * - R16
+     - Nothing limited Metal2. The routings used 10 to 13 jumpers, each an
+       obstruction to the block router, where the kit's flip-flops use
+       none.
+     - medium
+     - Minimise the Metal2 vertices once the width is fixed, and report the
+       count in the plan.
+     - The test ``metal2_count_matches_the_gds`` in ``tests/place.rs``. The
+       routed block is not built yet.
+   * - R17
+     - With placement solved before routing, an ``unsat`` routing query
+       does not refute a width, so the reported width was not proven
+       minimal.
+     - medium
+     - Report the least width found, proven minimal only where the
+       placement query one site narrower is ``unsat``, and record the
+       placements refuted at each narrower width.
+     - The plan's width record, its fields ``minimal`` and ``narrower``,
+       tested by ``minimal_width_is_shown_by_the_answer_one_site_less`` in
+       ``tests/place.rs``.
+   * - R18
+     - A lowest row 0.18 um above the 0.44 um rail breaks M1.e, which asks
+       0.22 um beside a line wider than 0.30 um over a run longer than
+       1.0 um.
+     - high
+     - Add M1.e to the rules table, and clear both rails by M1.e with every
+       wire and by M1.b with every pad. This gives seven rows from 0.55 to
+       2.98 um at 0.405 um.
+     - The test ``rows_clear_rails_by_m1e_and_pads_by_m1b`` in
+       ``tests/grid.rs``, the M1.e tests in ``tests/rules.rs``, and drc of
+       every generated cell in ``signoff run``.
+   * - R19
+     - With Cnt.f lowered by 5 nm the one-column diffusion break falls
+       below Act.b and the grid step stopped, so drc never saw a layout.
+       Halved keepers are narrower than a contact, and the ULPFF's P1 and
+       P2 do not fit the PMOS strip.
+     - high
+     - Widen a break by its shortfall instead of stopping, draw narrow
+       devices with widened contact landings, and split wide devices into
+       fingers.
+     - The test ``lowered_contact_to_gate_widens_breaks`` in
+       ``tests/grid.rs`` and the ``rule_spacing_minus_grid`` fault. Narrow
+       and multi-finger devices are not drawn yet, and their tests come with
+       them.
+   * - R20
+     - The access-point test looked at Metal1 and Via1 only, so a Metal2
+       jumper on the next slot could block the router's Metal2 landing.
+     - high
+     - The landing clears every other net's Metal2 by M2.b, as a routing
+       constraint kept while Metal2 is minimised.
+     - ``tests/landing.rs``.
+   * - R21
+     - T had no cap, so at a width that cannot route the search tried ever
+       more placements and never reached the next width.
+     - high
+     - Cap T at each width by the rows that a boundary can carry, then move
+       to the next width, and count the worst case in the budget.
+     - The test ``threshold_is_capped_by_band_rows`` in
+       ``tests/placement.rs``.
+   * - R22
+     - Each generator fault re-solved all three cells and each CDL fault its
+       own, seven to nine searches that the budget did not count.
+     - medium
+     - Build each fault on the fewest cells that show it, count those
+       searches, and keep the admission rule on the 8-core machine with a
+       2-core column to watch.
+     - The narrow build ``make gds CELLS=ltcff_neg_1`` of the fault entries,
+       and CI's step table.
+   * - R23
+     - The T cap counted Metal1 band rows only, so the ULPFF, whose least T
+       is 6 against five band rows, could never place, and a width called
+       minimal under that cap would not be minimal once Metal2 rows carry a
+       crossing.
+     - high
+     - Cap T by the Metal1 band rows and the allowed horizontal Metal2 rows,
+       and use the same capacity in every claim of a minimal width.
+     - The test ``threshold_is_capped_by_band_rows`` in
+       ``tests/placement.rs``, for the Metal1 rows. Horizontal Metal2 rows
+       are not modelled yet, and their share of the cap is tested when they
+       are.
+   * - R24
+     - The router's Metal2 landing was sized in x only. Horizontal jumpers
+       above and below a landing left 0.595 um of free track, short of the
+       tech LEF's 0.72 um stub, and a via pad could end 0.16 um from a
+       horizontal wire.
+     - high
+     - Model the landing as the 0.20 by 0.72 um stub in either orientation,
+       and write Metal2 spacing as a two-dimensional exclusion over wires,
+       wire ends and via pads.
+     - ``tests/landing.rs``.
+   * - R25
+     - The solver searches of the fault builds did not fit the sign-off line
+       of the budget, and the ULPFF's cost is unmeasured.
+     - medium
+     - Count the fault builds on their own line, route the keeper fault on
+       the clean placements, and count an unrouted cell at its worst case
+       until it routes.
+     - The narrow build ``make gds CELLS=ltcff_neg_1`` of the fault entries,
+       and CI's step table. The ULPFF's cost is not measured yet.
+   * - R26
+     - A solver crash depends on the machine, so a search that went on past
+       one could choose another placement and commit another LEF elsewhere.
+       An ``unknown`` during Metal2 minimisation discarded a routed
+       placement.
+     - medium
+     - A crash stops the cell with an error, and an ``unknown`` during
+       minimisation keeps the last ``sat`` routing.
+     - ``tests/solver_answers.rs``, and the rebuilt check of
+       ``signoff run``.
+
+4. Cases from the second review
 ===============================
 
-A second reading of the plan raised three cases. None of the parts they
-touch is built yet, so none was simulated here. Each case stands as a row
-of ``signoff/pending`` and its rule is written below for the part that will
-carry it.
+A second reading of the plan raised four cases, and none was simulated
+here. Each case's rule is written below for the part that carries it, and
+the case stands in ``signoff/pending`` until that part shows the rule holds.
 
 .. list-table::
    :header-rows: 1
@@ -174,13 +332,26 @@ carry it.
      - The capture rows of the specification give only failure counts over
        20 samples, without the setup time, the injected charge or a margin
        row. A weak cell can pass 20 samples most of the time.
-     - The specification states the setup time and the charge for each
-       supply, and a row for each flip-flop judges the margin as mean less
-       three sigma. The specification is locked, so this is a request to
-       its owner.
-     - Not built yet. Listed as ``review:case:capture_limits``.
+     - The specification gives each supply its clock period, setup time
+       and injected charge, and a margin row for each flip-flop and supply
+       judges the least flipping charge on its mean less three sigma.
+     - Rows in the specification, with the bench not written yet. The
+       capture and margin rows stand in ``signoff/pending`` under their own
+       names.
+   * - S4
+     - A Metal2 jumper may run beside a pin's Metal2 track, so the block
+       router's Via1 finds no room to land on a pin that offers a single
+       access point.
+     - The generator models the router's Metal2 landing as a Via1 stub of
+       0.20 by 0.72 um in either orientation, which must clear other nets'
+       Metal2 by M2.b, as a routing constraint (EmitCells Architecture,
+       Section 6.1, findings R20 and R24). ``tests/landing.rs`` measures it
+       on the drawn shapes.
+     - Built in the generator. Only the routed block can show that the
+       router lands, so it stays listed as
+       ``review:case:pin_metal2_access``.
 
-4. Generator choices
+5. Generator choices
 ====================
 
 Building the placer and router showed where the model of EmitCells

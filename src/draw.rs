@@ -12,8 +12,9 @@ use lef21::{
     LefPoint, LefPort, LefShape, LefSymmetry,
 };
 
-use crate::grid::Grid;
-use crate::place::load_inputs;
+use crate::access::pin_rect;
+pub use crate::geometry::Rect;
+use crate::grid::{load_inputs, Grid};
 use crate::plan::Plan;
 
 // ----------------------------------------------------------------------
@@ -53,24 +54,6 @@ impl Layer {
 
 const LABEL: (i16, i16) = (8, 25);
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
-pub struct Rect {
-    pub x0: i64,
-    pub y0: i64,
-    pub x1: i64,
-    pub y1: i64,
-}
-
-impl Rect {
-    pub fn new(x0: i64, y0: i64, x1: i64, y1: i64) -> Rect {
-        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
-    }
-
-    pub fn around(x: i64, y: i64, width: i64, height: i64) -> Rect {
-        Rect::new(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-    }
-}
-
 #[derive(Clone, Debug, PartialEq)]
 pub struct Shape {
     pub layer: Layer,
@@ -98,13 +81,19 @@ impl Layout {
 // ----------------------------------------------------------------------
 
 pub fn build(grid: &Grid, plan: &Plan) -> Result<Layout> {
-    let narrowest = plan.devices.iter().filter(|device| device.n).map(|device| device.width).min().unwrap_or(0);
-    let grid = &grid.for_cell(narrowest);
+    let n_devices: Vec<(&str, i64)> =
+        plan.devices.iter().filter(|device| device.n).map(|device| (device.name.as_str(), device.width)).collect();
+    let narrowest_p = plan.devices.iter().filter(|device| !device.n).map(|device| device.width).min();
+    let grid = &grid.for_devices(&n_devices, narrowest_p).with_context(|| format!("{}: placing the n strip", plan.cell))?;
+    if plan.rows != grid.rows {
+        bail!("{}: the plan's Metal1 rows differ from the rows of the rules and template", plan.cell);
+    }
     let template = &grid.template;
     let width = plan.sites * grid.site;
     let height = template.height;
     let mut layout = Layout { name: plan.cell.clone(), width, height, ..Layout::default() };
-    let x = |slot: usize| grid.slot_x(slot);
+    let positions = grid.positions(2 * plan.gates + 1, &plan.breaks);
+    let x = |slot: usize| positions[slot];
     let y = |row: usize| grid.rows[row];
     let half_metal1 = grid.metal1_width / 2;
 
@@ -283,15 +272,16 @@ pub fn build(grid: &Grid, plan: &Plan) -> Result<Layout> {
         );
     }
 
-    // Pins take every Metal1 shape of their net, as the kit's cells do.
-    let half_pad = grid.via1_pad_x / 2;
+    // Each access point joins a Via1 pad on the router's track crossing to
+    // its vertex. Pins take every Metal1 shape of their net, as the kit's
+    // cells do.
     for pin in &plan.pins {
-        let low = y(pin.first) - grid.pin_cap;
-        let high = y(pin.last) + grid.pin_cap;
-        let left = (x(pin.slot) - half_metal1).min(pin.track - half_pad);
-        let right = (x(pin.slot) + half_metal1).max(pin.track + half_pad);
-        layout.add(Layer::Metal1, Rect::new(left, low, right, high), Some(&pin.net));
-        layout.labels.push((pin.net.clone(), pin.track, (low + high) / 2));
+        for point in &pin.points {
+            let rect = pin_rect(grid, point.x, point.y, x(point.slot), y(point.row));
+            layout.add(Layer::Metal1, rect, Some(&pin.net));
+        }
+        let first = pin.points.first().with_context(|| format!("{}: pin {} has no access point", plan.cell, pin.net))?;
+        layout.labels.push((pin.net.clone(), first.x, first.y));
     }
     let pin_nets: Vec<String> = plan.pins.iter().map(|pin| pin.net.clone()).collect();
     let copies: Vec<Shape> = layout
@@ -453,7 +443,18 @@ pub fn main(cells: &[String], plan_folder: &str, gds_folder: &str, lef_folder: &
     std::fs::create_dir_all(gds_folder)?;
     std::fs::create_dir_all(lef_folder)?;
     for name in cells {
-        let plan = Plan::read(&Path::new(plan_folder).join(format!("{name}.toml")))?;
+        let plan_file = Path::new(plan_folder).join(format!("{name}.toml"));
+        let record = Path::new(plan_folder).join(format!("{name}.unroutable"));
+        if !plan_file.exists() && record.exists() {
+            for stale in [Path::new(gds_folder).join(format!("{name}.gds")), Path::new(lef_folder).join(format!("{name}.lef"))] {
+                if stale.exists() {
+                    std::fs::remove_file(&stale).with_context(|| format!("removing {}", stale.display()))?;
+                }
+            }
+            println!("{name}: no layout, the solver's record is {}", record.display());
+            continue;
+        }
+        let plan = Plan::read(&plan_file)?;
         let layout = build(&grid, &plan)?;
         write_gds(&layout, &Path::new(gds_folder).join(format!("{name}.gds")))?;
         write_lef(&layout, &plan, &Path::new(lef_folder).join(format!("{name}.lef")))?;

@@ -2,10 +2,11 @@
 // grid.rs    generator grid derived from rules and template
 // ======================================================================
 
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
+use std::path::Path;
 
 use crate::rules::{Kind, RuleTable};
-use crate::template::Template;
+use crate::template::{Band, Template};
 
 // Every length is in whole nanometres, in cell coordinates.
 #[derive(Clone, Debug, PartialEq)]
@@ -62,20 +63,60 @@ pub struct Grid {
     pub p_top:            i64,
     pub p_bottom_limit:   i64,
     pub rows:             Vec<i64>,
+    pub row_limit:        i64,
     pub via1_pad_x:       i64,
     pub via1_pad_y:       i64,
     pub metal2_reach:     i64,
+    pub landing_length:   i64,
     pub row_pitch:        i64,
     pub metal1_pair_area: bool,
-    pub via1_rows_clear:  bool,
-    pub pin_cap:          i64,
-    pub pin_reach:        i64,
-    pub pin_reach_wire:   i64,
+    pub break_extra:      i64,
+    pub rail_space:       i64,
     pub template:         Template,
 }
 
 fn round_up(value: i64, step: i64) -> i64 {
     (value + step - 1).div_euclid(step) * step
+}
+
+pub fn load_inputs(build: &Path) -> Result<Grid> {
+    let rules = RuleTable::from_toml(
+        &std::fs::read_to_string(build.join("rules.toml")).context("reading build/rules.toml")?,
+    )?;
+    let template = Template::from_toml(
+        &std::fs::read_to_string(build.join("template.toml")).context("reading build/template.toml")?,
+    )?;
+    Grid::new(&rules, &template)
+}
+
+fn rail_clearance(rail: Band, width: i64, space: i64, pad: i64, rail_space: i64, rail_width: i64) -> i64 {
+    let wire = if rail.y1 - rail.y0 > rail_width { rail_space + width / 2 } else { space + width / 2 };
+    wire.max(space + pad / 2)
+}
+
+// A wire clears a rail by M1.e where the rail is wider than the rule's
+// width, and every pad on the row clears it by M1.b. The first row sits
+// no lower than the lowest contact of the n strip, so the strip stays at
+// its lowest position. The pitch keeps a Via1 pad clear of the wire on the
+// next row.
+pub fn metal1_rows(
+    template: &Template,
+    width: i64,
+    space: i64,
+    pad: i64,
+    (rail_space, rail_width): (i64, i64),
+    lowest_contact: i64,
+    resolution: i64,
+) -> Result<Vec<i64>> {
+    let clearance = |rail| rail_clearance(rail, width, space, pad, rail_space, rail_width);
+    let first = round_up((template.vss_rail.y1 + clearance(template.vss_rail)).max(lowest_contact), resolution);
+    let last = template.vdd_rail.y0 - clearance(template.vdd_rail);
+    let pitch = round_up((width + space).max(pad / 2 + space + width / 2), resolution);
+    let rows: Vec<i64> = (0..).map(|k| first + k * pitch).take_while(|y| *y <= last).collect();
+    if rows.len() < 6 {
+        bail!("only {} Metal1 rows fit between the rails", rows.len());
+    }
+    Ok(rows)
 }
 
 impl Grid {
@@ -119,9 +160,6 @@ impl Grid {
         let half_pitch      = contact / 2 + contact_to_gate + gate_length / 2;
         let diffusion_reach = contact / 2 + contact_in_activ;
         let step_reach      = half_pitch - gate_length / 2 - poly_to_activ;
-        if 2 * half_pitch - 2 * diffusion_reach < activ_space {
-            bail!("a one-gate diffusion break is narrower than Act.b");
-        }
         if half_pitch % resolution != 0 {
             bail!("column pitch {half_pitch} nm is off the {resolution} nm grid");
         }
@@ -157,30 +195,22 @@ impl Grid {
         let p_top = (template.well_tie.y0 - activ_space).min(template.psd_nwell.y1 - psd_pgate);
         let p_bottom_limit = (template.nwell.y0 + nwell_p_enclose).max(template.psd_nwell.y0 + psd_pgate);
 
-        // Metal1 rows clear both rails by M1.b and put the first row on a
-        // contact of the n strip. The pitch also clears a Via1 pad from the
-        // wires on the rows beside it.
+        // Metal1 rows
         let via1_pad_x = via1 + 2 * via1_in_metal1;
         let via1_pad_y = via1 + 2 * via1_endcap;
-        // Where the block router's Metal1 pitch is wide enough, the rows sit
-        // on its tracks, so a pin of two rows holds two Via1 landings.
-        let needed = round_up(
-            (metal1_width + metal1_space).max(via1_pad_y / 2 + metal1_space + metal1_width / 2),
+        let rail_rule = rules.conditional_space_nm("M1.e")?;
+        let (rail_space, rail_width) = (rail_rule.space_nm, rail_rule.width_nm);
+        let rows = metal1_rows(
+            template,
+            metal1_width,
+            metal1_space,
+            via1_pad_y,
+            (rail_space, rail_width),
+            n_bottom + diffusion_reach,
             resolution,
-        );
-        let lowest = (template.vss_rail.y1 + metal1_space + metal1_width / 2).max(n_bottom + diffusion_reach);
-        let (row_pitch, first) = if template.metal1_pitch >= needed {
-            let pitch = template.metal1_pitch;
-            let steps = (lowest - template.metal1_offset + pitch - 1).div_euclid(pitch);
-            (pitch, template.metal1_offset + steps * pitch)
-        } else {
-            (needed, round_up(lowest, resolution))
-        };
-        let last = template.vdd_rail.y0 - metal1_space - metal1_width / 2;
-        let rows: Vec<i64> = (0..).map(|k| first + k * row_pitch).take_while(|y| *y <= last).collect();
-        if rows.len() < 6 {
-            bail!("only {} Metal1 rows fit between the rails", rows.len());
-        }
+        )?;
+        let row_pitch = rows[1] - rows[0];
+        let row_limit = template.vdd_rail.y0 - rail_clearance(template.vdd_rail, metal1_width, metal1_space, via1_pad_y, rail_space, rail_width);
 
         // Metal2 ends reach far enough for a two-row jumper to meet M2.d.
         let area_length = (metal2_area * 1.0e6 / metal2_width as f64).ceil() as i64;
@@ -188,12 +218,12 @@ impl Grid {
             (via1 / 2 + via1_endcap.max(metal2_endcap)).max((area_length - row_pitch + 1) / 2),
             resolution,
         );
+        let landing_length = round_up(area_length, resolution);
         let metal1_pair_area = ((row_pitch + metal1_width) * metal1_width) as f64 * 1.0e-6 >= metal1_area;
-        let via1_rows_clear = row_pitch - via1_pad_y / 2 - metal1_width / 2 >= metal1_space;
-        let pin_cap = if via1_rows_clear { via1_pad_y / 2 } else { metal1_width / 2 };
 
-        let pin_reach_wire = 2 * half_pitch - metal1_width / 2 - metal1_space - via1_pad_x / 2;
-        let pin_reach = pin_reach_wire.min(2 * half_pitch - via1_pad_x / 2 - metal1_space - via1_pad_x / 2);
+        // A one-gate break that falls short of Act.b widens its column.
+        let shortfall = (activ_space - (2 * half_pitch - 2 * diffusion_reach)).max(0);
+        let break_extra = round_up(shortfall, 2 * resolution);
 
         Ok(Grid {
             resolution,
@@ -236,25 +266,73 @@ impl Grid {
             p_top,
             p_bottom_limit,
             rows,
+            row_limit,
             via1_pad_x,
             via1_pad_y,
             metal2_reach,
+            landing_length,
             row_pitch,
             metal1_pair_area,
-            via1_rows_clear,
-            pin_cap,
-            pin_reach,
-            pin_reach_wire,
+            break_extra,
+            rail_space,
             template: template.clone(),
         })
     }
 
-    // The n strip rises until its narrowest device holds a contact on the
-    // first row, which leaves the most rows free above it.
-    pub fn for_cell(&self, narrowest_n: i64) -> Grid {
+    // The rows keep their pitch and start where the cell's narrowest n
+    // device still holds a contact with the strip at its lowest position.
+    // The start that leaves the most rows, and then the most rows clear of
+    // both strips for gate contacts, is taken, the lowest on a tie.
+    pub fn fit_rows(&self, narrowest_n: Option<i64>, narrowest_p: Option<i64>) -> Grid {
         let mut grid = self.clone();
-        grid.n_bottom = self.n_bottom.max(self.rows[0] + self.diffusion_reach - narrowest_n);
+        let Some(narrowest) = narrowest_n else { return grid };
+        let low = narrowest.min(self.n_top_limit - self.n_bottom);
+        let band_low = self.n_bottom + low + self.pad_clearance;
+        let band_high = narrowest_p.map_or(self.p_top, |width| self.p_top - width) - self.pad_clearance;
+        let highest = self.n_bottom + narrowest - self.diffusion_reach;
+        let mut best: Option<((usize, usize), Vec<i64>)> = None;
+        let mut first = self.rows[0];
+        while first <= highest {
+            let rows: Vec<i64> = (0..).map(|k| first + k * self.row_pitch).take_while(|y| *y <= self.row_limit).collect();
+            let free = rows.iter().filter(|y| **y >= band_low && **y <= band_high).count();
+            let score = (rows.len(), free);
+            if best.as_ref().map_or(true, |(kept, _)| score > *kept) {
+                best = Some((score, rows));
+            }
+            first += self.resolution;
+        }
+        if let Some((_, rows)) = best {
+            grid.rows = rows;
+        }
         grid
+    }
+
+    // The rows for a cell's devices, then its n strip on them
+    pub fn for_devices(&self, n_devices: &[(&str, i64)], narrowest_p: Option<i64>) -> Result<Grid> {
+        let narrowest_n = n_devices.iter().map(|(_, width)| *width).min();
+        self.fit_rows(narrowest_n, narrowest_p).for_cell(n_devices)
+    }
+
+    // The n strip rises from its lowest position only as far as its
+    // narrowest device needs to hold a contact on some row, which leaves
+    // the most rows free above it.
+    pub fn for_cell(&self, n_devices: &[(&str, i64)]) -> Result<Grid> {
+        let Some(&(name, narrowest)) = n_devices.iter().min_by_key(|(_, width)| *width) else {
+            return Ok(self.clone());
+        };
+        let widest = n_devices.iter().map(|(_, width)| *width).max().unwrap_or(narrowest);
+        if narrowest < 2 * self.diffusion_reach {
+            bail!("device {name} is {narrowest} nm wide, narrower than a diffusion contact needs ({} nm)", 2 * self.diffusion_reach);
+        }
+        for &row in &self.rows {
+            let bottom = self.n_bottom.max(row + self.diffusion_reach - narrowest);
+            if row - self.diffusion_reach >= bottom && bottom + widest <= self.n_top_limit {
+                let mut grid = self.clone();
+                grid.n_bottom = bottom;
+                return Ok(grid);
+            }
+        }
+        bail!("device {name} is {narrowest} nm wide, and no Metal1 row holds a contact inside it")
     }
 
     // ------------------------------------------------------------------
@@ -273,6 +351,33 @@ impl Grid {
         self.left_margin + slot as i64 * self.half_pitch
     }
 
+    // Slot positions with each widened break column. The break's gate slot
+    // sits in the middle of the extra width.
+    pub fn positions(&self, slots: usize, breaks: &[usize]) -> Vec<i64> {
+        let mut shift = 0;
+        let mut positions = Vec::with_capacity(slots);
+        for slot in 0..slots {
+            let widened = slot % 2 == 1 && breaks.contains(&(slot / 2));
+            if widened {
+                positions.push(self.slot_x(slot) + shift + self.break_extra / 2);
+                shift += self.break_extra;
+            } else {
+                positions.push(self.slot_x(slot) + shift);
+            }
+        }
+        positions
+    }
+
+    // Widened breaks that a cell of this width still holds
+    pub fn spare_breaks(&self, sites: i64) -> usize {
+        if self.break_extra == 0 {
+            return usize::MAX;
+        }
+        let gates = self.gate_slots(sites) as i64;
+        let spare = sites * self.site - 2 * self.left_margin - 2 * gates * self.half_pitch;
+        (spare.max(0) / self.break_extra) as usize
+    }
+
     pub fn lower_bound_sites(&self, gates: usize) -> i64 {
         let span = 2 * self.left_margin + 2 * gates as i64 * self.half_pitch;
         (span + self.site - 1) / self.site
@@ -289,7 +394,8 @@ impl Grid {
             .collect()
     }
 
-    // Metal1 track heights of the block router clear of both rails
+    // Metal1 track heights of the block router where a Via1 pad clears
+    // both rails
     pub fn track_heights(&self) -> Vec<i64> {
         let pitch = self.template.metal1_pitch;
         let offset = self.template.metal1_offset;

@@ -2,11 +2,21 @@
 // lib.rs    EmitCells stages, one module each
 // ======================================================================
 
+pub mod access;
+pub mod answer;
 pub mod check;
+pub mod connect;
 pub mod draw;
+pub mod geometry;
 pub mod grid;
+pub mod landing;
 pub mod netlist;
 pub mod place;
+pub mod placement;
 pub mod plan;
+pub mod problem;
+pub mod routing;
 pub mod rules;
+pub mod search;
+pub mod solver;
 pub mod template;

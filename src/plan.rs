@@ -38,22 +38,42 @@ pub struct Edge {
     pub row:    usize,
 }
 
+// A point on a Metal2 track of the block router where its Via1 lands,
+// joined by one Metal1 rectangle to the port net's vertex at slot and row.
+// On track, the point is also on one of the router's Metal1 tracks.
+#[derive(Clone, Debug, Default, PartialEq, Serialize, Deserialize)]
+pub struct AccessPoint {
+    pub x:        i64,
+    pub y:        i64,
+    pub slot:     usize,
+    pub row:      usize,
+    pub on_track: bool,
+}
+
 #[derive(Clone, Debug, Default, PartialEq, Serialize, Deserialize)]
 pub struct Pin {
-    pub net:     String,
-    pub track:   i64,
-    pub slot:    usize,
-    pub first:   usize,
-    pub last:    usize,
+    pub net:    String,
+    pub points: Vec<AccessPoint>,
 }
 
 #[derive(Clone, Debug, Default, PartialEq, Serialize, Deserialize)]
 pub struct Query {
-    pub sites:   i64,
-    pub answer:  String,
-    pub seconds: f64,
-    pub attempt: usize,
-    pub file:    String,
+    pub sites:     i64,
+    pub threshold: usize,
+    pub answer:    String,
+    pub seconds:   f64,
+    pub attempt:   usize,
+    pub file:      String,
+}
+
+// Placements tried at one width below the answer. A width is refuted
+// outright only where its placement query was unsat at every threshold.
+#[derive(Clone, Debug, Default, PartialEq, Serialize, Deserialize)]
+pub struct Narrower {
+    pub sites:      i64,
+    pub unsat:      bool,
+    pub refuted:    usize,
+    pub undecided:  usize,
 }
 
 // Metal1 and Metal2 columns are slots and poly columns gate slots.
@@ -79,6 +99,12 @@ pub struct Plan {
     pub metal2_up:    Vec<Edge>,
     pub vias:         Vec<Edge>,
     pub pins:         Vec<Pin>,
+    pub breaks:       Vec<usize>,
+    pub rows:         Vec<i64>,
+    pub threshold:    usize,
+    pub minimal:      bool,
+    pub narrower:     Vec<Narrower>,
+    pub metal2_count: usize,
     pub wire_length:  i64,
     pub queries:      Vec<Query>,
 }

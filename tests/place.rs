@@ -1,21 +1,27 @@
 // ======================================================================
-// place.rs    solver model, width search and drawing tests
+// place.rs    width search, routing and drawing tests
 // ======================================================================
 
 use std::path::{Path, PathBuf};
+use std::process::Command;
 
 use emitcells::draw;
-use emitcells::grid::Grid;
+use emitcells::grid::{load_inputs, Grid};
+use emitcells::landing::{judge_pins, LandingRules, Pin};
 use emitcells::netlist::{parse_cdl, Subckt};
-use emitcells::place::{self, Problem};
+use emitcells::place;
+use emitcells::plan::Plan;
+use emitcells::problem::Problem;
 use emitcells::rules::RuleTable;
+use emitcells::solver::{run_query, Answer};
 use emitcells::template::Template;
 
-fn kit_grid() -> Grid {
+fn kit() -> (RuleTable, Grid) {
     let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT is set"));
     let rules = RuleTable::from_kit(&root, "ihp-sg13g2").expect("rules");
     let template = Template::from_kit(&root, "ihp-sg13g2").expect("template");
-    Grid::new(&rules, &template).expect("grid")
+    let grid = Grid::new(&rules, &template).expect("grid");
+    (rules, grid)
 }
 
 fn cell(path: &str) -> Subckt {
@@ -36,15 +42,18 @@ fn solver_ready() {
     }
 }
 
+// The library cell as make built it, with the grid it was built on
+fn built(name: &str) -> (Plan, Grid, RuleTable) {
+    let plan = Plan::read(&Path::new("build/plan").join(format!("{name}.toml")))
+        .unwrap_or_else(|error| panic!("{name} has no plan, run make first: {error:#}"));
+    let rules = RuleTable::from_toml(&std::fs::read_to_string("build/rules.toml").expect("build/rules.toml")).unwrap();
+    let grid = load_inputs(Path::new("build")).expect("build inputs");
+    (plan, grid, rules)
+}
+
 // ----------------------------------------------------------------------
 // Crossings
 // ----------------------------------------------------------------------
-
-fn answer(problem: &Problem, extra: &str, folder: &Path, name: &str) -> bool {
-    let text = format!("{}{extra}", problem.text);
-    let (outcome, _) = place::run_query(problem, &text, &problem.query_names(), &folder.join(name)).expect("decided");
-    outcome.is_some()
-}
 
 // Net A runs along row 2 through slot 4 and net B climbs slot 4 or slot 6.
 fn plan_text(column: usize) -> String {
@@ -63,13 +72,13 @@ fn plan_text(column: usize) -> String {
 #[test]
 fn same_layer_crossing_is_rejected() {
     solver_ready();
-    let grid = kit_grid();
+    let (_, grid) = kit();
     let nand = cell("tests/cases/place/nand2.cdl");
-    let grid = grid.for_cell(place::narrowest_n(&nand));
     let problem = Problem::new(&grid, &nand, 6).unwrap();
-    let folder = scratch("crossing");
-    assert!(!answer(&problem, &plan_text(4), &folder, "crossing.smt2"), "a Metal1 crossing was accepted");
-    assert!(answer(&problem, &plan_text(7), &folder, "apart.smt2"), "the same wires two slots apart were refused");
+    let base = format!("{}{}", problem.placement_text(), problem.layers_text());
+    let answer = |extra: String| run_query("nand2", &format!("{base}{extra}"), &[], None).expect("decided").0;
+    assert_eq!(answer(plan_text(4)), Answer::Unsat, "a Metal1 crossing was accepted");
+    assert!(matches!(answer(plan_text(7)), Answer::Sat(_)), "the same wires two slots apart were refused");
 }
 
 // ----------------------------------------------------------------------
@@ -79,13 +88,15 @@ fn same_layer_crossing_is_rejected() {
 #[test]
 fn over_connected_netlist_is_unroutable_and_draws_nothing() {
     solver_ready();
-    let grid = kit_grid();
+    let (_, grid) = kit();
     let crowded = cell("tests/cases/place/crowded.cdl");
     let folder = scratch("crowded");
     let error = place::place(&grid, &crowded, &folder).expect_err("a crowded cell was placed");
     let message = format!("{error:#}");
     assert!(message.contains("unroutable") && message.contains("crowded"), "{message}");
     assert!(!folder.join("crowded.toml").exists());
+    let record = std::fs::read_to_string(folder.join("crowded.unroutable")).expect("the solver's record");
+    assert!(record.contains("sites"), "{record}");
     let gds = std::fs::read_dir(&folder).unwrap().flatten().any(|entry| entry.path().extension().is_some_and(|e| e == "gds"));
     assert!(!gds);
 }
@@ -93,16 +104,17 @@ fn over_connected_netlist_is_unroutable_and_draws_nothing() {
 #[test]
 fn minimal_width_is_shown_by_the_answer_one_site_less() {
     solver_ready();
-    let grid = kit_grid();
+    let (_, grid) = kit();
     let nand = cell("tests/cases/place/nand2.cdl");
     let folder = scratch("minimal");
     let plan = place::place(&grid, &nand, &folder).expect("nand2 places");
-    let before: Vec<_> = plan.queries.iter().filter(|query| query.sites == plan.sites - 1).collect();
-    assert!(!before.is_empty(), "no query at {} sites", plan.sites - 1);
-    assert!(before.iter().all(|query| query.answer != "routing sat"));
-    assert!(before.iter().any(|query| query.answer.ends_with("unsat")));
-    assert!(before.iter().all(|query| Path::new(&query.file).exists()));
-    assert!(plan.queries.last().unwrap().answer == "routing sat");
+    assert!(plan.sites > plan.lower_bound, "nand2 routed at its lower bound, so nothing narrower was tried");
+    let before = plan.narrower.iter().find(|width| width.sites == plan.sites - 1).expect("a record one site less");
+    assert!(before.unsat || before.refuted > 0, "{before:?}");
+    assert_eq!(plan.minimal, before.unsat, "minimal is claimed only where the placement query was unsat");
+    assert!(plan.queries.iter().filter(|query| query.sites == plan.sites - 1).all(|query| query.answer != "routing sat"));
+    let routed = plan.queries.iter().find(|query| query.answer == "routing sat" && query.sites == plan.sites).unwrap();
+    assert!(Path::new(&routed.file).exists(), "the deciding routing query was not kept");
 }
 
 // ----------------------------------------------------------------------
@@ -112,7 +124,7 @@ fn minimal_width_is_shown_by_the_answer_one_site_less() {
 #[test]
 fn two_builds_give_identical_gds() {
     solver_ready();
-    let grid = kit_grid();
+    let (_, grid) = kit();
     let nand = cell("tests/cases/place/nand2.cdl");
     let mut files = Vec::new();
     for run in ["first", "second"] {
@@ -126,4 +138,51 @@ fn two_builds_give_identical_gds() {
     }
     assert!(files[0].0 == files[1].0, "GDS differs between two builds");
     assert!(files[0].1 == files[1].1, "LEF differs between two builds");
+}
+
+// ----------------------------------------------------------------------
+// Pins and Metal2 of the library cell
+// ----------------------------------------------------------------------
+
+#[test]
+fn routed_pins_have_a_clear_access_point() {
+    let (plan, grid, rules) = built("ltcff_neg_1");
+    let layout = draw::build(&grid, &plan).unwrap();
+    let landing = LandingRules::from_table(&rules).unwrap();
+    let pins: Vec<Pin> = plan
+        .pins
+        .iter()
+        .map(|pin| Pin { net: pin.net.clone(), points: pin.points.iter().map(|point| (point.x, point.y)).collect() })
+        .collect();
+    let signal: Vec<&String> = plan.ports.iter().filter(|port| *port != "VDD" && *port != "VSS").collect();
+    assert_eq!(pins.len(), signal.len(), "every signal port needs a pin");
+    judge_pins(&layout, &pins, &landing).expect("every pin has a usable access point");
+}
+
+// The plan counts Metal2 vertices. KLayout reads the GDS back and counts
+// the vertex positions that its merged Metal2 covers.
+#[test]
+fn metal2_count_matches_the_gds() {
+    let (plan, grid, _) = built("ltcff_neg_1");
+    let python = std::env::var("PYTHON_EXE").unwrap_or_else(|_| "python3".into());
+    let positions = grid.positions(2 * plan.gates + 1, &plan.breaks);
+    let points: Vec<String> = positions
+        .iter()
+        .flat_map(|x| plan.rows.iter().map(move |y| format!("({x}, {y})")))
+        .collect();
+    let script = format!(
+        "import klayout.db as db\n\
+         layout = db.Layout()\n\
+         layout.read('build/gds/ltcff_neg_1.gds')\n\
+         top = layout.top_cell()\n\
+         region = db.Region(top.begin_shapes_rec(layout.layer(10, 0))).merged()\n\
+         points = [{}]\n\
+         print(sum(1 for x, y in points if region.interacting(db.Region(db.Box(x, y, x + 1, y + 1))).count() > 0))\n",
+        points.join(", ")
+    );
+    let output = Command::new(&python).arg("-c").arg(&script).output().expect("python runs");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let counted: usize = String::from_utf8_lossy(&output.stdout).trim().parse().expect("a count");
+    assert_eq!(counted, plan.metal2_count, "the plan's Metal2 count differs from the GDS");
+    assert_eq!(plan.metal2_count, plan.metal2.len());
 }

@@ -1,0 +1,409 @@
+// ======================================================================
+// search.rs    width, threshold and placement search
+// ======================================================================
+
+use anyhow::{anyhow, bail, Result};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Child;
+use std::sync::mpsc;
+use std::time::Instant;
+
+use crate::access::Candidates;
+use crate::connect::Graph;
+use crate::grid::Grid;
+use crate::netlist::Subckt;
+use crate::placement::Placement;
+use crate::plan::{Narrower, Plan, Query};
+use crate::problem::Problem;
+use crate::solver::{Answer, Session, Values, STEP_RESOURCE_LIMIT};
+
+pub const PLACEMENTS_PER_THRESHOLD: usize = 8;
+
+// ----------------------------------------------------------------------
+// Routing one placement
+// ----------------------------------------------------------------------
+
+pub struct Routing {
+    pub placement:  Placement,
+    pub candidates: Candidates,
+    pub text:       String,
+    pub names:      Vec<String>,
+}
+
+impl Problem {
+    pub fn routing(&self, graph: &Graph, layers: &str, placement: Placement) -> Result<Routing> {
+        let candidates = self.candidates(&placement);
+        let mut text = self.placement_text();
+        text.push_str(layers);
+        text.push_str(&self.pins_text(&candidates));
+        text.push_str("\n; placement fixed\n");
+        for literal in &placement.literals {
+            text.push_str(&format!("(assert {literal})\n"));
+        }
+        for (d, flipped) in placement.flipped.iter().enumerate() {
+            if *flipped {
+                text.push_str(&format!("(assert o_{d})\n"));
+            } else {
+                text.push_str(&format!("(assert (not o_{d}))\n"));
+            }
+        }
+        let windows = self.windows(&placement);
+        text.push_str(&self.window_text(&windows));
+        text.push_str(&self.path_text(graph, &placement, &candidates)?);
+        let names = self.routing_names(&candidates);
+        Ok(Routing { placement, candidates, text, names })
+    }
+}
+
+struct Routed {
+    answer:  Answer,
+    session: Session,
+    seconds: f64,
+}
+
+// The queries run at once, one z3 process each, up to the core count. The
+// first in order that routes is taken once every query before it has
+// answered, and the queries after it are stopped, so the answer does not
+// depend on the number of cores.
+fn route_all(cell: &str, routings: &[Routing]) -> Result<(Vec<Option<(Answer, f64)>>, Option<(usize, Session)>)> {
+    let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1).max(1);
+    let count = routings.len();
+    let mut answers: Vec<Option<Result<Routed>>> = (0..count).map(|_| None).collect();
+    let mut children: BTreeMap<usize, Child> = BTreeMap::new();
+    let mut stopped = vec![false; count];
+    let (sender, receiver) = mpsc::channel::<(usize, Result<Routed>)>();
+    let mut next = 0;
+    let mut running = 0;
+    let mut winner = None;
+
+    std::thread::scope(|scope| -> Result<()> {
+        loop {
+            // Start queries while cores are free and no earlier one won.
+            while running < cores && next < count && winner.is_none() {
+                let mut session = Session::start(cell)?;
+                if let Some(child) = session.take_child() {
+                    children.insert(next, child);
+                }
+                let sender = sender.clone();
+                let routing = &routings[next];
+                let index = next;
+                scope.spawn(move || {
+                    let start = Instant::now();
+                    let outcome = session.send(&routing.text).and_then(|_| session.check(&routing.names));
+                    let result = outcome.map(|answer| Routed { answer, session, seconds: start.elapsed().as_secs_f64() });
+                    let _ = sender.send((index, result));
+                });
+                next += 1;
+                running += 1;
+            }
+            if running == 0 {
+                break;
+            }
+            let (index, result) = receiver.recv().map_err(|_| anyhow!("{cell}: a routing query ended without a report"))?;
+            running -= 1;
+            answers[index] = Some(result);
+
+            // The first sat in order, with every earlier query decided
+            if winner.is_none() {
+                for position in 0..count {
+                    match &answers[position] {
+                        None => break,
+                        Some(Err(_)) => break,
+                        Some(Ok(routed)) if matches!(routed.answer, Answer::Sat(_)) => {
+                            winner = Some(position);
+                            break;
+                        }
+                        Some(Ok(_)) => continue,
+                    }
+                }
+                if let Some(won) = winner {
+                    for (index, child) in children.iter_mut() {
+                        if *index > won && answers[*index].is_none() {
+                            let _ = child.kill();
+                            stopped[*index] = true;
+                        }
+                    }
+                }
+            }
+        }
+        Ok(())
+    })?;
+
+    // A crash of a query that was not stopped ends the cell.
+    let mut summary = Vec::new();
+    let mut chosen = None;
+    for (index, answer) in answers.into_iter().enumerate() {
+        if let Some(mut child) = children.remove(&index) {
+            if Some(index) == winner {
+                match &answer {
+                    Some(Ok(_)) => {}
+                    _ => bail!("{cell}: the winning routing query has no session"),
+                }
+                if let Some(Ok(mut routed)) = answer {
+                    routed.session.give_child(child);
+                    summary.push(Some((routed.answer.clone(), routed.seconds)));
+                    chosen = Some((index, routed.session));
+                }
+                continue;
+            }
+            let _ = child.kill();
+            let _ = child.wait();
+        }
+        match answer {
+            Some(Ok(routed)) => summary.push(Some((routed.answer, routed.seconds))),
+            Some(Err(_)) if stopped[index] => summary.push(None),
+            None => summary.push(None),
+            Some(Err(error)) => return Err(error.context(format!("{cell}: routing query {} failed", index + 1))),
+        }
+    }
+    Ok((summary, chosen))
+}
+
+// ----------------------------------------------------------------------
+// Search
+// ----------------------------------------------------------------------
+
+struct Search<'a> {
+    grid:     &'a Grid,
+    cell:     &'a Subckt,
+    folder:   PathBuf,
+    history:  Vec<Query>,
+    narrower: Vec<Narrower>,
+}
+
+impl<'a> Search<'a> {
+    fn record(&mut self, sites: i64, threshold: usize, answer: &str, seconds: f64, attempt: usize, file: Option<&Path>) {
+        self.history.push(Query {
+            sites,
+            threshold,
+            answer: answer.to_string(),
+            seconds,
+            attempt,
+            file: file.map(|file| file.display().to_string()).unwrap_or_default(),
+        });
+    }
+
+    // Placements at one threshold, each with the most shared gate columns
+    // that it can still have, and then the narrowest span of its nets.
+    // Each is forbidden with its mirror image as it is found, and stays
+    // forbidden at higher thresholds.
+    fn placements(
+        &mut self,
+        problem: &Problem,
+        session: &mut Session,
+        threshold: usize,
+        forbidden: &mut Vec<String>,
+    ) -> Result<Vec<Placement>> {
+        let mut found = Vec::new();
+        let mut want = problem.most_shared();
+        let mut span = 2;
+        session.push()?;
+        session.send(&problem.threshold_text(threshold))?;
+        for clause in forbidden.iter() {
+            session.send(clause)?;
+        }
+        'placements: while found.len() < PLACEMENTS_PER_THRESHOLD {
+            let attempt = found.len() + 1;
+            let mut values = loop {
+                let text = problem.shared_text(want);
+                match self.placement_query(problem, session, &text, threshold, attempt, &format!("{want} shared"))? {
+                    Some(values) => break values,
+                    None if want == 0 => break 'placements,
+                    None => {
+                        want -= 1;
+                        span = 2;
+                    }
+                }
+            };
+            while span + 1 < problem.slots {
+                let text = format!("{}{}", problem.shared_text(want), problem.span_text(span));
+                if let Some(narrower) = self.placement_query(problem, session, &text, threshold, attempt, &format!("span {span}"))? {
+                    values = narrower;
+                    break;
+                }
+                span += 2;
+            }
+            let placement = problem.placement(&values)?;
+            for clause in [problem.forbid(&placement), problem.mirrored(&placement)] {
+                session.send(&clause)?;
+                forbidden.push(clause);
+            }
+            found.push(placement);
+        }
+        session.pop()?;
+        Ok(found)
+    }
+
+    // An undecided placement query stops the cell.
+    fn placement_query(
+        &mut self,
+        problem: &Problem,
+        session: &mut Session,
+        text: &str,
+        threshold: usize,
+        attempt: usize,
+        what: &str,
+    ) -> Result<Option<Values>> {
+        let start = Instant::now();
+        session.push()?;
+        session.send(text)?;
+        let answer = session.check(&problem.placement_names())?;
+        session.pop()?;
+        self.record(problem.sites, threshold, &format!("placement {} at {what}", answer.word()), start.elapsed().as_secs_f64(), attempt, None);
+        match answer {
+            Answer::Sat(values) => Ok(Some(values)),
+            Answer::Unsat => Ok(None),
+            Answer::Unknown => bail!("{}: z3 answered unknown to a placement query at {} sites", problem.cell, problem.sites),
+        }
+    }
+
+    fn width(&mut self, sites: i64) -> Result<Option<Plan>> {
+        let problem = Problem::new(self.grid, self.cell, sites)?;
+        let cap = problem.band_rows();
+        let graph = problem.graph();
+        let layers = problem.layers_text();
+        let mut record = Narrower { sites, unsat: true, refuted: 0, undecided: 0 };
+        let mut forbidden = Vec::new();
+        let mut session = Session::start(&problem.cell)?;
+        session.send(&problem.placement_text())?;
+        session.send(&problem.mirror_text())?;
+
+        for threshold in 1..=cap {
+            let placements = self.placements(&problem, &mut session, threshold, &mut forbidden)?;
+            if placements.is_empty() {
+                continue;
+            }
+            record.unsat = false;
+            let count = placements.len();
+            let routings = placements
+                .into_iter()
+                .map(|placement| problem.routing(&graph, &layers, placement))
+                .collect::<Result<Vec<_>>>()?;
+            let (summary, chosen) = route_all(&problem.cell, &routings)?;
+            for (attempt, outcome) in summary.iter().enumerate() {
+                let (word, seconds) = match outcome {
+                    Some((answer, seconds)) => (answer.word(), *seconds),
+                    None => ("stopped", 0.0),
+                };
+                match word {
+                    "unsat" => record.refuted += 1,
+                    "unknown" => record.undecided += 1,
+                    _ => {}
+                }
+                eprintln!("{}: {sites} sites, threshold {threshold}, routing {}/{count} {word} ({seconds:.1} s)", problem.cell, attempt + 1);
+                self.record(sites, threshold, &format!("routing {word}"), seconds, attempt + 1, None);
+            }
+            if let Some((index, routed)) = chosen {
+                let values = match &summary[index] {
+                    Some((Answer::Sat(values), _)) => values.clone(),
+                    _ => bail!("{}: the chosen routing has no model", problem.cell),
+                };
+                let routing = &routings[index];
+                let file = self.folder.join(format!("sites_{sites:02}_threshold_{threshold}_routing_{}.smt2", index + 1));
+                if let Some(last) = self.history.iter_mut().rev().find(|query| query.attempt == index + 1 && query.answer == "routing sat") {
+                    last.file = file.display().to_string();
+                }
+                let values = self.fewest_metal2(&problem, routed, routing, values, threshold, &file)?;
+                let mut plan = problem.plan(&graph, &routing.placement, &routing.candidates, &values)?;
+                let missing = problem.unconnected(&graph, &routing.candidates, &values)?;
+                if let Some(first) = missing.first() {
+                    bail!("{}: the solver's routing leaves {} pieces unconnected, first at {first}", problem.cell, missing.len());
+                }
+                plan.threshold = threshold;
+                session.finish(Some(&self.folder.join(format!("sites_{sites:02}_placement.smt2"))))?;
+                return Ok(Some(plan));
+            }
+        }
+        let file = self.folder.join(format!("sites_{sites:02}_placement.smt2"));
+        session.finish(Some(&file))?;
+        self.narrower.push(record);
+        Ok(None)
+    }
+
+    // Metal2 vertices fall one at a time from the routed count, each step
+    // under a smaller resource count, since an unknown there keeps the
+    // last routing that was sat.
+    fn fewest_metal2(
+        &mut self,
+        problem: &Problem,
+        mut session: Session,
+        routing: &Routing,
+        mut values: Values,
+        threshold: usize,
+        file: &Path,
+    ) -> Result<Values> {
+        let vertices = problem.metal2_vertices();
+        let used = |values: &Values| vertices.iter().filter(|name| values.get(*name).copied().unwrap_or(false)).count();
+        let mut count = used(&values);
+        session.send(&format!("(set-option :rlimit {STEP_RESOURCE_LIMIT})\n"))?;
+        while count > 0 {
+            match self.metal2_query(problem, &mut session, routing, &vertices, count - 1, threshold)? {
+                Answer::Sat(next) => {
+                    count = used(&next);
+                    values = next;
+                }
+                Answer::Unsat | Answer::Unknown => break,
+            }
+        }
+        session.finish(Some(file))?;
+        Ok(values)
+    }
+
+    fn metal2_query(
+        &mut self,
+        problem: &Problem,
+        session: &mut Session,
+        routing: &Routing,
+        vertices: &[String],
+        bound: usize,
+        threshold: usize,
+    ) -> Result<Answer> {
+        let start = Instant::now();
+        session.push()?;
+        session.send(&format!("(assert ((_ at-most {bound}) {}))\n", vertices.join(" ")))?;
+        let answer = session.check(&routing.names)?;
+        session.pop()?;
+        let seconds = start.elapsed().as_secs_f64();
+        self.record(problem.sites, threshold, &format!("metal2 at most {bound} {}", answer.word()), seconds, 0, None);
+        Ok(answer)
+    }
+}
+
+pub fn search(grid: &Grid, cell: &Subckt, folder: &Path, lower: i64, upper: i64) -> Result<Plan> {
+    let mut search = Search { grid, cell, folder: folder.to_path_buf(), history: Vec::new(), narrower: Vec::new() };
+    let mut narrower = Vec::new();
+    for sites in lower..=upper {
+        if let Some(mut plan) = search.width(sites)? {
+            plan.lower_bound = lower;
+            plan.minimal = sites == lower || narrower.last().is_some_and(|last: &Narrower| last.sites == sites - 1 && last.unsat);
+            plan.narrower = narrower;
+            plan.queries = search.history;
+            return Ok(plan);
+        }
+        narrower.extend(search.narrower.drain(..));
+    }
+
+    // The record of an unroutable cell lets the build go on to sign-off,
+    // where the missing layout fails every check of that cell.
+    if let Some(parent) = folder.parent() {
+        let mut record = format!("# Written by emitcells place: {} found no routing from {lower} to {upper} sites.\n", cell.name);
+        for width in &narrower {
+            record.push_str(&format!(
+                "{} sites  placement {}  {} refuted  {} undecided\n",
+                width.sites,
+                if width.unsat { "unsat" } else { "sat" },
+                width.refuted,
+                width.undecided
+            ));
+        }
+        for query in &search.history {
+            record.push_str(&format!(
+                "{} sites  threshold {}  {:<32} {:>8.1} s\n",
+                query.sites, query.threshold, query.answer, query.seconds
+            ));
+        }
+        std::fs::write(parent.join(format!("{}.unroutable", cell.name)), record)?;
+    }
+    bail!("{}: unroutable up to {upper} sites", cell.name)
+}

@@ -1,0 +1,156 @@
+// ======================================================================
+// grid.rs    Metal1 rows, n strip and widened breaks
+// ======================================================================
+
+use std::path::{Path, PathBuf};
+
+use emitcells::draw::{self, Layer};
+use emitcells::grid::{metal1_rows, Grid};
+use emitcells::netlist::parse_cdl;
+use emitcells::place;
+use emitcells::rules::{Kind, RuleTable};
+use emitcells::template::Template;
+
+fn kit() -> (RuleTable, Template) {
+    let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT is set"));
+    let rules = RuleTable::from_kit(&root, "ihp-sg13g2").expect("rules");
+    let template = Template::from_kit(&root, "ihp-sg13g2").expect("template");
+    (rules, template)
+}
+
+fn length(rules: &RuleTable, name: &str, kind: Kind) -> i64 {
+    rules.length_nm(name, kind).unwrap()
+}
+
+// ----------------------------------------------------------------------
+// Rows
+// ----------------------------------------------------------------------
+
+#[test]
+fn rows_clear_rails_by_m1e_and_pads_by_m1b() {
+    let (rules, template) = kit();
+    let grid = Grid::new(&rules, &template).unwrap();
+    let rail = rules.conditional_space_nm("M1.e").unwrap().space_nm;
+    let space = length(&rules, "M1.b", Kind::Space);
+    let wire = length(&rules, "M1.a", Kind::Width);
+    let pad = grid.via1_pad_y;
+    assert_eq!((rail, space, wire, pad), (220, 180, 160, 290));
+
+    let (first, last) = (grid.rows[0], *grid.rows.last().unwrap());
+    assert!(first - wire / 2 - template.vss_rail.y1 >= rail, "a wire on the lowest row is within M1.e of VSS");
+    assert!(first - pad / 2 - template.vss_rail.y1 >= space, "a pad on the lowest row is within M1.b of VSS");
+    assert!(template.vdd_rail.y0 - last - wire / 2 >= rail, "a wire on the highest row is within M1.e of VDD");
+    assert!(template.vdd_rail.y0 - last - pad / 2 >= space, "a pad on the highest row is within M1.b of VDD");
+    for pair in grid.rows.windows(2) {
+        assert!(pair[1] - pair[0] - pad / 2 - wire / 2 >= space, "a Via1 pad is within M1.b of the next row");
+    }
+    assert_eq!(grid.rows.len(), 7);
+}
+
+// With the n strip's contact out of the way, the rail alone sets the first
+// row: by M1.b and the Via1 pad, or by M1.e and the wire where the pad is
+// small. A rail 5 nm higher or a rule 5 nm wider moves the row 5 nm.
+#[test]
+fn rails_set_the_first_row_by_each_rule() {
+    let (_, template) = kit();
+    let rows = |template: &Template, pad: i64, rail: i64| metal1_rows(template, 160, 180, pad, (rail, 300), 0, 5).unwrap();
+    assert_eq!(rows(&template, 290, 220)[0], 220 + 180 + 145);
+    assert_eq!(rows(&template, 100, 220)[0], 220 + 220 + 80);
+    assert_eq!(rows(&template, 100, 225)[0], 220 + 225 + 80);
+    let mut higher = template.clone();
+    higher.vss_rail.y1 += 5;
+    assert_eq!(rows(&higher, 290, 220)[0], 220 + 5 + 180 + 145);
+    assert_eq!(rows(&higher, 100, 220)[0], 220 + 5 + 220 + 80);
+}
+
+#[test]
+fn rules_without_m1e_fail_by_name() {
+    let (mut rules, template) = kit();
+    rules.rules.remove("M1.e");
+    let error = Grid::new(&rules, &template).expect_err("a grid without M1.e");
+    assert!(format!("{error:#}").contains("M1.e"), "{error:#}");
+}
+
+// ----------------------------------------------------------------------
+// N strip
+// ----------------------------------------------------------------------
+
+#[test]
+fn narrowest_nmos_holds_a_contact_row_for_any_row_set() {
+    let (rules, template) = kit();
+    let grid = Grid::new(&rules, &template).unwrap();
+    let lowest = grid.n_bottom + grid.diffusion_reach;
+    let devices = [("MN1", 420), ("MN9", 740)];
+    for first in [lowest - 85, lowest, lowest + 70] {
+        let mut rows = grid.clone();
+        rows.rows = (0..7).map(|k| first + k * grid.row_pitch).collect();
+        let placed = rows.for_cell(&devices).unwrap_or_else(|error| panic!("first row {first}: {error:#}"));
+        assert!(placed.n_bottom >= grid.n_bottom, "first row {first}: the strip fell below its lowest position");
+        assert!(!placed.contact_rows(true, 420).is_empty(), "first row {first}: MN1 holds no contact row");
+        assert!(placed.fits(true, 740), "first row {first}: MN9 no longer fits");
+    }
+}
+
+#[test]
+fn a_device_too_narrow_for_any_row_fails_by_name() {
+    let (rules, template) = kit();
+    let grid = Grid::new(&rules, &template).unwrap();
+    let error = grid.for_cell(&[("MN1", 420), ("MN7", 250)]).expect_err("a 250 nm device");
+    assert!(format!("{error:#}").contains("MN7"), "{error:#}");
+
+    let mut high = grid.clone();
+    high.rows = vec![grid.n_top_limit + 400, grid.n_top_limit + 805];
+    let error = high.for_cell(&[("MN2", 420)]).expect_err("rows above the strip's reach");
+    assert!(format!("{error:#}").contains("MN2"), "{error:#}");
+}
+
+// ----------------------------------------------------------------------
+// Breaks
+// ----------------------------------------------------------------------
+
+// Cnt.f 5 nm below the kit's value leaves a one-gate break at 200 nm,
+// 10 nm short of Act.b, so the break column widens by 10 nm and every
+// contact keeps the lowered spacing to its gate.
+#[test]
+fn lowered_contact_to_gate_widens_breaks() {
+    let (mut rules, template) = kit();
+    rules.rules.get_mut("Cnt.f").unwrap().value -= 0.005;
+    let grid = Grid::new(&rules, &template).expect("a grid with Cnt.f lowered");
+    let contact_to_gate = grid.half_pitch - grid.contact / 2 - grid.gate_length / 2;
+    assert_eq!(contact_to_gate, 105);
+    assert_eq!(grid.break_extra, 10);
+    let positions = grid.positions(7, &[1]);
+    assert_eq!(positions[4] - positions[2] - 2 * grid.diffusion_reach, 210);
+    assert_eq!(positions[2] - positions[0], 2 * grid.half_pitch);
+
+    let text = std::fs::read_to_string("tests/cases/place/two_switches.cdl").unwrap();
+    let cell = parse_cdl(&text).unwrap().remove(0);
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("grid").join("breaks");
+    let _ = std::fs::remove_dir_all(&folder);
+    let plan = place::place(&grid, &cell, &folder).expect("two_switches places");
+    assert!(!plan.breaks.is_empty(), "no break was widened");
+    let layout = draw::build(&grid, &plan).unwrap();
+
+    // Least spacing from a contacted diffusion node to a gate beside it,
+    // from the plan's columns
+    let positions = grid.positions(2 * plan.gates + 1, &plan.breaks);
+    let mut least = i64::MAX;
+    for node in plan.nodes.iter().filter(|node| !node.contact_rows.is_empty()) {
+        for device in plan.devices.iter().filter(|device| device.n == node.n) {
+            if device.gate == node.index || device.gate + 1 == node.index {
+                let gap = (positions[2 * device.gate + 1] - positions[2 * node.index]).abs();
+                least = least.min(gap - grid.contact / 2 - grid.gate_length / 2);
+            }
+        }
+    }
+    assert_eq!(least, 105, "contact to gate spacing in the plan");
+    let activ: Vec<_> = layout.shapes.iter().filter(|shape| shape.layer == Layer::Activ && shape.net.is_none()).collect();
+    for a in &activ {
+        for b in &activ {
+            let same_strip = a.rect.y0 < b.rect.y1 && b.rect.y0 < a.rect.y1;
+            if same_strip && a.rect.x1 < b.rect.x0 {
+                assert!(b.rect.x0 - a.rect.x1 >= 210, "two diffusions {} nm apart", b.rect.x0 - a.rect.x1);
+            }
+        }
+    }
+}

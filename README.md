@@ -42,7 +42,9 @@ make
 make test
 ```
 
-`make` builds every cell and view. A cell for which `emitcells place` finds no routing up to twice its least width leaves the solver's record in `build/plan/<cell>.unroutable` instead of a layout, and the build goes on to the sign-off, where every check of that cell fails and stands in `signoff/pending`. At present this is the case for `ltcff_neg_1`. `make test` runs every test and then the sign-off. CI runs `.ci/run` on a fresh clone, which installs what the build needs, runs the same two steps, prints the pending list and prints the time and counted runs of each step.
+`make` builds every cell and view. A cell for which `emitcells place` finds no routing up to twice its least width leaves the solver's record in `build/plan/<cell>.unroutable` instead of a layout, `emitcells draw` then removes any GDS and LEF left from an earlier build of it, and the build goes on to the sign-off, where every check of that cell fails and stands in `signoff/pending`. At present this is the case for `ltcff_neg_1`. `make gds CELLS=ltcff_neg_1` builds the layout of the named cells alone, as the fault builds of the sign-off do. `make test` runs every test and then the sign-off.
+
+CI runs `.ci/run` on a fresh clone. The script installs the apt packages that the build needs (make, patch, python3-venv, and ngspice where it is missing), so it must run as root or as a user with password-free sudo. It then runs the same two steps, prints the pending list and prints the time and counted runs of each step.
 
 ## 5. Tools
 
