@@ -372,6 +372,50 @@ resource count. The choices are listed here with their effect.
    * - Metal1 row pitch set by a Via1 pad and M1.b
      - A via needs no rule about its diagonal neighbours. Seven rows fit
        between the rails.
+   * - First row chosen for each cell, within the contact range of its
+       narrowest n device with the strip at its lowest position
+     - The kit's pSD.j puts the lowest n strip at 0.48 um, so rows from the
+       rails alone (0.545 um) miss its contacts. Of the starts that keep
+       seven rows, the one that leaves the most rows clear of both strips
+       for gate contacts is taken. For ltcff_neg_1 the rows run from 0.715
+       to 3.145 um, with three rows for gate contacts where rows from
+       0.63 um left two.
+   * - A gate contact pad may sit one row from poly of another net
+     - Gat.b holds between a 0.30 um pad and a 0.13 um line 0.405 um apart
+       (0.19 um clear), and only two pads one row apart break it. The
+       first router forbade both, which left a column whose two gates
+       differ no way to contact both. Relaxing the poly group alone made
+       the 16-site routings of ltcff_neg_1 sat, and the narrower rule is
+       written from the grid's values.
+   * - Crossing count by cut
+     - A net counts at a cut through a slot where it has terminals
+       strictly on both sides, unless a shared diffusion at that node holds
+       it. At a gate slot each gate net there that needs a contact counts
+       too. With these counts ltcff_neg_1 places from 12 sites at T = 4,
+       and four rows lie between its strips, so T is capped at 4.
+   * - Placements ordered by shared gate columns, then by net span
+     - At each threshold the placer asks for the most shared columns, and
+       at that count the narrowest span of every net, in plain queries of
+       under 3 s each. Eight placements are routed at once.
+   * - Pin access points on the Metal2 tracks at the cell's rows as well as
+       at the router's Metal1 tracks
+     - With seven rows at 0.405 um no row lies on a 0.42 um Metal1 track,
+       so a Via1 pad on a track sits between two rows and blocks both. With
+       track points only, none of the eight placements tried at each width
+       from 12 to 15 sites routed. With points at the cell's rows as well,
+       the seventh placement at 13 sites routed in 79 s. Both kinds are offered, and the plan marks each point
+       on or off the router's tracks. Whether the router takes an off-track
+       point is listed as ``review:case:pin_off_track``.
+   * - A pin's rectangle counted toward M1.d
+     - The router's area rule counted wire vertices only, so a pin on its
+       own gate contact needed two more vertices of wire. The pin
+       rectangle is widened where needed to meet M1.d alone.
+   * - Resource counts of 400,000,000 for routing and 100,000,000 for each
+       step of the Metal2 minimisation
+     - At about a million units a second, a count of 2,000,000,000 let
+       one undecided query hold eight cores for half an hour. The Metal2
+       minimisation of ltcff_neg_1 ended undecided at its first step, so
+       its 32 Metal2 vertices stand as routed.
    * - Placement solved first, then routing on that placement
      - Each routing query is small enough to decide. A width is refuted only
        for the placements tried there, unless the placement query itself is

@@ -276,6 +276,17 @@ impl<'a> Search<'a> {
             }
             record.unsat = false;
             let count = placements.len();
+
+            // Every pin takes its own Metal2 track, so a width with fewer
+            // tracks than pins refutes its placements without routing.
+            let (pins, tracks) = (problem.signal_ports().len(), problem.grid.tracks(sites).len());
+            if pins > tracks {
+                for attempt in 1..=count {
+                    record.refuted += 1;
+                    self.record(sites, threshold, &format!("routing unsat, {pins} pins on {tracks} tracks"), 0.0, attempt, None);
+                }
+                continue;
+            }
             let routings = placements
                 .into_iter()
                 .map(|placement| problem.routing(&graph, &layers, placement))

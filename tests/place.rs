@@ -96,7 +96,14 @@ fn over_connected_netlist_is_unroutable_and_draws_nothing() {
     assert!(message.contains("unroutable") && message.contains("crowded"), "{message}");
     assert!(!folder.join("crowded.toml").exists());
     let record = std::fs::read_to_string(folder.join("crowded.unroutable")).expect("the solver's record");
-    assert!(record.contains("sites"), "{record}");
+    let cap = Problem::new(&grid, &crowded, 8).unwrap().band_rows();
+    let thresholds: Vec<usize> = record
+        .lines()
+        .filter_map(|line| line.split("threshold ").nth(1))
+        .filter_map(|rest| rest.split_whitespace().next()?.parse().ok())
+        .collect();
+    assert!(!thresholds.is_empty(), "{record}");
+    assert!(thresholds.iter().all(|threshold| *threshold <= cap), "a threshold above {cap}: {record}");
     let gds = std::fs::read_dir(&folder).unwrap().flatten().any(|entry| entry.path().extension().is_some_and(|e| e == "gds"));
     assert!(!gds);
 }
@@ -105,10 +112,10 @@ fn over_connected_netlist_is_unroutable_and_draws_nothing() {
 fn minimal_width_is_shown_by_the_answer_one_site_less() {
     solver_ready();
     let (_, grid) = kit();
-    let nand = cell("tests/cases/place/nand2.cdl");
+    let switches = cell("tests/cases/place/two_switches.cdl");
     let folder = scratch("minimal");
-    let plan = place::place(&grid, &nand, &folder).expect("nand2 places");
-    assert!(plan.sites > plan.lower_bound, "nand2 routed at its lower bound, so nothing narrower was tried");
+    let plan = place::place(&grid, &switches, &folder).expect("two_switches places");
+    assert!(plan.sites > plan.lower_bound, "two_switches routed at its lower bound, so nothing narrower was tried");
     let before = plan.narrower.iter().find(|width| width.sites == plan.sites - 1).expect("a record one site less");
     assert!(before.unsat || before.refuted > 0, "{before:?}");
     assert_eq!(plan.minimal, before.unsat, "minimal is claimed only where the placement query was unsat");

@@ -2,11 +2,10 @@
 // placement.rs    crossing counts and the threshold ladder
 // ======================================================================
 
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 use emitcells::grid::Grid;
 use emitcells::netlist::{parse_cdl, Subckt};
-use emitcells::place;
 use emitcells::problem::Problem;
 use emitcells::rules::RuleTable;
 use emitcells::solver::{run_query, Answer};
@@ -85,6 +84,8 @@ fn shared_diffusion_is_not_counted() {
     assert_eq!(answer(&problem, &format!("{apart}(assert (not cx_{x}_2))\n")), Answer::Unsat, "X not counted where VSS is shared");
 }
 
+// The search's record of a cell that never routes shows no threshold
+// above the cap, in tests/place.rs.
 #[test]
 fn threshold_is_capped_by_band_rows() {
     let grid = kit_grid();
@@ -92,22 +93,10 @@ fn threshold_is_capped_by_band_rows() {
     let problem = Problem::new(&grid, &ltcff, 13).unwrap();
 
     // The n strip of 420 nm devices ends at 900 nm and the p strip of
-    // 840 nm devices starts at 2460 nm, which leaves the rows at 1035,
-    // 1440, 1845 and 2250 nm between them.
+    // 840 nm devices starts at 2460 nm, which leaves the rows at 1120,
+    // 1525, 1930 and 2335 nm between them.
     assert_eq!((problem.grid.n_top(420), problem.grid.p_bottom(840)), (900, 2460));
+    assert_eq!(problem.grid.rows[1..5], [1120, 1525, 1930, 2335]);
     assert_eq!(problem.band_rows(), 4);
-
-    let crowded = cell("tests/cases/place/crowded.cdl");
-    let cap = Problem::new(&grid, &crowded, 8).unwrap().band_rows();
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("placement").join("crowded");
-    let _ = std::fs::remove_dir_all(&folder);
-    place::place(&grid, &crowded, &folder).expect_err("a crowded cell was placed");
-    let record = std::fs::read_to_string(folder.join("crowded.unroutable")).expect("the solver's record");
-    let thresholds: Vec<usize> = record
-        .lines()
-        .filter_map(|line| line.split("threshold ").nth(1))
-        .filter_map(|rest| rest.split_whitespace().next()?.parse().ok())
-        .collect();
-    assert!(!thresholds.is_empty(), "{record}");
-    assert!(thresholds.iter().all(|threshold| *threshold <= cap), "a threshold above {cap}: {record}");
 }
+

@@ -6,13 +6,13 @@ EmitCells is a small library of single-phase, low-clock-power flip-flops for IHP
 
 ## 2. Cells
 
-Release 1 holds three falling-edge D flip-flops. Only the first has a schematic so far, and the generator has not yet found a routed layout for it.
+Release 1 holds three falling-edge D flip-flops. Only the first is built so far. Its layout is 13 sites wide (6.24 by 3.78 um, 23.59 um2), against 27 sites (49.0 um2) for the kit's `sg13g2_dfrbpq_1`, and passes the sign-off's drawn checks (drc, lvs, pex, lef, abutment and original). It has no Liberty or Verilog view yet.
 
-| cell          | function                                          | devices | clock devices | state     |
-|---------------|---------------------------------------------------|---------|---------------|-----------|
-| `ltcff_neg_1` | low transistor count flip-flop                    | 16      | 4             | schematic |
-| `ulpff_neg_1` | flip-flop whose node A1 holds while D and Q are 1 | 22      | 4             | not built |
-| `tgff_neg_1`  | transmission-gate master-slave reference          | 24      | 12            | not built |
+| cell          | function                                          | devices | clock devices | width    | state     |
+|---------------|---------------------------------------------------|---------|---------------|----------|-----------|
+| `ltcff_neg_1` | low transistor count flip-flop                    | 16      | 4             | 13 sites | layout    |
+| `ulpff_neg_1` | flip-flop whose node A1 holds while D and Q are 1 | 22      | 4             |          | not built |
+| `tgff_neg_1`  | transmission-gate master-slave reference          | 24      | 12            |          | not built |
 
 Every cell has the ports `CLK`, `D`, `Q`, `VDD` and `VSS`, and captures data on the falling edge of `CLK`. The schematics are in `cells/`, and `emitcells check` recounts their devices and clock devices against the table above.
 
@@ -42,7 +42,7 @@ make
 make test
 ```
 
-`make` builds every cell and view. A cell for which `emitcells place` finds no routing up to twice its least width leaves the solver's record in `build/plan/<cell>.unroutable` instead of a layout, `emitcells draw` then removes any GDS and LEF left from an earlier build of it, and the build goes on to the sign-off, where every check of that cell fails and stands in `signoff/pending`. At present this is the case for `ltcff_neg_1`. `make gds CELLS=ltcff_neg_1` builds the layout of the named cells alone, as the fault builds of the sign-off do. `make test` runs every test and then the sign-off.
+`make` builds every cell and view. A cell for which `emitcells place` finds no routing up to twice its least width leaves the solver's record in `build/plan/<cell>.unroutable` instead of a layout, `emitcells draw` then removes any GDS and LEF left from an earlier build of it, and the build goes on to the sign-off, where every check of that cell fails. `make gds CELLS=ltcff_neg_1` builds the layout of the named cells alone, as the fault builds of the sign-off do. `make test` runs every test and then the sign-off.
 
 CI runs `.ci/run` on a fresh clone. The script installs the apt packages that the build needs (make, patch, python3-venv, and ngspice where it is missing), so it must run as root or as a user with password-free sudo. It then runs the same two steps, prints the pending list and prints the time and counted runs of each step.
 
@@ -68,3 +68,18 @@ The project needs the following tools on the machine.
 GDS and LEF are written directly with the `gds21` and `lef21` crates, and the generator uses no KLayout database fallback (`klayout.db`).
 
 The LEF views in `lef/` are committed, and `make views` refreshes them from a fresh build. `make test` builds every view before the sign-off, which compares each committed LEF with the one just built, so a committed view that was not refreshed fails.
+
+## 7. Placement and routing
+
+`emitcells place` searches widths from a lower bound set by the larger strip's device count up to twice that bound, as EmitCells Architecture, Section 6, describes. At each width it raises a threshold on the nets that cross any column of the cell from its least `sat` value up to the rows that lie between the two strips, asks for eight placements at each threshold, and routes them at once, one z3 process each. The first placement in order that routes is taken, and its Metal2 vertices are then lowered one at a time under a smaller resource count. Each signal pin has an access point on a Metal2 track of the block router, and a second where one fits. The plan `build/plan/<cell>.toml` records the width, whether it is proven minimal, the placements refuted or undecided at each narrower width, the threshold, the Metal1 rows, the access points, the Metal2 count and every query with its answer and time. Only the placement transcript of each width and the routing that was taken are kept as `.smt2` files.
+
+The following table gives the result for `ltcff_neg_1` from `make` on this commit on the 8-core development machine.
+
+| figure                     | value                                                  |
+|----------------------------|--------------------------------------------------------|
+| width                      | 13 sites, least found (12 sites: 8 placements refuted) |
+| lower bound and goal       | 10 sites, 12 sites                                     |
+| threshold                  | 4 nets, four rows between the strips                   |
+| Metal1 rows                | 0.715 to 3.145 um at 0.405 um                          |
+| Metal2 vertices            | 32                                                     |
+| wall time of the search    | 5 min 24 s                                             |
