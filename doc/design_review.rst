@@ -410,17 +410,13 @@ resource count. The choices are listed here with their effect.
      - The router's area rule counted wire vertices only, so a pin on its
        own gate contact needed two more vertices of wire. The pin
        rectangle is widened where needed to meet M1.d alone.
-   * - Resource counts of 400,000,000 for routing and 100,000,000 for each
-       step of the Metal2 minimisation
+   * - A resource count of 400,000,000 for every routing query
      - At about a million units a second, a count of 2,000,000,000 let
-       one undecided query hold eight cores for half an hour. The Metal2
-       minimisation of ltcff_neg_1 ended undecided at its first step, so
-       its 32 Metal2 vertices stand as routed.
-   * - Placement solved first, then routing on that placement
-     - Each routing query is small enough to decide. A width is refuted only
-       for the placements tried there, unless the placement query itself is
-       unsat, which refutes the width outright.
-   * - Connectivity as one path from each terminal to its net's root
-     - The path is held by edge counts at each vertex, with no ordering
-       variables. Level variables over the whole graph left queries
-       undecided.
+       one undecided query hold eight cores for half an hour, while the
+       routing of ltcff_neg_1 that was taken decided in 79 s.
+   * - Metal2 bounds asked at once in fresh processes
+     - A falling bound asked in the same process after the routing ended
+       undecided at its first step, one below the routed count, in 93 s.
+       Fresh queries of the routing of ltcff_neg_1 decided Metal2 at most 0 as unsat in 10 s and at most 16
+       as sat in 139 s, so eight bounds at even steps below the routed
+       count are asked at once and the least that routes is taken.

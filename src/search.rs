@@ -16,9 +16,10 @@ use crate::netlist::Subckt;
 use crate::placement::Placement;
 use crate::plan::{Narrower, Plan, Query};
 use crate::problem::Problem;
-use crate::solver::{Answer, Session, Values, STEP_RESOURCE_LIMIT};
+use crate::solver::{Answer, Session, Values};
 
 pub const PLACEMENTS_PER_THRESHOLD: usize = 8;
+pub const METAL2_STEPS:             usize = 8;
 
 // ----------------------------------------------------------------------
 // Routing one placement
@@ -332,52 +333,55 @@ impl<'a> Search<'a> {
         Ok(None)
     }
 
-    // Metal2 vertices fall one at a time from the routed count, each step
-    // under a smaller resource count, since an unknown there keeps the
-    // last routing that was sat.
+    // Metal2 bounds at even steps below the routed count are asked at once,
+    // each in a fresh process, and the least that routes is taken. An
+    // unknown keeps the routing with the next larger bound.
     fn fewest_metal2(
         &mut self,
         problem: &Problem,
-        mut session: Session,
+        routed: Session,
         routing: &Routing,
-        mut values: Values,
+        values: Values,
         threshold: usize,
         file: &Path,
     ) -> Result<Values> {
         let vertices = problem.metal2_vertices();
-        let used = |values: &Values| vertices.iter().filter(|name| values.get(*name).copied().unwrap_or(false)).count();
-        let mut count = used(&values);
-        session.send(&format!("(set-option :rlimit {STEP_RESOURCE_LIMIT})\n"))?;
-        while count > 0 {
-            match self.metal2_query(problem, &mut session, routing, &vertices, count - 1, threshold)? {
-                Answer::Sat(next) => {
-                    count = used(&next);
-                    values = next;
+        let count = vertices.iter().filter(|name| values.get(*name).copied().unwrap_or(false)).count();
+        let mut bounds: Vec<usize> = (0..METAL2_STEPS).map(|step| count * step / METAL2_STEPS).collect();
+        bounds.dedup();
+        bounds.retain(|bound| *bound < count);
+        if bounds.is_empty() {
+            routed.finish(Some(file))?;
+            return Ok(values);
+        }
+        let bounded: Vec<Routing> = bounds
+            .iter()
+            .map(|bound| Routing {
+                placement:  routing.placement.clone(),
+                candidates: routing.candidates.clone(),
+                text:       format!("{}(assert ((_ at-most {bound}) {}))\n", routing.text, vertices.join(" ")),
+                names:      routing.names.clone(),
+            })
+            .collect();
+        let (summary, chosen) = route_all(&problem.cell, &bounded)?;
+        for (bound, outcome) in bounds.iter().zip(&summary) {
+            let (word, seconds) = outcome.as_ref().map_or(("stopped", 0.0), |(answer, seconds)| (answer.word(), *seconds));
+            self.record(problem.sites, threshold, &format!("metal2 at most {bound} {word}"), seconds, 0, None);
+        }
+        match chosen {
+            Some((index, session)) => {
+                routed.finish(None)?;
+                session.finish(Some(file))?;
+                match &summary[index] {
+                    Some((Answer::Sat(least), _)) => Ok(least.clone()),
+                    _ => bail!("{}: the chosen Metal2 bound has no model", problem.cell),
                 }
-                Answer::Unsat | Answer::Unknown => break,
+            }
+            None => {
+                routed.finish(Some(file))?;
+                Ok(values)
             }
         }
-        session.finish(Some(file))?;
-        Ok(values)
-    }
-
-    fn metal2_query(
-        &mut self,
-        problem: &Problem,
-        session: &mut Session,
-        routing: &Routing,
-        vertices: &[String],
-        bound: usize,
-        threshold: usize,
-    ) -> Result<Answer> {
-        let start = Instant::now();
-        session.push()?;
-        session.send(&format!("(assert ((_ at-most {bound}) {}))\n", vertices.join(" ")))?;
-        let answer = session.check(&routing.names)?;
-        session.pop()?;
-        let seconds = start.elapsed().as_secs_f64();
-        self.record(problem.sites, threshold, &format!("metal2 at most {bound} {}", answer.word()), seconds, 0, None);
-        Ok(answer)
     }
 }
 

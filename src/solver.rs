@@ -9,9 +9,8 @@ use std::path::{Path, PathBuf};
 use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
 use std::time::Instant;
 
-pub const RANDOM_SEED:         u32 = 7;
-pub const RESOURCE_LIMIT:      u64 = 400_000_000;
-pub const STEP_RESOURCE_LIMIT: u64 = 100_000_000;
+pub const RANDOM_SEED:    u32 = 7;
+pub const RESOURCE_LIMIT: u64 = 400_000_000;
 
 pub type Values = BTreeMap<String, bool>;
 

@@ -73,13 +73,15 @@ The LEF views in `lef/` are committed, and `make views` refreshes them from a fr
 
 `emitcells place` searches widths from a lower bound set by the larger strip's device count up to twice that bound, as EmitCells Architecture, Section 6, describes. At each width it raises a threshold on the nets that cross any column of the cell from its least `sat` value up to the rows that lie between the two strips, asks for eight placements at each threshold, and routes them at once, one z3 process each. The first placement in order that routes is taken, and its Metal2 vertices are then lowered one at a time under a smaller resource count. Each signal pin has an access point on a Metal2 track of the block router, and a second where one fits. The plan `build/plan/<cell>.toml` records the width, whether it is proven minimal, the placements refuted or undecided at each narrower width, the threshold, the Metal1 rows, the access points, the Metal2 count and every query with its answer and time. Only the placement transcript of each width and the routing that was taken are kept as `.smt2` files.
 
-The following table gives the result for `ltcff_neg_1` from `make` on this commit on the 8-core development machine.
+The following table gives the result for `ltcff_neg_1` from `make all` on this commit on the 8-core development machine.
 
-| figure                     | value                                                  |
-|----------------------------|--------------------------------------------------------|
-| width                      | 13 sites, least found (12 sites: 8 placements refuted) |
-| lower bound and goal       | 10 sites, 12 sites                                     |
-| threshold                  | 4 nets, four rows between the strips                   |
-| Metal1 rows                | 0.715 to 3.145 um at 0.405 um                          |
-| Metal2 vertices            | 32                                                     |
-| wall time of the search    | 5 min 24 s                                             |
+| figure                         | value                                                  |
+|--------------------------------|--------------------------------------------------------|
+| width                          | 13 sites, least found (12 sites: 8 placements refuted) |
+| lower bound and goal           | 10 sites, 12 sites                                     |
+| threshold                      | 4 nets, four rows between the strips                   |
+| Metal1 rows                    | 0.715 to 3.145 um at 0.405 um                          |
+| Metal2 vertices                | 15 (32 as first routed)                                |
+| access points                  | one a pin, on Metal2 tracks at the cell's rows         |
+| solver queries and their time  | 210 queries, 1,883 s summed over parallel processes    |
+| wall time of `make all`        | 8 min 47 s, the crate's build included                 |
