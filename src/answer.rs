@@ -29,13 +29,14 @@ impl Problem {
         // Devices and diffusion nodes
         for (d, device) in self.devices.iter().enumerate() {
             plan.devices.push(PlacedDevice {
-                name:    device.name.clone(),
-                n:       device.n,
-                gate:    placement.columns[d],
-                flipped: placement.flipped[d],
-                width:   device.width,
-                length:  device.length,
-                net:     self.nets[device.gate].clone(),
+                name:         device.name.clone(),
+                netlist_name: device.netlist_name.clone(),
+                n:            device.n,
+                gate:         placement.columns[d],
+                flipped:      placement.flipped[d],
+                width:        device.width,
+                length:       device.length,
+                net:          self.nets[device.gate].clone(),
             });
         }
         for n in [true, false] {

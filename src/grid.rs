@@ -19,6 +19,7 @@ pub struct Grid {
     // Front end
     // ------------------------------------------------------------------
     pub gate_length:      i64,
+    pub activ_width:      i64,
     pub contact:          i64,
     pub contact_space:    i64,
     pub contact_in_activ: i64,
@@ -125,6 +126,7 @@ impl Grid {
         let resolution = rules.grid_nm;
 
         let gate_length      = length("Gat.a", Kind::Width)?;
+        let activ_width      = length("Act.a", Kind::Width)?;
         let contact          = length("Cnt.a", Kind::Width)?;
         let contact_space    = length("Cnt.b", Kind::Space)?;
         let contact_in_activ = length("Cnt.c", Kind::Enclosure)?;
@@ -230,6 +232,7 @@ impl Grid {
             height: template.height,
             site: template.site,
             gate_length,
+            activ_width,
             contact,
             contact_space,
             contact_in_activ,
@@ -421,10 +424,15 @@ impl Grid {
     }
 
     pub fn fits(&self, n: bool, width: i64) -> bool {
+        width <= self.strip_width(n)
+    }
+
+    // Widest device the strip holds from its present bottom or top
+    pub fn strip_width(&self, n: bool) -> i64 {
         if n {
-            self.n_top(width) <= self.n_top_limit
+            self.n_top_limit - self.n_bottom
         } else {
-            self.p_bottom(width) >= self.p_bottom_limit
+            self.p_top - self.p_bottom_limit
         }
     }
 

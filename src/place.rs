@@ -10,8 +10,8 @@ use crate::netlist::{parse_cdl, Polarity, Subckt};
 use crate::plan::Plan;
 use crate::search::search;
 
-// The search runs from a lower bound set by the larger strip's device
-// count up to twice that width.
+// The search runs from a lower bound set by the larger strip's gate
+// column count, one per finger, up to twice that width.
 pub fn place(grid: &Grid, cell: &Subckt, folder: &Path) -> Result<Plan> {
     std::fs::create_dir_all(folder)?;
     let queries = folder.join(&cell.name);
@@ -19,7 +19,9 @@ pub fn place(grid: &Grid, cell: &Subckt, folder: &Path) -> Result<Plan> {
     std::fs::create_dir_all(&queries)?;
     let widest = [Polarity::N, Polarity::P]
         .iter()
-        .map(|polarity| cell.devices.iter().filter(|device| device.polarity == *polarity).count())
+        .map(|polarity| {
+            cell.devices.iter().filter(|device| device.polarity == *polarity).map(|device| device.fingers as usize).sum::<usize>()
+        })
         .max()
         .unwrap_or(0);
     let lower = grid.lower_bound_sites(widest);

@@ -6,15 +6,17 @@ use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
 use std::path::Path;
 
+// A finger's name adds its number to the CDL device's netlist name.
 #[derive(Clone, Debug, Default, PartialEq, Serialize, Deserialize)]
 pub struct PlacedDevice {
-    pub name:    String,
-    pub n:       bool,
-    pub gate:    usize,
-    pub flipped: bool,
-    pub width:   i64,
-    pub length:  i64,
-    pub net:     String,
+    pub name:         String,
+    pub netlist_name: String,
+    pub n:            bool,
+    pub gate:         usize,
+    pub flipped:      bool,
+    pub width:        i64,
+    pub length:       i64,
+    pub net:          String,
 }
 
 #[derive(Clone, Debug, Default, PartialEq, Serialize, Deserialize)]

@@ -10,15 +10,27 @@ use std::collections::BTreeSet;
 use crate::grid::Grid;
 use crate::netlist::{Polarity, Subckt};
 
+// A CDL device of k fingers is k of these, named by the netlist name and
+// the finger number, each of a k-th of the width.
 #[derive(Clone, Debug)]
 pub struct Device {
-    pub name:   String,
-    pub n:      bool,
-    pub gate:   usize,
-    pub drain:  usize,
-    pub source: usize,
-    pub width:  i64,
-    pub length: i64,
+    pub name:         String,
+    pub netlist_name: String,
+    pub n:            bool,
+    pub gate:         usize,
+    pub drain:        usize,
+    pub source:       usize,
+    pub width:        i64,
+    pub length:       i64,
+}
+
+// One gate column of a CDL device
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Finger {
+    pub name:         String,
+    pub netlist_name: String,
+    pub n:            bool,
+    pub width:        i64,
 }
 
 // A designated terminal of each net is the root of its routing tree.
@@ -70,34 +82,29 @@ impl Problem {
             index(port, &mut nets);
         }
 
-        // Devices
-        let n_devices: Vec<(&str, i64)> = cell
-            .devices
-            .iter()
-            .filter(|device| device.polarity == Polarity::N)
-            .map(|device| (device.name.as_str(), device.width))
-            .collect();
-        let narrowest_p =
-            cell.devices.iter().filter(|device| device.polarity == Polarity::P).map(|device| device.width).min();
+        // Fingers
+        let fingers = finger_columns(grid, cell)?;
+        let n_devices: Vec<(&str, i64)> =
+            fingers.iter().filter(|finger| finger.n).map(|finger| (finger.name.as_str(), finger.width)).collect();
+        let narrowest_p = fingers.iter().filter(|finger| !finger.n).map(|finger| finger.width).min();
         let grid = grid.for_devices(&n_devices, narrowest_p).map_err(|error| anyhow!("{}: {error}", cell.name))?;
+
+        // Devices
         let mut devices = Vec::new();
+        let mut fingers = fingers.into_iter();
         for device in &cell.devices {
-            if device.fingers != 1 {
-                bail!("{}: device {} has {} fingers, and only single fingers are placed", cell.name, device.name, device.fingers);
+            for finger in fingers.by_ref().take(device.fingers as usize) {
+                devices.push(Device {
+                    name:         finger.name,
+                    netlist_name: finger.netlist_name,
+                    n:            finger.n,
+                    gate:         index(&device.gate, &mut nets),
+                    drain:        index(&device.drain, &mut nets),
+                    source:       index(&device.source, &mut nets),
+                    width:        finger.width,
+                    length:       device.length,
+                });
             }
-            let n = device.polarity == Polarity::N;
-            if !grid.fits(n, device.width) {
-                bail!("{}: device {} is {} nm wide, more than its strip holds", cell.name, device.name, device.width);
-            }
-            devices.push(Device {
-                name:   device.name.clone(),
-                n,
-                gate:   index(&device.gate, &mut nets),
-                drain:  index(&device.drain, &mut nets),
-                source: index(&device.source, &mut nets),
-                width:  device.width,
-                length: device.length,
-            });
         }
         let vss = nets.iter().position(|net| net == "VSS").ok_or_else(|| anyhow!("{}: no VSS net", cell.name))?;
         let vdd = nets.iter().position(|net| net == "VDD").ok_or_else(|| anyhow!("{}: no VDD net", cell.name))?;
@@ -197,6 +204,66 @@ impl Problem {
         } else {
             self.rows - 1
         }
+    }
+}
+
+// ----------------------------------------------------------------------
+// Fingers
+// ----------------------------------------------------------------------
+
+// Each finger keeps the device's gate, drain and source, so LVS merges the
+// parallel columns back into one device of the CDL width. Widths are held
+// against Act.a and against the strip with the n strip at its lowest,
+// before it is raised for contacts, so the error names the device at fault.
+pub fn finger_columns(grid: &Grid, cell: &Subckt) -> Result<Vec<Finger>> {
+    let mut fingers = Vec::new();
+    for device in &cell.devices {
+        let count = i64::from(device.fingers);
+        let n = device.polarity == Polarity::N;
+        if device.width % (count * grid.resolution) != 0 {
+            bail!(
+                "{}: device {} is {} nm wide, which does not split into {count} fingers on the {} nm grid",
+                cell.name,
+                device.name,
+                device.width,
+                grid.resolution
+            );
+        }
+        let width = device.width / count;
+        if width < grid.activ_width {
+            bail!(
+                "{}: device {} is {} nm wide,{} below the least device width of {} nm (Act.a)",
+                cell.name,
+                device.name,
+                device.width,
+                split(device.fingers, width),
+                grid.activ_width
+            );
+        }
+        if !grid.fits(n, width) {
+            bail!(
+                "{}: device {} is {} nm wide,{} more than the {} strip holds ({} nm)",
+                cell.name,
+                device.name,
+                device.width,
+                split(device.fingers, width),
+                strip(n),
+                grid.strip_width(n)
+            );
+        }
+        for number in 1..=device.fingers {
+            let name = if device.fingers == 1 { device.name.clone() } else { format!("{}.{number}", device.name) };
+            fingers.push(Finger { name, netlist_name: device.name.clone(), n, width });
+        }
+    }
+    Ok(fingers)
+}
+
+fn split(fingers: u32, width: i64) -> String {
+    if fingers == 1 {
+        String::new()
+    } else {
+        format!(" split into {fingers} fingers of {width} nm, each")
     }
 }
 
