@@ -151,17 +151,17 @@ pub struct Counts {
 
 pub fn counts(subckt: &Subckt) -> Counts {
     let clock_nets = clock_nets(subckt);
-    let fingers = |clock_only: bool| {
+    let copies = |clock_only: bool| {
         subckt
             .devices
             .iter()
             .filter(|device| !clock_only || clock_nets.contains(&device.gate))
-            .map(|device| device.fingers)
+            .map(|device| device.copies)
             .sum()
     };
     Counts {
-        devices:       fingers(false),
-        clock_devices: fingers(true),
+        devices:       copies(false),
+        clock_devices: copies(true),
         clock_nets:    clock_nets.iter().cloned().collect(),
     }
 }

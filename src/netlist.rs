@@ -13,6 +13,8 @@ pub enum Polarity {
 
 // Sizes are whole nanometres. A CDL multiplier m is folded in, so width
 // is the total over every finger of every copy and fingers is m times ng.
+// Copies are the devices that the cell table counts; the fingers of one
+// copy are one device.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Device {
     pub name:     String,
@@ -25,6 +27,7 @@ pub struct Device {
     pub width:    i64,
     pub length:   i64,
     pub fingers:  u32,
+    pub copies:   u32,
 }
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -192,6 +195,7 @@ fn parse_mosfet(fields: &[&str]) -> Result<Device> {
         width:    width * i64::from(copies),
         length,
         fingers:  total_fingers,
+        copies,
     })
 }
 

@@ -89,8 +89,8 @@ fn clock_fan_out_stops_at_anything_but_an_inverter() {
     let subckts = netlist::read_cdl(&case("clock_gated.cdl")).unwrap();
     let counts = check::counts(&subckts[0]);
     assert_eq!(counts.clock_nets, ["CLK", "CLKB"]);
-    assert_eq!(counts.devices, 20);
-    assert_eq!(counts.clock_devices, 11);
+    assert_eq!(counts.devices, 19);
+    assert_eq!(counts.clock_devices, 10);
     assert_eq!(check::inverter_input(&subckts[0], "CLKB").as_deref(), Some("CLK"));
     assert_eq!(check::inverter_input(&subckts[0], "GB").as_deref(), Some("G"));
     for net in ["G", "H", "CLKBB", "N1", "VDD", "VSS"] {

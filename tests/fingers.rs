@@ -203,11 +203,11 @@ fn a_rules_table_without_act_a_gives_no_grid() {
 // Counts
 // ----------------------------------------------------------------------
 
-// The check counts every finger, as it did before fingers were placed, so
-// a device written with ng=2 counts as the same two parallel lines do and
-// the clock count does not move. The placer draws one column per count.
+// The cell table counts devices, so a device written with ng=2 counts once
+// and its clock count does not move, while m=2 counts as two copies. The
+// placer still draws one column for each finger.
 #[test]
-fn check_counts_are_unchanged_by_fingers() {
+fn check_counts_a_fingered_device_once() {
     let grid = kit_grid();
     let fingered = parse_cdl(
         ".SUBCKT clocked CLK Y VDD VSS\n\
@@ -217,20 +217,20 @@ fn check_counts_are_unchanged_by_fingers() {
     )
     .unwrap()
     .remove(0);
-    let parallel = parse_cdl(
+    let copied = parse_cdl(
         ".SUBCKT clocked CLK Y VDD VSS\n\
-         MP1 Y CLK VDD VDD sg13_lv_pmos m=1 w=630n l=130n ng=1\n\
-         MP2 Y CLK VDD VDD sg13_lv_pmos m=1 w=630n l=130n ng=1\n\
+         MP1 Y CLK VDD VDD sg13_lv_pmos m=2 w=630n l=130n ng=1\n\
          MN1 Y CLK VSS VSS sg13_lv_nmos m=1 w=420n l=130n ng=1\n\
          .ENDS\n",
     )
     .unwrap()
     .remove(0);
     let counts = check::counts(&fingered);
+    assert_eq!((counts.devices, counts.clock_devices), (2, 2));
+    let counts = check::counts(&copied);
     assert_eq!((counts.devices, counts.clock_devices), (3, 3));
-    assert_eq!(counts, check::counts(&parallel));
 
     let problem = Problem::new(&grid, &fingered, 8).unwrap();
-    assert_eq!(problem.devices.len(), counts.devices as usize);
+    assert_eq!(problem.devices.len(), 3, "one column for each finger");
     assert_eq!(fingered.devices.len(), 2, "placing split the CDL device");
 }

@@ -5,8 +5,8 @@
 * and D, H has a stacked pull-down of two devices, and CLKBB is an
 * inverter of CLKB with an extra pull-down. None of the three is a clock
 * net, so the devices they gate are not clock devices, while every device
-* gated by CLKB is. P1 has two fingers and N1 two copies, and each counts
-* twice. The cell has 20 devices and 11 clock devices.
+* gated by CLKB is. P1 has two fingers and counts once, and N1 has two
+* copies and counts twice. The cell has 19 devices and 10 clock devices.
 
 .SUBCKT clock_gated CLK D GB K L VDD VSS
 
