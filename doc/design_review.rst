@@ -226,9 +226,10 @@ table gives them in the same form as Section 2.
        devices with widened contact landings, and split wide devices into
        fingers.
      - The test ``lowered_contact_to_gate_widens_breaks`` in
-       ``tests/grid.rs`` and the ``rule_spacing_minus_grid`` fault. Narrow
-       and multi-finger devices are not drawn yet, and their tests come with
-       them.
+       ``tests/grid.rs`` and the ``rule_spacing_minus_grid`` fault, caught
+       by drc in CI. Multi-finger devices are placed one gate column a
+       finger, tested in ``tests/fingers.rs``. Narrow devices are not drawn
+       yet and are still refused by name.
    * - R20
      - The access-point test looked at Metal1 and Via1 only, so a Metal2
        jumper on the next slot could block the router's Metal2 landing.
