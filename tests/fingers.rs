@@ -2,7 +2,7 @@
 // fingers.rs    multi-finger devices and widths that fit neither way
 // ======================================================================
 
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 use emitcells::check;
 use emitcells::draw::{self, Layer};
@@ -11,24 +11,14 @@ use emitcells::netlist::{parse_cdl, Subckt};
 use emitcells::place;
 use emitcells::plan::{PlacedDevice, Plan};
 use emitcells::problem::{finger_columns, Problem};
-use emitcells::rules::{Kind, RuleTable};
-use emitcells::template::Template;
+use emitcells::rules::Kind;
 
-fn kit() -> (RuleTable, Template) {
-    let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT is set"));
-    let rules = RuleTable::from_kit(&root, "ihp-sg13g2").expect("rules");
-    let template = Template::from_kit(&root, "ihp-sg13g2").expect("template");
-    (rules, template)
-}
+mod common;
 
-fn kit_grid() -> Grid {
-    let (rules, template) = kit();
-    Grid::new(&rules, &template).expect("grid")
-}
+use common::{cell, kit, kit_grid, solver_ready};
 
-fn cell(path: &str) -> Subckt {
-    let text = std::fs::read_to_string(path).expect("case file");
-    parse_cdl(&text).expect("case parses").remove(0)
+fn scratch(name: &str) -> PathBuf {
+    common::scratch("fingers", name)
 }
 
 // An inverter of the given widths in nanometres and finger counts
@@ -40,19 +30,6 @@ fn inverter(p_width: i64, p_fingers: u32, n_width: i64, n_fingers: u32) -> Subck
          .ENDS\n"
     );
     parse_cdl(&text).expect("sized inverter parses").remove(0)
-}
-
-fn scratch(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("fingers").join(name);
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
-}
-
-fn solver_ready() {
-    if std::env::var("EMITCELLS_Z3").is_err() && !Path::new("build/venv/bin/z3").exists() {
-        panic!("no z3 binary: run make first or set EMITCELLS_Z3");
-    }
 }
 
 fn of_device<'a>(plan: &'a Plan, name: &str) -> Vec<&'a PlacedDevice> {

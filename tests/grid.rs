@@ -2,21 +2,16 @@
 // grid.rs    Metal1 rows, n strip and widened breaks
 // ======================================================================
 
-use std::path::{Path, PathBuf};
 
 use emitcells::draw::{self, Layer};
 use emitcells::grid::{metal1_rows, Grid};
-use emitcells::netlist::parse_cdl;
 use emitcells::place;
 use emitcells::rules::{Kind, RuleTable};
 use emitcells::template::Template;
 
-fn kit() -> (RuleTable, Template) {
-    let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT is set"));
-    let rules = RuleTable::from_kit(&root, "ihp-sg13g2").expect("rules");
-    let template = Template::from_kit(&root, "ihp-sg13g2").expect("template");
-    (rules, template)
-}
+mod common;
+
+use common::kit;
 
 fn length(rules: &RuleTable, name: &str, kind: Kind) -> i64 {
     rules.length_nm(name, kind).unwrap()
@@ -123,10 +118,8 @@ fn lowered_contact_to_gate_widens_breaks() {
     assert_eq!(positions[4] - positions[2] - 2 * grid.diffusion_reach, 210);
     assert_eq!(positions[2] - positions[0], 2 * grid.half_pitch);
 
-    let text = std::fs::read_to_string("tests/cases/place/two_switches.cdl").unwrap();
-    let cell = parse_cdl(&text).unwrap().remove(0);
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("grid").join("breaks");
-    let _ = std::fs::remove_dir_all(&folder);
+    let cell = common::cell("tests/cases/place/two_switches.cdl");
+    let folder = common::scratch("grid", "breaks");
     let plan = place::place(&grid, &cell, &folder).expect("two_switches places");
     assert!(!plan.breaks.is_empty(), "no break was widened");
     let layout = draw::build(&grid, &plan).unwrap();

@@ -8,38 +8,24 @@ use std::process::Command;
 use emitcells::draw;
 use emitcells::grid::{load_inputs, Grid};
 use emitcells::landing::{judge_pins, LandingRules, Pin};
-use emitcells::netlist::{parse_cdl, Subckt};
 use emitcells::place;
 use emitcells::plan::Plan;
 use emitcells::problem::Problem;
 use emitcells::rules::RuleTable;
 use emitcells::solver::{run_query, Answer};
-use emitcells::template::Template;
+
+mod common;
+
+use common::{cell, solver_ready};
 
 fn kit() -> (RuleTable, Grid) {
-    let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT is set"));
-    let rules = RuleTable::from_kit(&root, "ihp-sg13g2").expect("rules");
-    let template = Template::from_kit(&root, "ihp-sg13g2").expect("template");
+    let (rules, template) = common::kit();
     let grid = Grid::new(&rules, &template).expect("grid");
     (rules, grid)
 }
 
-fn cell(path: &str) -> Subckt {
-    let text = std::fs::read_to_string(path).expect("case file");
-    parse_cdl(&text).expect("case parses").remove(0)
-}
-
 fn scratch(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("place").join(name);
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
-}
-
-fn solver_ready() {
-    if std::env::var("EMITCELLS_Z3").is_err() && !Path::new("build/venv/bin/z3").exists() {
-        panic!("no z3 binary: run make first or set EMITCELLS_Z3");
-    }
+    common::scratch("place", name)
 }
 
 // The library cell as make built it, with the grid it was built on

@@ -2,26 +2,14 @@
 // placement.rs    crossing counts and the threshold ladder
 // ======================================================================
 
-use std::path::PathBuf;
 
 use emitcells::grid::Grid;
-use emitcells::netlist::{parse_cdl, Subckt};
 use emitcells::problem::Problem;
-use emitcells::rules::RuleTable;
 use emitcells::solver::{run_query, Answer};
-use emitcells::template::Template;
 
-fn kit_grid() -> Grid {
-    let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT is set"));
-    let rules = RuleTable::from_kit(&root, "ihp-sg13g2").expect("rules");
-    let template = Template::from_kit(&root, "ihp-sg13g2").expect("template");
-    Grid::new(&rules, &template).expect("grid")
-}
+mod common;
 
-fn cell(path: &str) -> Subckt {
-    let text = std::fs::read_to_string(path).expect("case file");
-    parse_cdl(&text).expect("case parses").remove(0)
-}
+use common::{cell, kit_grid};
 
 fn sites_for(grid: &Grid, gates: usize) -> i64 {
     (1..40).find(|sites| grid.gate_slots(*sites) == gates).expect("a width with that many gate columns")
