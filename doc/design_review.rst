@@ -228,8 +228,10 @@ table gives them in the same form as Section 2.
      - The test ``lowered_contact_to_gate_widens_breaks`` in
        ``tests/grid.rs`` and the ``rule_spacing_minus_grid`` fault, caught
        by drc in CI. Multi-finger devices are placed one gate column a
-       finger, tested in ``tests/fingers.rs``. Narrow devices are not drawn
-       yet and are still refused by name.
+       finger, tested in ``tests/fingers.rs``. Narrow devices are drawn
+       over landings on a widened column, tested in ``tests/narrow.rs``,
+       and a bus holder with a two-finger PMOS and 0.21 um devices passed
+       ``signoff run --only drc,lvs`` while working (Section 5).
    * - R20
      - The access-point test looked at Metal1 and Via1 only, so a Metal2
        jumper on the next slot could block the router's Metal2 landing.
@@ -411,6 +413,23 @@ resource count. The choices are listed here with their effect.
      - The router's area rule counted wire vertices only, so a pin on its
        own gate contact needed two more vertices of wire. The pin
        rectangle is widened where needed to meet M1.d alone.
+   * - A device narrower than a contact drawn over landings on a widened
+       gate column
+     - Below Cnt.a plus twice Cnt.c (0.30 um) a device takes a landing of
+       0.30 by 0.30 um at each of its diffusion columns, against the
+       strip's outer edge, with its gate over its own width. At the
+       contacted pitch a landing's edge is 0.04 um from the poly end cap,
+       short of Gat.d, so the device's gate column widens by 0.03 um on
+       each side, which also leaves 0.27 um of notch between its landings
+       against Act.b. Rows, guarded rows and contact rows count the landing
+       as the device's diffusion. The widened columns come out of the
+       cell's spare width, a weighted bound in the placement query. The p
+       strip now falls from its top, as the n strip rises, until its
+       narrowest device holds a contact on a row. A bus holder with a
+       two-finger PMOS of 1.26 um and a 0.21 um inverter
+       (``tests/cases/place/narrow_keeper.cdl``) placed at 5 sites and
+       passed ``signoff run --only drc,lvs`` in a scratch configuration
+       while working, outside the library list.
    * - A resource count of 400,000,000 for every routing query
      - At about a million units a second, a count of 2,000,000,000 let
        one undecided query hold eight cores for half an hour, while the

@@ -83,8 +83,9 @@ impl Layout {
 pub fn build(grid: &Grid, plan: &Plan) -> Result<Layout> {
     let n_devices: Vec<(&str, i64)> =
         plan.devices.iter().filter(|device| device.n).map(|device| (device.name.as_str(), device.width)).collect();
-    let narrowest_p = plan.devices.iter().filter(|device| !device.n).map(|device| device.width).min();
-    let grid = &grid.for_devices(&n_devices, narrowest_p).with_context(|| format!("{}: placing the n strip", plan.cell))?;
+    let p_devices: Vec<(&str, i64)> =
+        plan.devices.iter().filter(|device| !device.n).map(|device| (device.name.as_str(), device.width)).collect();
+    let grid = &grid.for_devices(&n_devices, &p_devices).with_context(|| format!("{}: placing the strips", plan.cell))?;
     if plan.rows != grid.rows {
         bail!("{}: the plan's Metal1 rows differ from the rows of the rules and template", plan.cell);
     }
@@ -92,7 +93,7 @@ pub fn build(grid: &Grid, plan: &Plan) -> Result<Layout> {
     let width = plan.sites * grid.site;
     let height = template.height;
     let mut layout = Layout { name: plan.cell.clone(), width, height, ..Layout::default() };
-    let positions = grid.positions(2 * plan.gates + 1, &plan.breaks);
+    let positions = grid.positions(2 * plan.gates + 1, &plan.breaks, &plan.narrow_columns(grid));
     let x = |slot: usize| positions[slot];
     let y = |row: usize| grid.rows[row];
     let half_metal1 = grid.metal1_width / 2;
@@ -142,6 +143,16 @@ pub fn build(grid: &Grid, plan: &Plan) -> Result<Layout> {
         let left = x(2 * device.gate) - reach(device.gate.checked_sub(1));
         let right = x(2 * device.gate + 2) + reach(Some(device.gate + 1));
         layout.add(Layer::Activ, Rect::new(left, bottom, right, top), None);
+
+        // Landings of a narrow device, one at each diffusion column
+        if grid.is_narrow(device.width) {
+            let landing = grid.landing_width(device.width);
+            let (low, high) = if device.n { (bottom, bottom + landing) } else { (top - landing, top) };
+            for slot in [2 * device.gate, 2 * device.gate + 2] {
+                let reach = grid.diffusion_reach;
+                layout.add(Layer::Activ, Rect::new(x(slot) - reach, low, x(slot) + reach, high), None);
+            }
+        }
         let centre = x(2 * device.gate + 1);
         layout.add(
             Layer::GatPoly,

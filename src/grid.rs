@@ -2,7 +2,7 @@
 // grid.rs    generator grid derived from rules and template
 // ======================================================================
 
-use anyhow::{bail, Context, Result};
+use anyhow::{anyhow, bail, Context, Result};
 use std::path::Path;
 
 use crate::rules::{Kind, RuleTable};
@@ -72,6 +72,7 @@ pub struct Grid {
     pub row_pitch:        i64,
     pub metal1_pair_area: bool,
     pub break_extra:      i64,
+    pub narrow_extra:     i64,
     pub rail_space:       i64,
     pub template:         Template,
 }
@@ -227,6 +228,14 @@ impl Grid {
         let shortfall = (activ_space - (2 * half_pitch - 2 * diffusion_reach)).max(0);
         let break_extra = round_up(shortfall, 2 * resolution);
 
+        // A device too narrow for a contact takes a landing of a contact's
+        // width at each diffusion column. Its gate column widens until the
+        // landings clear its poly by Gat.d and the notch between them meets
+        // Act.b.
+        let poly_shortfall  = diffusion_reach + poly_to_activ + gate_length / 2 - half_pitch;
+        let notch_shortfall = (activ_space + 1) / 2 + diffusion_reach - half_pitch;
+        let narrow_extra    = 2 * round_up(poly_shortfall.max(notch_shortfall).max(0), resolution);
+
         Ok(Grid {
             resolution,
             height: template.height,
@@ -277,6 +286,7 @@ impl Grid {
             row_pitch,
             metal1_pair_area,
             break_extra,
+            narrow_extra,
             rail_space,
             template: template.clone(),
         })
@@ -284,58 +294,77 @@ impl Grid {
 
     // The rows keep their pitch and start where the cell's narrowest n
     // device still holds a contact with the strip at its lowest position.
-    // The start that leaves the most rows, and then the most rows clear of
-    // both strips for gate contacts, is taken, the lowest on a tie.
-    pub fn fit_rows(&self, narrowest_n: Option<i64>, narrowest_p: Option<i64>) -> Grid {
-        let mut grid = self.clone();
-        let Some(narrowest) = narrowest_n else { return grid };
+    // Starts are ranked by the rows they leave, and then by the rows clear
+    // of both strips for gate contacts, the lowest first on a tie.
+    pub fn row_choices(&self, narrowest_n: Option<i64>, narrowest_p: Option<i64>) -> Vec<Vec<i64>> {
+        let Some(narrowest) = narrowest_n else { return vec![self.rows.clone()] };
         let low = narrowest.min(self.n_top_limit - self.n_bottom);
         let band_low = self.n_bottom + low + self.pad_clearance;
         let band_high = narrowest_p.map_or(self.p_top, |width| self.p_top - width) - self.pad_clearance;
         let highest = self.n_bottom + narrowest - self.diffusion_reach;
-        let mut best: Option<((usize, usize), Vec<i64>)> = None;
+        let mut choices: Vec<((usize, usize), i64, Vec<i64>)> = Vec::new();
         let mut first = self.rows[0];
         while first <= highest {
             let rows: Vec<i64> = (0..).map(|k| first + k * self.row_pitch).take_while(|y| *y <= self.row_limit).collect();
             let free = rows.iter().filter(|y| **y >= band_low && **y <= band_high).count();
-            let score = (rows.len(), free);
-            if best.as_ref().map_or(true, |(kept, _)| score > *kept) {
-                best = Some((score, rows));
-            }
+            choices.push(((rows.len(), free), first, rows));
             first += self.resolution;
         }
-        if let Some((_, rows)) = best {
+        choices.sort_by(|a, b| b.0.cmp(&a.0).then(a.1.cmp(&b.1)));
+        if choices.is_empty() {
+            return vec![self.rows.clone()];
+        }
+        choices.into_iter().map(|(_, _, rows)| rows).collect()
+    }
+
+    // The rows for a cell's devices, then both strips on them. The first
+    // row set in rank on which both strips hold a contact is taken.
+    pub fn for_devices(&self, n_devices: &[(&str, i64)], p_devices: &[(&str, i64)]) -> Result<Grid> {
+        let narrowest_n = n_devices.iter().map(|(_, width)| self.landing_width(*width)).min();
+        let narrowest_p = p_devices.iter().map(|(_, width)| self.landing_width(*width)).min();
+        let mut first_error = None;
+        for rows in self.row_choices(narrowest_n, narrowest_p) {
+            let mut grid = self.clone();
             grid.rows = rows;
-        }
-        grid
-    }
-
-    // The rows for a cell's devices, then its n strip on them
-    pub fn for_devices(&self, n_devices: &[(&str, i64)], narrowest_p: Option<i64>) -> Result<Grid> {
-        let narrowest_n = n_devices.iter().map(|(_, width)| *width).min();
-        self.fit_rows(narrowest_n, narrowest_p).for_cell(n_devices)
-    }
-
-    // The n strip rises from its lowest position only as far as its
-    // narrowest device needs to hold a contact on some row, which leaves
-    // the most rows free above it.
-    pub fn for_cell(&self, n_devices: &[(&str, i64)]) -> Result<Grid> {
-        let Some(&(name, narrowest)) = n_devices.iter().min_by_key(|(_, width)| *width) else {
-            return Ok(self.clone());
-        };
-        let widest = n_devices.iter().map(|(_, width)| *width).max().unwrap_or(narrowest);
-        if narrowest < 2 * self.diffusion_reach {
-            bail!("device {name} is {narrowest} nm wide, narrower than a diffusion contact needs ({} nm)", 2 * self.diffusion_reach);
-        }
-        for &row in &self.rows {
-            let bottom = self.n_bottom.max(row + self.diffusion_reach - narrowest);
-            if row - self.diffusion_reach >= bottom && bottom + widest <= self.n_top_limit {
-                let mut grid = self.clone();
-                grid.n_bottom = bottom;
-                return Ok(grid);
+            match grid.for_cell(n_devices, p_devices) {
+                Ok(placed) => return Ok(placed),
+                Err(error) => {
+                    first_error.get_or_insert(error);
+                }
             }
         }
-        bail!("device {name} is {narrowest} nm wide, and no Metal1 row holds a contact inside it")
+        Err(first_error.unwrap_or_else(|| anyhow!("no Metal1 row set fits")))
+    }
+
+    // Each strip moves from its outer position, the n strip up and the p
+    // strip down, only as far as its narrowest device needs to hold a
+    // contact on some row, which leaves the most rows free between them.
+    pub fn for_cell(&self, n_devices: &[(&str, i64)], p_devices: &[(&str, i64)]) -> Result<Grid> {
+        let mut grid = self.clone();
+        let reach = self.diffusion_reach;
+        if let Some(&(name, width)) = n_devices.iter().min_by_key(|(_, width)| *width) {
+            let narrowest = self.landing_width(width);
+            let widest = n_devices.iter().map(|(_, width)| self.landing_width(*width)).max().unwrap_or(narrowest);
+            let bottom = self.rows.iter().find_map(|&row| {
+                let bottom = self.n_bottom.max(row + reach - narrowest);
+                (row - reach >= bottom && bottom + widest <= self.n_top_limit).then_some(bottom)
+            });
+            grid.n_bottom = bottom.ok_or_else(|| {
+                anyhow!("device {name} is {width} nm wide, and no Metal1 row holds a contact inside it")
+            })?;
+        }
+        if let Some(&(name, width)) = p_devices.iter().min_by_key(|(_, width)| *width) {
+            let narrowest = self.landing_width(width);
+            let widest = p_devices.iter().map(|(_, width)| self.landing_width(*width)).max().unwrap_or(narrowest);
+            let top = self.rows.iter().rev().find_map(|&row| {
+                let top = self.p_top.min(row - reach + narrowest);
+                (row + reach <= top && top - widest >= self.p_bottom_limit).then_some(top)
+            });
+            grid.p_top = top.ok_or_else(|| {
+                anyhow!("device {name} is {width} nm wide, and no Metal1 row holds a contact inside it")
+            })?;
+        }
+        Ok(grid)
     }
 
     // ------------------------------------------------------------------
@@ -354,31 +383,47 @@ impl Grid {
         self.left_margin + slot as i64 * self.half_pitch
     }
 
-    // Slot positions with each widened break column. The break's gate slot
-    // sits in the middle of the extra width.
-    pub fn positions(&self, slots: usize, breaks: &[usize]) -> Vec<i64> {
+    // Extra width of a gate column that is a break, holds a narrow
+    // device, or both
+    pub fn column_extra(&self, gate: usize, breaks: &[usize], narrow: &[usize]) -> i64 {
+        let mut extra = 0;
+        if breaks.contains(&gate) {
+            extra += self.break_extra;
+        }
+        if narrow.contains(&gate) {
+            extra += self.narrow_extra;
+        }
+        extra
+    }
+
+    // Slot positions with each widened gate column. The gate slot sits in
+    // the middle of the extra width.
+    pub fn positions(&self, slots: usize, breaks: &[usize], narrow: &[usize]) -> Vec<i64> {
         let mut shift = 0;
         let mut positions = Vec::with_capacity(slots);
         for slot in 0..slots {
-            let widened = slot % 2 == 1 && breaks.contains(&(slot / 2));
-            if widened {
-                positions.push(self.slot_x(slot) + shift + self.break_extra / 2);
-                shift += self.break_extra;
-            } else {
-                positions.push(self.slot_x(slot) + shift);
-            }
+            let extra = if slot % 2 == 1 { self.column_extra(slot / 2, breaks, narrow) } else { 0 };
+            positions.push(self.slot_x(slot) + shift + extra / 2);
+            shift += extra;
         }
         positions
     }
 
-    // Widened breaks that a cell of this width still holds
-    pub fn spare_breaks(&self, sites: i64) -> usize {
-        if self.break_extra == 0 {
-            return usize::MAX;
-        }
+    // Width left over in a cell of this many sites once its gate columns
+    // are laid at the contacted pitch
+    pub fn spare_width(&self, sites: i64) -> i64 {
         let gates = self.gate_slots(sites) as i64;
-        let spare = sites * self.site - 2 * self.left_margin - 2 * gates * self.half_pitch;
-        (spare.max(0) / self.break_extra) as usize
+        (sites * self.site - 2 * self.left_margin - 2 * gates * self.half_pitch).max(0)
+    }
+
+    // A device narrower than a contact is drawn over a landing of a
+    // contact's width, which counts as its diffusion in rows and clearances.
+    pub fn landing_width(&self, width: i64) -> i64 {
+        width.max(2 * self.diffusion_reach)
+    }
+
+    pub fn is_narrow(&self, width: i64) -> bool {
+        width < 2 * self.diffusion_reach
     }
 
     pub fn lower_bound_sites(&self, gates: usize) -> i64 {
@@ -436,8 +481,10 @@ impl Grid {
         }
     }
 
-    // Rows that hold a diffusion contact inside a device of this width
+    // Rows that hold a diffusion contact inside a device of this width, or
+    // inside its landing
     pub fn contact_rows(&self, n: bool, width: i64) -> Vec<usize> {
+        let width = self.landing_width(width);
         let (low, high) = if n {
             (self.n_bottom, self.n_top(width))
         } else {
@@ -476,8 +523,9 @@ impl Grid {
         self.rows_within(n, width, self.poly_endcap + self.poly_space + self.gate_length / 2, false)
     }
 
-    // Rows too near this device's diffusion for other poly or a gate contact
+    // Rows too near this device's diffusion or landing for other poly or a
+    // gate contact
     pub fn guarded_rows(&self, n: bool, width: i64) -> Vec<usize> {
-        self.rows_within(n, width, self.pad_clearance, false)
+        self.rows_within(n, self.landing_width(width), self.pad_clearance, false)
     }
 }

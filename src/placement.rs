@@ -132,10 +132,12 @@ impl Problem {
     // ------------------------------------------------------------------
 
     // A strip column left empty between two devices of that strip is a
-    // diffusion break. Where the grid must widen breaks, the cell's spare
-    // width bounds how many there are.
+    // diffusion break. Where the grid must widen breaks, or a column holds a
+    // device narrow enough for landings, the cell's spare width bounds the
+    // widened columns.
     fn break_text(&self, out: &mut String) {
-        out.push_str("\n; breaks\n");
+        out.push_str("\n; breaks and narrow columns\n");
+        let mut weighted = Vec::new();
         for gate in 0..self.gates {
             let mut breaks = Vec::new();
             for n in [true, false] {
@@ -149,11 +151,23 @@ impl Problem {
                 breaks.push(format!("(and {} (not {}) {})", occupied(g - 1), occupied(g), occupied(g + 1)));
             }
             define(out, &format!("brk_{gate}"), &or(&breaks));
+            if self.grid.break_extra > 0 {
+                weighted.push((self.grid.break_extra, format!("brk_{gate}")));
+            }
+            let narrow: Vec<String> = (0..self.devices.len())
+                .filter(|d| self.grid.is_narrow(self.devices[*d].width))
+                .map(|d| format!("p_{d}_{gate}"))
+                .collect();
+            if self.grid.narrow_extra > 0 && !narrow.is_empty() {
+                define(out, &format!("nw_{gate}"), &or(&narrow));
+                weighted.push((self.grid.narrow_extra, format!("nw_{gate}")));
+            }
         }
-        let spare = self.grid.spare_breaks(self.sites);
-        if spare < self.gates {
-            let terms: Vec<String> = (0..self.gates).map(|gate| format!("brk_{gate}")).collect();
-            at_most(out, spare, &terms);
+        let spare = self.grid.spare_width(self.sites);
+        if weighted.iter().map(|(weight, _)| weight).sum::<i64>() > spare {
+            let weights: Vec<String> = weighted.iter().map(|(weight, _)| weight.to_string()).collect();
+            let terms: Vec<String> = weighted.iter().map(|(_, term)| term.clone()).collect();
+            assert(out, &format!("((_ pble {spare} {}) {})", weights.join(" "), terms.join(" ")));
         }
     }
 
@@ -249,7 +263,7 @@ impl Problem {
     // Rows between the strips of their narrowest devices, which every
     // crossing may use
     pub fn band_rows(&self) -> usize {
-        let narrowest = |n: bool| self.devices.iter().filter(|d| d.n == n).map(|d| d.width).min();
+        let narrowest = |n: bool| self.devices.iter().filter(|d| d.n == n).map(|d| self.grid.landing_width(d.width)).min();
         let low = narrowest(true).map(|width| self.grid.n_top(width)).unwrap_or(self.grid.n_bottom);
         let high = narrowest(false).map(|width| self.grid.p_bottom(width)).unwrap_or(self.grid.p_top);
         self.grid.rows.iter().filter(|y| **y > low && **y < high).count()
@@ -343,8 +357,23 @@ impl Problem {
                 breaks.push(gate);
             }
         }
-        let positions = self.grid.positions(self.slots, &breaks);
+        let narrow = self.narrow_columns(&columns);
+        let positions = self.grid.positions(self.slots, &breaks, &narrow);
         Ok(Placement { columns, flipped, breaks, positions, literals })
+    }
+
+    // Gate columns that hold a device drawn over landings
+    pub fn narrow_columns(&self, columns: &[usize]) -> Vec<usize> {
+        let mut narrow: Vec<usize> = self
+            .devices
+            .iter()
+            .zip(columns)
+            .filter(|(device, _)| self.grid.is_narrow(device.width))
+            .map(|(_, gate)| *gate)
+            .collect();
+        narrow.sort_unstable();
+        narrow.dedup();
+        narrow
     }
 
     // The clause that forbids a placement's columns

@@ -6,6 +6,8 @@ use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
 use std::path::Path;
 
+use crate::grid::Grid;
+
 // A finger's name adds its number to the CDL device's netlist name.
 #[derive(Clone, Debug, Default, PartialEq, Serialize, Deserialize)]
 pub struct PlacedDevice {
@@ -115,6 +117,15 @@ impl Plan {
     pub fn read(path: &Path) -> Result<Plan> {
         let text = std::fs::read_to_string(path).with_context(|| format!("reading plan {}", path.display()))?;
         toml::from_str(&text).with_context(|| format!("parsing plan {}", path.display()))
+    }
+
+    // Gate columns widened for a device drawn over landings
+    pub fn narrow_columns(&self, grid: &Grid) -> Vec<usize> {
+        let mut narrow: Vec<usize> =
+            self.devices.iter().filter(|device| grid.is_narrow(device.width)).map(|device| device.gate).collect();
+        narrow.sort_unstable();
+        narrow.dedup();
+        narrow
     }
 
     pub fn write(&self, path: &Path) -> Result<()> {

@@ -86,8 +86,9 @@ impl Problem {
         let fingers = finger_columns(grid, cell)?;
         let n_devices: Vec<(&str, i64)> =
             fingers.iter().filter(|finger| finger.n).map(|finger| (finger.name.as_str(), finger.width)).collect();
-        let narrowest_p = fingers.iter().filter(|finger| !finger.n).map(|finger| finger.width).min();
-        let grid = grid.for_devices(&n_devices, narrowest_p).map_err(|error| anyhow!("{}: {error}", cell.name))?;
+        let p_devices: Vec<(&str, i64)> =
+            fingers.iter().filter(|finger| !finger.n).map(|finger| (finger.name.as_str(), finger.width)).collect();
+        let grid = grid.for_devices(&n_devices, &p_devices).map_err(|error| anyhow!("{}: {error}", cell.name))?;
 
         // Devices
         let mut devices = Vec::new();

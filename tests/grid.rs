@@ -11,7 +11,7 @@ use emitcells::template::Template;
 
 mod common;
 
-use common::kit;
+use common::{kit, kit_grid};
 
 fn length(rules: &RuleTable, name: &str, kind: Kind) -> i64 {
     rules.length_nm(name, kind).unwrap()
@@ -79,24 +79,50 @@ fn narrowest_nmos_holds_a_contact_row_for_any_row_set() {
     for first in [lowest - 85, lowest, lowest + 70] {
         let mut rows = grid.clone();
         rows.rows = (0..7).map(|k| first + k * grid.row_pitch).collect();
-        let placed = rows.for_cell(&devices).unwrap_or_else(|error| panic!("first row {first}: {error:#}"));
+        let placed = rows.for_cell(&devices, &[]).unwrap_or_else(|error| panic!("first row {first}: {error:#}"));
         assert!(placed.n_bottom >= grid.n_bottom, "first row {first}: the strip fell below its lowest position");
         assert!(!placed.contact_rows(true, 420).is_empty(), "first row {first}: MN1 holds no contact row");
         assert!(placed.fits(true, 740), "first row {first}: MN9 no longer fits");
     }
 }
 
+// A device narrower than a contact holds one on its landing, so the n
+// strip rises until a row sits a landing's half width above its bottom.
 #[test]
-fn a_device_too_narrow_for_any_row_fails_by_name() {
-    let (rules, template) = kit();
-    let grid = Grid::new(&rules, &template).unwrap();
-    let error = grid.for_cell(&[("MN1", 420), ("MN7", 250)]).expect_err("a 250 nm device");
-    assert!(format!("{error:#}").contains("MN7"), "{error:#}");
+fn a_narrow_device_holds_a_contact_on_its_landing() {
+    let grid = kit_grid();
+    let placed = grid.for_cell(&[("MN1", 420), ("MN7", 250)], &[]).expect("a 250 nm device on its landing");
+    let rows = placed.contact_rows(true, 250);
+    assert_eq!(rows.len(), 1, "{rows:?}");
+    assert_eq!(placed.rows[rows[0]] - placed.diffusion_reach, placed.n_bottom);
+}
 
+// The p strip falls from its top only as far as its narrowest device
+// needs, and not at all where a row already holds a contact.
+#[test]
+fn the_p_strip_falls_to_a_row_for_a_narrow_device() {
+    let grid = kit_grid();
+    let wide = grid.for_cell(&[], &[("MP1", 840)]).unwrap();
+    assert_eq!(wide.p_top, grid.p_top);
+    let narrow = grid.for_cell(&[], &[("MP1", 840), ("MP7", 210)]).unwrap();
+    let rows = narrow.contact_rows(false, 210);
+    assert_eq!(rows.len(), 1, "{rows:?}");
+    assert_eq!(narrow.rows[rows[0]] + narrow.diffusion_reach, narrow.p_top);
+    assert!(narrow.p_top <= grid.p_top && grid.p_top - narrow.p_top < grid.row_pitch);
+}
+
+#[test]
+fn rows_out_of_a_strip_fail_by_name() {
+    let grid = kit_grid();
     let mut high = grid.clone();
     high.rows = vec![grid.n_top_limit + 400, grid.n_top_limit + 805];
-    let error = high.for_cell(&[("MN2", 420)]).expect_err("rows above the strip's reach");
+    let error = high.for_cell(&[("MN2", 420)], &[]).expect_err("rows above the n strip's reach");
     assert!(format!("{error:#}").contains("MN2"), "{error:#}");
+
+    let mut low = grid.clone();
+    low.rows = vec![grid.p_bottom_limit - 805, grid.p_bottom_limit - 400];
+    let error = low.for_cell(&[], &[("MP3", 840)]).expect_err("rows below the p strip's reach");
+    assert!(format!("{error:#}").contains("MP3"), "{error:#}");
 }
 
 // ----------------------------------------------------------------------
@@ -114,7 +140,7 @@ fn lowered_contact_to_gate_widens_breaks() {
     let contact_to_gate = grid.half_pitch - grid.contact / 2 - grid.gate_length / 2;
     assert_eq!(contact_to_gate, 105);
     assert_eq!(grid.break_extra, 10);
-    let positions = grid.positions(7, &[1]);
+    let positions = grid.positions(7, &[1], &[]);
     assert_eq!(positions[4] - positions[2] - 2 * grid.diffusion_reach, 210);
     assert_eq!(positions[2] - positions[0], 2 * grid.half_pitch);
 
@@ -126,7 +152,7 @@ fn lowered_contact_to_gate_widens_breaks() {
 
     // Least spacing from a contacted diffusion node to a gate beside it,
     // from the plan's columns
-    let positions = grid.positions(2 * plan.gates + 1, &plan.breaks);
+    let positions = grid.positions(2 * plan.gates + 1, &plan.breaks, &plan.narrow_columns(&grid));
     let mut least = i64::MAX;
     for node in plan.nodes.iter().filter(|node| !node.contact_rows.is_empty()) {
         for device in plan.devices.iter().filter(|device| device.n == node.n) {

@@ -158,7 +158,7 @@ fn routed_pins_have_a_clear_access_point() {
 fn metal2_count_matches_the_gds() {
     let (plan, grid, _) = built("ltcff_neg_1");
     let python = std::env::var("PYTHON_EXE").unwrap_or_else(|_| "python3".into());
-    let positions = grid.positions(2 * plan.gates + 1, &plan.breaks);
+    let positions = grid.positions(2 * plan.gates + 1, &plan.breaks, &plan.narrow_columns(&grid));
     let points: Vec<String> = positions
         .iter()
         .flat_map(|x| plan.rows.iter().map(move |y| format!("({x}, {y})")))
