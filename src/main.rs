@@ -11,7 +11,7 @@ fn usage() -> ! {
     eprintln!("usage: emitcells rules    [--kit NAME] [--out build/rules.toml]");
     eprintln!("       emitcells template [--kit NAME] [--out build/template.toml]");
     eprintln!("       emitcells check    CELL.cdl [--expect DEVICES CLOCK]");
-    eprintln!("       emitcells place    CELL.cdl [--out build/plan]");
+    eprintln!("       emitcells place    CELL.cdl [--out build/plan] [--sites FIRST LAST]");
     eprintln!("       emitcells draw     CELL [--plan build/plan] [--gds build/gds] [--lef build/lef]");
     std::process::exit(2);
 }
@@ -80,7 +80,16 @@ fn run(words: Vec<String>) -> Result<()> {
             write(&arguments.value("out", "build/template.toml"), &measured.to_toml())
         }
         "check" => check::main(&arguments.positional, arguments.values("expect")),
-        "place" => place::main(&arguments.positional, &arguments.value("out", "build/plan")),
+        "place" => {
+            let widths = match arguments.values("sites") {
+                None => None,
+                Some(values) => match values.as_slice() {
+                    [first, last] => Some((first.parse()?, last.parse()?)),
+                    _ => bail!("--sites takes the first and last width in sites"),
+                },
+            };
+            place::main(&arguments.positional, &arguments.value("out", "build/plan"), widths)
+        }
         "draw" => draw::main(
             &arguments.positional,
             &arguments.value("plan", "build/plan"),

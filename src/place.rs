@@ -11,8 +11,13 @@ use crate::plan::Plan;
 use crate::search::search;
 
 // The search runs from a lower bound set by the larger strip's gate
-// column count, one per finger, up to twice that width.
+// column count, one per finger, up to twice that width, or over the
+// widths asked for.
 pub fn place(grid: &Grid, cell: &Subckt, folder: &Path) -> Result<Plan> {
+    place_within(grid, cell, folder, None)
+}
+
+pub fn place_within(grid: &Grid, cell: &Subckt, folder: &Path, widths: Option<(i64, i64)>) -> Result<Plan> {
     std::fs::create_dir_all(folder)?;
     let queries = folder.join(&cell.name);
     let _ = std::fs::remove_dir_all(&queries);
@@ -25,10 +30,14 @@ pub fn place(grid: &Grid, cell: &Subckt, folder: &Path) -> Result<Plan> {
         .max()
         .unwrap_or(0);
     let lower = grid.lower_bound_sites(widest);
-    search(grid, cell, &queries, lower, 2 * lower)
+    let (first, last) = widths.unwrap_or((lower, 2 * lower));
+    if first < lower || last < first {
+        bail!("{}: widths {first} to {last} sites lie outside the search from the lower bound of {lower}", cell.name);
+    }
+    search(grid, cell, &queries, lower, first, last)
 }
 
-pub fn main(cells: &[String], out: &str) -> Result<()> {
+pub fn main(cells: &[String], out: &str, widths: Option<(i64, i64)>) -> Result<()> {
     if cells.is_empty() {
         bail!("place needs at least one CDL file");
     }
@@ -37,7 +46,7 @@ pub fn main(cells: &[String], out: &str) -> Result<()> {
         let text = std::fs::read_to_string(path).with_context(|| format!("reading {path}"))?;
         for cell in parse_cdl(&text)? {
             let folder = Path::new(out);
-            let plan = place(&grid, &cell, folder)?;
+            let plan = place_within(&grid, &cell, folder, widths)?;
             plan.write(&folder.join(format!("{}.toml", cell.name)))?;
             let seconds: f64 = plan.queries.iter().map(|query| query.seconds).sum();
             let proof = if plan.minimal { "proven minimal" } else { "least found" };

@@ -385,9 +385,9 @@ impl<'a> Search<'a> {
     }
 }
 
-pub fn search(grid: &Grid, cell: &Subckt, folder: &Path, lower: i64, upper: i64) -> Result<Plan> {
+pub fn search(grid: &Grid, cell: &Subckt, folder: &Path, lower: i64, first: i64, upper: i64) -> Result<Plan> {
     let mut search = Search { grid, cell, folder: folder.to_path_buf(), history: Vec::new(), narrower: Vec::new() };
-    for sites in lower..=upper {
+    for sites in first..=upper {
         if let Some(mut plan) = search.width(sites)? {
             plan.lower_bound = lower;
             plan.minimal = sites == lower || search.narrower.last().is_some_and(|last| last.sites == sites - 1 && last.unsat);
@@ -400,7 +400,7 @@ pub fn search(grid: &Grid, cell: &Subckt, folder: &Path, lower: i64, upper: i64)
     // The record of an unroutable cell lets the build go on to sign-off,
     // where the missing layout fails every check of that cell.
     if let Some(parent) = folder.parent() {
-        let mut record = format!("# Written by emitcells place: {} found no routing from {lower} to {upper} sites.\n", cell.name);
+        let mut record = format!("# Written by emitcells place: {} found no routing from {first} to {upper} sites.\n", cell.name);
         for width in &search.narrower {
             record.push_str(&format!(
                 "{} sites  placement {}  {} refuted  {} undecided\n",
