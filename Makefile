@@ -9,6 +9,8 @@ PYTHON      ?= python3
 # Devices and clock devices of each cell, from EmitCells Architecture,
 # Section 2. A cell listed in CELLS without a line here fails its check.
 EXPECT_ltcff_neg_1 := 16 4
+EXPECT_ulpff_neg_1 := 22 4
+EXPECT_tgff_neg_1  := 24 12
 
 # Relative paths keep the fault copies that signoff makes self-contained.
 export CARGO_TARGET_DIR := $(BUILD)/target

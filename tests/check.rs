@@ -10,9 +10,11 @@ use std::process::{Command, Output, Stdio};
 
 // Rows of the cell table of EmitCells Architecture, Section 2, for the
 // cells that have a CDL file in cells/.
-const CELL_TABLE: [(&str, u32, u32); 1] = [
+const CELL_TABLE: [(&str, u32, u32); 3] = [
     // cell         devices  clock devices
     ("ltcff_neg_1", 16,      4),
+    ("ulpff_neg_1", 22,      4),
+    ("tgff_neg_1",  24,      12),
 ];
 
 const SUPPLY_VOLTS: f64 = 1.2;
@@ -545,6 +547,16 @@ fn compare_with_ngspice(cell: &Path, name: &str) {
 #[test]
 fn ltcff_agrees_with_ngspice() {
     compare_with_ngspice(&root().join("cells/ltcff_neg_1.cdl"), "ltcff_neg_1");
+}
+
+#[test]
+fn ulpff_agrees_with_ngspice() {
+    compare_with_ngspice(&root().join("cells/ulpff_neg_1.cdl"), "ulpff_neg_1");
+}
+
+#[test]
+fn tgff_agrees_with_ngspice() {
+    compare_with_ngspice(&root().join("cells/tgff_neg_1.cdl"), "tgff_neg_1");
 }
 
 #[test]
