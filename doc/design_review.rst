@@ -398,8 +398,21 @@ resource count. The choices are listed here with their effect.
        and four rows lie between its strips, so T is capped at 4.
    * - Placements ordered by shared gate columns, then by net span
      - At each threshold the placer asks for the most shared columns, and
-       at that count the narrowest span of every net, in plain queries of
-       under 3 s each. Eight placements are routed at once.
+       at that count the narrowest span of every net. Both are found by
+       bisection, which asks for the same optimum as the first ladder did
+       and so gives the same placements. Eight placements are routed at
+       once.
+   * - Each placement query in a process of its own
+     - z3 counts its resource limit from the start of a scope, not of a
+       query, so the first placer's single process ran out of count part
+       way through a ladder. For ulpff_neg_1 at 18 sites the ladder at
+       T = 5 was cancelled after 647 million units, while the same query
+       alone was ``unsat`` in 20 s, and every query after it failed. Each
+       query now starts a fresh process with the problem, the threshold
+       and the placements forbidden so far. For ltcff_neg_1 this changed
+       the models that z3 returned, and the 13-site routing is now the
+       third placement with 17 Metal2 vertices. The ladder's queries fell
+       from 210 to 94 and the summed solver time from 1,324 s to 966 s.
    * - Pin access points on the Metal2 tracks at the cell's rows as well as
        at the router's Metal1 tracks
      - With seven rows at 0.405 um no row lies on a 0.42 um Metal1 track,

@@ -187,70 +187,119 @@ impl<'a> Search<'a> {
 
     // Placements at one threshold, each with the most shared gate columns
     // that it can still have, and then the narrowest span of its nets.
-    // Each is forbidden with its mirror image as it is found, and stays
-    // forbidden at higher thresholds.
+    // Fewer shared columns and wider spans only add placements, and a
+    // forbidden placement only removes one, so each later placement first
+    // tries the count and span of the one before, and bisects only where
+    // that fails. Each placement is forbidden with its mirror image as it
+    // is found, and stays forbidden at higher thresholds.
     fn placements(
         &mut self,
         problem: &Problem,
-        session: &mut Session,
+        base: &str,
         threshold: usize,
         forbidden: &mut Vec<String>,
     ) -> Result<Vec<Placement>> {
         let mut found = Vec::new();
-        let mut want = problem.most_shared();
-        let mut span = 2;
-        session.push()?;
-        session.send(&problem.threshold_text(threshold))?;
-        for clause in forbidden.iter() {
-            session.send(clause)?;
+        if self.placement_query(problem, base, forbidden, "", threshold, 1, "any")?.is_none() {
+            return Ok(found);
         }
-        'placements: while found.len() < PLACEMENTS_PER_THRESHOLD {
+        let spans: Vec<usize> = (1..).map(|step| 2 * step).take_while(|span| span + 1 < problem.slots).collect();
+        let mut want = problem.most_shared();
+        let mut narrowest: Option<usize> = None;
+        while found.len() < PLACEMENTS_PER_THRESHOLD {
             let attempt = found.len() + 1;
-            let mut values = loop {
-                let text = problem.shared_text(want);
-                match self.placement_query(problem, session, &text, threshold, attempt, &format!("{want} shared"))? {
-                    Some(values) => break values,
-                    None if want == 0 => break 'placements,
-                    None => {
-                        want -= 1;
-                        span = 2;
+            let shared = |search: &mut Self, count: usize, span: Option<usize>| {
+                let mut text = problem.shared_text(count);
+                let what = match span {
+                    Some(span) => {
+                        text.push_str(&problem.span_text(span));
+                        format!("{count} shared, span {span}")
                     }
+                    None => format!("{count} shared"),
+                };
+                search.placement_query(problem, base, forbidden, &text, threshold, attempt, &what)
+            };
+
+            // Most shared columns
+            let mut values = match shared(self, want, None)? {
+                Some(values) => values,
+                None => {
+                    let mut best = None;
+                    let (mut low, mut high) = (0i64, want as i64 - 1);
+                    while low <= high {
+                        let middle = (low + high + 1) / 2;
+                        match shared(self, middle as usize, None)? {
+                            Some(values) => {
+                                best = Some((middle as usize, values));
+                                low = middle + 1;
+                            }
+                            None => high = middle - 1,
+                        }
+                    }
+                    let Some((count, values)) = best else { break };
+                    want = count;
+                    narrowest = None;
+                    values
                 }
             };
-            while span + 1 < problem.slots {
-                let text = format!("{}{}", problem.shared_text(want), problem.span_text(span));
-                if let Some(narrower) = self.placement_query(problem, session, &text, threshold, attempt, &format!("span {span}"))? {
-                    values = narrower;
-                    break;
+
+            // Narrowest span at that count
+            let mut low = 0i64;
+            if let Some(last) = narrowest {
+                match shared(self, want, Some(spans[last]))? {
+                    Some(kept) => {
+                        values = kept;
+                        low = spans.len() as i64;
+                    }
+                    None => low = last as i64 + 1,
                 }
-                span += 2;
             }
+            let mut high = spans.len() as i64 - 1;
+            while low <= high {
+                let middle = (low + high) / 2;
+                match shared(self, want, Some(spans[middle as usize]))? {
+                    Some(narrower) => {
+                        values = narrower;
+                        narrowest = Some(middle as usize);
+                        high = middle - 1;
+                    }
+                    None => low = middle + 1,
+                }
+            }
+
             let placement = problem.placement(&values)?;
-            for clause in [problem.forbid(&placement), problem.mirrored(&placement)] {
-                session.send(&clause)?;
-                forbidden.push(clause);
-            }
+            forbidden.push(problem.forbid(&placement));
+            forbidden.push(problem.mirrored(&placement));
             found.push(placement);
         }
-        session.pop()?;
         Ok(found)
     }
 
-    // An undecided placement query stops the cell.
+    // Each placement query runs in a process of its own, because z3 counts
+    // its resource limit from the start of a scope and not of a query, so
+    // a long ladder in one process ran out of count part way. An
+    // undecided placement query stops the cell.
+    #[allow(clippy::too_many_arguments)]
     fn placement_query(
         &mut self,
         problem: &Problem,
-        session: &mut Session,
+        base: &str,
+        forbidden: &[String],
         text: &str,
         threshold: usize,
         attempt: usize,
         what: &str,
     ) -> Result<Option<Values>> {
         let start = Instant::now();
-        session.push()?;
+        let mut session = Session::start(&problem.cell)?;
+        session.send(base)?;
+        session.send(&problem.threshold_text(threshold))?;
+        for clause in forbidden {
+            session.send(clause)?;
+        }
         session.send(text)?;
         let answer = session.check(&problem.placement_names())?;
-        session.pop()?;
+        session.finish(None)?;
         self.record(problem.sites, threshold, &format!("placement {} at {what}", answer.word()), start.elapsed().as_secs_f64(), attempt, None);
         match answer {
             Answer::Sat(values) => Ok(Some(values)),
@@ -266,12 +315,11 @@ impl<'a> Search<'a> {
         let layers = problem.layers_text();
         let mut record = Narrower { sites, unsat: true, refuted: 0, undecided: 0 };
         let mut forbidden = Vec::new();
-        let mut session = Session::start(&problem.cell)?;
-        session.send(&problem.placement_text())?;
-        session.send(&problem.mirror_text())?;
+        let base = format!("{}{}", problem.placement_text(), problem.mirror_text());
+        let transcript = self.folder.join(format!("sites_{sites:02}_placement.smt2"));
 
         for threshold in 1..=cap {
-            let placements = self.placements(&problem, &mut session, threshold, &mut forbidden)?;
+            let placements = self.placements(&problem, &base, threshold, &mut forbidden)?;
             if placements.is_empty() {
                 continue;
             }
@@ -323,12 +371,11 @@ impl<'a> Search<'a> {
                     bail!("{}: the solver's routing leaves {} pieces unconnected, first at {first}", problem.cell, missing.len());
                 }
                 plan.threshold = threshold;
-                session.finish(Some(&self.folder.join(format!("sites_{sites:02}_placement.smt2"))))?;
+                write_transcript(&transcript, &base, &forbidden)?;
                 return Ok(Some(plan));
             }
         }
-        let file = self.folder.join(format!("sites_{sites:02}_placement.smt2"));
-        session.finish(Some(&file))?;
+        write_transcript(&transcript, &base, &forbidden)?;
         self.narrower.push(record);
         Ok(None)
     }
@@ -383,6 +430,12 @@ impl<'a> Search<'a> {
             }
         }
     }
+}
+
+// The placement problem of one width with every placement it forbade
+fn write_transcript(file: &Path, base: &str, forbidden: &[String]) -> Result<()> {
+    let text = format!("{}{base}{}", crate::solver::header(), forbidden.concat());
+    std::fs::write(file, text).map_err(|error| anyhow!("writing {}: {error}", file.display()))
 }
 
 pub fn search(grid: &Grid, cell: &Subckt, folder: &Path, lower: i64, first: i64, upper: i64) -> Result<Plan> {

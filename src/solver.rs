@@ -72,8 +72,8 @@ pub fn parse_values(cell: &str, text: &str) -> Result<Values> {
 // Session
 // ----------------------------------------------------------------------
 
-// One z3 process takes a problem and then a ladder of queries in push and
-// pop scopes, so the problem is sent once.
+// One z3 process takes a problem and its query. z3 counts the resource
+// limit from the start of a scope, so each query has a process of its own.
 pub struct Session {
     child:      Option<Child>,
     input:      ChildStdin,
@@ -148,14 +148,6 @@ impl Session {
             }
         }
         parse_values(&self.cell, &text)
-    }
-
-    pub fn push(&mut self) -> Result<()> {
-        self.send("(push)\n")
-    }
-
-    pub fn pop(&mut self) -> Result<()> {
-        self.send("(pop)\n")
     }
 
     // The process handle, so that another thread can stop a query that
