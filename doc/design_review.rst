@@ -443,6 +443,19 @@ resource count. The choices are listed here with their effect.
        (``tests/cases/place/narrow_keeper.cdl``) placed at 5 sites and
        passed ``signoff run --only drc,lvs`` in a scratch configuration
        while working, outside the library list.
+   * - Metal2 along rows as well as columns, with the threshold capped by
+       the band rows plus the Metal2 rows
+     - An output net that joins both strips on Metal1 is a wall that
+       vertical Metal2 cannot cross, so the routes across it had only the
+       poly jumpers of the band. On the first placement of the 20-device
+       part of ulpff_neg_1 at 20 sites and T = 5, the routing was ``unsat``
+       and of ten groups of rule constraints only Metal1's side-by-side
+       rules, once dropped, gave a routing, which drc then failed with 57
+       M1.b errors. So no group forbade more than the rules, and the lever
+       is capacity. Metal2 pieces may now run along rows. The spacing steps
+       are computed from M2.b and the end boxes, two slots or two rows with
+       the kit's values, and ``tests/metal2.rs`` holds the spacing, M2.d
+       and cap cases.
    * - A resource count of 400,000,000 for every routing query
      - At about a million units a second, a count of 2,000,000,000 let
        one undecided query hold eight cores for half an hour, while the

@@ -122,9 +122,19 @@ impl Problem {
                 let owner = Owner::Vertex(slot, row);
                 let rect = Rect::around(x, grid.rows[row], width, 2 * grid.metal2_reach);
                 elements.push(Element { literal: format!("xu_{slot}_{row}"), rect, owner, wire: true });
+                let rect = Rect::around(x, grid.rows[row], 2 * grid.metal2_end, width);
+                let mut along = vec![format!("xh_{slot}_{row}")];
+                if slot > 0 {
+                    along.push(format!("xh_{}_{row}", slot - 1));
+                }
+                elements.push(Element { literal: or(&along), rect, owner, wire: true });
                 if row + 1 < self.rows {
                     let rect = Rect::new(x - width / 2, grid.rows[row], x + width / 2, grid.rows[row + 1]);
                     elements.push(Element { literal: format!("xv_{slot}_{row}"), rect, owner, wire: true });
+                }
+                if slot + 1 < self.slots {
+                    let rect = Rect::new(x, grid.rows[row] - width / 2, positions[slot + 1], grid.rows[row] + width / 2);
+                    elements.push(Element { literal: format!("xh_{slot}_{row}"), rect, owner, wire: true });
                 }
             }
         }

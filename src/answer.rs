@@ -114,7 +114,7 @@ impl Problem {
                 if let Some(net) = net_at("x", column, row)? {
                     plan.metal2.push(Vertex { column, row, net });
                 }
-                for (prefix, list) in [("xv", &mut plan.metal2_up), ("y", &mut plan.vias)] {
+                for (prefix, list) in [("xv", &mut plan.metal2_up), ("xh", &mut plan.metal2_right), ("y", &mut plan.vias)] {
                     if !loose.contains(&format!("x_{column}_{row}")) && value(format!("{prefix}_{column}_{row}"))? {
                         list.push(Edge { column, row });
                     }
@@ -143,6 +143,7 @@ impl Problem {
             + plan.poly_up.len()
             + plan.poly_right.len()
             + plan.metal2_up.len()
+            + plan.metal2_right.len()
             + plan.vias.len()
             + plan.gate_contacts.len()
             + plan.vss_stubs.len()
@@ -159,7 +160,7 @@ impl Problem {
                     names.push(format!("m_{slot}_{row}_{net}"));
                     names.push(format!("x_{slot}_{row}_{net}"));
                 }
-                for prefix in ["mu", "xu", "h", "v", "xv", "y"] {
+                for prefix in ["mu", "xu", "h", "v", "xv", "xh", "y"] {
                     names.push(format!("{prefix}_{slot}_{row}"));
                 }
             }

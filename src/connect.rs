@@ -103,6 +103,9 @@ impl Problem {
                 if row + 1 < rows {
                     graph.edges.push((format!("xv_{slot}_{row}"), metal2[slot][row], metal2[slot][row + 1]));
                 }
+                if slot + 1 < slots {
+                    graph.edges.push((format!("xh_{slot}_{row}"), metal2[slot][row], metal2[slot + 1][row]));
+                }
             }
         }
         for n in [true, false] {

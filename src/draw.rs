@@ -265,13 +265,38 @@ pub fn build(grid: &Grid, plan: &Plan) -> Result<Layout> {
         layout.add(Layer::Via1, Rect::around(centre, y(via.row), grid.via1, grid.via1), net);
         layout.add(Layer::Metal1, Rect::around(centre, y(via.row), grid.via1_pad_x, grid.via1_pad_y), net);
     }
+    // A vertex on a column, or alone, ends the column past its Via1 by
+    // the reach. A vertex on a row ends the row by the endcap, and draws no
+    // column box where it has no column edge, which would leave notches
+    // along the row.
+    let on_column = |column: usize, row: usize| {
+        plan.metal2_up.iter().any(|edge| edge.column == column && (edge.row == row || edge.row + 1 == row))
+    };
+    let on_row = |column: usize, row: usize| {
+        plan.metal2_right.iter().any(|edge| edge.row == row && (edge.column == column || edge.column + 1 == column))
+    };
     for vertex in &plan.metal2 {
         let centre = x(vertex.column);
-        layout.add(
-            Layer::Metal2,
-            Rect::around(centre, y(vertex.row), grid.metal2_width, 2 * grid.metal2_reach),
-            Some(&vertex.net),
-        );
+        let (column, row) = (on_column(vertex.column, vertex.row), on_row(vertex.column, vertex.row));
+        if column || !row {
+            layout.add(
+                Layer::Metal2,
+                Rect::around(centre, y(vertex.row), grid.metal2_width, 2 * grid.metal2_reach),
+                Some(&vertex.net),
+            );
+        }
+        if row {
+            layout.add(
+                Layer::Metal2,
+                Rect::around(centre, y(vertex.row), 2 * grid.metal2_end, grid.metal2_width),
+                Some(&vertex.net),
+            );
+        }
+    }
+    for edge in &plan.metal2_right {
+        let net = metal2_net.get(&(edge.column, edge.row)).copied();
+        let half = grid.metal2_width / 2;
+        layout.add(Layer::Metal2, Rect::new(x(edge.column), y(edge.row) - half, x(edge.column + 1), y(edge.row) + half), net);
     }
     for edge in &plan.metal2_up {
         let net = metal2_net.get(&(edge.column, edge.row)).copied();

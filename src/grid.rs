@@ -68,6 +68,8 @@ pub struct Grid {
     pub via1_pad_x:       i64,
     pub via1_pad_y:       i64,
     pub metal2_reach:     i64,
+    pub metal2_end:       i64,
+    pub metal2_conflicts: Vec<(usize, usize)>,
     pub landing_length:   i64,
     pub row_pitch:        i64,
     pub metal1_pair_area: bool,
@@ -222,6 +224,22 @@ impl Grid {
             resolution,
         );
         let landing_length = round_up(area_length, resolution);
+
+        // A row piece ends past its last Via1 by the endcap.
+        let metal2_end = round_up(via1 / 2 + via1_endcap.max(metal2_endcap), resolution);
+
+        // Slot and row steps at which boxes of two Metal2 vertices, each as
+        // wide as a row end and as tall as a column end, come within M2.b
+        let mut metal2_conflicts = Vec::new();
+        for slots in 0..4usize {
+            for rows in 0..4usize {
+                let dx = (slots as i64 * half_pitch - 2 * metal2_end).max(0) as f64;
+                let dy = (rows as i64 * row_pitch - 2 * metal2_reach).max(0) as f64;
+                if (slots, rows) != (0, 0) && (dx * dx + dy * dy).sqrt() < metal2_space as f64 {
+                    metal2_conflicts.push((slots, rows));
+                }
+            }
+        }
         let metal1_pair_area = ((row_pitch + metal1_width) * metal1_width) as f64 * 1.0e-6 >= metal1_area;
 
         // A one-gate break that falls short of Act.b widens its column.
@@ -282,6 +300,8 @@ impl Grid {
             via1_pad_x,
             via1_pad_y,
             metal2_reach,
+            metal2_end,
+            metal2_conflicts,
             landing_length,
             row_pitch,
             metal1_pair_area,

@@ -260,6 +260,18 @@ impl Problem {
         out
     }
 
+    // Rows on which Metal2 pieces of different nets may run side by side,
+    // two rows apart
+    pub fn metal2_rows(&self) -> usize {
+        self.rows.div_ceil(2)
+    }
+
+    // Crossings that a cut can carry, on Metal1 between the strips and on
+    // Metal2 rows
+    pub fn threshold_cap(&self) -> usize {
+        self.band_rows() + self.metal2_rows()
+    }
+
     // Rows between the strips of their narrowest devices, which every
     // crossing may use
     pub fn band_rows(&self) -> usize {

@@ -101,6 +101,7 @@ pub struct Plan {
     pub gate_contacts: Vec<Edge>,
     pub metal2:       Vec<Vertex>,
     pub metal2_up:    Vec<Edge>,
+    pub metal2_right: Vec<Edge>,
     pub vias:         Vec<Edge>,
     pub pins:         Vec<Pin>,
     pub breaks:       Vec<usize>,

@@ -218,8 +218,11 @@ impl Problem {
     // Metal2 and Via1
     // ------------------------------------------------------------------
 
-    // Metal2 may run over any slot. Jumpers on neighbouring slots keep two
-    // rows apart to clear M2.b.
+    // Metal2 may run over any slot and along any row. Pieces of two nets
+    // keep two slots or two rows apart to clear M2.b, and a piece of one
+    // net never steps to a diagonal neighbour, where its boxes would leave
+    // a notch. A piece meets M2.d with two rows of a column, or three
+    // slots of a row.
     fn metal2_text(&self, out: &mut String) {
         let (slots, rows, nets) = (self.slots, self.rows, self.nets.len());
         out.push_str("\n; metal2\n");
@@ -232,14 +235,33 @@ impl Problem {
                 at_most(out, 1, &names);
                 define(out, &format!("xu_{slot}_{row}"), &or(&names));
                 declare(out, &format!("xv_{slot}_{row}"));
+                declare(out, &format!("xh_{slot}_{row}"));
                 declare(out, &format!("y_{slot}_{row}"));
             }
+        }
+        for slot in 0..slots {
             for row in 0..rows {
-                let up = if row + 1 < rows { format!("xu_{slot}_{}", row + 1) } else { "false".into() };
-                let down = if row > 0 { format!("xu_{slot}_{}", row - 1) } else { "false".into() };
+                let used = |s: usize, r: usize| -> String {
+                    if s < slots && r < rows { format!("xu_{s}_{r}") } else { "false".into() }
+                };
+                let column = |s: usize| -> String {
+                    if s < slots { or(&[used(s, row.wrapping_sub(1)), used(s, row + 1)]) } else { "false".into() }
+                };
+                let right = |s: usize| -> String {
+                    if s < slots && s + 1 < slots { format!("xh_{s}_{row}") } else { "false".into() }
+                };
+                let left = slot.wrapping_sub(1);
+                let long_enough = [
+                    column(slot),
+                    format!("(and {} {})", right(left), right(left.wrapping_sub(1))),
+                    format!("(and {} {})", right(left), right(slot)),
+                    format!("(and {} {})", right(slot), right(slot + 1)),
+                    format!("(and {} {})", right(left), column(left)),
+                    format!("(and {} {})", right(slot), column(slot + 1)),
+                ];
+                assert(out, &format!("(=> xu_{slot}_{row} {})", or(&long_enough)));
 
-                // A jumper spans at least two rows, which meets M2.d.
-                assert(out, &format!("(=> xu_{slot}_{row} (or {down} {up}))"));
+                // Joins along the column
                 if row + 1 < rows {
                     let next = row + 1;
                     let same: Vec<String> =
@@ -249,6 +271,40 @@ impl Problem {
                     assert(out, &format!("(not (and y_{slot}_{row} y_{slot}_{next}))"));
                 } else {
                     assert(out, &format!("(not xv_{slot}_{row})"));
+                }
+
+                // Joins along the row, and no diagonal step
+                if slot + 1 < slots {
+                    let next = slot + 1;
+                    let same: Vec<String> =
+                        (0..nets).map(|net| format!("(= x_{slot}_{row}_{net} x_{next}_{row}_{net})")).collect();
+                    assert(out, &format!("(=> xh_{slot}_{row} (and xu_{slot}_{row} {}))", and(&same)));
+                    assert(out, &format!("(=> (and xu_{slot}_{row} xu_{next}_{row}) xh_{slot}_{row})"));
+                    assert(out, &format!("(not (and y_{slot}_{row} y_{next}_{row}))"));
+                } else {
+                    assert(out, &format!("(not xh_{slot}_{row})"));
+                }
+
+                // Vertices within M2.b of each other, other than the
+                // neighbours joined above, sit on one straight run of one
+                // net, or not at all
+                for &(across, along) in &self.grid.metal2_conflicts {
+                    if across + along == 1 {
+                        continue;
+                    }
+                    for (s, r) in [(slot + across, row + along), (slot + across, row.wrapping_sub(along))] {
+                        if s >= slots || r >= rows || (along == 0 && r != row) {
+                            continue;
+                        }
+                        let run: Vec<String> = if along == 0 {
+                            (slot..s).map(|step| format!("xh_{step}_{row}")).collect()
+                        } else if across == 0 {
+                            (row.min(r)..row.max(r)).map(|step| format!("xv_{slot}_{step}")).collect()
+                        } else {
+                            vec!["false".to_string()]
+                        };
+                        assert(out, &format!("(=> (and xu_{slot}_{row} xu_{s}_{r}) {})", and(&run)));
+                    }
                 }
 
                 // The pad is taller than a wire, so no wire may run up or
@@ -271,13 +327,6 @@ impl Problem {
                     }
                 }
                 assert(out, &format!("(=> y_{slot}_{row} (and xu_{slot}_{row} mu_{slot}_{row} {} {}))", and(&same), and(&clear)));
-            }
-        }
-        for slot in 0..slots.saturating_sub(1) {
-            for row in 0..rows {
-                for other in row.saturating_sub(1)..=(row + 1).min(rows - 1) {
-                    assert(out, &format!("(not (and xu_{slot}_{row} xu_{}_{other}))", slot + 1));
-                }
             }
         }
     }

@@ -310,7 +310,7 @@ impl<'a> Search<'a> {
 
     fn width(&mut self, sites: i64) -> Result<Option<Plan>> {
         let problem = Problem::new(self.grid, self.cell, sites)?;
-        let cap = problem.band_rows();
+        let cap = problem.threshold_cap();
         let graph = problem.graph();
         let layers = problem.layers_text();
         let mut record = Narrower { sites, unsat: true, refuted: 0, undecided: 0 };
