@@ -455,7 +455,15 @@ resource count. The choices are listed here with their effect.
        is capacity. Metal2 pieces may now run along rows. The spacing steps
        are computed from M2.b and the end boxes, two slots or two rows with
        the kit's values, and ``tests/metal2.rs`` holds the spacing, M2.d
-       and cap cases.
+       and cap cases. With Metal2 rows ltcff_neg_1 routed at 12 sites, the
+       goal, on the sixth placement at T = 4, and 10 and 11 sites were
+       placement ``unsat`` up to the new cap of 8, so the width is minimal
+       in the model. Its layout passed drc, lvs, pex, lef, abutment and
+       original in a sign-off run while working. It holds 40 Metal2
+       vertices, since every bound from 15 to 36 was undecided within the
+       resource count, and that Metal2 is obstruction to the block router.
+       On ulpff_neg_1 at 20 sites and tgff_neg_1 at 18 sites the larger
+       routing queries mostly ran out of count (Section 6).
    * - A resource count of 400,000,000 for every routing query
      - At about a million units a second, a count of 2,000,000,000 let
        one undecided query hold eight cores for half an hour, while the

@@ -299,7 +299,9 @@ impl<'a> Search<'a> {
         }
         session.send(text)?;
         let answer = session.check(&problem.placement_names())?;
-        session.finish(None)?;
+
+        // The answer is read, so the process is stopped, not asked to exit.
+        drop(session);
         self.record(problem.sites, threshold, &format!("placement {} at {what}", answer.word()), start.elapsed().as_secs_f64(), attempt, None);
         match answer {
             Answer::Sat(values) => Ok(Some(values)),

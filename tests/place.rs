@@ -82,7 +82,7 @@ fn over_connected_netlist_is_unroutable_and_draws_nothing() {
     assert!(message.contains("unroutable") && message.contains("crowded"), "{message}");
     assert!(!folder.join("crowded.toml").exists());
     let record = std::fs::read_to_string(folder.join("crowded.unroutable")).expect("the solver's record");
-    let cap = Problem::new(&grid, &crowded, 8).unwrap().band_rows();
+    let cap = Problem::new(&grid, &crowded, 8).unwrap().threshold_cap();
     let thresholds: Vec<usize> = record
         .lines()
         .filter_map(|line| line.split("threshold ").nth(1))

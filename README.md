@@ -6,13 +6,13 @@ EmitCells is a small library of single-phase, low-clock-power flip-flops for IHP
 
 ## 2. Cells
 
-Release 1 holds three falling-edge D flip-flops. Only the first is built so far. Its layout is 13 sites wide (6.24 by 3.78 um, 23.59 um2), against 27 sites (49.0 um2) for the kit's `sg13g2_dfrbpq_1`, and passes the sign-off's drawn checks (drc, lvs, pex, lef, abutment and original). It has no Liberty or Verilog view yet.
+Release 1 holds three falling-edge D flip-flops. Only the first is built so far. Its layout is 12 sites wide (5.76 by 3.78 um, 21.77 um2), the specification's goal, against 27 sites (49.0 um2) for the kit's `sg13g2_dfrbpq_1`, and passes the sign-off's drawn checks (drc, lvs, pex, lef, abutment and original). It has no Liberty or Verilog view yet. The schematics of the other two are written and checked, and their layouts do not route yet.
 
 | cell          | function                                          | devices | clock devices | width    | state     |
 |---------------|---------------------------------------------------|---------|---------------|----------|-----------|
-| `ltcff_neg_1` | low transistor count flip-flop                    | 16      | 4             | 13 sites | layout    |
-| `ulpff_neg_1` | flip-flop whose node A1 holds while D and Q are 1 | 22      | 4             |          | not built |
-| `tgff_neg_1`  | transmission-gate master-slave reference          | 24      | 12            |          | not built |
+| `ltcff_neg_1` | low transistor count flip-flop                    | 16      | 4             | 12 sites | layout    |
+| `ulpff_neg_1` | flip-flop whose node A1 holds while D and Q are 1 | 22      | 4             |          | schematic |
+| `tgff_neg_1`  | transmission-gate master-slave reference          | 24      | 12            |          | schematic |
 
 Every cell has the ports `CLK`, `D`, `Q`, `VDD` and `VSS`, and captures data on the falling edge of `CLK`. The schematics are in `cells/`, and `emitcells check` recounts their devices and clock devices against the table above.
 
@@ -75,13 +75,13 @@ The LEF views in `lef/` are committed, and `make views` refreshes them from a fr
 
 The following table gives the result for `ltcff_neg_1` from `make all` on this commit on the 8-core development machine.
 
-| figure                         | value                                                  |
-|--------------------------------|--------------------------------------------------------|
-| width                          | 13 sites, least found (12 sites: 8 placements refuted) |
-| lower bound and goal           | 10 sites, 12 sites                                     |
-| threshold                      | 4 nets, four rows between the strips                   |
-| Metal1 rows                    | 0.715 to 3.145 um at 0.405 um                          |
-| Metal2 vertices                | 17 (35 as first routed)                                |
-| access points                  | one a pin, on Metal2 tracks at the cell's rows         |
-| solver queries and their time  | 94 queries, 966 s summed over parallel processes       |
-| wall time of `make all`        | 5 min 35 s, the crate's build included                 |
+| figure                        | value                                                        |
+|-------------------------------|--------------------------------------------------------------|
+| width                         | 12 sites, proven minimal in the model                        |
+| lower bound and goal          | 10 sites, 12 sites (10 and 11 sites unsat to the cap)        |
+| threshold                     | 4 nets, under a cap of 8 (four band and four Metal2 rows)    |
+| Metal1 rows                   | 0.715 to 3.145 um at 0.405 um                                |
+| Metal2 vertices               | 40 (bounds from 15 to 36 undecided, 10 unsat)                |
+| access points                 | one a pin, Q on a router track, CLK and D at the cell's rows |
+| solver queries and their time | 67 queries, 1,383 s summed over parallel processes           |
+| wall time of `make all`       | 5 min 42 s, the crate's build included                       |
