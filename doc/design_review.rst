@@ -474,3 +474,100 @@ resource count. The choices are listed here with their effect.
        Fresh queries of the routing of ltcff_neg_1 decided Metal2 at most 0 as unsat in 10 s and at most 16
        as sat in 139 s, so eight bounds at even steps below the routed
        count are asked at once and the least that routes is taken.
+
+6. Routing the larger cells
+===========================
+
+The schematics of ulpff_neg_1 and tgff_neg_1 follow EmitCells
+Architecture, Sections 3.2 and 3.3, with P1 and P2 of the ULPFF as two
+fingers of 0.63 um. ``emitcells check`` gives 22 devices with 4 on the
+clock and 24 with 12, and both agree with an ngspice operating point in
+every state. Neither layout routes yet. The runs below were made while
+working, with ``emitcells place --sites``, on the 8-core development
+machine, often beside other runs, so the times are those of a loaded
+machine.
+
+The first run of ulpff_neg_1 at 18 sites stopped with an undecided
+placement query. The ladder of one threshold ran in one z3 process, and z3
+cancelled it after 647 million units of its resource count although each
+query alone decides in under 80 s. Each placement query now has a process
+of its own (Section 5). Alone, its placement queries at 18 sites are
+``unsat`` for every T up to 6, and from 20 sites T = 5 is ``sat``.
+
+The following table gives the routing runs on Metal2 columns only, each
+with eight placements a threshold and pins unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 50
+
+   * - Cell or part
+     - Sites
+     - Result
+   * - ulpff_neg_1
+     - 20
+     - Placement ``unsat`` for T = 1 to 4. At T = 5, eight placements, all
+       routing ``unsat`` (129 to 186 s each).
+   * - tgff_neg_1
+     - 18
+     - At T = 4, the cap, eight placements, all ``unsat`` (29 to 92 s).
+   * - tgff_neg_1
+     - 20
+     - At T = 4, eight placements, all ``unsat`` (23 to 235 s).
+   * - A1 stage, primary latch and clock devices of ulpff_neg_1 (14
+       devices), no pins
+     - 16
+     - At T = 4 the third placement routed.
+   * - the same with the data inverter (16 devices, ``ulpff_part_16``), no
+       pins
+     - 16
+     - At T = 4 the fifth placement routed. The earlier trial runs had
+       found no routing for this part at 12 and 16 sites.
+   * - the same with the secondary latch (20 devices, ``ulpff_part_20``),
+       no pins
+     - 20
+     - At T = 5, four placements ``unsat`` and four undecided.
+   * - ulpff_neg_1 without pins
+     - 22
+     - At T = 5, six placements ``unsat`` and two undecided.
+   * - ulpff_neg_1 with sixteen placements a threshold
+     - 22
+     - Stopped in its placement ladder after 30 minutes, to free the cores
+       for the Metal2 runs. No answer.
+
+The smallest part that fails is therefore the 20-device one, beside the
+16-device part that routes. On the first placement of the 20-device part
+at 20 sites and T = 5, ten groups of rule constraints were dropped one at
+a time. Only the Metal1 side-by-side rules, once dropped, gave a routing,
+and drc failed it with 57 M1.b errors. Dropping the gate contact pair,
+Metal2 length, poly guard, diffusion contact stack or gate contact guard
+rules left it ``unsat``, and dropping the Metal1 area, poly jumper guard,
+Via1 pad or Metal2 spacing rules left it undecided within the count. No
+group was found to forbid more than the rules, so Metal2 along rows was
+built as the capacity lever (Section 5).
+
+The following table gives the runs with Metal2 rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 50
+
+   * - Cell
+     - Sites
+     - Result
+   * - ltcff_neg_1
+     - 10 to 12
+     - Placement ``unsat`` up to the cap of 8 at 10 and 11 sites. At 12
+       sites and T = 4 the sixth placement routed, and the layout passed
+       the drawn checks.
+   * - ulpff_neg_1
+     - 20
+     - At T = 5, eight placements, all undecided (642 to 650 s each).
+   * - tgff_neg_1
+     - 18
+     - At T = 4, five placements ``unsat`` and three undecided.
+
+The larger routing queries now run out of their count before they
+decide. The next steps are a larger count for these two cells, measured
+against the CI budget, and more placements a threshold, each measured on
+both cells before the other.

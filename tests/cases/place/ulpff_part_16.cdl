@@ -1,0 +1,20 @@
+* The A1 stage, primary latch and data inverter of ulpff_neg_1, without
+* pins. Routed at 16 sites on the fifth placement at T = 4.
+.SUBCKT ulpff_part_16 VDD VSS
+MP1  n1 CLK VDD VDD sg13_lv_pmos m=1 w=1.26u l=130n ng=2
+MP2  A1 A3  n1  VDD sg13_lv_pmos m=1 w=1.26u l=130n ng=2
+MP9  n3 A6  VDD VDD sg13_lv_pmos m=1 w=840n  l=130n ng=1
+MP10 n1 Db  n3  VDD sg13_lv_pmos m=1 w=840n  l=130n ng=1
+MN1  A1 CLK n2  VSS sg13_lv_nmos m=1 w=420n  l=130n ng=1
+MN2  A1 A3  VSS VSS sg13_lv_nmos m=1 w=420n  l=130n ng=1
+MN9  n2 A6  VSS VSS sg13_lv_nmos m=1 w=420n  l=130n ng=1
+MN10 n2 Db  VSS VSS sg13_lv_nmos m=1 w=420n  l=130n ng=1
+MP3  X1 D   VDD VDD sg13_lv_pmos m=1 w=420n  l=130n ng=1
+MP5  A3 A1  X1  VDD sg13_lv_pmos m=1 w=420n  l=130n ng=1
+MN3  A3 D   Y   VSS sg13_lv_nmos m=1 w=420n  l=130n ng=1
+MN5  A3 A1  VSS VSS sg13_lv_nmos m=1 w=420n  l=130n ng=1
+MP4  X2 CLK X1  VDD sg13_lv_pmos m=1 w=840n  l=130n ng=1
+MN4  Y  CLK VSS VSS sg13_lv_nmos m=1 w=420n  l=130n ng=1
+MP11 Db D   VDD VDD sg13_lv_pmos m=1 w=840n  l=130n ng=1
+MN11 Db D   VSS VSS sg13_lv_nmos m=1 w=420n  l=130n ng=1
+.ENDS
