@@ -456,7 +456,7 @@ resource count. The choices are listed here with their effect.
        are computed from M2.b and the end boxes, two slots or two rows with
        the kit's values, and ``tests/metal2.rs`` holds the spacing, M2.d
        and cap cases. With Metal2 rows ltcff_neg_1 routed at 12 sites, the
-       goal, on the sixth placement at T = 4, and 10 and 11 sites were
+       goal, on the first placement at T = 4, and 10 and 11 sites were
        placement ``unsat`` up to the new cap of 8, so the width is minimal
        in the model. Its layout passed drc, lvs, pex, lef, abutment and
        original in a sign-off run while working. It holds 40 Metal2
@@ -489,8 +489,9 @@ machine.
 
 The first run of ulpff_neg_1 at 18 sites stopped with an undecided
 placement query. The ladder of one threshold ran in one z3 process, and z3
-cancelled it after 647 million units of its resource count although each
-query alone decides in under 80 s. Each placement query now has a process
+cancelled it at about 650 million units of its resource count, although
+the plain threshold queries at that width decided alone in under 80 s
+each. Each placement query now has a process
 of its own (Section 5). Alone, its placement queries at 18 sites are
 ``unsat`` for every T up to 6, and from 20 sites T = 5 is ``sat``.
 
@@ -558,7 +559,7 @@ The following table gives the runs with Metal2 rows.
    * - ltcff_neg_1
      - 10 to 12
      - Placement ``unsat`` up to the cap of 8 at 10 and 11 sites. At 12
-       sites and T = 4 the sixth placement routed, and the layout passed
+       sites and T = 4 the first placement routed, and the layout passed
        the drawn checks.
    * - ulpff_neg_1
      - 20
