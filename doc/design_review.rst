@@ -567,8 +567,14 @@ The following table gives the runs with Metal2 rows.
    * - tgff_neg_1
      - 18
      - At T = 4, five placements ``unsat`` and three undecided.
+   * - tgff_neg_1, four times the resource count (1,600,000,000)
+     - 18
+     - At T = 4, all eight placements ``unsat`` (72 to 294 s). At T = 5,
+       seven ``unsat`` and one undecided (892 s).
 
-The larger routing queries now run out of their count before they
-decide. The next steps are a larger count for these two cells, measured
-against the CI budget, and more placements a threshold, each measured on
-both cells before the other.
+The larger routing queries run out of the usual count before they
+decide, and with four times the count the TGFF's queries at 18 sites
+decided ``unsat`` where they were undecided. The next steps are that
+count on ulpff_neg_1, measured against the CI budget, wider widths for
+tgff_neg_1, and more placements a threshold, each measured on both cells
+before the other.
