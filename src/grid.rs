@@ -446,6 +446,16 @@ impl Grid {
         width < 2 * self.diffusion_reach
     }
 
+    // Gate columns widened for a device drawn over landings, from each
+    // device's width and gate column
+    pub fn narrow_columns(&self, devices: impl IntoIterator<Item = (i64, usize)>) -> Vec<usize> {
+        let mut narrow: Vec<usize> =
+            devices.into_iter().filter(|(width, _)| self.is_narrow(*width)).map(|(_, gate)| gate).collect();
+        narrow.sort_unstable();
+        narrow.dedup();
+        narrow
+    }
+
     pub fn lower_bound_sites(&self, gates: usize) -> i64 {
         let span = 2 * self.left_margin + 2 * gates as i64 * self.half_pitch;
         (span + self.site - 1) / self.site

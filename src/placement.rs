@@ -369,23 +369,9 @@ impl Problem {
                 breaks.push(gate);
             }
         }
-        let narrow = self.narrow_columns(&columns);
+        let narrow = self.grid.narrow_columns(self.devices.iter().map(|device| device.width).zip(columns.iter().copied()));
         let positions = self.grid.positions(self.slots, &breaks, &narrow);
         Ok(Placement { columns, flipped, breaks, positions, literals })
-    }
-
-    // Gate columns that hold a device drawn over landings
-    pub fn narrow_columns(&self, columns: &[usize]) -> Vec<usize> {
-        let mut narrow: Vec<usize> = self
-            .devices
-            .iter()
-            .zip(columns)
-            .filter(|(device, _)| self.grid.is_narrow(device.width))
-            .map(|(_, gate)| *gate)
-            .collect();
-        narrow.sort_unstable();
-        narrow.dedup();
-        narrow
     }
 
     // The clause that forbids a placement's columns

@@ -120,13 +120,8 @@ impl Plan {
         toml::from_str(&text).with_context(|| format!("parsing plan {}", path.display()))
     }
 
-    // Gate columns widened for a device drawn over landings
     pub fn narrow_columns(&self, grid: &Grid) -> Vec<usize> {
-        let mut narrow: Vec<usize> =
-            self.devices.iter().filter(|device| grid.is_narrow(device.width)).map(|device| device.gate).collect();
-        narrow.sort_unstable();
-        narrow.dedup();
-        narrow
+        grid.narrow_columns(self.devices.iter().map(|device| (device.width, device.gate)))
     }
 
     pub fn write(&self, path: &Path) -> Result<()> {

@@ -261,29 +261,19 @@ impl Problem {
                 ];
                 assert(out, &format!("(=> xu_{slot}_{row} {})", or(&long_enough)));
 
-                // Joins along the column
-                if row + 1 < rows {
-                    let next = row + 1;
-                    let same: Vec<String> =
-                        (0..nets).map(|net| format!("(= x_{slot}_{row}_{net} x_{slot}_{next}_{net})")).collect();
-                    assert(out, &format!("(=> xv_{slot}_{row} (and xu_{slot}_{row} {}))", and(&same)));
-                    assert(out, &format!("(=> (and xu_{slot}_{row} xu_{slot}_{next}) xv_{slot}_{row})"));
-                    assert(out, &format!("(not (and y_{slot}_{row} y_{slot}_{next}))"));
-                } else {
-                    assert(out, &format!("(not xv_{slot}_{row})"));
-                }
-
-                // Joins along the row, and no diagonal step
-                if slot + 1 < slots {
-                    let next = slot + 1;
-                    let same: Vec<String> =
-                        (0..nets).map(|net| format!("(= x_{slot}_{row}_{net} x_{next}_{row}_{net})")).collect();
-                    assert(out, &format!("(=> xh_{slot}_{row} (and xu_{slot}_{row} {}))", and(&same)));
-                    assert(out, &format!("(=> (and xu_{slot}_{row} xu_{next}_{row}) xh_{slot}_{row})"));
-                    assert(out, &format!("(not (and y_{slot}_{row} y_{next}_{row}))"));
-                } else {
-                    assert(out, &format!("(not xh_{slot}_{row})"));
-                }
+                // Joins along the column and the row
+                let mut join = |edge: &str, next: Option<(usize, usize)>| match next {
+                    Some((s, r)) => {
+                        let same: Vec<String> =
+                            (0..nets).map(|net| format!("(= x_{slot}_{row}_{net} x_{s}_{r}_{net})")).collect();
+                        assert(out, &format!("(=> {edge}_{slot}_{row} (and xu_{slot}_{row} {}))", and(&same)));
+                        assert(out, &format!("(=> (and xu_{slot}_{row} xu_{s}_{r}) {edge}_{slot}_{row})"));
+                        assert(out, &format!("(not (and y_{slot}_{row} y_{s}_{r}))"));
+                    }
+                    None => assert(out, &format!("(not {edge}_{slot}_{row})")),
+                };
+                join("xv", (row + 1 < rows).then_some((slot, row + 1)));
+                join("xh", (slot + 1 < slots).then_some((slot + 1, row)));
 
                 // Vertices within M2.b of each other, other than the
                 // neighbours joined above, sit on one straight run of one
@@ -292,14 +282,18 @@ impl Problem {
                     if across + along == 1 {
                         continue;
                     }
-                    for (s, r) in [(slot + across, row + along), (slot + across, row.wrapping_sub(along))] {
-                        if s >= slots || r >= rows || (along == 0 && r != row) {
+                    let mut others = vec![(slot + across, row + along)];
+                    if across > 0 && along > 0 {
+                        others.push((slot + across, row.wrapping_sub(along)));
+                    }
+                    for (s, r) in others {
+                        if s >= slots || r >= rows {
                             continue;
                         }
                         let run: Vec<String> = if along == 0 {
                             (slot..s).map(|step| format!("xh_{step}_{row}")).collect()
                         } else if across == 0 {
-                            (row.min(r)..row.max(r)).map(|step| format!("xv_{slot}_{step}")).collect()
+                            (row..r).map(|step| format!("xv_{slot}_{step}")).collect()
                         } else {
                             vec!["false".to_string()]
                         };

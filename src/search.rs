@@ -224,47 +224,28 @@ impl<'a> Search<'a> {
             let mut values = match shared(self, want, None)? {
                 Some(values) => values,
                 None => {
-                    let mut best = None;
-                    let (mut low, mut high) = (0i64, want as i64 - 1);
-                    while low <= high {
-                        let middle = (low + high + 1) / 2;
-                        match shared(self, middle as usize, None)? {
-                            Some(values) => {
-                                best = Some((middle as usize, values));
-                                low = middle + 1;
-                            }
-                            None => high = middle - 1,
-                        }
-                    }
-                    let Some((count, values)) = best else { break };
-                    want = count;
+                    let fewer = first_sat(0, want as i64 - 1, |step| shared(self, want - 1 - step as usize, None))?;
+                    let Some((step, values)) = fewer else { break };
+                    want -= 1 + step as usize;
                     narrowest = None;
                     values
                 }
             };
 
-            // Narrowest span at that count
-            let mut low = 0i64;
+            // Narrowest span at that count, trying the last one first
+            let mut low = 0;
+            let mut kept = None;
             if let Some(last) = narrowest {
-                match shared(self, want, Some(spans[last]))? {
-                    Some(kept) => {
-                        values = kept;
-                        low = spans.len() as i64;
-                    }
-                    None => low = last as i64 + 1,
-                }
+                kept = shared(self, want, Some(spans[last]))?;
+                low = last as i64 + 1;
             }
-            let mut high = spans.len() as i64 - 1;
-            while low <= high {
-                let middle = (low + high) / 2;
-                match shared(self, want, Some(spans[middle as usize]))? {
-                    Some(narrower) => {
-                        values = narrower;
-                        narrowest = Some(middle as usize);
-                        high = middle - 1;
-                    }
-                    None => low = middle + 1,
-                }
+            if let Some(kept) = kept {
+                values = kept;
+            } else if let Some((index, narrower)) =
+                first_sat(low, spans.len() as i64 - 1, |index| shared(self, want, Some(spans[index as usize])))?
+            {
+                values = narrower;
+                narrowest = Some(index as usize);
             }
 
             let placement = problem.placement(&values)?;
@@ -432,6 +413,26 @@ impl<'a> Search<'a> {
             }
         }
     }
+}
+
+// The first step from low to high at which a ladder that only gets easier
+// is sat, found by bisection, with that step's model
+fn first_sat<F>(mut low: i64, mut high: i64, mut ask: F) -> Result<Option<(i64, Values)>>
+where
+    F: FnMut(i64) -> Result<Option<Values>>,
+{
+    let mut found = None;
+    while low <= high {
+        let middle = (low + high) / 2;
+        match ask(middle)? {
+            Some(values) => {
+                found = Some((middle, values));
+                high = middle - 1;
+            }
+            None => low = middle + 1,
+        }
+    }
+    Ok(found)
 }
 
 // The placement problem of one width with every placement it forbade

@@ -19,7 +19,7 @@ fn grid_with_space(space_um: f64) -> Grid {
     Grid::new(&rules, &template).expect("a grid")
 }
 
-// The layers of the chain with Metal2 fixed by hand: each net given holds
+// The layers of the chain with Metal2 fixed by assertions: each net given holds
 // the slots given on one row, and every other Metal2 vertex is unused.
 fn answer(grid: &Grid, pieces: &[(&str, Vec<(usize, usize)>)]) -> Answer {
     solver_ready();

@@ -83,5 +83,5 @@ The following table gives the result for `ltcff_neg_1` from `make all` on this c
 | Metal1 rows                   | 0.715 to 3.145 um at 0.405 um                                |
 | Metal2 vertices               | 40 (bounds from 15 to 36 undecided, 10 unsat)                |
 | access points                 | one a pin, Q on a router track, CLK and D at the cell's rows |
-| solver queries and their time | 67 queries, 1,383 s summed over parallel processes           |
-| wall time of `make all`       | 5 min 42 s, the crate's build included                       |
+| solver queries and their time | 67 queries, 1,298 s summed over parallel processes           |
+| wall time of `make all`       | 5 min 20 s, the crate's build included                       |
