@@ -240,6 +240,9 @@ impl Grid {
                 }
             }
         }
+        if metal2_conflicts.iter().any(|(slots, rows)| *slots == 3 || *rows == 3) {
+            bail!("M2.b of {metal2_space} nm reaches three slots or rows, past what the Metal2 model spaces");
+        }
         let metal1_pair_area = ((row_pitch + metal1_width) * metal1_width) as f64 * 1.0e-6 >= metal1_area;
 
         // A one-gate break that falls short of Act.b widens its column.

@@ -67,6 +67,17 @@ fn row_pieces_at_the_least_spacing_pass_and_5_nm_closer_fail() {
     }
 }
 
+// A spacing that reaches three steps is refused by name rather than
+// spaced too closely.
+#[test]
+fn m2b_past_the_model_fails_by_name() {
+    let (mut rules, template) = kit();
+    rules.rules.get_mut("M2.b").unwrap().value = 0.9;
+    let error = Grid::new(&rules, &template).expect_err("a grid with M2.b at 0.9 um");
+    assert!(format!("{error:#}").contains("M2.b"), "{error:#}");
+    assert!(grid_with_space(0.22).metal2_conflicts.iter().all(|(slots, rows)| *slots < 3 && *rows < 3));
+}
+
 // One slot closer the boxes overlap, in either order.
 #[test]
 fn row_pieces_of_two_nets_one_slot_apart_fail() {
