@@ -474,6 +474,37 @@ resource count. The choices are listed here with their effect.
        Fresh queries of the routing of ltcff_neg_1 decided Metal2 at most 0 as unsat in 10 s and at most 16
        as sat in 139 s, so eight bounds at even steps below the routed
        count are asked at once and the least that routes is taken.
+   * - Routing and Metal2 queries solved by z3's SAT core after equation
+       solving, placement queries by the default strategy
+     - The queries are Boolean with cardinality terms, and z3's default
+       strategy gives them to its SMT core. The routing of ltcff_neg_1 at
+       12 sites that the build took was ``sat`` in 134 s under the default
+       and in 9.5 s under ``(check-sat-using (then simplify solve-eqs
+       sat))``, which used 42 million units of count against 223 million.
+       Placement queries of ulpff_neg_1 at 20 sites took about as long
+       under either, but under the SAT core some placement queries at 22
+       and 24 sites ran for more than ten minutes without an answer, so
+       placement keeps the default. With both changes below, ``make all``
+       on ltcff_neg_1 gave the same 12-site width in 67 queries and 539 s
+       of summed solver time instead of 1,298 s, and the Metal2 bound of
+       21 routed where 15 to 36 had been undecided, so the cell holds 21
+       Metal2 vertices instead of 40. Its layout passed drc, lvs, pex, lef,
+       abutment and original in a sign-off run while working.
+   * - One access point for each pin in the routing query
+     - A pin had to take at least one access point, and only the point on
+       its terminal path was joined to the net. Under the SAT core the
+       three-finger inverter of ``tests/fingers.rs`` came back with a
+       second point on a loose piece of Metal1, which the check of
+       connected pieces caught. Each pin now takes exactly one point in
+       the query, and the second is still added on the answer where it
+       fits. ``tests/place.rs`` asks nand2 for a second point of a pin
+       that routes with it alone, and the query is ``unsat``.
+   * - A rail terminal's path kept within four slots of its terminal
+     - The rails run the cell's whole width, so every path from a VDD or
+       VSS terminal had every edge of the cell to choose from. Each now
+       uses the slots within the net margin of its terminal. The first
+       routing query of ulpff_neg_1 at 20 sites fell from 90,779 to
+       70,481 declared terms.
 
 6. Routing the larger cells
 ===========================

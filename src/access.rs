@@ -7,7 +7,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use crate::geometry::Rect;
 use crate::grid::Grid;
 use crate::placement::Placement;
-use crate::problem::{and, assert, declare, evaluate, or, Problem};
+use crate::problem::{and, assert, at_most, declare, evaluate, or, Problem};
 use crate::solver::Values;
 
 // An access point is a crossing of the block router's tracks. Its Via1 pad
@@ -268,8 +268,10 @@ impl Problem {
     // Query text
     // ------------------------------------------------------------------
 
-    // Each pin takes at least one access point. Points of two pins keep
-    // to different Metal2 tracks and clear of each other's Metal1.
+    // Each pin takes one access point in the query, which its terminal
+    // path reaches. A second is added on the answer, where it fits. Points
+    // of two pins keep to different Metal2 tracks and clear of each
+    // other's Metal1.
     pub fn pins_text(&self, candidates: &Candidates) -> String {
         let mut out = String::from("\n; pins\n");
         for (net, list) in candidates {
@@ -281,6 +283,7 @@ impl Problem {
                 names.push(name);
             }
             assert(&mut out, &or(&names));
+            at_most(&mut out, 1, &names);
         }
         for slot in 0..self.slots {
             for row in 0..self.rows {

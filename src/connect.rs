@@ -252,15 +252,28 @@ impl Problem {
             }
         };
 
+        // A rail terminal's path stays near it, since the rail runs the
+        // cell's whole width.
+        let near = |vertex: usize, sink: &[(String, usize)]| -> bool {
+            let slot_of = |vertex: usize| graph.vertices.get(vertex).and_then(|vertex| vertex.slot);
+            match slot_of(vertex) {
+                None => true,
+                Some(slot) => sink.iter().any(|(_, at)| {
+                    slot_of(*at).is_none_or(|home| slot + NET_MARGIN >= home && slot <= home + NET_MARGIN)
+                }),
+            }
+        };
+
         let mut out = String::from("\n; terminal paths\n");
         for net in 0..self.nets.len() {
             let Some((root, sinks)) = terminals[net].split_first() else { continue };
             let usable: Vec<usize> = (0..edges.len()).filter(|e| inside(edges[*e].1, net) && inside(edges[*e].2, net)).collect();
+            let rail = net == self.vss || net == self.vdd;
             for (number, sink) in sinks.iter().enumerate() {
                 let path = format!("f{net}_{number}");
                 let mut incident: BTreeMap<usize, Vec<String>> = BTreeMap::new();
                 let mut all = Vec::new();
-                for &e in &usable {
+                for &e in usable.iter().filter(|e| !rail || (near(edges[**e].1, sink) && near(edges[**e].2, sink))) {
                     let (literal, a, b) = &edges[e];
                     let name = format!("{path}_{e}");
                     writeln!(out, "(declare-const {name} Bool)").unwrap();

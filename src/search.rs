@@ -16,7 +16,7 @@ use crate::netlist::Subckt;
 use crate::placement::Placement;
 use crate::plan::{Narrower, Plan, Query};
 use crate::problem::Problem;
-use crate::solver::{Answer, Session, Values};
+use crate::solver::{Answer, Session, Values, PLACEMENT_CHECK, ROUTING_CHECK};
 
 pub const PLACEMENTS_PER_THRESHOLD: usize = 8;
 pub const METAL2_STEPS:             usize = 8;
@@ -91,7 +91,7 @@ fn route_all(cell: &str, routings: &[Routing]) -> Result<(Vec<Option<(Answer, f6
                 let index = next;
                 scope.spawn(move || {
                     let start = Instant::now();
-                    let outcome = session.send(&routing.text).and_then(|_| session.check(&routing.names));
+                    let outcome = session.send(&routing.text).and_then(|_| session.check(ROUTING_CHECK, &routing.names));
                     let result = outcome.map(|answer| Routed { answer, session, seconds: start.elapsed().as_secs_f64() });
                     let _ = sender.send((index, result));
                 });
@@ -279,7 +279,7 @@ impl<'a> Search<'a> {
             session.send(clause)?;
         }
         session.send(text)?;
-        let answer = session.check(&problem.placement_names())?;
+        let answer = session.check(PLACEMENT_CHECK, &problem.placement_names())?;
 
         // The answer is read, so the process is stopped, not asked to exit.
         drop(session);

@@ -12,6 +12,13 @@ use std::time::Instant;
 pub const RANDOM_SEED:    u32 = 7;
 pub const RESOURCE_LIMIT: u64 = 400_000_000;
 
+// Routing queries are Boolean with cardinality terms, and z3's SAT core,
+// after equation solving, decides them many times sooner than its default
+// strategy. Placement queries keep the default, since the SAT core spent
+// minutes in some of them that the default decides in seconds.
+pub const PLACEMENT_CHECK: &str = "(check-sat)";
+pub const ROUTING_CHECK:   &str = "(check-sat-using (then simplify solve-eqs sat))";
+
 pub type Values = BTreeMap<String, bool>;
 
 #[derive(Clone, Debug, PartialEq)]
@@ -117,8 +124,8 @@ impl Session {
     }
 
     // A crash or an unreadable answer is an error, never an answer.
-    pub fn check(&mut self, names: &[String]) -> Result<Answer> {
-        self.send("(check-sat)\n")?;
+    pub fn check(&mut self, command: &str, names: &[String]) -> Result<Answer> {
+        self.send(&format!("{command}\n"))?;
         let answer = self.line()?;
         match answer.as_str() {
             "sat" => Ok(Answer::Sat(self.values(names)?)),
@@ -183,12 +190,12 @@ impl Drop for Session {
     }
 }
 
-// One query in a process of its own, timed
+// One query under the default strategy, in a process of its own, timed
 pub fn run_query(cell: &str, text: &str, names: &[String], file: Option<&Path>) -> Result<(Answer, f64)> {
     let start = Instant::now();
     let mut session = Session::start(cell)?;
     session.send(text)?;
-    let answer = session.check(names)?;
+    let answer = session.check(PLACEMENT_CHECK, names)?;
     session.finish(file)?;
     Ok((answer, start.elapsed().as_secs_f64()))
 }

@@ -68,6 +68,46 @@ fn same_layer_crossing_is_rejected() {
 }
 
 // ----------------------------------------------------------------------
+// Pins
+// ----------------------------------------------------------------------
+
+// A second access point is chosen on the answer, so the query must not
+// hold one that no terminal path reaches.
+#[test]
+fn a_pin_takes_one_access_point_in_the_query() {
+    solver_ready();
+    let (_, grid) = kit();
+    let nand = cell("tests/cases/place/nand2.cdl");
+    let problem = Problem::new(&grid, &nand, 6).unwrap();
+    let names = problem.placement_names();
+    let values = match run_query("nand2", &problem.placement_text(), &names, None).expect("decided").0 {
+        Answer::Sat(values) => values,
+        other => panic!("nand2 does not place at 6 sites: {}", other.word()),
+    };
+    let placement = problem.placement(&values).unwrap();
+    let graph = problem.graph();
+    let routing = problem.routing(&graph, &problem.layers_text(), placement).unwrap();
+    let answer = |extra: &str| run_query("nand2", &format!("{}{extra}", routing.text), &routing.names, None).expect("decided").0;
+    let Answer::Sat(routed) = answer("") else { panic!("nand2 does not route at 6 sites") };
+
+    // Another point of a pin that routes alone
+    let taken = |net: usize, list: &Vec<_>| (0..list.len()).find(|number| routed[&format!("pin_{net}_{number}")]);
+    let (net, chosen, other) = routing
+        .candidates
+        .iter()
+        .find_map(|(net, list)| {
+            let chosen = taken(*net, list)?;
+            let other = (0..list.len())
+                .filter(|number| *number != chosen)
+                .find(|number| matches!(answer(&format!("(assert pin_{net}_{number})\n")), Answer::Sat(_)))?;
+            Some((*net, chosen, other))
+        })
+        .expect("a pin with a second access point that routes");
+    let both = format!("(assert pin_{net}_{chosen})\n(assert pin_{net}_{other})\n");
+    assert_eq!(answer(&both), Answer::Unsat, "a pin held two access points in the query");
+}
+
+// ----------------------------------------------------------------------
 // Width search
 // ----------------------------------------------------------------------
 
