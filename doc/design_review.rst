@@ -603,9 +603,86 @@ The following table gives the runs with Metal2 rows.
      - At T = 4, all eight placements ``unsat`` (72 to 294 s). At T = 5,
        seven ``unsat`` and one undecided (892 s).
 
-The larger routing queries run out of the usual count before they
-decide, and with four times the count the TGFF's queries at 18 sites
-decided ``unsat`` where they were undecided. The next steps are that
-count on ulpff_neg_1, measured against the CI budget, wider widths for
-tgff_neg_1, and more placements a threshold, each measured on both cells
-before the other.
+The larger routing queries ran out of the usual count before they
+decided, and with four times the count the TGFF's queries at 18 sites
+decided ``unsat`` where they had been undecided.
+
+With routing on z3's SAT core (Section 5), the runs below were made while
+working, on this commit's generator or on a copy of it that wrote each
+routing query to a file, which z3 then answered alone, some with a raised
+count. All have Metal2 rows and eight placements a threshold, and all but
+the two parts have pins. The queries of ulpff_neg_1 at 20 sites
+asked at 400,000,000 and 6,000,000,000 units and of tgff_neg_1 at 18
+sites were written before the pin and rail changes of Section 5, and
+those of ulpff_neg_1 at 22 sites, tgff_neg_1 at 20 sites and
+``ulpff_part_20`` before the rail change alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 50
+
+   * - Cell or part
+     - Sites
+     - Result
+   * - ulpff_neg_1
+     - 20
+     - At T = 5 all eight undecided at 1,200,000,000 units (457 to 512
+       s). The first six were undecided at 400,000,000 (77 to 85 s), and
+       all eight at 6,000,000,000 (558 to 605 s).
+   * - ulpff_neg_1, nets kept within two slots of their terminals instead
+       of four
+     - 20
+     - At T = 5 all eight undecided (113 to 126 s).
+   * - ulpff_neg_1, each signal terminal joined to the next one along the
+       cell instead of to the root
+     - 20
+     - At T = 5 all eight undecided (119 to 127 s).
+   * - ulpff_neg_1
+     - 22
+     - At T = 5 the first four undecided at 1,200,000,000 units (474 to
+       522 s).
+   * - ulpff_neg_1
+     - 24
+     - A placement query undecided at 400,000,000 units. With
+       1,600,000,000 for every query, at T = 5 all eight routings
+       undecided at 1,200,000,000 (316 to 361 s).
+   * - ``ulpff_part_16``
+     - 16
+     - At T = 4 the first placement routed in 5.8 s.
+   * - ``ulpff_part_20``
+     - 20
+     - At T = 5 all eight undecided (90 to 101 s), then the placement
+       query at T = 6 undecided, which stops the search.
+   * - tgff_neg_1
+     - 18
+     - At T = 4 with 2,000,000,000 units, six placements ``unsat`` (36 to
+       790 s) and one undecided (880 s). The eighth was not run.
+   * - tgff_neg_1
+     - 20
+     - At T = 4 the first four undecided at 1,200,000,000 units (498 to
+       554 s).
+   * - tgff_neg_1
+     - 22
+     - A placement query undecided at 400,000,000 units.
+
+The first placement of ulpff_neg_1 at 20 sites and T = 5, undecided at
+1,200,000,000 units, was asked again with the asserts of one group
+dropped at a time. Without the poly group it was ``sat`` in 13 s, without
+the Metal1 area group in 30 s, without the Metal2 group in 57 s and
+without the pin group in 257 s. Dropping only the poly jumper rules, only
+the guarded rows or only the capped rows left it undecided. As a trial in
+the query alone, a two-vertex Metal1 piece on a row was allowed to meet
+M1.d by a 0.075 um extension at each end where both neighbouring vertices
+of the row are free, which with the kit's values clears M1.b to a wire, a
+contact pad or a Via1 pad two slots away. That left it undecided too. The
+seventh placement of tgff_neg_1 at 18 sites and T = 4 (``unsat`` in 36 s)
+became ``sat`` without the Metal1, Metal1 area, Metal2, pin or poly group
+and stayed ``unsat`` without the diffusion contact group. Four settings
+of the SAT core (cardinality terms as clauses, the circuit encoding,
+phase always false, geometric restarts) left the first ULPFF query
+undecided at 1,200,000,000 units as well.
+
+Every group binds, and no group was found to forbid more than its rules,
+so the placements tried sit at the edge of what the model can route and
+the solver does not decide them within a count that CI can hold. Neither
+cell is in ``make``'s default list yet.

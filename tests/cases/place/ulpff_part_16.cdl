@@ -1,5 +1,7 @@
 * The A1 stage, primary latch and data inverter of ulpff_neg_1, without
-* pins. Routed at 16 sites on the fifth placement at T = 4.
+* pins. Routed at 16 sites and T = 4 on the fifth placement with Metal2
+* columns only, and on the first in 5.8 s with Metal2 rows and routing on
+* z3's SAT core.
 .SUBCKT ulpff_part_16 VDD VSS
 MP1  n1 CLK VDD VDD sg13_lv_pmos m=1 w=1.26u l=130n ng=2
 MP2  A1 A3  n1  VDD sg13_lv_pmos m=1 w=1.26u l=130n ng=2

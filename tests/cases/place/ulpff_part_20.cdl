@@ -1,5 +1,7 @@
 * ulpff_neg_1 without its output inverter and pins. At 20 sites and
-* T = 5 four placements were unsat and four undecided, on Metal2 columns.
+* T = 5 four placements were unsat and four undecided on Metal2 columns,
+* and all eight were undecided with Metal2 rows and routing on z3's SAT
+* core.
 .SUBCKT ulpff_part_20 VDD VSS
 MP1  n1 CLK VDD VDD sg13_lv_pmos m=1 w=1.26u l=130n ng=2
 MP2  A1 A3  n1  VDD sg13_lv_pmos m=1 w=1.26u l=130n ng=2
