@@ -2,9 +2,11 @@
 // place.rs    width search, routing and drawing tests
 // ======================================================================
 
+use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+use emitcells::connect::NET_MARGIN;
 use emitcells::draw;
 use emitcells::grid::{load_inputs, Grid};
 use emitcells::landing::{judge_pins, LandingRules, Pin};
@@ -12,6 +14,7 @@ use emitcells::place;
 use emitcells::plan::Plan;
 use emitcells::problem::Problem;
 use emitcells::rules::RuleTable;
+use emitcells::search::Routing;
 use emitcells::solver::{run_query, Answer};
 
 mod common;
@@ -37,6 +40,27 @@ fn built(name: &str) -> (Plan, Grid, RuleTable) {
     (plan, grid, rules)
 }
 
+// The two-input NAND at 6 sites, with the solver ready
+fn nand2() -> Problem {
+    solver_ready();
+    let (_, grid) = kit();
+    Problem::new(&grid, &cell("tests/cases/place/nand2.cdl"), 6).unwrap()
+}
+
+// The routing query of nand2 on its first placement
+fn nand2_routing() -> (Problem, Routing) {
+    let problem = nand2();
+    let names = problem.placement_names();
+    let values = match run_query("nand2", &problem.placement_text(), &names, None).expect("decided").0 {
+        Answer::Sat(values) => values,
+        other => panic!("nand2 does not place at 6 sites: {}", other.word()),
+    };
+    let placement = problem.placement(&values).unwrap();
+    let graph = problem.graph();
+    let routing = problem.routing(&graph, &problem.layers_text(), placement).unwrap();
+    (problem, routing)
+}
+
 // ----------------------------------------------------------------------
 // Crossings
 // ----------------------------------------------------------------------
@@ -57,10 +81,7 @@ fn plan_text(column: usize) -> String {
 
 #[test]
 fn same_layer_crossing_is_rejected() {
-    solver_ready();
-    let (_, grid) = kit();
-    let nand = cell("tests/cases/place/nand2.cdl");
-    let problem = Problem::new(&grid, &nand, 6).unwrap();
+    let problem = nand2();
     let base = format!("{}{}", problem.placement_text(), problem.layers_text());
     let answer = |extra: String| run_query("nand2", &format!("{base}{extra}"), &[], None).expect("decided").0;
     assert_eq!(answer(plan_text(4)), Answer::Unsat, "a Metal1 crossing was accepted");
@@ -75,18 +96,7 @@ fn same_layer_crossing_is_rejected() {
 // hold one that no terminal path reaches.
 #[test]
 fn a_pin_takes_one_access_point_in_the_query() {
-    solver_ready();
-    let (_, grid) = kit();
-    let nand = cell("tests/cases/place/nand2.cdl");
-    let problem = Problem::new(&grid, &nand, 6).unwrap();
-    let names = problem.placement_names();
-    let values = match run_query("nand2", &problem.placement_text(), &names, None).expect("decided").0 {
-        Answer::Sat(values) => values,
-        other => panic!("nand2 does not place at 6 sites: {}", other.word()),
-    };
-    let placement = problem.placement(&values).unwrap();
-    let graph = problem.graph();
-    let routing = problem.routing(&graph, &problem.layers_text(), placement).unwrap();
+    let (_, routing) = nand2_routing();
     let answer = |extra: &str| run_query("nand2", &format!("{}{extra}", routing.text), &routing.names, None).expect("decided").0;
     let Answer::Sat(routed) = answer("") else { panic!("nand2 does not route at 6 sites") };
 
@@ -105,6 +115,33 @@ fn a_pin_takes_one_access_point_in_the_query() {
         .expect("a pin with a second access point that routes");
     let both = format!("(assert pin_{net}_{chosen})\n(assert pin_{net}_{other})\n");
     assert_eq!(answer(&both), Answer::Unsat, "a pin held two access points in the query");
+}
+
+// A VSS path may take the rail stubs within the net margin of a VSS
+// terminal and none a slot further.
+#[test]
+fn rail_paths_keep_near_their_terminals() {
+    let (problem, routing) = nand2_routing();
+    let vss = problem.nets.iter().position(|net| net == "VSS").unwrap();
+    let mut terminals = Vec::new();
+    for (d, device) in problem.devices.iter().enumerate() {
+        let (left, right) = (2 * routing.placement.columns[d], 2 * routing.placement.columns[d] + 2);
+        let (drain, source) = if routing.placement.flipped[d] { (left, right) } else { (right, left) };
+        terminals.extend([(device.drain, drain), (device.source, source)].into_iter().filter(|(net, _)| *net == vss).map(|(_, slot)| slot));
+    }
+    let prefix = format!("(assert (=> f{vss}_");
+    let stubs: BTreeSet<usize> = routing
+        .text
+        .lines()
+        .filter(|line| line.starts_with(&prefix))
+        .filter_map(|line| line.split("(and rs_").nth(1)?.split(' ').next()?.parse().ok())
+        .collect();
+    let distance = |slot: usize| terminals.iter().map(|home| slot.abs_diff(*home)).min().unwrap();
+    assert!(!terminals.is_empty() && !stubs.is_empty(), "nand2 has no VSS path on a rail stub");
+    assert!(stubs.iter().all(|slot| distance(*slot) <= NET_MARGIN), "a VSS path reaches past the net margin");
+    let past: Vec<usize> = (0..problem.slots).filter(|slot| distance(*slot) == NET_MARGIN + 1).collect();
+    let edge: Vec<usize> = (0..problem.slots).filter(|slot| distance(*slot) == NET_MARGIN).collect();
+    assert!(!past.is_empty() && edge.iter().all(|slot| stubs.contains(slot)), "the margin's own slots are not offered");
 }
 
 // ----------------------------------------------------------------------
