@@ -190,12 +190,12 @@ impl Drop for Session {
     }
 }
 
-// One query under the default strategy, in a process of its own, timed
-pub fn run_query(cell: &str, text: &str, names: &[String], file: Option<&Path>) -> Result<(Answer, f64)> {
+// One query in a process of its own, timed
+pub fn run_query(cell: &str, text: &str, command: &str, names: &[String], file: Option<&Path>) -> Result<(Answer, f64)> {
     let start = Instant::now();
     let mut session = Session::start(cell)?;
     session.send(text)?;
-    let answer = session.check(PLACEMENT_CHECK, names)?;
+    let answer = session.check(command, names)?;
     session.finish(file)?;
     Ok((answer, start.elapsed().as_secs_f64()))
 }

@@ -4,7 +4,7 @@
 
 use emitcells::grid::Grid;
 use emitcells::problem::Problem;
-use emitcells::solver::{run_query, Answer};
+use emitcells::solver::{run_query, Answer, PLACEMENT_CHECK, ROUTING_CHECK};
 
 mod common;
 
@@ -41,7 +41,7 @@ fn answer(grid: &Grid, pieces: &[(&str, Vec<(usize, usize)>)]) -> Answer {
             }
         }
     }
-    run_query(&problem.cell, &text, &[], None).expect("decided").0
+    run_query(&problem.cell, &text, ROUTING_CHECK, &[], None).expect("decided").0
 }
 
 fn run(first: usize, last: usize) -> Vec<(usize, usize)> {
@@ -121,7 +121,7 @@ fn metal2_rows_raise_the_cap_past_the_band() {
     assert_eq!((band, problem.metal2_rows()), (3, 4));
     let placed = |threshold: usize| {
         let text = format!("{}{}{}", problem.placement_text(), problem.mirror_text(), problem.threshold_text(threshold));
-        run_query(&problem.cell, &text, &[], None).expect("decided").0
+        run_query(&problem.cell, &text, PLACEMENT_CHECK, &[], None).expect("decided").0
     };
     assert_eq!(placed(band), Answer::Unsat, "placed within the band");
     assert!(matches!(placed(band + 1), Answer::Sat(_)), "refused one over the band");

@@ -9,7 +9,7 @@ use emitcells::place;
 use emitcells::plan::Plan;
 use emitcells::problem::Problem;
 use emitcells::rules::Kind;
-use emitcells::solver::{run_query, Answer};
+use emitcells::solver::{run_query, Answer, PLACEMENT_CHECK};
 
 mod common;
 
@@ -192,7 +192,7 @@ fn narrow_columns_fit_the_spare_width_only() {
         let mut widened = grid.clone();
         widened.narrow_extra = extra;
         let problem = Problem::new(&widened, &narrow, sites).unwrap();
-        let answer = run_query(&problem.cell, &problem.placement_text(), &[], None).expect("decided").0;
+        let answer = run_query(&problem.cell, &problem.placement_text(), PLACEMENT_CHECK, &[], None).expect("decided").0;
         assert_eq!(matches!(answer, Answer::Sat(_)), fits, "widening {extra} nm of {spare} nm spare");
     }
 }

@@ -15,7 +15,7 @@ use emitcells::plan::Plan;
 use emitcells::problem::Problem;
 use emitcells::rules::RuleTable;
 use emitcells::search::Routing;
-use emitcells::solver::{run_query, Answer};
+use emitcells::solver::{run_query, Answer, PLACEMENT_CHECK, ROUTING_CHECK};
 
 mod common;
 
@@ -51,7 +51,7 @@ fn nand2() -> Problem {
 fn nand2_routing() -> (Problem, Routing) {
     let problem = nand2();
     let names = problem.placement_names();
-    let values = match run_query("nand2", &problem.placement_text(), &names, None).expect("decided").0 {
+    let values = match run_query("nand2", &problem.placement_text(), PLACEMENT_CHECK, &names, None).expect("decided").0 {
         Answer::Sat(values) => values,
         other => panic!("nand2 does not place at 6 sites: {}", other.word()),
     };
@@ -83,7 +83,7 @@ fn plan_text(column: usize) -> String {
 fn same_layer_crossing_is_rejected() {
     let problem = nand2();
     let base = format!("{}{}", problem.placement_text(), problem.layers_text());
-    let answer = |extra: String| run_query("nand2", &format!("{base}{extra}"), &[], None).expect("decided").0;
+    let answer = |extra: String| run_query("nand2", &format!("{base}{extra}"), ROUTING_CHECK, &[], None).expect("decided").0;
     assert_eq!(answer(plan_text(4)), Answer::Unsat, "a Metal1 crossing was accepted");
     assert!(matches!(answer(plan_text(7)), Answer::Sat(_)), "the same wires two slots apart were refused");
 }
@@ -97,7 +97,7 @@ fn same_layer_crossing_is_rejected() {
 #[test]
 fn a_pin_takes_one_access_point_in_the_query() {
     let (_, routing) = nand2_routing();
-    let answer = |extra: &str| run_query("nand2", &format!("{}{extra}", routing.text), &routing.names, None).expect("decided").0;
+    let answer = |extra: &str| run_query("nand2", &format!("{}{extra}", routing.text), ROUTING_CHECK, &routing.names, None).expect("decided").0;
     let Answer::Sat(routed) = answer("") else { panic!("nand2 does not route at 6 sites") };
 
     // Another point of a pin that routes alone

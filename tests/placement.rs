@@ -5,7 +5,7 @@
 
 use emitcells::grid::Grid;
 use emitcells::problem::Problem;
-use emitcells::solver::{run_query, Answer};
+use emitcells::solver::{run_query, Answer, PLACEMENT_CHECK};
 
 mod common;
 
@@ -17,7 +17,7 @@ fn sites_for(grid: &Grid, gates: usize) -> i64 {
 
 fn answer(problem: &Problem, extra: &str) -> Answer {
     let text = format!("{}{}{extra}", problem.placement_text(), problem.mirror_text());
-    run_query(&problem.cell, &text, &[], None).expect("decided").0
+    run_query(&problem.cell, &text, PLACEMENT_CHECK, &[], None).expect("decided").0
 }
 
 // ----------------------------------------------------------------------
