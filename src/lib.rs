@@ -10,6 +10,7 @@ pub mod draw;
 pub mod geometry;
 pub mod grid;
 pub mod landing;
+pub mod lef_reader;
 pub mod netlist;
 pub mod place;
 pub mod placement;

@@ -56,6 +56,7 @@ The project needs the following tools on the machine.
 | Python 3 with venv | `build/venv`, into which the build installs the pinned `z3-solver` from PyPI            |
 | IHP SG13G2 kit     | rule decks, kit cells and device models, found under `PDK_ROOT`                         |
 | ngspice            | the tests that simulate a netlist                                                       |
+| OpenROAD           | the test that reads every built and committed LEF with the kit's tech and cell LEF      |
 | make and patch     | the build, and the fault patches that the sign-off plants                               |
 | `signoff`          | the project's sign-off                                                                  |
 
@@ -68,6 +69,8 @@ The project needs the following tools on the machine.
 GDS and LEF are written directly with the `gds21` and `lef21` crates, and the generator uses no KLayout database fallback (`klayout.db`).
 
 The LEF views in `lef/` are committed, and `make views` refreshes them from a fresh build. `make test` builds every view before the sign-off, which compares each committed LEF with the one just built, so a committed view that was not refreshed fails.
+
+The `lef21` crate (3.0.0-pre.2) writes the macro line as `MACRO name ;`, which OpenROAD's LEF parser refuses, so `emitcells draw` drops that semicolon and stops if the crate writes the line any other way. The test `tests/lef_reader.rs` runs the `openroad` on the PATH (or `EMITCELLS_OPENROAD`) with `read_lef` on the kit's `sg13g2_tech.lef`, then `sg13g2_stdcell.lef` for the site CoreSite, then each built and each committed LEF. Any line other than the reader's own report of a file read whole fails it, and so does a missing `openroad`.
 
 ## 7. Placement and routing
 
