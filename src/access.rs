@@ -228,21 +228,17 @@ impl Problem {
             }
         }
 
-        // Metal2 landing in either orientation
+        // Metal2 landing in either orientation. The LEF puts every Metal2
+        // shape in OBS, the port net's own too, so the router keeps M2.b
+        // from all of them.
         let mut orientations = Vec::new();
         for (across, along) in [(grid.metal2_width, grid.landing_length), (grid.landing_length, grid.metal2_width)] {
             let landing = Rect::around(x, y, across, along);
-            let mut clear = Vec::new();
-            for element in metal2 {
-                let gap = landing.gap(element.rect);
-                if gap >= grid.metal2_space as f64 {
-                    continue;
-                }
-                match element.owner {
-                    Owner::Vertex(s, r) if gap == 0.0 => clear.push(format!("(=> {} x_{s}_{r}_{net})", element.literal)),
-                    _ => clear.push(format!("(not {})", element.literal)),
-                }
-            }
+            let clear: Vec<String> = metal2
+                .iter()
+                .filter(|element| landing.gap(element.rect) < grid.metal2_space as f64)
+                .map(|element| format!("(not {})", element.literal))
+                .collect();
             orientations.push(and(&clear));
         }
         terms.push(or(&orientations));

@@ -99,21 +99,19 @@ fn rail_clearance(rail: Band, width: i64, space: i64, pad: i64, rail_space: i64,
 }
 
 // A wire clears a rail by M1.e where the rail is wider than the rule's
-// width, and every pad on the row clears it by M1.b. The first row sits
-// no lower than the lowest contact of the n strip, so the strip stays at
-// its lowest position. The pitch keeps a Via1 pad clear of the wire on the
-// next row.
+// width, and every pad on the row clears it by M1.b. Pads lie with their
+// end caps along the row, so the pitch keeps the narrow side of a Via1 pad
+// clear of the wire on the next row.
 pub fn metal1_rows(
     template: &Template,
     width: i64,
     space: i64,
     pad: i64,
     (rail_space, rail_width): (i64, i64),
-    lowest_contact: i64,
     resolution: i64,
 ) -> Result<Vec<i64>> {
     let clearance = |rail| rail_clearance(rail, width, space, pad, rail_space, rail_width);
-    let first = round_up((template.vss_rail.y1 + clearance(template.vss_rail)).max(lowest_contact), resolution);
+    let first = round_up(template.vss_rail.y1 + clearance(template.vss_rail), resolution);
     let last = template.vdd_rail.y0 - clearance(template.vdd_rail);
     let pitch = round_up((width + space).max(pad / 2 + space + width / 2), resolution);
     let rows: Vec<i64> = (0..).map(|k| first + k * pitch).take_while(|y| *y <= last).collect();
@@ -200,20 +198,13 @@ impl Grid {
         let p_top = (template.well_tie.y0 - activ_space).min(template.psd_nwell.y1 - psd_pgate);
         let p_bottom_limit = (template.nwell.y0 + nwell_p_enclose).max(template.psd_nwell.y0 + psd_pgate);
 
-        // Metal1 rows
-        let via1_pad_x = via1 + 2 * via1_in_metal1;
-        let via1_pad_y = via1 + 2 * via1_endcap;
+        // Metal1 rows, with the Via1 end caps along the row as in the tech
+        // LEF's Via1_XY
+        let via1_pad_x = via1 + 2 * via1_endcap;
+        let via1_pad_y = via1 + 2 * via1_in_metal1;
         let rail_rule = rules.conditional_space_nm("M1.e")?;
         let (rail_space, rail_width) = (rail_rule.space_nm, rail_rule.width_nm);
-        let rows = metal1_rows(
-            template,
-            metal1_width,
-            metal1_space,
-            via1_pad_y,
-            (rail_space, rail_width),
-            n_bottom + diffusion_reach,
-            resolution,
-        )?;
+        let rows = metal1_rows(template, metal1_width, metal1_space, via1_pad_y, (rail_space, rail_width), resolution)?;
         let row_pitch = rows[1] - rows[0];
         let row_limit = template.vdd_rail.y0 - rail_clearance(template.vdd_rail, metal1_width, metal1_space, via1_pad_y, rail_space, rail_width);
 
@@ -315,48 +306,45 @@ impl Grid {
         })
     }
 
-    // The rows keep their pitch and start where the cell's narrowest n
-    // device still holds a contact with the strip at its lowest position.
-    // Starts are ranked by the rows they leave, and then by the rows clear
-    // of both strips for gate contacts, the lowest first on a tie.
-    pub fn row_choices(&self, narrowest_n: Option<i64>, narrowest_p: Option<i64>) -> Vec<Vec<i64>> {
-        let Some(narrowest) = narrowest_n else { return vec![self.rows.clone()] };
-        let low = narrowest.min(self.n_top_limit - self.n_bottom);
-        let band_low = self.n_bottom + low + self.pad_clearance;
-        let band_high = narrowest_p.map_or(self.p_top, |width| self.p_top - width) - self.pad_clearance;
-        let highest = self.n_bottom + narrowest - self.diffusion_reach;
-        let mut choices: Vec<((usize, usize), i64, Vec<i64>)> = Vec::new();
-        let mut first = self.rows[0];
-        while first <= highest {
-            let rows: Vec<i64> = (0..).map(|k| first + k * self.row_pitch).take_while(|y| *y <= self.row_limit).collect();
-            let free = rows.iter().filter(|y| **y >= band_low && **y <= band_high).count();
-            choices.push(((rows.len(), free), first, rows));
-            first += self.resolution;
-        }
-        choices.sort_by(|a, b| b.0.cmp(&a.0).then(a.1.cmp(&b.1)));
-        if choices.is_empty() {
-            return vec![self.rows.clone()];
-        }
-        choices.into_iter().map(|(_, _, rows)| rows).collect()
+    // Rows at the pitch from a first row, up to the highest that clears
+    // the VDD rail
+    pub fn rows_from(&self, first: i64) -> Vec<i64> {
+        (0..).map(|k| first + k * self.row_pitch).take_while(|y| *y <= self.row_limit).collect()
     }
 
-    // The rows for a cell's devices, then both strips on them. The first
-    // row set in rank on which both strips hold a contact is taken.
+    // Every first row from the lowest that clears the VSS rail through one
+    // pitch is tried, with both strips moved for it. Row sets are ranked by
+    // their rows, then by the rows clear of both strips' narrowest devices
+    // for gate contacts, the lowest first row first on a tie. A row set on
+    // which a strip holds no contact for its narrowest device drops out.
     pub fn for_devices(&self, n_devices: &[(&str, i64)], p_devices: &[(&str, i64)]) -> Result<Grid> {
         let narrowest_n = n_devices.iter().map(|(_, width)| self.landing_width(*width)).min();
         let narrowest_p = p_devices.iter().map(|(_, width)| self.landing_width(*width)).min();
+        let mut best: Option<((usize, usize), Grid)> = None;
         let mut first_error = None;
-        for rows in self.row_choices(narrowest_n, narrowest_p) {
+        let lowest = self.rows[0];
+        for first in (lowest..lowest + self.row_pitch).step_by(self.resolution as usize) {
             let mut grid = self.clone();
-            grid.rows = rows;
-            match grid.for_cell(n_devices, p_devices) {
-                Ok(placed) => return Ok(placed),
+            grid.rows = self.rows_from(first);
+            let placed = match grid.for_cell(n_devices, p_devices) {
+                Ok(placed) => placed,
                 Err(error) => {
                     first_error.get_or_insert(error);
+                    continue;
                 }
+            };
+            let low = placed.n_bottom + narrowest_n.unwrap_or(0) + self.pad_clearance;
+            let high = placed.p_top - narrowest_p.unwrap_or(0) - self.pad_clearance;
+            let free = placed.rows.iter().filter(|y| **y >= low && **y <= high).count();
+            let rank = (placed.rows.len(), free);
+            if best.as_ref().map_or(true, |(kept, _)| rank > *kept) {
+                best = Some((rank, placed));
             }
         }
-        Err(first_error.unwrap_or_else(|| anyhow!("no Metal1 row set fits")))
+        match best {
+            Some((_, placed)) => Ok(placed),
+            None => Err(first_error.unwrap_or_else(|| anyhow!("no Metal1 row set fits"))),
+        }
     }
 
     // Each strip moves from its outer position, the n strip up and the p

@@ -16,6 +16,7 @@ impl Problem {
         self.contact_text(&mut out);
         self.poly_text(&mut out);
         self.metal2_text(&mut out);
+        out.push_str(&self.via1_text());
         self.area_text(&mut out);
         out
     }
@@ -323,6 +324,40 @@ impl Problem {
                 assert(out, &format!("(=> y_{slot}_{row} (and xu_{slot}_{row} mu_{slot}_{row} {} {}))", and(&same), and(&clear)));
             }
         }
+    }
+
+    // Via1 pads on neighbouring rows face each other across their narrow
+    // sides, 0.155 um apart with the kit's values, so pads of two nets
+    // keep as many slots apart as M1.b needs. The steps are measured at
+    // the contacted pitch, which widened columns only make larger.
+    pub fn via1_text(&self) -> String {
+        let (slots, rows, nets) = (self.slots, self.rows, self.nets.len());
+        let grid = &self.grid;
+        let mut out = String::from("\n; via1 pads on neighbouring rows\n");
+        let across = (grid.row_pitch - grid.via1_pad_y).max(0) as f64;
+        let steps: Vec<usize> = (0..slots)
+            .take_while(|step| {
+                let along = (*step as i64 * grid.half_pitch - grid.via1_pad_x).max(0) as f64;
+                (along * along + across * across).sqrt() < grid.metal1_space as f64
+            })
+            .collect();
+        for slot in 0..slots {
+            for row in 0..rows.saturating_sub(1) {
+                let up = row + 1;
+                for &step in &steps {
+                    let mut others = vec![slot + step];
+                    if step > 0 && step <= slot {
+                        others.push(slot - step);
+                    }
+                    for other in others.into_iter().filter(|other| *other < slots) {
+                        let same: Vec<String> =
+                            (0..nets).map(|net| format!("(= m_{slot}_{row}_{net} m_{other}_{up}_{net})")).collect();
+                        assert(&mut out, &format!("(=> (and y_{slot}_{row} y_{other}_{up}) {})", and(&same)));
+                    }
+                }
+            }
+        }
+        out
     }
 
     pub fn metal2_vertices(&self) -> Vec<String> {

@@ -29,7 +29,8 @@ fn rows_clear_rails_by_m1e_and_pads_by_m1b() {
     let space = length(&rules, "M1.b", Kind::Space);
     let wire = length(&rules, "M1.a", Kind::Width);
     let pad = grid.via1_pad_y;
-    assert_eq!((rail, space, wire, pad), (220, 180, 160, 290));
+    assert_eq!((rail, space, wire, pad, grid.via1_pad_x), (220, 180, 160, 210, 290));
+    assert_eq!(grid.row_pitch, 365);
 
     let (first, last) = (grid.rows[0], *grid.rows.last().unwrap());
     assert!(first - wire / 2 - template.vss_rail.y1 >= rail, "a wire on the lowest row is within M1.e of VSS");
@@ -39,7 +40,21 @@ fn rows_clear_rails_by_m1e_and_pads_by_m1b() {
     for pair in grid.rows.windows(2) {
         assert!(pair[1] - pair[0] - pad / 2 - wire / 2 >= space, "a Via1 pad is within M1.b of the next row");
     }
-    assert_eq!(grid.rows.len(), 7);
+    assert_eq!(grid.rows.len(), 8);
+    assert_eq!((first, last), (520, 3075));
+}
+
+// Eight rows fit for first rows from 520 to 705 nm. The highest row then
+// sits at the VDD limit, and a first row 5 nm higher leaves seven.
+#[test]
+fn eight_rows_up_to_the_highest_first_row() {
+    let grid = kit_grid();
+    assert_eq!(grid.row_limit, 3260);
+    assert_eq!(grid.rows_from(520).len(), 8);
+    let highest = grid.rows_from(705);
+    assert_eq!(highest.len(), 8);
+    assert_eq!(*highest.last().unwrap(), grid.row_limit);
+    assert_eq!(grid.rows_from(710).len(), 7);
 }
 
 // With the n strip's contact out of the way, the rail alone sets the first
@@ -48,7 +63,7 @@ fn rows_clear_rails_by_m1e_and_pads_by_m1b() {
 #[test]
 fn rails_set_the_first_row_by_each_rule() {
     let (_, template) = kit();
-    let rows = |template: &Template, pad: i64, rail: i64| metal1_rows(template, 160, 180, pad, (rail, 300), 0, 5).unwrap();
+    let rows = |template: &Template, pad: i64, rail: i64| metal1_rows(template, 160, 180, pad, (rail, 300), 5).unwrap();
     assert_eq!(rows(&template, 290, 220)[0], 220 + 180 + 145);
     assert_eq!(rows(&template, 100, 220)[0], 220 + 220 + 80);
     assert_eq!(rows(&template, 100, 225)[0], 220 + 225 + 80);
@@ -109,6 +124,43 @@ fn the_p_strip_falls_to_a_row_for_a_narrow_device() {
     assert_eq!(rows.len(), 1, "{rows:?}");
     assert_eq!(narrow.rows[rows[0]] + narrow.diffusion_reach, narrow.p_top);
     assert!(narrow.p_top <= grid.p_top && grid.p_top - narrow.p_top < grid.row_pitch);
+}
+
+// A 420 nm PMOS device at the top of its strip holds a contact only on a
+// highest row at or below 3150 nm. With the first row at 520 nm the strip
+// falls to the row at 3075 nm. With the first row at 705 nm the strip
+// must fall below 3165 nm, where a 1120 nm device beside it no longer
+// fits, so the row set is refused with the narrow device's name.
+#[test]
+fn a_narrow_pmos_device_holds_a_contact_where_the_rows_allow() {
+    let grid = kit_grid();
+    let devices = [("P3", 420), ("P1", 1120)];
+
+    let mut low = grid.clone();
+    low.rows = grid.rows_from(520);
+    let placed = low.for_cell(&[], &devices).expect("rows from 520 nm");
+    assert!(!placed.contact_rows(false, 420).is_empty(), "P3 holds no contact");
+    assert!(placed.fits(false, 1120), "P1 no longer fits");
+
+    let mut high = grid.clone();
+    high.rows = grid.rows_from(705);
+    let error = high.for_cell(&[], &devices).expect_err("rows from 705 nm");
+    assert!(format!("{error:#}").contains("P3"), "{error:#}");
+}
+
+// The chosen row set keeps eight rows for the ULPFF's narrowest devices,
+// with both strips holding their contacts.
+#[test]
+fn both_strips_hold_contacts_on_the_chosen_rows() {
+    let grid = kit_grid();
+    let placed = grid
+        .for_devices(&[("N1", 420), ("N7", 740)], &[("P3", 420), ("P1.1", 630), ("P7", 1120)])
+        .expect("a row set for the ULPFF's widths");
+    assert_eq!(placed.rows.len(), 8);
+    assert!(placed.rows[0] <= 595, "first row {}", placed.rows[0]);
+    assert!(!placed.contact_rows(true, 420).is_empty());
+    assert!(!placed.contact_rows(false, 420).is_empty());
+    assert!(placed.n_bottom >= grid.n_bottom && placed.p_top <= grid.p_top);
 }
 
 #[test]

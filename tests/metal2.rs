@@ -108,22 +108,38 @@ fn a_row_piece_needs_three_slots_for_m2d() {
 // Threshold cap
 // ----------------------------------------------------------------------
 
-// With every PMOS at 1.12 um three rows lie between the strips, and at
-// 12 sites the cell places at no threshold up to 3, and at 4. The cap with
-// the Metal2 rows reaches that threshold.
+// With every PMOS at 1.12 um and every NMOS at 0.74 um three rows lie
+// between the strips, and at 12 sites the cell places at no threshold up
+// to 3, and at 4. The cap with the Metal2 rows reaches that threshold.
 #[test]
 fn metal2_rows_raise_the_cap_past_the_band() {
+    solver_ready();
+    let grid = kit_grid();
+    let wide = cell("tests/cases/place/wide_ltcff.cdl");
+    let problem = Problem::new(&grid, &wide, 12).unwrap();
+    let band = problem.band_rows();
+    assert_eq!((band, problem.metal2_rows()), (3, 4));
+    assert_eq!(least_threshold(&problem, band + 1), Some(band + 1), "least threshold");
+    assert!(band + 1 <= problem.threshold_cap());
+}
+
+// With the NMOS back at 0.42 um the eighth row lies in the band, and the
+// same netlist places within the Metal1 rows alone.
+#[test]
+fn the_eighth_row_holds_the_wide_pmos_cell_in_the_band() {
     solver_ready();
     let grid = kit_grid();
     let wide = cell("tests/cases/place/wide_pmos_ltcff.cdl");
     let problem = Problem::new(&grid, &wide, 12).unwrap();
     let band = problem.band_rows();
-    assert_eq!((band, problem.metal2_rows()), (3, 4));
-    let placed = |threshold: usize| {
-        let text = format!("{}{}{}", problem.placement_text(), problem.mirror_text(), problem.threshold_text(threshold));
-        run_query(&problem.cell, &text, PLACEMENT_CHECK, &[], None).expect("decided").0
-    };
-    assert_eq!(placed(band), Answer::Unsat, "placed within the band");
-    assert!(matches!(placed(band + 1), Answer::Sat(_)), "refused one over the band");
-    assert!(band + 1 <= problem.threshold_cap());
+    assert_eq!(band, 4);
+    assert_eq!(least_threshold(&problem, band), Some(band), "least threshold");
+}
+
+// The least threshold up to the one given at which the cell places
+fn least_threshold(problem: &Problem, last: usize) -> Option<usize> {
+    (1..=last).find(|threshold| {
+        let text = format!("{}{}{}", problem.placement_text(), problem.mirror_text(), problem.threshold_text(*threshold));
+        matches!(run_query(&problem.cell, &text, PLACEMENT_CHECK, &[], None).expect("decided").0, Answer::Sat(_))
+    })
 }

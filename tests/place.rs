@@ -256,3 +256,45 @@ fn metal2_count_matches_the_gds() {
     assert_eq!(counted, plan.metal2_count, "the plan's Metal2 count differs from the GDS");
     assert_eq!(plan.metal2_count, plan.metal2.len());
 }
+
+// Every Via1 and diffusion or gate contact of the built cell sits in a
+// Metal1 pad centred on its cut, with the end caps along the row, so the
+// pad measures 0.21 um (Via1) or 0.16 um (contact) across the row. Tie
+// contacts under the rails are left out, since the rail is their pad.
+#[test]
+fn drawn_pads_lie_along_their_rows() {
+    let (_, grid, _) = built("ltcff_neg_1");
+    let library = gds21::GdsLibrary::load("build/gds/ltcff_neg_1.gds").expect("build/gds/ltcff_neg_1.gds");
+    let boxes = |layer: i16| -> Vec<(i32, i32, i32, i32)> {
+        library.structs[0]
+            .elems
+            .iter()
+            .filter_map(|element| match element {
+                gds21::GdsElement::GdsBoundary(shape) if shape.layer == layer && shape.datatype == 0 => {
+                    let xs = shape.xy.iter().map(|point| point.x);
+                    let ys = shape.xy.iter().map(|point| point.y);
+                    Some((xs.clone().min()?, ys.clone().min()?, xs.max()?, ys.max()?))
+                }
+                _ => None,
+            })
+            .collect()
+    };
+    let metal1 = boxes(8);
+    let template = &grid.template;
+    let under_rail = |y: i32| {
+        let y = i64::from(y);
+        (template.vss_rail.y0..=template.vss_rail.y1).contains(&y) || (template.vdd_rail.y0..=template.vdd_rail.y1).contains(&y)
+    };
+    for (layer, along, across) in [(19, 290, 210), (6, 260, 160)] {
+        let cuts: Vec<_> = boxes(layer).into_iter().filter(|cut| !under_rail((cut.1 + cut.3) / 2)).collect();
+        assert!(!cuts.is_empty(), "no cuts on layer {layer}");
+        for cut in cuts {
+            let centre = (cut.0 + cut.2, cut.1 + cut.3);
+            let pads: Vec<_> = metal1.iter().filter(|pad| (pad.0 + pad.2, pad.1 + pad.3) == centre).collect();
+            assert!(
+                pads.iter().any(|pad| pad.2 - pad.0 == along && pad.3 - pad.1 == across),
+                "cut on layer {layer} at {cut:?} has no {along} by {across} nm pad: {pads:?}"
+            );
+        }
+    }
+}

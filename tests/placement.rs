@@ -81,10 +81,10 @@ fn threshold_is_capped_by_band_rows() {
     let problem = Problem::new(&grid, &ltcff, 13).unwrap();
 
     // The n strip of 420 nm devices ends at 900 nm and the p strip of
-    // 840 nm devices starts at 2460 nm, which leaves the rows at 1120,
-    // 1525, 1930 and 2335 nm between them.
+    // 840 nm devices starts at 2460 nm, which leaves the rows at 995,
+    // 1360, 1725, 2090 and 2455 nm between them.
     assert_eq!((problem.grid.n_top(420), problem.grid.p_bottom(840)), (900, 2460));
-    assert_eq!(problem.grid.rows[1..5], [1120, 1525, 1930, 2335]);
-    assert_eq!(problem.band_rows(), 4);
+    assert_eq!(problem.grid.rows[1..6], [995, 1360, 1725, 2090, 2455]);
+    assert_eq!(problem.band_rows(), 5);
 }
 

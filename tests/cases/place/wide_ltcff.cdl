@@ -1,0 +1,32 @@
+* ltcff_neg_1 with every PMOS at 1.12 um and every NMOS at 0.74 um. The
+* wider strips leave three Metal1 rows between them, and at 12 sites the
+* least crossing threshold is 4, one over those rows.
+.SUBCKT wide_ltcff CLK D Q VDD VSS
+*.PININFO CLK:I D:I Q:O VDD:B VSS:B
+
+* primary latch, NOR
+MP1 n1 CLK VDD VDD sg13_lv_pmos m=1 w=1.12u l=130n ng=1
+MP2 A1 A3  n1  VDD sg13_lv_pmos m=1 w=1.12u l=130n ng=1
+MN1 A1 CLK VSS VSS sg13_lv_nmos m=1 w=740n l=130n ng=1
+MN2 A1 A3  VSS VSS sg13_lv_nmos m=1 w=740n l=130n ng=1
+
+* primary latch, AOI21
+MP3 X1 D   VDD VDD sg13_lv_pmos m=1 w=1.12u l=130n ng=1
+MP5 A3 A1  X1  VDD sg13_lv_pmos m=1 w=1.12u l=130n ng=1
+MN3 A3 D   Y   VSS sg13_lv_nmos m=1 w=740n l=130n ng=1
+MN5 A3 A1  VSS VSS sg13_lv_nmos m=1 w=740n l=130n ng=1
+
+* shared clock devices
+MP4 X2 CLK X1  VDD sg13_lv_pmos m=1 w=1.12u l=130n ng=1
+MN4 Y  CLK VSS VSS sg13_lv_nmos m=1 w=740n l=130n ng=1
+
+* secondary latch, AOI21
+MP6 X2 Q   VDD VDD sg13_lv_pmos m=1 w=1.12u l=130n ng=1
+MP8 A6 A1  X2  VDD sg13_lv_pmos m=1 w=1.12u l=130n ng=1
+MN6 A6 Q   Y   VSS sg13_lv_nmos m=1 w=740n l=130n ng=1
+MN8 A6 A1  VSS VSS sg13_lv_nmos m=1 w=740n l=130n ng=1
+
+* output inverter
+MP9 Q  A6  VDD VDD sg13_lv_pmos m=1 w=1.12u l=130n ng=1
+MN9 Q  A6  VSS VSS sg13_lv_nmos m=1 w=740n l=130n ng=1
+.ENDS
