@@ -66,9 +66,9 @@ impl LandingRules {
         Ok(())
     }
 
-    // Metal1 around the router's cut
+    // Metal1 of the router's Via1_XY, end caps along x
     pub fn pad(&self, x: i64, y: i64) -> Rect {
-        centred(x, y, self.via1 + 2 * self.via1_in_metal1, self.via1 + 2 * self.via1_endcap)
+        centred(x, y, self.via1 + 2 * self.via1_endcap, self.via1 + 2 * self.via1_in_metal1)
     }
 
     pub fn cut(&self, x: i64, y: i64) -> Rect {
@@ -150,21 +150,138 @@ fn covered(area: &Rect, rects: &[Rect]) -> bool {
     true
 }
 
+// Rectangles that meet only at a corner are not taken as joined, which
+// can only refuse a point, never pass one.
+fn joined(a: &Rect, b: &Rect) -> bool {
+    let x_overlap = a.x1.min(b.x1) - a.x0.max(b.x0);
+    let y_overlap = a.y1.min(b.y1) - a.y0.max(b.y0);
+    x_overlap >= 0 && y_overlap >= 0 && (x_overlap > 0 || y_overlap > 0)
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Facing {
+    Left,
+    Right,
+    Down,
+    Up,
+}
+
+// A piece of the outline of merged rectangles, at one x (facing left or
+// right) or one y, with the rectangle that lies behind it
+#[derive(Clone, Copy, Debug)]
+struct Edge {
+    facing: Facing,
+    at:     i64,
+    from:   i64,
+    to:     i64,
+    behind: usize,
+}
+
+// Outline of the union of the rectangles. The plane is cut along every
+// rectangle edge and along the edges of the window, so that no piece of
+// outline runs past a corner of the window, and a piece lies between a
+// filled cell and an empty one.
+fn outline(rects: &[Rect], window: &Rect) -> Vec<Edge> {
+    let mut xs: Vec<i64> = rects.iter().chain([window]).flat_map(|rect| [rect.x0, rect.x1]).collect();
+    let mut ys: Vec<i64> = rects.iter().chain([window]).flat_map(|rect| [rect.y0, rect.y1]).collect();
+    xs.sort_unstable();
+    xs.dedup();
+    ys.sort_unstable();
+    ys.dedup();
+    let columns = xs.len() - 1;
+    let rows = ys.len() - 1;
+
+    // Cells and the first rectangle over each
+    let mut filled = vec![vec![None; rows]; columns];
+    for (column, cells) in filled.iter_mut().enumerate() {
+        for (row, cell) in cells.iter_mut().enumerate() {
+            *cell = rects.iter().position(|rect| {
+                rect.x0 <= xs[column] && xs[column + 1] <= rect.x1 && rect.y0 <= ys[row] && ys[row + 1] <= rect.y1
+            });
+        }
+    }
+    let cell = |column: usize, row: usize| -> Option<usize> {
+        if column < columns && row < rows { filled[column][row] } else { None }
+    };
+
+    let mut edges = Vec::new();
+    for line in 0..=columns {
+        for row in 0..rows {
+            let left = if line > 0 { cell(line - 1, row) } else { None };
+            let right = cell(line, row);
+            let (from, to) = (ys[row], ys[row + 1]);
+            match (left, right) {
+                (Some(behind), None) => edges.push(Edge { facing: Facing::Right, at: xs[line], from, to, behind }),
+                (None, Some(behind)) => edges.push(Edge { facing: Facing::Left, at: xs[line], from, to, behind }),
+                _ => {}
+            }
+        }
+    }
+    for line in 0..=rows {
+        for column in 0..columns {
+            let below = if line > 0 { cell(column, line - 1) } else { None };
+            let above = cell(column, line);
+            let (from, to) = (xs[column], xs[column + 1]);
+            match (below, above) {
+                (Some(behind), None) => edges.push(Edge { facing: Facing::Up, at: ys[line], from, to, behind }),
+                (None, Some(behind)) => edges.push(Edge { facing: Facing::Down, at: ys[line], from, to, behind }),
+                _ => {}
+            }
+        }
+    }
+    edges
+}
+
+fn on_outline(edge: &Edge, rect: &Rect) -> bool {
+    let (line, low, high) = match edge.facing {
+        Facing::Left  => (rect.x0, rect.y0, rect.y1),
+        Facing::Right => (rect.x1, rect.y0, rect.y1),
+        Facing::Down  => (rect.y0, rect.x0, rect.x1),
+        Facing::Up    => (rect.y1, rect.x0, rect.x1),
+    };
+    edge.at == line && low <= edge.from && edge.to <= high
+}
+
+// Gaps along x and y between two pieces of outline that face each other
+// across empty space, or None where they do not
+fn facing_gaps(near: &Edge, far: &Edge) -> Option<(i64, i64)> {
+    let across = match (near.facing, far.facing) {
+        (Facing::Right, Facing::Left) | (Facing::Up, Facing::Down) => far.at - near.at,
+        (Facing::Left, Facing::Right) | (Facing::Down, Facing::Up) => near.at - far.at,
+        _ => return None,
+    };
+    if across < 0 {
+        return None;
+    }
+    let along = (far.from - near.to).max(near.from - far.to).max(0);
+    match near.facing {
+        Facing::Left | Facing::Right => Some((across, along)),
+        Facing::Down | Facing::Up    => Some((along, across)),
+    }
+}
+
 // ----------------------------------------------------------------------
 // Measurements
 // ----------------------------------------------------------------------
 
+// A notch lies between the pad and Metal1 merged with it, and its gaps are
+// those of the two facing edges rather than of the whole rectangle.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Nearest {
     pub rect:  Rect,
     pub net:   Option<String>,
     pub x_gap: i64,
     pub y_gap: i64,
+    pub notch: bool,
 }
 
 impl Nearest {
+    fn squared(&self) -> i64 {
+        self.x_gap * self.x_gap + self.y_gap * self.y_gap
+    }
+
     pub fn distance(&self) -> f64 {
-        ((self.x_gap * self.x_gap + self.y_gap * self.y_gap) as f64).sqrt()
+        (self.squared() as f64).sqrt()
     }
 }
 
@@ -181,7 +298,7 @@ impl Clearance {
     pub fn clear(&self) -> bool {
         match &self.nearest {
             None => true,
-            Some(nearest) => nearest.x_gap * nearest.x_gap + nearest.y_gap * nearest.y_gap >= self.space * self.space,
+            Some(nearest) => nearest.squared() >= self.space * self.space,
         }
     }
 
@@ -199,8 +316,9 @@ impl fmt::Display for Clearance {
             None => write!(formatter, "nothing near"),
             Some(nearest) => write!(
                 formatter,
-                "{:.1} nm to {} at {}, {} asks {} nm",
+                "{:.1} nm {} {} at {}, {} asks {} nm",
                 nearest.distance(),
+                if nearest.notch { "across a notch to" } else { "to" },
                 nearest.net.as_deref().unwrap_or("a cut without a net"),
                 corners(&nearest.rect),
                 self.rule,
@@ -257,7 +375,7 @@ impl fmt::Display for Landing {
 fn nearest<'a>(area: &Rect, shapes: impl Iterator<Item = &'a Shape>) -> Option<Nearest> {
     shapes.min_by_key(|shape| squared(area, &shape.rect)).map(|shape| {
         let (x_gap, y_gap) = gaps(area, &shape.rect);
-        Nearest { rect: shape.rect, net: shape.net.clone(), x_gap, y_gap }
+        Nearest { rect: shape.rect, net: shape.net.clone(), x_gap, y_gap, notch: false }
     })
 }
 
@@ -265,8 +383,60 @@ fn on(layer: Layer) -> impl Fn(&&Shape) -> bool {
     move |shape: &&Shape| shape.layer == layer
 }
 
-fn other_net<'a>(net: &'a str) -> impl Fn(&&Shape) -> bool + 'a {
-    move |shape: &&Shape| shape.net.as_deref().is_some_and(|other| other != net)
+fn with_net(shape: &&Shape) -> bool {
+    shape.net.is_some()
+}
+
+// Which shapes are the port's Metal1 joined to the pad, directly or
+// through other Metal1 of the port
+fn merged_with_pad(shapes: &[Shape], net: &str, pad: &Rect) -> Vec<bool> {
+    let port: Vec<usize> = (0..shapes.len())
+        .filter(|&index| shapes[index].layer == Layer::Metal1 && shapes[index].net.as_deref() == Some(net))
+        .collect();
+    let mut merged = vec![false; shapes.len()];
+    let mut pending: Vec<usize> = port.iter().copied().filter(|&index| joined(pad, &shapes[index].rect)).collect();
+    for &index in &pending {
+        merged[index] = true;
+    }
+    while let Some(index) = pending.pop() {
+        for &other in &port {
+            if !merged[other] && joined(&shapes[index].rect, &shapes[other].rect) {
+                merged[other] = true;
+                pending.push(other);
+            }
+        }
+    }
+    merged
+}
+
+// Narrowest notch that the port's merged Metal1 leaves against the pad, up
+// to the space rule. A wider notch is not measured and never sets the
+// slack. Only merged shapes within the rule of the pad are taken, and where
+// a shape left out abuts them, the false outline this draws lies farther
+// than the rule from the pad.
+fn narrowest_notch(shapes: &[Shape], merged: &[bool], pad: &Rect, space: i64) -> Option<Nearest> {
+    let near: Vec<&Shape> = shapes
+        .iter()
+        .zip(merged)
+        .filter(|(shape, merged)| **merged && squared(pad, &shape.rect) <= space * space)
+        .map(|(shape, _)| shape)
+        .collect();
+    let rects: Vec<Rect> = near.iter().map(|shape| shape.rect).collect();
+    let edges = outline(&rects, pad);
+
+    let mut best: Option<(i64, Nearest)> = None;
+    for pad_edge in edges.iter().filter(|edge| on_outline(edge, pad)) {
+        for edge in edges.iter().filter(|edge| !on_outline(edge, pad)) {
+            let Some((x_gap, y_gap)) = facing_gaps(pad_edge, edge) else { continue };
+            let distance = x_gap * x_gap + y_gap * y_gap;
+            if distance > space * space || best.as_ref().is_some_and(|(least, _)| *least <= distance) {
+                continue;
+            }
+            let shape = near[edge.behind];
+            best = Some((distance, Nearest { rect: shape.rect, net: shape.net.clone(), x_gap, y_gap, notch: true }));
+        }
+    }
+    best.map(|(_, nearest)| nearest)
 }
 
 // ----------------------------------------------------------------------
@@ -304,7 +474,8 @@ pub fn access_point(layout: &Layout, net: &str, x: i64, y: i64, rules: &LandingR
     }
 
     // A shape without a net cannot be judged, so one that would block the
-    // point stops the check. One farther away than the rule cannot change it.
+    // point stops the check. One farther away than the rule is never taken
+    // to join port shapes to the pad, which can only refuse the point.
     let metal1_space = rules.metal1_space * rules.metal1_space;
     let metal2_space = rules.metal2_space * rules.metal2_space;
     for shape in layout.shapes.iter().filter(|shape| shape.net.is_none()) {
@@ -322,10 +493,19 @@ pub fn access_point(layout: &Layout, net: &str, x: i64, y: i64, rules: &LandingR
         }
     }
 
-    // Measured clearances
-    let metal1 = nearest(&pad, layout.shapes.iter().filter(on(Layer::Metal1)).filter(other_net(net)));
+    // Metal1 apart from the pad and notches against it
+    let merged = merged_with_pad(&layout.shapes, net, &pad);
+    let apart = layout.shapes.iter().zip(&merged).filter(|(_, merged)| !**merged).map(|(shape, _)| shape);
+    let obstacle = nearest(&pad, apart.filter(on(Layer::Metal1)).filter(with_net));
+    let metal1 = match (obstacle, narrowest_notch(&layout.shapes, &merged, &pad, rules.metal1_space)) {
+        (Some(obstacle), Some(notch)) if notch.squared() < obstacle.squared() => Some(notch),
+        (None, Some(notch)) => Some(notch),
+        (obstacle, _) => obstacle,
+    };
+
+    // Via1 of any net, and Metal2 of any net since all of it goes to OBS
     let via1 = nearest(&cut, layout.shapes.iter().filter(on(Layer::Via1)));
-    let metal2 = |stub: &Rect| nearest(stub, layout.shapes.iter().filter(on(Layer::Metal2)).filter(other_net(net)));
+    let metal2 = |stub: &Rect| nearest(stub, layout.shapes.iter().filter(on(Layer::Metal2)).filter(with_net));
     Ok(Landing {
         net:        net.to_string(),
         x,

@@ -14,8 +14,8 @@ const X: i64 = 1200;
 const Y: i64 = 1680;
 
 // Via1 pad and Metal2 stub halves with the kit's values
-const PAD_X:  i64 = 105;
-const PAD_Y:  i64 = 145;
+const PAD_X:  i64 = 145;
+const PAD_Y:  i64 = 105;
 const CUT:    i64 = 95;
 const STUB:   i64 = 360;
 const WIRE:   i64 = 100;
@@ -88,6 +88,49 @@ fn metal1_beside(left: Option<i64>, right: Option<i64>) -> Vec<Shape> {
     shapes
 }
 
+// Metal1 of a net 160 nm wide beside the pad, right of it for a positive
+// side and left for a negative one
+fn metal1_at(net: &str, side: i64, gap: i64) -> Shape {
+    if side > 0 {
+        metal1(net, PAD_X + gap, -80, PAD_X + gap + 160, 80)
+    } else {
+        metal1(net, -PAD_X - gap - 160, -80, -PAD_X - gap, 80)
+    }
+}
+
+// Shapes mirrored about the access point's vertical line
+fn mirrored(shapes: Vec<Shape>) -> Vec<Shape> {
+    let flip = |rect: Rect| Rect::new(2 * X - rect.x1, rect.y0, 2 * X - rect.x0, rect.y1);
+    shapes.into_iter().map(|shape| Shape { rect: flip(shape.rect), ..shape }).collect()
+}
+
+// A strap of D the pin wire's height, right of the pad, joined to the wire
+// by a bar 600 nm below the access point
+fn strap_beside(gap: i64) -> Vec<Shape> {
+    vec![
+        port(),
+        metal1("D", PAD_X + gap, -600, PAD_X + gap + 160, 600),
+        metal1("D", -PAD_X, -760, PAD_X + gap + 160, -600),
+    ]
+}
+
+// A pin wire of D ending at the pad's top edge, and a strap of D above the
+// pad from the given left end to a post at 800 nm, which a bar joins to
+// the wire below
+fn strap_above(left: i64, gap: i64) -> Vec<Shape> {
+    let bottom = PAD_Y + gap;
+    vec![
+        metal1("D", -PAD_X, -600, PAD_X, PAD_Y),
+        metal1("D", left, bottom, 800, bottom + 160),
+        metal1("D", 800, -760, 960, bottom + 160),
+        metal1("D", -PAD_X, -760, 800, -600),
+    ]
+}
+
+fn notch_of(clearance: &Clearance) -> bool {
+    clearance.nearest.as_ref().expect("a nearest shape").notch
+}
+
 // Horizontal Metal2 jumpers of nets A below and B above, leaving the
 // given free track between their facing edges
 fn jumpers_across(free: i64) -> Vec<Shape> {
@@ -107,7 +150,7 @@ fn rules_come_from_the_installed_kit() {
     let values = LandingRules::from_table(&table).unwrap();
     assert_eq!(values, rules());
     assert_eq!(values.stub_length(), 720);
-    assert_eq!(values.pad(0, 0), Rect::new(-105, -145, 105, 145));
+    assert_eq!(values.pad(0, 0), Rect::new(-145, -105, 145, 105));
     assert_eq!(values.cut(0, 0), Rect::new(-95, -95, 95, 95));
     assert_eq!(values.stub(0, 0, Orientation::Horizontal), Rect::new(-360, -100, 360, 100));
     assert_eq!(values.stub(0, 0, Orientation::Vertical), Rect::new(-100, -360, 100, 360));
@@ -193,11 +236,161 @@ fn metal1_of_another_net_touching_the_pad_is_a_short() {
     }
 }
 
+// A pad of D apart from the pin wire is an obstacle like any other net.
 #[test]
-fn metal1_of_the_port_net_is_no_obstacle() {
+fn metal1_of_the_port_net_apart_from_the_pad_is_an_obstacle() {
     let landing = measure(vec![port(), metal1("D", PAD_X + 10, -80, PAD_X + 170, 80)]);
+    assert!(!landing.usable(), "{landing}");
+    assert_eq!(nearest_of(&landing.metal1), (10.0, "D".to_string()));
+    assert!(!notch_of(&landing.metal1));
+}
+
+// ----------------------------------------------------------------------
+// Metal1 of the port net
+// ----------------------------------------------------------------------
+
+#[test]
+fn port_pad_apart_keeps_its_space_on_either_side() {
+    for side in [1, -1] {
+        for (gap, usable) in [(135, false), (175, false), (180, true)] {
+            let landing = measure(vec![port(), metal1_at("D", side, gap)]);
+            assert_eq!(landing.usable(), usable, "{landing}");
+            assert_eq!(landing.metal1.clear(), usable);
+            assert_eq!(nearest_of(&landing.metal1), (gap as f64, "D".to_string()));
+            assert!(!notch_of(&landing.metal1));
+        }
+    }
+}
+
+#[test]
+fn nearest_of_port_and_other_metal1_is_found_in_both_orders() {
+    let cases = [
+        (175, 170, false, 170.0, "A"),
+        (170, 175, false, 170.0, "D"),
+        (190, 185, true,  185.0, "A"),
+        (185, 190, true,  185.0, "D"),
+    ];
+    for (own, other, usable, distance, net) in cases {
+        let landing = measure(vec![port(), metal1_at("D", -1, own), metal1_at("A", 1, other)]);
+        assert_eq!(landing.usable(), usable, "{landing}");
+        assert_eq!(nearest_of(&landing.metal1), (distance, net.to_string()));
+    }
+}
+
+#[test]
+fn port_metal1_touching_the_pad_is_merged() {
+    for left in [PAD_X, PAD_X - 20] {
+        let landing = measure(vec![port(), metal1("D", left, -80, PAD_X + 160, 80)]);
+        assert!(landing.usable(), "{landing}");
+        assert_eq!(landing.metal1.nearest, None);
+    }
+}
+
+// Three pads of D in a row right of the pad, 80 nm each. Without the first
+// the second stands 80 nm apart from the pad.
+#[test]
+fn port_metal1_joined_through_other_port_shapes_is_merged() {
+    let first = metal1("D", PAD_X, -PAD_Y, PAD_X + 80, PAD_Y);
+    let second = metal1("D", PAD_X + 80, -PAD_Y, PAD_X + 160, PAD_Y);
+    let third = metal1("D", PAD_X + 160, -PAD_Y, PAD_X + 320, PAD_Y);
+
+    let orders = [
+        vec![port(), first.clone(), second.clone(), third.clone()],
+        vec![third.clone(), second.clone(), first, port()],
+    ];
+    for shapes in orders {
+        let landing = measure(shapes);
+        assert!(landing.usable(), "{landing}");
+        assert_eq!(landing.metal1.nearest, None);
+    }
+
+    let landing = measure(vec![port(), third, second]);
+    assert!(!landing.usable(), "{landing}");
+    assert_eq!(nearest_of(&landing.metal1), (80.0, "D".to_string()));
+    assert!(!notch_of(&landing.metal1));
+}
+
+// The pin wire ends at the pad's top edge, and a pad of D meets the pad's
+// top right corner only.
+#[test]
+fn port_metal1_meeting_the_pad_at_a_corner_is_apart() {
+    let landing = measure(vec![
+        metal1("D", -PAD_X, -600, PAD_X, PAD_Y),
+        metal1("D", PAD_X, PAD_Y, PAD_X + 160, PAD_Y + 160),
+    ]);
+    assert!(!landing.usable(), "{landing}");
+    assert_eq!(nearest_of(&landing.metal1), (0.0, "D".to_string()));
+    assert!(!notch_of(&landing.metal1));
+}
+
+// A strap of D joined to the pin wire below the point leaves a notch
+// beside the pad. Without the bar the same strap is apart.
+#[test]
+fn notch_beside_the_pad_keeps_the_space_on_either_side() {
+    for flip in [false, true] {
+        let place = |shapes: Vec<Shape>| if flip { mirrored(shapes) } else { shapes };
+        for (gap, usable) in [(135, false), (175, false), (180, true)] {
+            let landing = measure(place(strap_beside(gap)));
+            assert_eq!(landing.usable(), usable, "{landing}");
+            assert_eq!(nearest_of(&landing.metal1), (gap as f64, "D".to_string()));
+            assert!(notch_of(&landing.metal1), "{landing}");
+        }
+
+        let mut apart = strap_beside(135);
+        apart.pop();
+        let landing = measure(place(apart));
+        assert!(!landing.usable(), "{landing}");
+        assert_eq!(nearest_of(&landing.metal1), (135.0, "D".to_string()));
+        assert!(!notch_of(&landing.metal1));
+    }
+
+    let landing = measure(strap_beside(135));
+    assert!(landing.to_string().contains("135.0 nm across a notch to D"), "{landing}");
+}
+
+// A strap of D above a pin wire that ends at the pad, 135 nm over the pad
+// straight, 180 or 175 nm across the pad's corner (108 and 144, 105 and
+// 140), and meeting the pad's corner.
+#[test]
+fn notch_above_the_pad_is_euclidean() {
+    let landing = measure(strap_above(-400, 135));
+    assert!(!landing.usable(), "{landing}");
+    assert_eq!(nearest_of(&landing.metal1), (135.0, "D".to_string()));
+    assert!(notch_of(&landing.metal1));
+
+    let landing = measure(strap_above(PAD_X + 108, 144));
     assert!(landing.usable(), "{landing}");
-    assert_eq!(landing.metal1.nearest, None);
+    assert_eq!(nearest_of(&landing.metal1), (180.0, "D".to_string()));
+
+    let landing = measure(strap_above(PAD_X + 105, 140));
+    assert!(!landing.usable(), "{landing}");
+    assert_eq!(nearest_of(&landing.metal1), (175.0, "D".to_string()));
+    assert!(notch_of(&landing.metal1));
+
+    let landing = measure(strap_above(PAD_X, 0));
+    assert!(!landing.usable(), "{landing}");
+    assert_eq!(nearest_of(&landing.metal1), (0.0, "D".to_string()));
+    assert!(notch_of(&landing.metal1));
+}
+
+// A notch wider than M1.b is not measured, so the last case finds net A.
+#[test]
+fn nearest_of_notch_and_other_metal1_is_found_in_both_orders() {
+    let cases = [
+        (175, 170, 170.0, "A", false),
+        (170, 175, 170.0, "D", true),
+        (185, 180, 180.0, "A", false),
+        (180, 185, 180.0, "D", true),
+        (185, 190, 190.0, "A", false),
+    ];
+    for (notch, other, distance, net, through) in cases {
+        let mut shapes = strap_beside(notch);
+        shapes.push(metal1_at("A", -1, other));
+        let landing = measure(shapes);
+        assert_eq!(landing.usable(), distance >= 180.0, "{landing}");
+        assert_eq!(nearest_of(&landing.metal1), (distance, net.to_string()));
+        assert_eq!(notch_of(&landing.metal1), through);
+    }
 }
 
 // A pin wire on a slot with its pad widened toward a track 150 nm away,
@@ -209,12 +402,12 @@ fn widened_pin_pad_meets_a_contact_pad_two_slots_away() {
     let toward = vec![metal1("D", -80, -600, 150 + PAD_X, 600), contact.clone()];
     let landing = access_point(&layout(toward), "D", X + 150, Y, &rules()).unwrap();
     assert!(!landing.usable(), "{landing}");
-    assert_eq!(nearest_of(&landing.metal1), (125.0, "A".to_string()));
+    assert_eq!(nearest_of(&landing.metal1), (85.0, "A".to_string()));
 
     let away = vec![metal1("D", -150 - PAD_X, -600, 80, 600), contact];
     let landing = access_point(&layout(away), "D", X - 150, Y, &rules()).unwrap();
     assert!(landing.usable(), "{landing}");
-    assert_eq!(nearest_of(&landing.metal1), (425.0, "A".to_string()));
+    assert_eq!(nearest_of(&landing.metal1), (385.0, "A".to_string()));
 }
 
 // ----------------------------------------------------------------------
@@ -341,12 +534,66 @@ fn one_clear_orientation_is_enough_in_both_orders() {
     assert!(!landing.usable());
 }
 
+// All Metal2 of the cell goes to OBS, so jumpers of D through the point
+// block the landing.
 #[test]
-fn metal2_of_the_port_net_is_no_obstacle() {
+fn metal2_of_the_port_net_is_an_obstacle() {
     let landing = measure(vec![port(), metal2("D", -WIRE, -2000, WIRE, 2000), metal2("D", -2000, -WIRE, 2000, WIRE)]);
-    assert!(landing.usable(), "{landing}");
-    assert_eq!(landing.horizontal.nearest, None);
-    assert_eq!(landing.vertical.nearest, None);
+    assert!(!landing.usable(), "{landing}");
+    assert_eq!(nearest_of(&landing.horizontal), (0.0, "D".to_string()));
+    assert_eq!(nearest_of(&landing.vertical), (0.0, "D".to_string()));
+}
+
+// A vertical jumper of D centred 300 nm off the point blocks both stubs,
+// 410 nm off it leaves M2.b beside a vertical stub, and 670 nm off it
+// leaves M2.b beyond the end of a horizontal one.
+#[test]
+fn port_metal2_jumper_beside_the_landing() {
+    let jumper = |centre: i64| metal2("D", centre - WIRE, -1000, centre + WIRE, 1000);
+    for side in [1, -1] {
+        let landing = measure(vec![port(), jumper(side * 300)]);
+        assert!(!landing.horizontal.clear() && !landing.vertical.clear(), "{landing}");
+        assert!(!landing.usable());
+        assert_eq!(nearest_of(&landing.vertical), (100.0, "D".to_string()));
+        assert_eq!(nearest_of(&landing.horizontal), (0.0, "D".to_string()));
+
+        let landing = measure(vec![port(), jumper(side * 405)]);
+        assert!(!landing.usable(), "{landing}");
+        assert_eq!(nearest_of(&landing.vertical), (205.0, "D".to_string()));
+
+        let landing = measure(vec![port(), jumper(side * 410)]);
+        assert!(landing.usable() && landing.vertical.clear() && !landing.horizontal.clear(), "{landing}");
+        assert_eq!(nearest_of(&landing.vertical), (210.0, "D".to_string()));
+
+        let landing = measure(vec![port(), jumper(side * (STUB + 210 + WIRE))]);
+        assert!(landing.horizontal.clear() && landing.vertical.clear(), "{landing}");
+        assert!(landing.usable());
+        assert_eq!(nearest_of(&landing.horizontal), (210.0, "D".to_string()));
+        assert_eq!(nearest_of(&landing.vertical), (470.0, "D".to_string()));
+
+        let landing = measure(vec![port(), jumper(side * (STUB + 205 + WIRE))]);
+        assert!(!landing.horizontal.clear() && landing.vertical.clear(), "{landing}");
+        assert_eq!(nearest_of(&landing.horizontal), (205.0, "D".to_string()));
+    }
+}
+
+#[test]
+fn nearest_of_port_and_other_metal2_is_found_in_both_orders() {
+    let cases = [
+        (410, 405, false, 205.0, "A"),
+        (405, 410, false, 205.0, "D"),
+        (420, 415, true,  215.0, "A"),
+        (415, 420, true,  215.0, "D"),
+    ];
+    for (own, other, usable, distance, net) in cases {
+        let landing = measure(vec![
+            port(),
+            metal2("D", -own - WIRE, -1000, -own + WIRE, 1000),
+            metal2("A", other - WIRE, -1000, other + WIRE, 1000),
+        ]);
+        assert_eq!(landing.usable(), usable, "{landing}");
+        assert_eq!(nearest_of(&landing.vertical), (distance, net.to_string()));
+    }
 }
 
 // ----------------------------------------------------------------------
