@@ -22,7 +22,7 @@ PLANS       := $(CELLS:%=$(BUILD)/plan/%.done)
 GDS         := $(CELLS:%=$(BUILD)/gds/%.done)
 CHECKS      := $(CELLS:%=$(BUILD)/check/%.txt)
 
-.PHONY: all gds check views test signoff clean
+.PHONY: all gds reroute check views test signoff clean
 .DELETE_ON_ERROR:
 
 # Plan markers are kept, or make would delete them after drawing.
@@ -73,6 +73,15 @@ $(BUILD)/gds/%.done: $(BUILD)/plan/%.done $(EMITCELLS)
 check: $(CHECKS)
 
 gds: $(GDS)
+
+# The router fault routes again the placement in each cell's plan from
+# the clean build, then draws it. The target names no plan marker, since
+# a patched binary is newer than every marker and would re-run place.
+reroute: $(BUILD)/rules.toml $(BUILD)/template.toml $(EMITCELLS_Z3) $(EMITCELLS)
+	for cell in $(CELLS); do \
+	    $(EMITCELLS) route $$cell --plan $(BUILD)/plan || exit 1; \
+	    $(EMITCELLS) draw $$cell --plan $(BUILD)/plan --gds $(BUILD)/gds --lef $(BUILD)/lef || exit 1; \
+	done
 
 # Committed LEF views are refreshed only on request, so sign-off can
 # compare them with a fresh build.

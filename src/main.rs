@@ -12,6 +12,7 @@ fn usage() -> ! {
     eprintln!("       emitcells template [--kit NAME] [--out build/template.toml]");
     eprintln!("       emitcells check    CELL.cdl [--expect DEVICES CLOCK]");
     eprintln!("       emitcells place    CELL.cdl [--out build/plan] [--sites FIRST LAST]");
+    eprintln!("       emitcells route    CELL [--plan build/plan] [--cdl cells/CELL.cdl]");
     eprintln!("       emitcells draw     CELL [--plan build/plan] [--gds build/gds] [--lef build/lef]");
     std::process::exit(2);
 }
@@ -89,6 +90,16 @@ fn run(words: Vec<String>) -> Result<()> {
                 },
             };
             place::main(&arguments.positional, &arguments.value("out", "build/plan"), widths)
+        }
+        "route" => {
+            let cdl = match arguments.values("cdl") {
+                None => None,
+                Some(values) => match values.as_slice() {
+                    [path] => Some(path.clone()),
+                    _ => bail!("--cdl takes one path"),
+                },
+            };
+            place::route_main(&arguments.positional, &arguments.value("plan", "build/plan"), cdl.as_deref())
         }
         "draw" => draw::main(
             &arguments.positional,

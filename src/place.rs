@@ -2,13 +2,15 @@
 // place.rs    placement and routing command
 // ======================================================================
 
-use anyhow::{bail, Context, Result};
+use anyhow::{anyhow, bail, Context, Result};
 use std::path::Path;
 
 use crate::grid::{load_inputs, Grid};
 use crate::netlist::{parse_cdl, Polarity, Subckt};
+use crate::placement::Placement;
 use crate::plan::Plan;
-use crate::search::search;
+use crate::problem::Problem;
+use crate::search::{route_placement, search};
 
 // The search runs from a lower bound set by the larger strip's gate
 // column count, one per finger, up to twice that width, or over the
@@ -60,6 +62,113 @@ pub fn main(cells: &[String], out: &str, widths: Option<(i64, i64)>) -> Result<(
                 plan.queries.len(),
             );
         }
+    }
+    Ok(())
+}
+
+// ----------------------------------------------------------------------
+// Routing a plan again
+// ----------------------------------------------------------------------
+
+// The placement that a clean build wrote to the plan, routed again by this
+// build's router and written back to the same file.
+pub fn route(grid: &Grid, cell: &Subckt, folder: &Path) -> Result<Plan> {
+    let file = folder.join(format!("{}.toml", cell.name));
+    let old = Plan::read(&file).with_context(|| format!("{}: no plan to route", cell.name))?;
+    let problem = Problem::new(grid, cell, old.sites)?;
+    let placement = plan_placement(&problem, &old, &file)?;
+    let queries = folder.join(&cell.name);
+    std::fs::create_dir_all(&queries)?;
+    let mut plan = route_placement(grid, cell, &problem, placement, old.threshold, &queries)?;
+    plan.lower_bound = old.lower_bound;
+    plan.minimal = old.minimal;
+    plan.narrower = old.narrower;
+    plan.queries = old.queries.into_iter().chain(plan.queries).collect();
+    plan.rerouted = true;
+    plan.write(&file)?;
+    Ok(plan)
+}
+
+// The plan must describe this cell on this grid, device by device in the
+// order of the problem, since the routing query names devices by number.
+fn plan_placement(problem: &Problem, plan: &Plan, file: &Path) -> Result<Placement> {
+    let (cell, shown) = (&problem.cell, file.display());
+    if plan.cell != *cell {
+        bail!("{cell}: the plan {shown} is of cell {}", plan.cell);
+    }
+    if plan.ports != problem.ports {
+        bail!("{cell}: the plan {shown} has the ports {}, the CDL {}", plan.ports.join(" "), problem.ports.join(" "));
+    }
+    if plan.gates != problem.gates {
+        bail!("{cell}: the plan {shown} has {} gate columns at {} sites, the grid {}", plan.gates, plan.sites, problem.gates);
+    }
+    if plan.rows != problem.grid.rows {
+        bail!("{cell}: the Metal1 rows of the plan {shown} differ from those of the grid");
+    }
+    let cap = problem.threshold_cap();
+    if plan.threshold == 0 || plan.threshold > cap {
+        bail!("{cell}: the plan {shown} has threshold {}, outside 1 to {cap}", plan.threshold);
+    }
+
+    // Devices
+    for number in 0..problem.devices.len().max(plan.devices.len()) {
+        let (device, placed) = match (problem.devices.get(number), plan.devices.get(number)) {
+            (Some(device), Some(placed)) => (device, placed),
+            (Some(device), None) => bail!("{cell}: device {} of the CDL is not in the plan {shown}", device.name),
+            (None, Some(placed)) => bail!("{cell}: device {} of the plan {shown} is not in the CDL", placed.name),
+            (None, None) => unreachable!(),
+        };
+        let name = &device.name;
+        if placed.name != *name {
+            bail!("{cell}: the plan {shown} holds device {} where the CDL has {name}", placed.name);
+        }
+        if placed.n != device.n {
+            let polarity = |n: bool| if n { "nmos" } else { "pmos" };
+            bail!("{cell}: device {name} is {} in the CDL and {} in the plan {shown}", polarity(device.n), polarity(placed.n));
+        }
+        if placed.width != device.width {
+            bail!("{cell}: device {name} is {} nm wide in the CDL and {} nm in the plan {shown}", device.width, placed.width);
+        }
+        let gate = &problem.nets[device.gate];
+        if placed.net != *gate {
+            bail!("{cell}: device {name} has gate net {gate} in the CDL and {} in the plan {shown}", placed.net);
+        }
+        if placed.gate >= problem.gates {
+            let last = problem.gates - 1;
+            bail!("{cell}: device {name} stands in gate column {} of the plan {shown}, past the last, {last}", placed.gate);
+        }
+    }
+
+    // Breaks follow from the columns.
+    let columns: Vec<usize> = plan.devices.iter().map(|placed| placed.gate).collect();
+    let flipped: Vec<bool> = plan.devices.iter().map(|placed| placed.flipped).collect();
+    let breaks = problem.breaks_of(&columns);
+    if breaks != plan.breaks {
+        bail!("{cell}: the plan {shown} has breaks at {:?}, where its columns make them {:?}", plan.breaks, breaks);
+    }
+    Ok(problem.placement_of(columns, flipped, breaks))
+}
+
+pub fn route_main(cells: &[String], out: &str, cdl: Option<&str>) -> Result<()> {
+    if cells.is_empty() {
+        bail!("route needs at least one cell name");
+    }
+    if cdl.is_some() && cells.len() > 1 {
+        bail!("route takes one cell with --cdl");
+    }
+    let grid = load_inputs(Path::new("build"))?;
+    for name in cells {
+        let path = cdl.map(str::to_string).unwrap_or_else(|| format!("cells/{name}.cdl"));
+        let text = std::fs::read_to_string(&path).with_context(|| format!("{name}: reading {path}"))?;
+        let cell = parse_cdl(&text)?
+            .into_iter()
+            .find(|cell| cell.name == *name)
+            .ok_or_else(|| anyhow!("{name}: {path} holds no subcircuit of that name"))?;
+        let plan = route(&grid, &cell, Path::new(out))?;
+        println!(
+            "{}: {} sites, threshold {}, {} Metal2 vertices, routed again on the placement of its plan",
+            cell.name, plan.sites, plan.threshold, plan.metal2_count,
+        );
     }
     Ok(())
 }

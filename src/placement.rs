@@ -350,7 +350,6 @@ impl Problem {
         };
         let mut columns = Vec::new();
         let mut flipped = Vec::new();
-        let mut literals = Vec::new();
         for (d, device) in self.devices.iter().enumerate() {
             let mut found = None;
             for gate in 0..self.gates {
@@ -361,7 +360,6 @@ impl Problem {
             let gate = found.ok_or_else(|| anyhow!("{}: device {} has no column in the model", self.cell, device.name))?;
             columns.push(gate);
             flipped.push(value(format!("o_{d}"))?);
-            literals.push(format!("p_{d}_{gate}"));
         }
         let mut breaks = Vec::new();
         for gate in 0..self.gates {
@@ -369,9 +367,29 @@ impl Problem {
                 breaks.push(gate);
             }
         }
+        Ok(self.placement_of(columns, flipped, breaks))
+    }
+
+    // Positions and fixed literals follow from the columns and breaks.
+    pub fn placement_of(&self, columns: Vec<usize>, flipped: Vec<bool>, breaks: Vec<usize>) -> Placement {
+        let literals = columns.iter().enumerate().map(|(d, gate)| format!("p_{d}_{gate}")).collect();
         let narrow = self.grid.narrow_columns(self.devices.iter().map(|device| device.width).zip(columns.iter().copied()));
         let positions = self.grid.positions(self.slots, &breaks, &narrow);
-        Ok(Placement { columns, flipped, breaks, positions, literals })
+        Placement { columns, flipped, breaks, positions, literals }
+    }
+
+    // Empty strip columns between two devices of that strip, as brk_GATE
+    // defines them in the placement query
+    pub fn breaks_of(&self, columns: &[usize]) -> Vec<usize> {
+        let occupied = |n: bool, column: isize| {
+            column >= 0 && self.devices.iter().zip(columns).any(|(device, gate)| device.n == n && *gate as isize == column)
+        };
+        (0..self.gates)
+            .filter(|gate| {
+                let g = *gate as isize;
+                [true, false].iter().any(|n| occupied(*n, g - 1) && !occupied(*n, g) && occupied(*n, g + 1))
+            })
+            .collect()
     }
 
     // The clause that forbids a placement's columns

@@ -338,22 +338,8 @@ impl<'a> Search<'a> {
                 self.record(sites, threshold, &format!("routing {word}"), seconds, attempt + 1, None);
             }
             if let Some((index, routed)) = chosen {
-                let values = match &summary[index] {
-                    Some((Answer::Sat(values), _)) => values.clone(),
-                    _ => bail!("{}: the chosen routing has no model", problem.cell),
-                };
-                let routing = &routings[index];
                 let file = self.folder.join(format!("sites_{sites:02}_threshold_{threshold}_routing_{}.smt2", index + 1));
-                if let Some(last) = self.history.iter_mut().rev().find(|query| query.attempt == index + 1 && query.answer == "routing sat") {
-                    last.file = file.display().to_string();
-                }
-                let values = self.fewest_metal2(&problem, routed, routing, values, threshold, &file)?;
-                let mut plan = problem.plan(&graph, &routing.placement, &routing.candidates, &values)?;
-                let missing = problem.unconnected(&graph, &routing.candidates, &values)?;
-                if let Some(first) = missing.first() {
-                    bail!("{}: the solver's routing leaves {} pieces unconnected, first at {first}", problem.cell, missing.len());
-                }
-                plan.threshold = threshold;
+                let plan = self.settle(&problem, &graph, &routings, (index, routed), &summary, threshold, &file)?;
                 write_transcript(&transcript, &base, &forbidden)?;
                 return Ok(Some(plan));
             }
@@ -361,6 +347,38 @@ impl<'a> Search<'a> {
         write_transcript(&transcript, &base, &forbidden)?;
         self.narrower.push(record);
         Ok(None)
+    }
+
+    // The routing taken has its Metal2 minimised and each net traced to
+    // one piece before it becomes the plan.
+    #[allow(clippy::too_many_arguments)]
+    fn settle(
+        &mut self,
+        problem: &Problem,
+        graph: &Graph,
+        routings: &[Routing],
+        chosen: (usize, Session),
+        summary: &[Option<(Answer, f64)>],
+        threshold: usize,
+        file: &Path,
+    ) -> Result<Plan> {
+        let (index, routed) = chosen;
+        let values = match &summary[index] {
+            Some((Answer::Sat(values), _)) => values.clone(),
+            _ => bail!("{}: the chosen routing has no model", problem.cell),
+        };
+        let routing = &routings[index];
+        if let Some(last) = self.history.iter_mut().rev().find(|query| query.attempt == index + 1 && query.answer == "routing sat") {
+            last.file = file.display().to_string();
+        }
+        let values = self.fewest_metal2(problem, routed, routing, values, threshold, file)?;
+        let mut plan = problem.plan(graph, &routing.placement, &routing.candidates, &values)?;
+        let missing = problem.unconnected(graph, &routing.candidates, &values)?;
+        if let Some(first) = missing.first() {
+            bail!("{}: the solver's routing leaves {} pieces unconnected, first at {first}", problem.cell, missing.len());
+        }
+        plan.threshold = threshold;
+        Ok(plan)
     }
 
     // Metal2 bounds at even steps below the routed count are asked at once,
@@ -413,6 +431,38 @@ impl<'a> Search<'a> {
             }
         }
     }
+}
+
+// ----------------------------------------------------------------------
+// One placement again
+// ----------------------------------------------------------------------
+
+// The routing query that the search asks of a placement it found, asked
+// again alone and settled as the search settles it, with no placement
+// query. The plan holds this routing's queries only.
+pub fn route_placement(
+    grid: &Grid,
+    cell: &Subckt,
+    problem: &Problem,
+    placement: Placement,
+    threshold: usize,
+    folder: &Path,
+) -> Result<Plan> {
+    let mut search = Search { grid, cell, folder: folder.to_path_buf(), history: Vec::new(), narrower: Vec::new() };
+    let graph = problem.graph();
+    let routings = vec![problem.routing(&graph, &problem.layers_text(), placement)?];
+    let (summary, chosen) = route_all(&problem.cell, &routings)?;
+    let (word, seconds) = summary[0].as_ref().map_or(("stopped", 0.0), |(answer, seconds)| (answer.word(), *seconds));
+    let (name, sites) = (&problem.cell, problem.sites);
+    eprintln!("{name}: {sites} sites, threshold {threshold}, routing of the plan's placement {word} ({seconds:.1} s)");
+    search.record(sites, threshold, &format!("routing {word}"), seconds, 1, None);
+    let Some(chosen) = chosen else {
+        bail!("{name}: the placement of its plan does not route at {sites} sites, z3 answered {word}");
+    };
+    let file = search.folder.join(format!("sites_{sites:02}_threshold_{threshold}_route.smt2"));
+    let mut plan = search.settle(problem, &graph, &routings, chosen, &summary, threshold, &file)?;
+    plan.queries = search.history;
+    Ok(plan)
 }
 
 // The first step from low to high at which a ladder that only gets easier
