@@ -5,7 +5,6 @@
 use anyhow::{anyhow, bail, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use std::process::Child;
 use std::sync::mpsc;
 use std::time::Instant;
 
@@ -16,7 +15,7 @@ use crate::netlist::Subckt;
 use crate::placement::Placement;
 use crate::plan::{Narrower, Plan, Query};
 use crate::problem::Problem;
-use crate::solver::{Answer, Session, Values, PLACEMENT_CHECK, ROUTING_CHECK};
+use crate::solver::{Answer, Process, Session, Values, PLACEMENT_CHECK, ROUTING_CHECK};
 
 pub const PLACEMENTS_PER_THRESHOLD: usize = 8;
 pub const METAL2_STEPS:             usize = 8;
@@ -63,15 +62,15 @@ struct Routed {
     seconds: f64,
 }
 
-// The queries run at once, one z3 process each, up to the core count. The
-// first in order that routes is taken once every query before it has
-// answered, and the queries after it are stopped, so the answer does not
-// depend on the number of cores.
+// The queries run at once, one z3 process each, as many as the shared
+// pool of processes lets start. The first in order that routes is taken
+// once every query before it has answered, and the queries after it are
+// stopped, so the answer does not depend on the number of cores. Each
+// process ends as soon as it has answered, which gives its token back.
 fn route_all(cell: &str, routings: &[Routing]) -> Result<(Vec<Option<(Answer, f64)>>, Option<(usize, Session)>)> {
-    let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1).max(1);
     let count = routings.len();
     let mut answers: Vec<Option<Result<Routed>>> = (0..count).map(|_| None).collect();
-    let mut children: BTreeMap<usize, Child> = BTreeMap::new();
+    let mut processes: BTreeMap<usize, Process> = BTreeMap::new();
     let mut stopped = vec![false; count];
     let (sender, receiver) = mpsc::channel::<(usize, Result<Routed>)>();
     let mut next = 0;
@@ -80,28 +79,34 @@ fn route_all(cell: &str, routings: &[Routing]) -> Result<(Vec<Option<(Answer, f6
 
     std::thread::scope(|scope| -> Result<()> {
         loop {
-            // Start queries while cores are free and no earlier one won.
-            while running < cores && next < count && winner.is_none() {
+            // Answers that have arrived are read before the next query waits
+            // for a token, so that a query after the winner is not started.
+            let more = next < count && winner.is_none();
+            let report = match receiver.try_recv() {
+                Ok(report) => Some(report),
+                Err(_) if more => None,
+                Err(_) if running == 0 => break,
+                Err(_) => Some(receiver.recv().map_err(|_| anyhow!("{cell}: a routing query ended without a report"))?),
+            };
+
+            // Next query, once the pool has a token
+            let Some((index, result)) = report else {
                 let mut session = Session::start(cell)?;
-                if let Some(child) = session.take_child() {
-                    children.insert(next, child);
-                }
+                processes.insert(next, session.process());
                 let sender = sender.clone();
                 let routing = &routings[next];
                 let index = next;
                 scope.spawn(move || {
                     let start = Instant::now();
                     let outcome = session.send(&routing.text).and_then(|_| session.check(ROUTING_CHECK, &routing.names));
+                    session.stop();
                     let result = outcome.map(|answer| Routed { answer, session, seconds: start.elapsed().as_secs_f64() });
                     let _ = sender.send((index, result));
                 });
                 next += 1;
                 running += 1;
-            }
-            if running == 0 {
-                break;
-            }
-            let (index, result) = receiver.recv().map_err(|_| anyhow!("{cell}: a routing query ended without a report"))?;
+                continue;
+            };
             running -= 1;
             answers[index] = Some(result);
 
@@ -119,9 +124,9 @@ fn route_all(cell: &str, routings: &[Routing]) -> Result<(Vec<Option<(Answer, f6
                     }
                 }
                 if let Some(won) = winner {
-                    for (index, child) in children.iter_mut() {
+                    for (index, process) in &processes {
                         if *index > won && answers[*index].is_none() {
-                            let _ = child.kill();
+                            process.stop();
                             stopped[*index] = true;
                         }
                     }
@@ -135,24 +140,13 @@ fn route_all(cell: &str, routings: &[Routing]) -> Result<(Vec<Option<(Answer, f6
     let mut summary = Vec::new();
     let mut chosen = None;
     for (index, answer) in answers.into_iter().enumerate() {
-        if let Some(mut child) = children.remove(&index) {
-            if Some(index) == winner {
-                match &answer {
-                    Some(Ok(_)) => {}
-                    _ => bail!("{cell}: the winning routing query has no session"),
-                }
-                if let Some(Ok(mut routed)) = answer {
-                    routed.session.give_child(child);
-                    summary.push(Some((routed.answer.clone(), routed.seconds)));
+        match answer {
+            Some(Ok(routed)) => {
+                summary.push(Some((routed.answer.clone(), routed.seconds)));
+                if Some(index) == winner {
                     chosen = Some((index, routed.session));
                 }
-                continue;
             }
-            let _ = child.kill();
-            let _ = child.wait();
-        }
-        match answer {
-            Some(Ok(routed)) => summary.push(Some((routed.answer, routed.seconds))),
             Some(Err(_)) if stopped[index] => summary.push(None),
             None => summary.push(None),
             Some(Err(error)) => return Err(error.context(format!("{cell}: routing query {} failed", index + 1))),

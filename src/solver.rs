@@ -3,10 +3,12 @@
 // ======================================================================
 
 use anyhow::{anyhow, bail, Context, Result};
+use jobserver::{Acquired, Client, FromEnvErrorKind, HelperThread};
 use std::collections::BTreeMap;
 use std::io::{BufRead, BufReader, Write};
 use std::path::{Path, PathBuf};
 use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
+use std::sync::{Arc, Condvar, Mutex, MutexGuard, OnceLock};
 use std::time::Instant;
 
 pub const RANDOM_SEED:    u32 = 7;
@@ -76,13 +78,181 @@ pub fn parse_values(cell: &str, text: &str) -> Result<Values> {
 }
 
 // ----------------------------------------------------------------------
+// Process pool
+// ----------------------------------------------------------------------
+
+// Every z3 process holds one token of a pool that the whole build shares.
+// Under make -jN the pool is make's job server, and the first token is the
+// one make holds for this recipe. Outside make, or where make passes no job
+// server, the pool is this machine's core count.
+struct Tally {
+    free:    usize,
+    waiting: usize,
+    asked:   usize,
+    granted: Vec<Acquired>,
+    failure: Option<String>,
+}
+
+struct Shared {
+    tally:   Mutex<Tally>,
+    changed: Condvar,
+}
+
+impl Shared {
+    fn lock(&self) -> MutexGuard<'_, Tally> {
+        self.tally.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
+    }
+}
+
+struct Pool {
+    shared: Arc<Shared>,
+    helper: Option<HelperThread>,
+}
+
+struct Token {
+    pool:     &'static Pool,
+    acquired: Option<Acquired>,
+}
+
+static POOL: OnceLock<Result<Pool, String>> = OnceLock::new();
+
+impl Pool {
+    fn local(free: usize) -> Pool {
+        let tally = Tally { free, waiting: 0, asked: 0, granted: Vec::new(), failure: None };
+        Pool { shared: Arc::new(Shared { tally: Mutex::new(tally), changed: Condvar::new() }), helper: None }
+    }
+
+    // A helper thread waits on make for each token asked, so that a token
+    // given back by this process meanwhile is taken at once. A token that
+    // arrives when nobody waits any more goes straight back to make.
+    fn make(client: Client) -> Result<Pool, String> {
+        let mut pool = Pool::local(1);
+        let shared = pool.shared.clone();
+        let helper = client
+            .into_helper_thread(move |acquired| {
+                let mut tally = shared.lock();
+                tally.asked -= 1;
+                match acquired {
+                    Ok(token) if tally.waiting > tally.granted.len() => tally.granted.push(token),
+                    Ok(spare) => drop(spare),
+                    Err(error) => tally.failure = Some(format!("reading make's job server failed: {error}")),
+                }
+                shared.changed.notify_all();
+            })
+            .map_err(|error| format!("starting the job server helper failed: {error}"))?;
+        pool.helper = Some(helper);
+        Ok(pool)
+    }
+
+    // A job server that make names but this process cannot use is an
+    // error, since running on the core count instead would overrun the
+    // build's limit. Negative descriptors are make's sign that the job
+    // server is withheld from this recipe, which leaves it one process.
+    fn from_environment() -> Result<Pool, String> {
+        let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
+
+        // Safety: the descriptors that MAKEFLAGS names are taken over as
+        // they are. This runs before the first z3 process starts, so no
+        // solver pipe of this program can carry one of those numbers.
+        let found = unsafe { Client::from_env_ext(true) };
+        let (name, value) = found.var.map(|(name, value)| (name, value.to_string_lossy().into_owned())).unwrap_or_default();
+        match found.client {
+            Ok(client) => Pool::make(client),
+            Err(error) => match error.kind() {
+                FromEnvErrorKind::NoEnvVar | FromEnvErrorKind::NoJobserver => Ok(Pool::local(cores)),
+                FromEnvErrorKind::NegativeFd => Ok(Pool::local(1)),
+                _ => Err(format!(
+                    "the job server that {name} names cannot be used ({error}), so run emitcells \
+                     from a make recipe marked with + or clear {name} (it reads \"{value}\")"
+                )),
+            },
+        }
+    }
+
+    fn shared() -> Result<&'static Pool> {
+        POOL.get_or_init(Pool::from_environment).as_ref().map_err(|message| anyhow!("{message}"))
+    }
+
+    // Waits for a token, the recipe's own or one of the core count first
+    fn acquire(&'static self) -> Result<Token> {
+        let mut tally = self.shared.lock();
+        tally.waiting += 1;
+        let taken = loop {
+            if let Some(failure) = &tally.failure {
+                break Err(anyhow!("{failure}"));
+            }
+            if tally.free > 0 {
+                tally.free -= 1;
+                break Ok(Token { pool: self, acquired: None });
+            }
+            if let Some(acquired) = tally.granted.pop() {
+                break Ok(Token { pool: self, acquired: Some(acquired) });
+            }
+            if let Some(helper) = &self.helper {
+                if tally.asked < tally.waiting {
+                    tally.asked += 1;
+                    helper.request_token();
+                }
+            }
+            tally = self.shared.changed.wait(tally).unwrap_or_else(|poisoned| poisoned.into_inner());
+        };
+        tally.waiting -= 1;
+        while tally.granted.len() > tally.waiting {
+            tally.granted.pop();
+        }
+        taken
+    }
+}
+
+// A job server token goes back to make as it drops.
+impl Drop for Token {
+    fn drop(&mut self) {
+        if self.acquired.take().is_none() {
+            self.pool.shared.lock().free += 1;
+        }
+        self.pool.shared.changed.notify_all();
+    }
+}
+
+// A z3 process with its token, which it gives back only once it has ended
+struct Running {
+    child: Child,
+    token: Token,
+}
+
+// Either the session's own thread or another one may stop the process.
+#[derive(Clone)]
+pub struct Process(Arc<Mutex<Option<Running>>>);
+
+impl Process {
+    fn take(&self) -> Option<Running> {
+        self.0.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).take()
+    }
+
+    pub fn stop(&self) {
+        if let Some(mut running) = self.take() {
+            let _ = running.child.kill();
+            let _ = running.child.wait();
+            drop(running.token);
+        }
+    }
+
+    fn wait(&self) {
+        if let Some(mut running) = self.take() {
+            let _ = running.child.wait();
+            drop(running.token);
+        }
+    }
+}
+
+// ----------------------------------------------------------------------
 // Session
 // ----------------------------------------------------------------------
 
 // One z3 process takes a problem and its query. z3 counts the resource
 // limit from the start of a scope, so each query has a process of its own.
 pub struct Session {
-    child:      Option<Child>,
+    process:    Process,
     input:      ChildStdin,
     output:     BufReader<ChildStdout>,
     transcript: String,
@@ -92,6 +262,7 @@ pub struct Session {
 impl Session {
     pub fn start(cell: &str) -> Result<Session> {
         let solver = solver_path()?;
+        let token = Pool::shared()?.acquire()?;
         let mut child = Command::new(&solver)
             .arg("-in")
             .arg("-smt2")
@@ -102,7 +273,8 @@ impl Session {
             .with_context(|| format!("running {}", solver.display()))?;
         let input = child.stdin.take().ok_or_else(|| anyhow!("z3 has no input pipe"))?;
         let output = BufReader::new(child.stdout.take().ok_or_else(|| anyhow!("z3 has no output pipe"))?);
-        let mut session = Session { child: Some(child), input, output, transcript: String::new(), cell: cell.to_string() };
+        let process = Process(Arc::new(Mutex::new(Some(Running { child, token }))));
+        let mut session = Session { process, input, output, transcript: String::new(), cell: cell.to_string() };
         session.send(&header())?;
         Ok(session)
     }
@@ -159,20 +331,19 @@ impl Session {
 
     // The process handle, so that another thread can stop a query that
     // is no longer needed
-    pub fn take_child(&mut self) -> Option<Child> {
-        self.child.take()
+    pub fn process(&self) -> Process {
+        self.process.clone()
     }
 
-    pub fn give_child(&mut self, child: Child) {
-        self.child = Some(child);
+    // Ends the process once its answer is read, keeping the transcript
+    pub fn stop(&self) {
+        self.process.stop();
     }
 
     // The transcript is kept only where a file is named.
     pub fn finish(mut self, file: Option<&Path>) -> Result<()> {
         let _ = self.send("(exit)\n");
-        if let Some(mut child) = self.child.take() {
-            let _ = child.wait();
-        }
+        self.process.wait();
         match file {
             Some(file) => std::fs::write(file, &self.transcript).with_context(|| format!("writing {}", file.display())),
             None => Ok(()),
@@ -183,10 +354,7 @@ impl Session {
 // A session left on an error stops its process.
 impl Drop for Session {
     fn drop(&mut self) {
-        if let Some(mut child) = self.child.take() {
-            let _ = child.kill();
-            let _ = child.wait();
-        }
+        self.process.stop();
     }
 }
 
@@ -220,5 +388,80 @@ mod tests {
         assert!(parse_values("cell", "((a maybe))").is_err());
         assert!(parse_values("cell", "((a))").is_err());
         assert!(parse_values("cell", "").is_err());
+    }
+
+    // Waits on another thread by count of checks, failing rather than
+    // hanging where the state never comes
+    fn until(what: &str, mut condition: impl FnMut() -> bool) {
+        for _ in 0..20_000 {
+            if condition() {
+                return;
+            }
+            std::thread::sleep(std::time::Duration::from_micros(500));
+        }
+        panic!("{what} never came");
+    }
+
+    fn waiter(pool: &'static Pool) -> std::sync::mpsc::Receiver<Token> {
+        let (sender, receiver) = std::sync::mpsc::channel();
+        std::thread::spawn(move || sender.send(pool.acquire().unwrap()).unwrap());
+        receiver
+    }
+
+    #[test]
+    fn a_core_pool_waits_for_a_token_given_back() {
+        let pool: &'static Pool = Box::leak(Box::new(Pool::local(2)));
+        let first = pool.acquire().unwrap();
+        let second = pool.acquire().unwrap();
+        let third = waiter(pool);
+        until("the third waiter", || pool.shared.lock().waiting == 1);
+        assert!(third.try_recv().is_err(), "a third token came from a pool of two");
+        drop(first);
+        let third = third.recv().unwrap();
+        assert_eq!(pool.shared.lock().free, 0);
+        drop((second, third));
+        assert_eq!(pool.shared.lock().free, 2);
+    }
+
+    // Make's server holds two tokens besides the recipe's own.
+    #[test]
+    fn a_make_pool_takes_the_recipe_token_and_then_make_tokens() {
+        let server = Client::new(2).unwrap();
+        let pool: &'static Pool = Box::leak(Box::new(Pool::make(server.clone()).unwrap()));
+        let own = pool.acquire().unwrap();
+        assert!(own.acquired.is_none(), "the recipe's own token was not taken first");
+        let tokens = [pool.acquire().unwrap(), pool.acquire().unwrap()];
+        assert!(tokens.iter().all(|token| token.acquired.is_some()));
+        assert_eq!(server.available().unwrap(), 0);
+
+        let fourth = waiter(pool);
+        until("the fourth waiter", || pool.shared.lock().asked == 1);
+        assert!(fourth.try_recv().is_err(), "a fourth token came from three");
+        let [one, two] = tokens;
+        drop(one);
+        let fourth = fourth.recv().unwrap();
+        drop((own, two, fourth));
+        until("every token back", || server.available().unwrap() == 2);
+        assert_eq!(pool.shared.lock().free, 1);
+    }
+
+    // A waiter that takes the recipe's token leaves its request with make,
+    // and the token that make sends later goes straight back.
+    #[test]
+    fn a_make_token_that_nobody_waits_for_goes_back() {
+        let server = Client::new(0).unwrap();
+        let pool: &'static Pool = Box::leak(Box::new(Pool::make(server.clone()).unwrap()));
+        let own = pool.acquire().unwrap();
+        let second = waiter(pool);
+        until("the request to make", || pool.shared.lock().asked == 1);
+        drop(own);
+        let second = second.recv().unwrap();
+        assert!(second.acquired.is_none());
+        server.release_raw().unwrap();
+        until("the late token", || pool.shared.lock().asked == 0);
+        assert_eq!(server.available().unwrap(), 1, "the late token was kept");
+        assert!(pool.shared.lock().granted.is_empty());
+        drop(second);
+        assert_eq!(pool.shared.lock().free, 1);
     }
 }
