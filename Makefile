@@ -60,9 +60,13 @@ $(BUILD)/check/%.txt: cells/%.cdl $(EMITCELLS)
 # A cell that the solver finds unroutable leaves a record instead of a
 # plan. The build goes on, draw then removes any stale GDS and LEF of the
 # cell, and sign-off fails every check of that cell.
+#
+# The + hands make's job server to emitcells place, whose z3 processes
+# then share the count of make -jN with every other cell. For the same
+# reason make -n runs this line too.
 $(BUILD)/plan/%.done: cells/%.cdl $(BUILD)/rules.toml $(BUILD)/template.toml $(EMITCELLS_Z3) $(EMITCELLS)
 	rm -f $(BUILD)/plan/$*.toml $(BUILD)/plan/$*.unroutable
-	$(EMITCELLS) place $< --out $(BUILD)/plan || test -f $(BUILD)/plan/$*.unroutable
+	+$(EMITCELLS) place $< --out $(BUILD)/plan || test -f $(BUILD)/plan/$*.unroutable
 	touch $@
 
 $(BUILD)/gds/%.done: $(BUILD)/plan/%.done $(EMITCELLS)

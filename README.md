@@ -44,7 +44,9 @@ make test
 
 `make` builds every cell and view. A cell for which `emitcells place` finds no routing up to twice its least width leaves the solver's record in `build/plan/<cell>.unroutable` instead of a layout, `emitcells draw` then removes any GDS and LEF left from an earlier build of it, and the build goes on to the sign-off, where every check of that cell fails. `make gds CELLS=ltcff_neg_1` builds the layout of the named cells alone, as the fault builds of the sign-off do. `make test` runs every test and then the sign-off.
 
-CI runs `.ci/run` on a fresh clone. The script installs the apt packages that the build needs (make, patch, python3-venv, and ngspice where it is missing), so it must run as root or as a user with password-free sudo. It then runs the same two steps, prints the pending list and prints the time and counted runs of each step.
+`make -jN` places the cells side by side. Every z3 process that `emitcells place` starts holds a token of make's job server while it runs, the first on the token that make holds for the recipe itself, so all cells of one build together run at most N solver processes. Plain `make -j` without a count makes no job server, and outside make `emitcells place` runs as many z3 processes at once as the machine has cores. A job server that make names but that `emitcells place` cannot open or read stops it with an error, and a recipe from which make withholds the job server runs one z3 process at a time.
+
+CI runs `.ci/run` on a fresh clone. The script installs the apt packages that the build needs (make, patch, python3-venv, and ngspice where it is missing), so it must run as root or as a user with password-free sudo. It then runs `make -j$(nproc) all` and `make test`, prints the pending list and prints the time and counted runs of each step, with the solver queries and their summed time of each cell on a line of its own.
 
 ## 5. Tools
 
@@ -75,6 +77,8 @@ The `lef21` crate (3.0.0-pre.2) writes the macro line as `MACRO name ;`, which O
 ## 7. Placement and routing
 
 `emitcells place` searches widths from a lower bound set by the larger strip's gate column count up to twice that bound, as EmitCells Architecture, Section 6, describes. A device of `ng` fingers (times `m`) takes one gate column per finger, each of its width divided by the finger count and named by the device and finger number (`MP1.1`, `MP1.2`), on the device's own gate, drain and source nets, so LVS merges the fingers back into one device. A device whose width, or finger width, is below Act.a or more than its strip holds stops the cell with the device's name and width, and no plan is written. A device narrower than a contact (Cnt.a plus twice Cnt.c, 0.30 um) is drawn with a landing of a contact's width at each diffusion column and its gate over its own width. Its gate column widens until the landings clear the poly by Gat.d, and the widened columns must fit the cell's spare width. Each strip moves from its outer edge only as far as its narrowest device, or that device's landing, needs to hold a contact on a row. Metal2 runs along the cell's rows as well as its columns. Pieces of two nets keep two slots or two rows apart, so their end boxes (0.29 um along a row, 0.32 um along a column) clear M2.b, a piece of one net never steps diagonally, and a piece holds two rows of a column or three slots of a row to meet M2.d. At each width it raises a threshold on the nets that cross any column of the cell from its least `sat` value up to the rows that lie between the two strips plus the four Metal2 rows that pieces of different nets may take at one column, asks for eight placements at each threshold, each query in a z3 process of its own, and routes them at once, one z3 process each. Routing and Metal2 queries go to z3's SAT core after equation solving, and placement queries to its default strategy. The first placement in order that routes is taken. Its Metal2 count is then bounded at eight even steps below the routed count, each asked at once in a fresh process, and the least bound that routes is taken. Each signal pin has an access point on a Metal2 track of the block router, and a second where one fits. The plan `build/plan/<cell>.toml` records the width, whether it is proven minimal, the placements refuted or undecided at each narrower width, the threshold, the Metal1 rows, the access points, the Metal2 count and every query with its answer and time. Only the placement transcript of each width and the routing that was taken are kept as `.smt2` files. `emitcells place CELL.cdl --sites FIRST LAST` searches the named widths only, which serves studies of one width. The plan it writes is proven minimal only where FIRST is the lower bound and routes.
+
+The routing and Metal2 queries of one step start as the shared pool of Section 4 hands out tokens, and each z3 process ends, giving its token back, as soon as it has answered. The query taken is the first in order that routes whatever the number of tokens, so the plan does not depend on the number of cores or on `make -j`.
 
 The following table gives the result for `ltcff_neg_1` from `make all` on this commit on the 8-core development machine.
 
