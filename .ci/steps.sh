@@ -16,6 +16,7 @@ STEP_ORDER="install|build|rules|template|check|place|draw|cargo test|signoff"
 #   part     STEP  NAME  MICROSECONDS  TEXT
 #   failed   STEP
 # A part is a share of its step's time, so it is not added to the total.
+# A part whose time is unknown gives - for its microseconds.
 
 step_time_record() {
     printf 'time\t%s\t%s\n' "$1" "$2" >> "$STEP_FILE"
@@ -126,49 +127,112 @@ step_follow_make() {
 
 # Only plans, records and reports newer than the marker belong to this
 # run. A cell that the solver found unroutable leaves a record and no plan.
+# Each cell gets a line of its own, and the total over all cells is given
+# only where every plan and record could be read.
 step_count_queries() {
     local marker=$1
-    local plans records unroutable=
-    mapfile -t plans < <(find build/plan -maxdepth 1 -name '*.toml' -newer "$marker" 2>/dev/null | sort)
-    mapfile -t records < <(find build/plan -maxdepth 1 -name '*.unroutable' -newer "$marker" 2>/dev/null | sort)
-    if (( ${#records[@]} == 1 )); then
-        unroutable="1 cell unroutable"
-    elif (( ${#records[@]} > 1 )); then
-        unroutable="${#records[@]} cells unroutable"
-    fi
-    if (( ${#plans[@]} == 0 )); then
-        step_runs_record place "no plan written${unroutable:+, $unroutable}"
+    local files
+    mapfile -t files < <(find build/plan -maxdepth 1 \( -name '*.toml' -o -name '*.unroutable' \) -newer "$marker" 2>/dev/null | sort)
+    if (( ${#files[@]} == 0 )); then
+        step_runs_record place "no plan written"
         return 0
     fi
 
     local counted
-    if ! counted=$(python3 - "${plans[@]}" <<'PYTHON'
+    if ! counted=$(python3 - "${files[@]}" <<'PYTHON'
+import math
+import re
 import sys
 import tomllib
+from pathlib import Path
+
+HEADER = "# Written by emitcells place:"
+WIDTH  = re.compile(r"\d+ sites  placement (sat|unsat)  \d+ refuted  \d+ undecided")
+QUERY  = re.compile(r"\d+ sites  threshold \d+  \S.*? +(\d+\.\d+) s")
+
+
+# Every place run asks at least one query, so none is a fault too.
+def checked(seconds):
+    if not seconds:
+        raise ValueError("no queries")
+    if not all(math.isfinite(value) and value >= 0 for value in seconds):
+        raise ValueError(f"a query time is not a time: {seconds}")
+    return seconds
+
+
+def plan_seconds(path):
+    with open(path, "rb") as file:
+        queries = tomllib.load(file)["queries"]
+    if not isinstance(queries, list):
+        raise TypeError("queries is not a list")
+    seconds = [query["seconds"] for query in queries]
+    if not all(type(value) in (int, float) for value in seconds):
+        raise TypeError(f"a query time is not a number: {seconds}")
+    return checked([float(value) for value in seconds])
+
+
+def record_seconds(path):
+    lines = Path(path).read_text().splitlines()
+    if not lines or not lines[0].startswith(HEADER):
+        raise ValueError("no header line")
+    seconds = []
+    for number, line in enumerate(lines[1:], 2):
+        query = QUERY.fullmatch(line)
+        if query:
+            seconds.append(float(query[1]))
+        elif not WIDTH.fullmatch(line):
+            raise ValueError(f"line {number} unparsed: {line!r}")
+    return checked(seconds)
+
+
+def plural(count, word):
+    return f"{count} {word}" + ("" if count == 1 else "s")
+
 
 queries = 0
-seconds = 0.0
+total = 0.0
+read = {"plan": 0, "record": 0}
+unread = {"plan": 0, "record": 0}
 for path in sys.argv[1:]:
+    cell = Path(path).stem
+    kind = "plan" if path.endswith(".toml") else "record"
     try:
-        with open(path, "rb") as file:
-            plan = tomllib.load(file)
-        for query in plan["queries"]:
-            queries += 1
-            seconds += float(query["seconds"])
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        sys.exit(f"ci: {path}: {error!r}")
-plans = len(sys.argv) - 1
-print(f"{queries}\t{round(seconds * 1e6)}\t{plans} plan{'' if plans == 1 else 's'}")
+        seconds = plan_seconds(path) if kind == "plan" else record_seconds(path)
+    except (OSError, ValueError, KeyError, TypeError, UnicodeDecodeError) as error:
+        print(f"ci: {path}: {error!r}", file=sys.stderr)
+        unread[kind] += 1
+        print(f"part\t{cell}\t-\t{kind} unreadable")
+        continue
+    read[kind] += 1
+    queries += len(seconds)
+    total += sum(seconds)
+    text = f"{len(seconds)} {'query' if len(seconds) == 1 else 'queries'}"
+    if kind == "record":
+        text += ", unroutable"
+    print(f"part\t{cell}\t{round(sum(seconds) * 1e6)}\t{text}")
+
+unroutable = read["record"] + unread["record"]
+tail = f", {plural(unroutable, 'cell')} unroutable" if unroutable else ""
+if unread["plan"] or unread["record"]:
+    lost = [plural(unread[kind], kind) + " unreadable" for kind in ("plan", "record") if unread[kind]]
+    print(f"runs\t{', '.join(lost)}, no total{tail}")
+else:
+    counted = " and ".join(plural(read[kind], kind) for kind in ("plan", "record") if read[kind])
+    print(f"part\tz3\t{round(total * 1e6)}\t{queries} queries in {counted}")
+    print(f"runs\t{queries} solver queries{tail}")
 PYTHON
     ); then
-        step_runs_record place "plan unreadable${unroutable:+, $unroutable}"
+        step_runs_record place "plans not counted"
         return 0
     fi
 
-    local queries microseconds plans
-    IFS=$'\t' read -r queries microseconds plans <<< "$counted"
-    step_runs_record place "$queries solver queries${unroutable:+, $unroutable}"
-    step_part_record place z3 "$microseconds" "$queries queries in $plans"
+    local line
+    while IFS=$'\t' read -r -a line; do
+        case ${line[0]} in
+            part) step_part_record place "${line[1]}" "${line[2]}" "${line[3]}" ;;
+            runs) step_runs_record place "${line[1]}" ;;
+        esac
+    done <<< "$counted"
 }
 
 step_count_signoff() {
@@ -246,6 +310,7 @@ step_table() {
             parts[$2] = parts[$2] SUBSEP $3
             part_wall[$2, $3] += $4
             part_runs[$2, $3] = $5
+            if ($4 == "-") untimed[$2, $3] = 1
         }
         END {
             print ""
@@ -261,8 +326,11 @@ step_table() {
                 row(step, status, text, ran[step] ? seconds(wall[step]) : "")
                 total += wall[step]
                 named = split(parts[step], names, SUBSEP)
-                for (j = 2; j <= named; j++)
-                    row("  " names[j], "", part_runs[step, names[j]], seconds(part_wall[step, names[j]]))
+                for (j = 2; j <= named; j++) {
+                    name = names[j]
+                    wall_text = untimed[step, name] ? "" : seconds(part_wall[step, name])
+                    row("  " name, "", part_runs[step, name], wall_text)
+                }
             }
             row("total", "", "", seconds(total))
         }

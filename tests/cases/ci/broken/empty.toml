@@ -1,0 +1,3 @@
+# Steps test plan without queries.
+cell = "empty"
+sites = 6

@@ -1,0 +1,94 @@
+// ======================================================================
+// ci_steps.rs    CI's count of solver queries for each cell
+// ======================================================================
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::time::{Duration, SystemTime};
+
+mod common;
+
+// The plans and records of one case folder, copied into build/plan of a
+// scratch folder after a marker a minute old. A file named stale is given
+// an older time than the marker, so it belongs to an earlier run.
+fn counted(case: &str) -> (Vec<Vec<String>>, String) {
+    let folder = common::scratch("ci_steps", case);
+    let plans = folder.join("build/plan");
+    std::fs::create_dir_all(&plans).unwrap();
+    let now = SystemTime::now();
+    let marker = folder.join("marker");
+    std::fs::write(&marker, "").unwrap();
+    set_time(&marker, now - Duration::from_secs(60));
+    for entry in std::fs::read_dir(Path::new("tests/cases/ci").join(case)).unwrap() {
+        let source = entry.unwrap().path();
+        let target = plans.join(source.file_name().unwrap());
+        std::fs::copy(&source, &target).unwrap();
+        let stale = source.file_stem().is_some_and(|stem| stem == "stale");
+        set_time(&target, if stale { now - Duration::from_secs(120) } else { now });
+    }
+
+    let steps = std::fs::canonicalize(".ci/steps.sh").unwrap();
+    let output = Command::new("bash")
+        .arg("-c")
+        .arg(format!("set -euo pipefail; source '{}'; step_count_queries marker; step_table", steps.display()))
+        .current_dir(&folder)
+        .env("STEP_FILE", "steps.tsv")
+        .output()
+        .expect("bash runs");
+    let table = String::from_utf8_lossy(&output.stdout).to_string();
+    assert!(output.status.success(), "{table}{}", String::from_utf8_lossy(&output.stderr));
+    let records = std::fs::read_to_string(folder.join("steps.tsv"))
+        .unwrap()
+        .lines()
+        .map(|line| line.split('\t').map(str::to_string).collect())
+        .collect();
+    (records, table)
+}
+
+fn set_time(path: &PathBuf, time: SystemTime) {
+    std::fs::File::options().write(true).open(path).unwrap().set_modified(time).unwrap();
+}
+
+fn part<'a>(records: &'a [Vec<String>], name: &str) -> Option<&'a [String]> {
+    records.iter().find(|record| record[0] == "part" && record[2] == name).map(|record| &record[3..])
+}
+
+fn runs(records: &[Vec<String>]) -> String {
+    let lines: Vec<&Vec<String>> = records.iter().filter(|record| record[0] == "runs").collect();
+    assert_eq!(lines.len(), 1, "{records:?}");
+    lines[0][2].clone()
+}
+
+// alpha has more queries than beta and beta the longer time, and gamma
+// was unroutable, so its queries come from its record.
+#[test]
+fn each_cell_has_its_own_line_and_the_total_sums_them() {
+    let (records, table) = counted("counted");
+    assert_eq!(part(&records, "alpha").unwrap(), ["3700000", "3 queries"], "{table}");
+    assert_eq!(part(&records, "beta").unwrap(), ["4000000", "1 query"], "{table}");
+    assert_eq!(part(&records, "gamma").unwrap(), ["11500000", "4 queries, unroutable"], "{table}");
+    assert_eq!(part(&records, "z3").unwrap(), ["19200000", "8 queries in 2 plans and 1 record"], "{table}");
+    assert!(part(&records, "stale").is_none(), "a plan older than the marker was counted");
+    assert_eq!(runs(&records), "8 solver queries, 1 cell unroutable");
+
+    let row = |name: &str| table.lines().find(|line| line.starts_with(&format!("  {name} "))).unwrap_or_else(|| panic!("no row {name}:\n{table}"));
+    assert!(row("alpha").trim_end().ends_with("3 queries                                      3.7"), "{table}");
+    assert!(row("gamma").trim_end().ends_with("11.5"), "{table}");
+}
+
+// A plan whose time is a word, one without queries, one that is not TOML
+// and a record with a line cut short are each reported unreadable, with
+// no time, and no total is claimed. The readable plan beside them is
+// still counted.
+#[test]
+fn unreadable_plans_and_records_are_reported_and_not_counted_as_zero() {
+    let (records, table) = counted("broken");
+    for (name, kind) in [("worded", "plan"), ("empty", "plan"), ("garbled", "plan"), ("delta", "record")] {
+        assert_eq!(part(&records, name).unwrap(), ["-", &format!("{kind} unreadable")], "{table}");
+        let row = table.lines().find(|line| line.starts_with(&format!("  {name} "))).unwrap();
+        assert!(row.trim_end().ends_with(&format!("{kind} unreadable")), "{name} shows a time: {row}");
+    }
+    assert_eq!(part(&records, "alpha").unwrap(), ["3700000", "3 queries"], "{table}");
+    assert!(part(&records, "z3").is_none(), "a total was given over unreadable plans:\n{table}");
+    assert_eq!(runs(&records), "3 plans unreadable, 1 record unreadable, no total, 1 cell unroutable");
+}
