@@ -82,7 +82,7 @@ gds: $(GDS)
 # the clean build, then draws it. The target names no plan marker, since
 # a patched binary is newer than every marker and would re-run place.
 reroute: $(BUILD)/rules.toml $(BUILD)/template.toml $(EMITCELLS_Z3) $(EMITCELLS)
-	for cell in $(CELLS); do \
+	+for cell in $(CELLS); do \
 	    $(EMITCELLS) route $$cell --plan $(BUILD)/plan || exit 1; \
 	    $(EMITCELLS) draw $$cell --plan $(BUILD)/plan --gds $(BUILD)/gds --lef $(BUILD)/lef || exit 1; \
 	done
@@ -91,7 +91,7 @@ reroute: $(BUILD)/rules.toml $(BUILD)/template.toml $(EMITCELLS_Z3) $(EMITCELLS)
 # compare them with a fresh build.
 views: gds
 	mkdir -p lef
-	for cell in $(CELLS); do \
+	+for cell in $(CELLS); do \
 	    if [ -f $(BUILD)/lef/$$cell.lef ]; then cp $(BUILD)/lef/$$cell.lef lef/; fi; \
 	done
 
