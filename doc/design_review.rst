@@ -686,3 +686,96 @@ Every group binds, and no group was found to forbid more than its rules,
 so the placements tried sit at the edge of what the model can route and
 the solver does not decide them within a count that CI can hold. Neither
 cell is in ``make``'s default list yet.
+
+7. Eight Metal1 rows
+====================
+
+EmitCells Design Review, Section 5, revised the rows after CP-SAT proved
+two seven-row ULPFF placements at 20 sites unroutable. Pads on a row now
+lie with their end caps along it, as the tech LEF's ``Via1_XY`` does, so a
+Via1 pad is 0.29 um along the row and 0.21 um across it and a contact pad
+0.26 um along and 0.16 um across. The row pitch falls from 0.405 to
+0.365 um (half a Via1 pad, M1.b and half a wire), and eight rows fit for
+any first row from 0.52 to 0.705 um. The first row no longer has to lie at
+the n strip's lowest contact. Every first row of one pitch is tried, each
+strip moves until its narrowest device holds a contact, and the row set
+with the most rows, then the most rows clear of both strips, is taken.
+
+The following table gives findings R27 to R30 with the test or run that
+covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - An access point was judged against other nets only. The port
+       net's own Metal2 goes to OBS, so the router keeps M2.b from it, and
+       a separate Metal1 pad of the port net beside the router's pad
+       leaves a notch that M1.b marks.
+     - high
+     - In the routing query a landing is clear of every Metal2 vertex,
+       row piece and column piece within M2.b, whatever its net, and of
+       every Metal1 shape within M1.b that does not touch the pin's Metal1.
+       On the drawn shapes, Metal1 of the port net counts as part of the
+       pin only where it joins the pad through touching shapes, and a
+       notch between the pad and such a shape is measured as a space.
+     - ``tests/access.rs`` (an own-net jumper on the pin's vertex and an
+       own-net contact pad beside the pin are refused in the query),
+       ``tests/landing.rs`` (own-net jumpers, separate pads and notches on
+       drawn shapes, each just past its limit and in both orders), and
+       ``routed_pins_have_a_clear_access_point`` on ltcff_neg_1. The
+       routed block is not built yet.
+   * - R28
+     - A narrow device's landing on the contacted pitch faced the gate's
+       end cap at 0.04 um against Gat.d.
+     - medium
+     - The gate column of a narrow device widens by 0.03 um a side, as
+       Section 5 already records.
+     - ``tests/narrow.rs`` and the ``narrow_keeper`` case through drc
+       (Section 5). The keeper fault is not entered yet.
+   * - R29
+     - On eight rows a 0.42 um PMOS device at the top of its strip holds a
+       contact only on a highest row at or below 3.15 um.
+     - medium
+     - Each strip moves from its outer edge until its narrowest device
+       holds a contact on a row, and a row set on which it cannot is
+       refused with the device's name.
+     - ``a_narrow_pmos_device_holds_a_contact_where_the_rows_allow`` (first
+       row 0.52 um holds P3, first row 0.705 um with a 1.12 um device is
+       refused naming P3) and ``both_strips_hold_contacts_on_the_chosen_rows``
+       in ``tests/grid.rs``.
+   * - R30
+     - Three cells under ``make -j`` could each start eight z3 processes,
+       and the fault line counted searches that Section 8.4 no longer
+       makes.
+     - medium
+     - Every z3 process holds a token of make's job server, or of the core
+       count outside make, for its lifetime. The router fault routes the
+       clean plan's placement again with no search (``make reroute``).
+       CI's step table gives each cell's queries and summed time.
+     - ``tests/pool.rs`` (``make -j2`` on three cells and ``make -j3`` on
+       one never exceed 2 and 3 z3 processes and reach them, and a broken
+       job server stops the cell), ``tests/ci_steps.rs``, ``tests/route.rs``
+       and CI's step table.
+
+The rows, pads and exclusions are covered as follows. ``tests/grid.rs``
+checks the kit's row set (eight rows at 0.365 um from 0.52 to 3.075 um,
+the lowest clearing VSS by M1.e for a wire and by M1.b for a pad, the
+highest VDD the same, and a first row 5 nm above 0.705 um giving seven).
+``tests/via1.rs`` checks that Via1 pads of two nets on neighbouring rows
+are refused one slot apart and in one column and accepted two slots
+apart, with the nets in both orders, and that pads of one net one slot
+apart pass the exclusion. With the kit's values the Metal2 diagonal rule
+already keeps any two Via1 one slot and one row apart, so the exclusion
+binds only where M2.d gives shorter Metal2 ends. The test
+``drawn_pads_lie_along_their_rows`` in ``tests/place.rs`` measures every
+Via1 and contact pad of ltcff_neg_1's GDS at 0.21 and 0.16 um across its
+row. At 0.365 um a gate contact's 0.30 um poly pad clears another net's
+poly on the next row by 0.15 um, short of Gat.b, and the rule that the
+grid's values already wrote keeps such poly off the neighbouring rows.

@@ -16,6 +16,7 @@ pub mod place;
 pub mod placement;
 pub mod plan;
 pub mod problem;
+pub mod proposal;
 pub mod routing;
 pub mod rules;
 pub mod search;

@@ -77,6 +77,20 @@ pub fn parse_values(cell: &str, text: &str) -> Result<Values> {
     Ok(values)
 }
 
+// A core is a list of names in one pair of parentheses.
+pub fn parse_core(cell: &str, text: &str) -> Result<Vec<String>> {
+    let trimmed = text.trim();
+    let inner = trimmed
+        .strip_prefix('(')
+        .and_then(|rest| rest.strip_suffix(')'))
+        .ok_or_else(|| anyhow!("{cell}: z3 core could not be read: {trimmed}"))?;
+    let names: Vec<String> = inner.split_whitespace().map(str::to_string).collect();
+    if names.iter().any(|name| name.contains('(') || name.contains(')')) {
+        bail!("{cell}: z3 core could not be read: {trimmed}");
+    }
+    Ok(names)
+}
+
 // ----------------------------------------------------------------------
 // Process pool
 // ----------------------------------------------------------------------
@@ -307,6 +321,26 @@ impl Session {
         }
     }
 
+    // The assumptions of the last unsat check that z3 names as its core
+    pub fn unsat_core(&mut self) -> Result<Vec<String>> {
+        self.send("(get-unsat-core)\n")?;
+        let mut text = String::new();
+        let mut depth = 0i64;
+        loop {
+            let line = self.line()?;
+            if line.starts_with("(error") {
+                bail!("{}: z3 refused the core query: {line}", self.cell);
+            }
+            depth += line.matches('(').count() as i64 - line.matches(')').count() as i64;
+            text.push_str(&line);
+            text.push(' ');
+            if depth <= 0 {
+                break;
+            }
+        }
+        parse_core(&self.cell, &text)
+    }
+
     fn values(&mut self, names: &[String]) -> Result<Values> {
         if names.is_empty() {
             return Ok(Values::new());
@@ -381,6 +415,15 @@ mod tests {
         let values = parse_values("cell", "((a true) (b false))").unwrap();
         assert_eq!(values.get("a"), Some(&true));
         assert_eq!(values.get("b"), Some(&false));
+    }
+
+    #[test]
+    fn cores_read_as_names() {
+        assert_eq!(parse_core("cell", "(b a)").unwrap(), vec!["b".to_string(), "a".to_string()]);
+        assert!(parse_core("cell", "()").unwrap().is_empty());
+        assert!(parse_core("cell", "(b (a))").is_err());
+        assert!(parse_core("cell", "b a").is_err());
+        assert!(parse_core("cell", "").is_err());
     }
 
     #[test]
