@@ -12,7 +12,7 @@ fn usage() -> ! {
     eprintln!("       emitcells template [--kit NAME] [--out build/template.toml]");
     eprintln!("       emitcells check    CELL.cdl [--expect DEVICES CLOCK]");
     eprintln!("       emitcells place    CELL.cdl [--out build/plan] [--sites FIRST LAST]");
-    eprintln!("       emitcells route    CELL [--plan build/plan] [--cdl cells/CELL.cdl]");
+    eprintln!("       emitcells route    CELL [--plan build/plan] [--cdl cells/CELL.cdl] [--proposals COUNT]");
     eprintln!("       emitcells draw     CELL [--plan build/plan] [--gds build/gds] [--lef build/lef]");
     std::process::exit(2);
 }
@@ -99,7 +99,14 @@ fn run(words: Vec<String>) -> Result<()> {
                     _ => bail!("--cdl takes one path"),
                 },
             };
-            place::route_main(&arguments.positional, &arguments.value("plan", "build/plan"), cdl.as_deref())
+            let proposals = match arguments.values("proposals") {
+                None => None,
+                Some(values) => match values.as_slice() {
+                    [count] => Some(count.parse().map_err(|_| anyhow::anyhow!("--proposals takes a count, not {count}"))?),
+                    _ => bail!("--proposals takes one count"),
+                },
+            };
+            place::route_main(&arguments.positional, &arguments.value("plan", "build/plan"), cdl.as_deref(), proposals)
         }
         "draw" => draw::main(
             &arguments.positional,

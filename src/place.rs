@@ -72,14 +72,14 @@ pub fn main(cells: &[String], out: &str, widths: Option<(i64, i64)>) -> Result<(
 
 // The placement that a clean build wrote to the plan, routed again by this
 // build's router and written back to the same file.
-pub fn route(grid: &Grid, cell: &Subckt, folder: &Path) -> Result<Plan> {
+pub fn route(grid: &Grid, cell: &Subckt, folder: &Path, proposals: Option<usize>) -> Result<Plan> {
     let file = folder.join(format!("{}.toml", cell.name));
     let old = Plan::read(&file).with_context(|| format!("{}: no plan to route", cell.name))?;
     let problem = Problem::new(grid, cell, old.sites)?;
     let placement = plan_placement(&problem, &old, &file)?;
     let queries = folder.join(&cell.name);
     std::fs::create_dir_all(&queries)?;
-    let mut plan = route_placement(grid, cell, &problem, placement, old.threshold, &queries)?;
+    let mut plan = route_placement(grid, cell, &problem, placement, old.threshold, &queries, proposals)?;
     plan.lower_bound = old.lower_bound;
     plan.minimal = old.minimal;
     plan.narrower = old.narrower;
@@ -149,7 +149,7 @@ fn plan_placement(problem: &Problem, plan: &Plan, file: &Path) -> Result<Placeme
     Ok(problem.placement_of(columns, flipped, breaks))
 }
 
-pub fn route_main(cells: &[String], out: &str, cdl: Option<&str>) -> Result<()> {
+pub fn route_main(cells: &[String], out: &str, cdl: Option<&str>, proposals: Option<usize>) -> Result<()> {
     if cells.is_empty() {
         bail!("route needs at least one cell name");
     }
@@ -164,7 +164,7 @@ pub fn route_main(cells: &[String], out: &str, cdl: Option<&str>) -> Result<()> 
             .into_iter()
             .find(|cell| cell.name == *name)
             .ok_or_else(|| anyhow!("{name}: {path} holds no subcircuit of that name"))?;
-        let plan = route(&grid, &cell, Path::new(out))?;
+        let plan = route(&grid, &cell, Path::new(out), proposals)?;
         println!(
             "{}: {} sites, threshold {}, {} Metal2 vertices, routed again on the placement of its plan",
             cell.name, plan.sites, plan.threshold, plan.metal2_count,

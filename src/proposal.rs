@@ -32,6 +32,7 @@ pub struct Choice {
 pub struct Outcome {
     pub answer:    Answer,
     pub proposals: usize,
+    pub cores:     Vec<usize>,
 }
 
 // ----------------------------------------------------------------------
@@ -160,11 +161,12 @@ pub fn route_in_two_levels(
     full.send(TWO_LEVEL_HEADER)?;
     full.send(&routing.text)?;
 
+    let mut cores = Vec::new();
     for proposals in 1..=count {
         let values = match small.check("(check-sat)", &names)? {
             Answer::Sat(values) => values,
-            Answer::Unsat => return Ok(Outcome { answer: Answer::Unsat, proposals }),
-            Answer::Unknown => return Ok(Outcome { answer: Answer::Unknown, proposals }),
+            Answer::Unsat => return Ok(Outcome { answer: Answer::Unsat, proposals, cores }),
+            Answer::Unknown => return Ok(Outcome { answer: Answer::Unknown, proposals, cores }),
         };
         let chosen: Vec<&Choice> = choices.iter().filter(|choice| values.get(&choice.name).copied().unwrap_or(false)).collect();
         let mut owner: BTreeMap<&str, &str> = BTreeMap::new();
@@ -188,15 +190,13 @@ pub fn route_in_two_levels(
                 forbidden.sort();
                 forbidden.dedup();
                 if forbidden.is_empty() {
-                    return Ok(Outcome { answer: Answer::Unsat, proposals });
+                    return Ok(Outcome { answer: Answer::Unsat, proposals, cores });
                 }
-                if std::env::var("EMITCELLS_TRACE_CORES").is_ok() {
-                    eprintln!("{}: proposal {proposals}, {} assumed, core of {}", problem.cell, chosen.len(), forbidden.len());
-                }
+                cores.push(forbidden.len());
                 small.send(&format!("(assert (not {}))\n", and(&forbidden)))?;
             }
-            other => return Ok(Outcome { answer: other, proposals }),
+            other => return Ok(Outcome { answer: other, proposals, cores }),
         }
     }
-    Ok(Outcome { answer: Answer::Unknown, proposals: count })
+    Ok(Outcome { answer: Answer::Unknown, proposals: count, cores })
 }

@@ -15,6 +15,7 @@ use crate::netlist::Subckt;
 use crate::placement::Placement;
 use crate::plan::{Narrower, Plan, Query};
 use crate::problem::Problem;
+use crate::proposal::route_in_two_levels;
 use crate::solver::{Answer, Process, Session, Values, PLACEMENT_CHECK, ROUTING_CHECK};
 
 pub const PLACEMENTS_PER_THRESHOLD: usize = 8;
@@ -433,7 +434,8 @@ impl<'a> Search<'a> {
 
 // The routing query that the search asks of a placement it found, asked
 // again alone and settled as the search settles it, with no placement
-// query. The plan holds this routing's queries only.
+// query. With a count of proposals the query is asked in two levels
+// instead. The plan holds this routing's queries only.
 pub fn route_placement(
     grid: &Grid,
     cell: &Subckt,
@@ -441,15 +443,38 @@ pub fn route_placement(
     placement: Placement,
     threshold: usize,
     folder: &Path,
+    proposals: Option<usize>,
 ) -> Result<Plan> {
     let mut search = Search { grid, cell, folder: folder.to_path_buf(), history: Vec::new(), narrower: Vec::new() };
     let graph = problem.graph();
     let routings = vec![problem.routing(&graph, &problem.layers_text(), placement)?];
-    let (summary, chosen) = route_all(&problem.cell, &routings)?;
+    let (summary, chosen, how) = match proposals {
+        None => {
+            let (summary, chosen) = route_all(&problem.cell, &routings)?;
+            (summary, chosen, String::new())
+        }
+        Some(count) => {
+            let start = Instant::now();
+            let mut full = Session::start(&problem.cell)?;
+            let mut small = Session::start(&problem.cell)?;
+            let outcome = route_in_two_levels(problem, &routings[0], &mut full, &mut small, count)?;
+            small.stop();
+            full.stop();
+            let routed = matches!(outcome.answer, Answer::Sat(_));
+            let summary = vec![Some((outcome.answer, start.elapsed().as_secs_f64()))];
+            let mut cores = outcome.cores.clone();
+            cores.sort_unstable();
+            let sizes = match (cores.first(), cores.get(cores.len() / 2), cores.last()) {
+                (Some(least), Some(median), Some(most)) => format!(", cores of {least} to {most} literals, median {median}"),
+                _ => String::new(),
+            };
+            (summary, routed.then_some((0, full)), format!(" in two levels after {} proposals{sizes}", outcome.proposals))
+        }
+    };
     let (word, seconds) = summary[0].as_ref().map_or(("stopped", 0.0), |(answer, seconds)| (answer.word(), *seconds));
     let (name, sites) = (&problem.cell, problem.sites);
-    eprintln!("{name}: {sites} sites, threshold {threshold}, routing of the plan's placement {word} ({seconds:.1} s)");
-    search.record(sites, threshold, &format!("routing {word}"), seconds, 1, None);
+    eprintln!("{name}: {sites} sites, threshold {threshold}, routing of the plan's placement {word}{how} ({seconds:.1} s)");
+    search.record(sites, threshold, &format!("routing {word}{how}"), seconds, 1, None);
     let Some(chosen) = chosen else {
         bail!("{name}: the placement of its plan does not route at {sites} sites, z3 answered {word}");
     };

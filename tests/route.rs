@@ -9,6 +9,7 @@ use std::sync::OnceLock;
 use emitcells::grid::Grid;
 use emitcells::netlist::Subckt;
 use emitcells::place;
+use emitcells::proposal::PROPOSALS;
 use emitcells::plan::Plan;
 use emitcells::problem::Problem;
 
@@ -42,7 +43,7 @@ fn route_error(name: &str, plan: &Plan) -> String {
     let (grid, _) = clean();
     let folder = folder_with(name, plan);
     let before = std::fs::read(folder.join("nand2.toml")).unwrap();
-    let error = place::route(grid, &nand2(), &folder).expect_err("a plan that does not fit the CDL was routed");
+    let error = place::route(grid, &nand2(), &folder, None).expect_err("a plan that does not fit the CDL was routed");
     assert_eq!(std::fs::read(folder.join("nand2.toml")).unwrap(), before, "a refused plan was rewritten");
     format!("{error:#}")
 }
@@ -160,7 +161,7 @@ fn split_nets(plan: &Plan) -> Vec<String> {
 fn routing_again_keeps_the_placement_and_connects_every_net() {
     let (grid, placed) = clean();
     let folder = folder_with("again", placed);
-    let routed = place::route(grid, &nand2(), &folder).expect("the clean placement of nand2 routes again");
+    let routed = place::route(grid, &nand2(), &folder, None).expect("the clean placement of nand2 routes again");
     let columns = |plan: &Plan| -> Vec<(String, usize, bool)> {
         plan.devices.iter().map(|device| (device.name.clone(), device.gate, device.flipped)).collect()
     };
@@ -185,6 +186,18 @@ fn routing_again_keeps_the_placement_and_connects_every_net() {
     assert!(wiring(&routed) == wiring(placed), "the unchanged router routed the placement otherwise");
     assert!(split_nets(&routed).is_empty(), "nets left in pieces: {:?}", split_nets(&routed));
     assert!(split_nets(placed).is_empty(), "the search's own plan has nets in pieces: {:?}", split_nets(placed));
+}
+
+// In two levels the same placement routes with the proposals counted in
+// its query record, and every net stays in one piece.
+#[test]
+fn routing_again_in_two_levels_connects_every_net() {
+    let (grid, placed) = clean();
+    let folder = folder_with("two_levels", placed);
+    let routed = place::route(grid, &nand2(), &folder, Some(PROPOSALS)).expect("nand2 routes again in two levels");
+    let again = &routed.queries[placed.queries.len()..];
+    assert!(again[0].answer.starts_with("routing sat in two levels after"), "{:?}", again[0].answer);
+    assert!(split_nets(&routed).is_empty(), "nets left in pieces: {:?}", split_nets(&routed));
 }
 
 // The trace must see a cut: a diffusion node without its contacts, and
@@ -302,7 +315,7 @@ fn breaks_or_rows_other_than_the_placement_makes_fail() {
 fn a_missing_plan_fails() {
     let (grid, _) = clean();
     let folder = common::scratch("route", "missing_plan");
-    let error = place::route(grid, &nand2(), &folder).expect_err("a cell without a plan was routed");
+    let error = place::route(grid, &nand2(), &folder, None).expect_err("a cell without a plan was routed");
     let message = format!("{error:#}");
     assert!(message.contains("nand2") && message.contains("no plan"), "{message}");
     assert!(!folder.join("nand2.toml").exists(), "a plan appeared");
@@ -315,7 +328,7 @@ fn a_garbled_plan_fails() {
     let text = std::fs::read_to_string(folder.join("nand2.toml")).unwrap();
     let cut = text.find("[[devices]]").expect("a device table");
     std::fs::write(folder.join("nand2.toml"), format!("{}[[devices]]\nname = ", &text[..cut])).unwrap();
-    let error = place::route(grid, &nand2(), &folder).expect_err("a garbled plan was routed");
+    let error = place::route(grid, &nand2(), &folder, None).expect_err("a garbled plan was routed");
     let message = format!("{error:#}");
     assert!(message.contains("nand2") && message.contains("parsing plan"), "{message}");
 }

@@ -80,15 +80,15 @@ The `lef21` crate (3.0.0-pre.2) writes the macro line as `MACRO name ;`, which O
 
 The routing and Metal2 queries of one step start as the shared pool of Section 4 hands out tokens, and each z3 process ends, giving its token back, as soon as it has answered. The query taken is the first in order that routes whatever the number of tokens, so the plan does not depend on the number of cores or on `make -j`.
 
-The following table gives the result for `ltcff_neg_1` from `make all` on this commit on the 8-core development machine.
+The following table gives the result for `ltcff_neg_1` from `make -j8 all` on the 8-core development machine while other searches ran beside it, so its times are high.
 
-| figure                        | value                                                        |
-|-------------------------------|--------------------------------------------------------------|
-| width                         | 12 sites, proven minimal in the model                        |
-| lower bound and goal          | 10 sites, 12 sites (10 and 11 sites unsat to the cap)        |
-| threshold                     | 4 nets, under a cap of 8 (four band and four Metal2 rows)    |
-| Metal1 rows                   | 0.715 to 3.145 um at 0.405 um                                |
-| Metal2 vertices               | 21 (bound 14 undecided, 7 unsat)                             |
-| access points                 | one a pin, all three at the cell's rows, off router tracks   |
-| solver queries and their time | 67 queries, 539 s summed over parallel processes             |
-| wall time of `make all`       | 3 min 32 s, the crate's build included                       |
+| figure                        | value                                                          |
+|-------------------------------|----------------------------------------------------------------|
+| width                         | 12 sites, proven minimal in the model                          |
+| lower bound and goal          | 10 sites, 12 sites (10 and 11 sites unsat up to the cap of 9)  |
+| threshold                     | 4 nets, under a cap of 9 (five band and four Metal2 rows)      |
+| Metal1 rows                   | eight, 0.63 to 3.185 um at 0.365 um                            |
+| Metal2 vertices               | 37 (bounds 0 and 7 unsat, 15 to 30 undecided)                  |
+| access points                 | one a pin, all three at the cell's rows, off router tracks     |
+| solver queries and their time | 69 queries, 999.5 s summed over parallel processes             |
+| wall time of `make -j8 all`   | 4 min 18 s, the crate's build included                         |
