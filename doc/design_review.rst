@@ -779,3 +779,55 @@ Via1 and contact pad of ltcff_neg_1's GDS at 0.21 and 0.16 um across its
 row. At 0.365 um a gate contact's 0.30 um poly pad clears another net's
 poly on the next row by 0.15 um, short of Gat.b, and the rule that the
 grid's values already wrote keeps such poly off the neighbouring rows.
+
+The following table gives the runs on the eight rows, made while working
+with this commit's model on the 8-core development machine, several of
+them beside one another, so the times are high. Each routing query has
+its usual count of 400,000,000 units, and each width has eight
+placements a threshold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Cell or case
+     - Sites
+     - Result
+   * - ltcff_neg_1, ``make -j8 all``
+     - 12
+     - Proven minimal: 10 and 11 sites placement ``unsat`` at every
+       threshold up to the cap of 9. At T = 4 the first placement routed
+       (18 s). Metal2 bounds 0 and 7 ``unsat``, 15 to 30 undecided, 37
+       routed, so 37 vertices against 21 on seven rows. 69 queries,
+       999.5 s summed. Drawn checks pass.
+   * - ulpff_neg_1, ``--sites 20 20``
+     - 20
+     - Rows from 0.52 um, n strip raised to 0.615 um. At T = 5, 6, 7 and
+       8 every routing undecided (121 to 403 s each). Stopped before
+       T = 9, the cap, to free the machine.
+   * - ulpff_neg_1, ``--sites 22 22``
+     - 22
+     - At T = 5 every routing undecided (213 to 280 s), then a placement
+       query undecided, which stops the cell.
+   * - tgff_neg_1, ``--sites 18 18``
+     - 18
+     - At T = 4 five ``unsat`` (17 to 89 s) and three undecided, at T = 5
+       all eight undecided, at T = 6 seven undecided and one ``unsat``.
+       Stopped before T = 7, with the cap at 9.
+   * - tgff_neg_1, ``--sites 20 20``
+     - 20
+     - At T = 4 and at T = 5 all eight undecided (157 to 495 s). Stopped
+       before T = 6.
+   * - ``ulpff_20_placement_1`` and ``ulpff_20_placement_2``, routed
+       alone on the eight rows
+     - 20
+     - Undecided (110 and 112 s). CP-SAT, reading the second query's
+       SMT-LIB2 text with the study aid (default portfolio, four workers,
+       fixed seed), found a routing after 1,406 s of wall time and a
+       deterministic time of 1,676, which z3 confirmed as a model in 2 s.
+
+The router fault routes ltcff_neg_1's clean placement again with no
+search (``make reroute``), and with the patch applied z3 left that
+routing query undecided at its count (259 s), so the fault's build stops
+before lvs and the fault is a listed miss. The design is not changed to
+catch it.
