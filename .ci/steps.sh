@@ -226,13 +226,18 @@ PYTHON
         return 0
     fi
 
-    local line
+    step_record_counted place "$counted"
+}
+
+# Part and runs lines that a counting script printed, recorded for a step
+step_record_counted() {
+    local step=$1 text=$2 line
     while IFS=$'\t' read -r -a line; do
         case ${line[0]} in
-            part) step_part_record place "${line[1]}" "${line[2]}" "${line[3]}" ;;
-            runs) step_runs_record place "${line[1]}" ;;
+            part) step_part_record "$step" "${line[1]}" "${line[2]}" "${line[3]}" ;;
+            runs) step_runs_record "$step" "${line[1]}" ;;
         esac
-    done <<< "$counted"
+    done <<< "$text"
 }
 
 step_count_signoff() {
@@ -244,7 +249,7 @@ step_count_signoff() {
         return 0
     fi
 
-    local line counted
+    local counted
     if ! counted=$(python3 - "${reports[@]}" <<'PYTHON'
 import json
 import sys
@@ -273,12 +278,7 @@ PYTHON
         return 0
     fi
 
-    while IFS=$'\t' read -r -a line; do
-        case ${line[0]} in
-            part) step_part_record signoff "${line[1]}" "${line[2]}" "${line[3]}" ;;
-            runs) step_runs_record signoff "${line[1]}" ;;
-        esac
-    done <<< "$counted"
+    step_record_counted signoff "$counted"
 }
 
 # ----------------------------------------------------------------------

@@ -324,21 +324,26 @@ impl Session {
     // The assumptions of the last unsat check that z3 names as its core
     pub fn unsat_core(&mut self) -> Result<Vec<String>> {
         self.send("(get-unsat-core)\n")?;
+        let text = self.balanced("core")?;
+        parse_core(&self.cell, &text)
+    }
+
+    // Lines up to the one that closes the first parenthesis
+    fn balanced(&mut self, what: &str) -> Result<String> {
         let mut text = String::new();
         let mut depth = 0i64;
         loop {
             let line = self.line()?;
             if line.starts_with("(error") {
-                bail!("{}: z3 refused the core query: {line}", self.cell);
+                bail!("{}: z3 refused the {what} query: {line}", self.cell);
             }
             depth += line.matches('(').count() as i64 - line.matches(')').count() as i64;
             text.push_str(&line);
             text.push(' ');
             if depth <= 0 {
-                break;
+                return Ok(text);
             }
         }
-        parse_core(&self.cell, &text)
     }
 
     fn values(&mut self, names: &[String]) -> Result<Values> {
@@ -346,20 +351,7 @@ impl Session {
             return Ok(Values::new());
         }
         self.send(&format!("(get-value ({}))\n", names.join(" ")))?;
-        let mut text = String::new();
-        let mut depth = 0i64;
-        loop {
-            let line = self.line()?;
-            if line.starts_with("(error") {
-                bail!("{}: z3 refused the model query: {line}", self.cell);
-            }
-            depth += line.matches('(').count() as i64 - line.matches(')').count() as i64;
-            text.push_str(&line);
-            text.push(' ');
-            if depth <= 0 {
-                break;
-            }
-        }
+        let text = self.balanced("model")?;
         parse_values(&self.cell, &text)
     }
 

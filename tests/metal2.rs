@@ -113,10 +113,7 @@ fn a_row_piece_needs_three_slots_for_m2d() {
 // to 3, and at 4. The cap with the Metal2 rows reaches that threshold.
 #[test]
 fn metal2_rows_raise_the_cap_past_the_band() {
-    solver_ready();
-    let grid = kit_grid();
-    let wide = cell("tests/cases/place/wide_ltcff.cdl");
-    let problem = Problem::new(&grid, &wide, 12).unwrap();
+    let problem = wide("tests/cases/place/wide_ltcff.cdl");
     let band = problem.band_rows();
     assert_eq!((band, problem.metal2_rows()), (3, 4));
     assert_eq!(least_threshold(&problem, band + 1), Some(band + 1), "least threshold");
@@ -127,13 +124,16 @@ fn metal2_rows_raise_the_cap_past_the_band() {
 // same netlist places within the Metal1 rows alone.
 #[test]
 fn the_eighth_row_holds_the_wide_pmos_cell_in_the_band() {
-    solver_ready();
-    let grid = kit_grid();
-    let wide = cell("tests/cases/place/wide_pmos_ltcff.cdl");
-    let problem = Problem::new(&grid, &wide, 12).unwrap();
+    let problem = wide("tests/cases/place/wide_pmos_ltcff.cdl");
     let band = problem.band_rows();
     assert_eq!(band, 4);
     assert_eq!(least_threshold(&problem, band), Some(band), "least threshold");
+}
+
+// A widened LTCFF case at 12 sites, with the solver ready
+fn wide(path: &str) -> Problem {
+    solver_ready();
+    Problem::new(&kit_grid(), &cell(path), 12).unwrap()
 }
 
 // The least threshold up to the one given at which the cell places
