@@ -831,3 +831,71 @@ search (``make reroute``), and with the patch applied z3 left that
 routing query undecided at its count (259 s), so the fault's build stops
 before lvs and the fault is a listed miss. The design is not changed to
 catch it.
+
+8. Levers for the larger cells
+==============================
+
+EmitCells Design Review, Section 5, orders the levers that follow the
+eighth row: routing in two levels, then CP-SAT as a second routing solver,
+then placements ranked by their crossings, then more placements for each
+threshold. Each is measured on both larger cells before the next is built.
+
+Routing in two levels is built as ``emitcells route --proposals COUNT``.
+The crossings of a placement are read from its columns as the placement
+query's cx terms count them. The small query gives each crossing one
+Metal1, Metal2 or poly vertex of its cut, on any row, with one net to a
+vertex, and every routing of the placement agrees with one of its
+answers. The full query, loaded once in a z3 process under the
+finite-domain logic, is asked with the proposal's literals as assumptions,
+so a net may still take any free row besides the proposed one. An
+``unsat`` answer forbids only the core that z3 names. The following table
+gives the runs, made while working on the eight rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 15 50
+
+   * - Placement
+     - Proposals
+     - Result
+   * - ``ulpff_20_placement_1``
+     - 3,000
+     - Undecided in 104 s. About 1,860 cores of one or two literals, then
+       about 1,140 of 68 to 73 literals out of 128 assumed.
+   * - ``ulpff_20_placement_2``
+     - 3,000
+     - Undecided in 102 s, with the same spread of cores.
+   * - tgff_neg_1, first placement at 18 sites and T = 4
+     - 3,000
+     - Undecided in 72 s. Cores of 1 to 30 literals, most of 8 to 14.
+   * - ltcff_neg_1, first placement at 12 sites and T = 4
+     - 1
+     - ``unsat`` in 7 s with an empty core, so the placement is refuted.
+
+The full query answers each proposal within a fraction of a second, but
+z3's cores grow to half the proposal and forbid almost nothing, so the
+loop does not converge. The search keeps the plain query, and the lever
+stays available to ``emitcells route`` for studies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - Forbidding whole track assignments never refutes an unroutable
+       placement, a fixed seed repeats a lost assignment, and one row per
+       net per cut misses a net that must cross a cut twice.
+     - high
+     - The small query proposes the rows a net uses at least, any net may
+       take a free row, only z3's unsat core is forbidden, and an
+       ``unknown`` or the end of the count leaves the placement undecided.
+     - ``tests/proposal.rs`` (crossings equal the placement query's cx
+       terms on four cases, two levels route nand2, a net forced across
+       its cut on two rows still routes, an impossible routing is
+       refuted) and ``routing_again_in_two_levels_connects_every_net`` in
+       ``tests/route.rs``; the runs above.
