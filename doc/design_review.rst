@@ -873,7 +873,7 @@ gives the runs, made while working on the eight rows.
      - ``unsat`` in 7 s with an empty core, so the placement is refuted.
 
 The full query answers each proposal within a fraction of a second, but
-z3's cores grow to half the proposal and forbid almost nothing, so the
+z3's cores grow to a third (TGFF) or a half (ULPFF) of the proposal and forbid almost nothing, so the
 loop does not converge. The search keeps the plain query, and the lever
 stays available to ``emitcells route`` for studies.
 
