@@ -4,6 +4,7 @@
 
 pub mod access;
 pub mod answer;
+pub mod characterise;
 pub mod check;
 pub mod connect;
 pub mod draw;
@@ -11,7 +12,9 @@ pub mod geometry;
 pub mod grid;
 pub mod landing;
 pub mod lef_reader;
+pub mod liberty;
 pub mod netlist;
+pub mod ngspice;
 pub mod place;
 pub mod placement;
 pub mod plan;
@@ -21,3 +24,4 @@ pub mod rules;
 pub mod search;
 pub mod solver;
 pub mod template;
+pub mod verilog;

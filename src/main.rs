@@ -107,6 +107,8 @@ fn run(words: Vec<String>) -> Result<()> {
             &arguments.value("gds", "build/gds"),
             &arguments.value("lef", "build/lef"),
         ),
+        "characterise" => emitcells::characterise::main(&words[1..]),
+        "verilog" => emitcells::verilog::main(&words[1..]),
         _ => usage(),
     }
 }
