@@ -21,14 +21,20 @@ EMITCELLS   := $(BUILD)/target/release/emitcells
 PLANS       := $(CELLS:%=$(BUILD)/plan/%.done)
 GDS         := $(CELLS:%=$(BUILD)/gds/%.done)
 CHECKS      := $(CELLS:%=$(BUILD)/check/%.txt)
+EXTRACTED   := $(CELLS:%=$(BUILD)/extracted/%.done)
+LIBERTY     := $(BUILD)/lib/characterised.done
+MODELS      := $(BUILD)/verilog/written.done
 
-.PHONY: all gds reroute check views test signoff clean
+# Processes of ngspice at once; empty takes the core count
+CHARACTERISE_JOBS ?=
+
+.PHONY: all gds reroute check extract lib verilog views test signoff clean
 .DELETE_ON_ERROR:
 
 # Plan markers are kept, or make would delete them after drawing.
 .SECONDARY: $(PLANS)
 
-all: check gds
+all: check gds lib verilog
 
 # ----------------------------------------------------------------------
 # Tools
@@ -87,13 +93,45 @@ reroute: $(BUILD)/rules.toml $(BUILD)/template.toml $(EMITCELLS_Z3) $(EMITCELLS)
 	    $(EMITCELLS) draw $$cell --plan $(BUILD)/plan --gds $(BUILD)/gds --lef $(BUILD)/lef || exit 1; \
 	done
 
-# Committed LEF views are refreshed only on request, so sign-off can
-# compare them with a fresh build.
-views: gds
-	mkdir -p lef
+# Each cell's layout is extracted by signoff, and only that netlist is
+# characterised. A cell without a layout has no netlist.
+$(BUILD)/extracted/%.done: $(BUILD)/gds/%.done
+	mkdir -p $(BUILD)/extracted
+	rm -f $(BUILD)/extracted/$*.spice
+	test ! -f $(BUILD)/gds/$*.gds || signoff extract signoff/emitcells.toml $*
+	touch $@
+
+extract: $(EXTRACTED)
+
+# The Liberty of every corner holds the cells that have a netlist, and a
+# cell without one is named and left out, as draw leaves out its GDS.
+$(LIBERTY): $(EXTRACTED) $(CELLS:%=cells/%.cdl) signoff/emitcells.toml signoff/emitcells.limits.toml $(EMITCELLS)
+	@mkdir -p $(BUILD)/lib
+	@for cell in $(CELLS); do \
+	    if [ -f $(BUILD)/extracted/$$cell.spice ]; then echo $$cell; \
+	    else echo "characterise: $$cell has no extracted netlist and is left out" >&2; fi; \
+	done > $(BUILD)/lib/cells
+	$(EMITCELLS) characterise $$(cat $(BUILD)/lib/cells) $(if $(CHARACTERISE_JOBS),-j $(CHARACTERISE_JOBS))
+	touch $@
+
+lib: $(LIBERTY)
+
+$(MODELS): $(LIBERTY) $(EMITCELLS)
+	rm -rf $(BUILD)/verilog
+	$(EMITCELLS) verilog $$(cat $(BUILD)/lib/cells)
+	touch $@
+
+verilog: $(MODELS)
+
+# Committed LEF, Liberty and Verilog views are refreshed only on request,
+# so sign-off can compare them with a fresh build.
+views: gds lib verilog
+	mkdir -p lef lib verilog
 	+for cell in $(CELLS); do \
 	    if [ -f $(BUILD)/lef/$$cell.lef ]; then cp $(BUILD)/lef/$$cell.lef lef/; fi; \
+	    if [ -f $(BUILD)/verilog/$$cell.v ]; then cp $(BUILD)/verilog/$$cell.v verilog/; fi; \
 	done
+	cp $(BUILD)/lib/*.lib lib/
 
 # ----------------------------------------------------------------------
 # Tests and sign-off
@@ -108,3 +146,4 @@ signoff: all
 
 clean:
 	rm -rf $(BUILD)/gds $(BUILD)/lef $(BUILD)/plan $(BUILD)/check $(BUILD)/signoff
+	rm -rf $(BUILD)/extracted $(BUILD)/lib $(BUILD)/verilog $(BUILD)/characterise

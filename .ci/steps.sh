@@ -3,7 +3,7 @@
 # ======================================================================
 
 STEP_FILE=${STEP_FILE:-build/ci/steps.tsv}
-STEP_ORDER="install|build|rules|template|check|place|draw|cargo test|signoff"
+STEP_ORDER="install|build|rules|template|check|place|draw|extract|characterise|verilog|cargo test|signoff"
 
 # ----------------------------------------------------------------------
 # Records
@@ -61,8 +61,10 @@ step_time() {
 step_of_line() {
     local line=$1
     step_seen=
-    if [[ $line =~ ^([^[:space:]]*/)?emitcells[[:space:]]+(rules|template|check|place|draw)([[:space:]]|$) ]]; then
+    if [[ $line =~ ^([^[:space:]]*/)?emitcells[[:space:]]+(rules|template|check|place|draw|characterise|verilog)([[:space:]]|$) ]]; then
         step_seen=${BASH_REMATCH[2]}
+    elif [[ $line =~ (^|[[:space:]])signoff[[:space:]]+extract[[:space:]] ]]; then
+        step_seen=extract
     elif [[ $line =~ ^cargo[[:space:]]+build([[:space:]]|$) ]]; then
         step_seen=build
     elif [[ $line =~ ^[^[:space:]]*python[0-9.]*[[:space:]]+-m[[:space:]]+venv[[:space:]] ]]; then

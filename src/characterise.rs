@@ -11,7 +11,7 @@ use std::time::Instant;
 use crate::check;
 use crate::liberty::{self, figure, CellFigures, ClockPower, ClockToQ, Constraint, DataPower, Edge, LibraryFigures, PinCapacitance, Table, Units};
 use crate::netlist;
-use crate::ngspice::{ngspice_path, Deck, Runner, Tally, Values, Wave};
+use crate::ngspice::{ngspice_path, Deck, Runner, Tally, Values, Wave, STOPPED};
 
 pub const KIT_REFERENCE: &str = "sg13g2_dfrbpq_1";
 pub const STEPS:         usize = 8;
@@ -25,6 +25,16 @@ const SETTLE:    f64 = 6e-9;
 const LEAD:      f64 = 2e-9;
 const GAP:       f64 = 1e-9;
 const TAIL:      f64 = 0.1;
+
+// The delay run's clock edges: D changes in the middle of the phase
+// after each edge of DATA_AFTER, the first two active and the last two
+// inactive. The captures are of 1 and of 0 after each. The held edges are
+// inactive and active with D = Q = 0, the same with D = Q = 1, and the
+// inactive edge before each capture of the first pair.
+const EDGES:      usize = 17;
+const DATA_AFTER: [usize; 4] = [4, 10, 13, 15];
+const CAPTURES:   [(usize, bool); 4] = [(6, true), (12, false), (14, true), (16, false)];
+const HELD:       [usize; 6] = [3, 4, 9, 10, 5, 11];
 
 // Internal nodes switch in tens of picoseconds however slow the inputs,
 // so the time step is bounded and the truncation error held tight.
@@ -351,12 +361,35 @@ pub fn slowest(first: Capture, second: Capture) -> Capture {
     }
 }
 
-pub fn largest(values: &[f64]) -> Result<f64> {
-    let most = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
-    if values.is_empty() || !most.is_finite() {
-        bail!("no finite value among {values:?}");
+pub fn mean(values: &[f64]) -> Result<f64> {
+    let total: f64 = values.iter().sum();
+    if values.is_empty() || !total.is_finite() {
+        bail!("no mean of {values:?}");
     }
-    Ok(most)
+    Ok(total / values.len() as f64)
+}
+
+// The least and greatest of the values
+pub fn span(values: &[f64]) -> Result<(f64, f64)> {
+    let least = values.iter().copied().fold(f64::INFINITY, f64::min);
+    let most = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    if values.is_empty() || !least.is_finite() || !most.is_finite() {
+        bail!("no span of {values:?}");
+    }
+    Ok((least, most))
+}
+
+// The mean of the chosen edges of each direction and the span of all
+pub fn pin_capacitance(edges: &[(bool, bool, f64)]) -> Result<PinCapacitance> {
+    let pick = |rising: bool, chosen: bool| -> Vec<f64> {
+        edges.iter().filter(|(up, held, _)| *up == rising && (*held || !chosen)).map(|(_, _, farads)| *farads).collect()
+    };
+    Ok(PinCapacitance {
+        rise:       mean(&pick(true, true))?,
+        fall:       mean(&pick(false, true))?,
+        rise_range: span(&pick(true, false))?,
+        fall_range: span(&pick(false, false))?,
+    })
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -519,41 +552,42 @@ impl<'a> Bench<'a> {
     // Clock to Q
     // ------------------------------------------------------------------
 
-    // Thirteen clock edges. D changes once in an active phase and once in
-    // an inactive phase before each value is captured, and the slower
-    // way in is taken. The held edges give the clock pin's energy.
+    // Seventeen clock edges. Each held state is clocked twice and its
+    // second cycle measured, since the first after a capture still moves
+    // charge left by it. D changes once in an active phase and once in an
+    // inactive phase before each value is captured, and the slower way in
+    // is taken.
     fn delay_point(&self, slew_at: usize, load_at: usize) -> Result<DelayPoint> {
         let (clock_ramp, data_ramp) = (ramp(self.grid.slews[slew_at]), ramp(self.grid.quick()));
         let load = self.grid.loads[load_at];
         let phase = clock_ramp + data_ramp + 2.0 * SETTLE;
         let first = START + clock_ramp / 2.0;
-        let middles: Vec<f64> = (0..13).map(|k| first + k as f64 * phase).collect();
+        let middles: Vec<f64> = (0..EDGES).map(|k| first + k as f64 * phase).collect();
 
         let mut clock = Wave::new(self.inactive_high(), self.vdd());
         for &middle in &middles {
             clock.edge(middle, clock_ramp);
         }
         let mut data = Wave::new(false, self.vdd());
-        for after in [2, 6, 9, 11] {
+        for after in DATA_AFTER {
             data.edge(middles[after] + phase / 2.0, data_ramp);
         }
 
         let name = format!("delay_s{slew_at}_l{load_at}");
-        let stop = middles[12] + phase / 2.0;
+        let stop = middles[EDGES - 1] + phase / 2.0;
         let mut deck = self.deck(&name, &clock, &data, load, stop, clock_ramp.min(data_ramp) / 10.0)?;
-        let windows: Vec<Window> = (1..13)
+        let windows: Vec<Window> = (0..EDGES)
             .map(|k| Window {
                 name:  format!("{k}"),
                 start: middles[k] - clock_ramp / 2.0,
                 end:   middles[k] + phase / 2.0 - data_ramp / 2.0,
             })
             .collect();
-        for window in &windows {
+        for window in &windows[1..] {
             self.window(&mut deck, window, Some("vclk"));
         }
-        let captures = [(4, true), (8, false), (10, true), (12, false)];
-        for (edge, rising) in captures {
-            let after = windows[edge - 1].start;
+        for (edge, rising) in CAPTURES {
+            let after = windows[edge].start;
             let (lower, upper) = (liberty::SLEW_LOWER, liberty::SLEW_UPPER);
             self.crossing(&mut deck, &format!("t50_{edge}"), liberty::DELAY_THRESHOLD, rising, after);
             self.crossing(&mut deck, &format!("tlo_{edge}"), lower, rising, after);
@@ -564,31 +598,29 @@ impl<'a> Bench<'a> {
         let capture = |edge: usize| -> Result<Capture> {
             let delay = values.get(&format!("t50_{edge}"))? - middles[edge];
             let slew = (values.get(&format!("thi_{edge}"))? - values.get(&format!("tlo_{edge}"))?).abs();
-            let energy = self.energy(&values, &windows[edge - 1], load)?;
-            if delay <= 0.0 {
-                bail!("deck {name}: Q moves {delay:e} s before the clock edge {edge}");
-            }
+            let energy = self.energy(&values, &windows[edge], load)?;
             Ok(Capture { delay, slew, energy })
         };
-        let held = |edge: usize| self.energy(&values, &windows[edge - 1], load);
-        let mut rising = Vec::new();
-        let mut falling = Vec::new();
-        for (k, window) in windows.iter().enumerate() {
-            let charge = self.pin_charge(&values, window)?;
-            // Edge 1 is inactive; the clock rises on an inactive edge of a falling-edge cell.
-            let inactive = k % 2 == 0;
-            if inactive == self.inactive_high() {
-                rising.push(charge);
-            } else {
-                falling.push(charge);
-            }
+        let mut held = [0.0; 6];
+        for (value, edge) in held.iter_mut().zip(HELD) {
+            *value = self.energy(&values, &windows[edge], load)?;
         }
+        // Odd edges are inactive, and the inactive edge of a falling-edge
+        // cell is a rising one. The held edges of both states give the
+        // pin's capacitance.
+        let mut edges = Vec::new();
+        for (k, window) in windows.iter().enumerate().skip(1) {
+            let rising = (k % 2 == 1) == self.inactive_high();
+            edges.push((rising, HELD[..4].contains(&k), self.pin_charge(&values, window)?));
+        }
+        let [rise_early, fall_early, rise_late, fall_late] = CAPTURES.map(|(edge, _)| capture(edge));
+        let (rise_early, fall_early, rise_late, fall_late) = (rise_early?, fall_early?, rise_late?, fall_late?);
         Ok(DelayPoint {
-            rise:        slowest(capture(4)?, capture(10)?),
-            fall:        slowest(capture(8)?, capture(12)?),
-            held:        [held(1)?, held(2)?, held(5)?, held(6)?, held(3)?, held(7)?],
-            clock_pin:   PinCapacitance { rise: largest(&rising)?, fall: largest(&falling)? },
-            early_late:  [capture(4)?.delay, capture(10)?.delay, capture(8)?.delay, capture(12)?.delay],
+            rise:       slowest(rise_early, rise_late),
+            fall:       slowest(fall_early, fall_late),
+            held,
+            clock_pin:  pin_capacitance(&edges)?,
+            early_late: [rise_early.delay, rise_late.delay, fall_early.delay, fall_late.delay],
         })
     }
 
@@ -632,7 +664,8 @@ impl<'a> Bench<'a> {
         }
         let values = self.runner.run(&deck, self.tally)?;
 
-        let mut figures = DataFigures { rise: Vec::new(), fall: Vec::new(), power: Vec::new() };
+        let mut edges = Vec::new();
+        let mut power = Vec::new();
         let mut by_state: BTreeMap<(bool, bool), [f64; 2]> = BTreeMap::new();
         for (edge, slot_at, window) in &measured {
             let clock_high = (edge % 2 == 1) == self.inactive_high();
@@ -646,17 +679,13 @@ impl<'a> Bench<'a> {
             if (held > self.vdd() / 2.0) != q {
                 bail!("deck data_pin: Q is {held} V while D toggles, not {}", q as u8);
             }
-            if rising {
-                figures.rise.push(charge);
-            } else {
-                figures.fall.push(charge);
-            }
+            edges.push((rising, true, charge));
             by_state.entry((clock_high, q)).or_insert([0.0; 2])[if rising { 0 } else { 1 }] = energy;
         }
         for ((clock_high, q), [rise, fall]) in by_state {
-            figures.power.push(DataPower { when: when(&[("CLK", clock_high), ("Q", q)]), rise, fall });
+            power.push(DataPower { when: when(&[("CLK", clock_high), ("Q", q)]), rise, fall });
         }
-        Ok(figures)
+        Ok(DataFigures { pin: pin_capacitance(&edges)?, power })
     }
 
     // ------------------------------------------------------------------
@@ -914,8 +943,7 @@ struct DelayPoint {
 }
 
 struct DataFigures {
-    rise:  Vec<f64>,
-    fall:  Vec<f64>,
+    pin:   PinCapacitance,
     power: Vec<DataPower>,
 }
 
@@ -963,6 +991,17 @@ fn characterise_one(bench: &Bench) -> Result<Characterised> {
         (points, join(data), join(leakage), constraints, pulses)
     });
 
+    // Once one run fails the others stop, so the failure that stopped them
+    // is the one reported.
+    let mut errors: Vec<&anyhow::Error> = points.iter().flatten().filter_map(|point| point.as_ref().err()).collect();
+    errors.extend(data.as_ref().err());
+    errors.extend(leakage.as_ref().err());
+    errors.extend(constraints.iter().filter_map(|(_, result)| result.as_ref().err()));
+    errors.extend(pulses.iter().filter_map(|result| result.as_ref().err()));
+    if let Some(first) = errors.iter().find(|error| !format!("{error:#}").contains(STOPPED)).or(errors.first()) {
+        bail!("{first:#}");
+    }
+
     let mut grid_points = Vec::new();
     for row in points {
         let mut done = Vec::new();
@@ -1009,7 +1048,7 @@ fn characterise_one(bench: &Bench) -> Result<Characterised> {
     }
 
     let clock_pin = grid_points[0][0].clock_pin;
-    let data_pin = PinCapacitance { rise: largest(&data.rise)?, fall: largest(&data.fall)? };
+    let data_pin = data.pin;
 
     let constraint = |setup: bool| -> Constraint {
         let pick = |rises: bool| -> [[f64; 2]; 2] {
@@ -1086,8 +1125,11 @@ fn report(bench: &Bench, figures: &CellFigures, searches: &Searches, points: &[V
     line("pulse after the active edge".to_string(), &searches.active);
     line("pulse before the active edge".to_string(), &searches.inactive);
     let _ = writeln!(text);
-    let _ = writeln!(text, "pin capacitance in fF: CLK rise {:.3} fall {:.3}, D rise {:.3} fall {:.3}",
-                     figures.clock_pin.rise * 1e15, figures.clock_pin.fall * 1e15, figures.data_pin.rise * 1e15, figures.data_pin.fall * 1e15);
+    for (pin, found) in [("CLK", &figures.clock_pin), ("D", &figures.data_pin)] {
+        let _ = writeln!(text, "pin capacitance of {pin} in fF: rise {:.3} ({:.3} to {:.3}), fall {:.3} ({:.3} to {:.3})",
+                         found.rise * 1e15, found.rise_range.0 * 1e15, found.rise_range.1 * 1e15,
+                         found.fall * 1e15, found.fall_range.0 * 1e15, found.fall_range.1 * 1e15);
+    }
     for state in &figures.clock_power {
         let first = |values: &Option<Vec<f64>>| values.as_ref().map(|values| format!("{:.3}", values[0] * 1e15)).unwrap_or("-".to_string());
         let _ = writeln!(text, "clock energy in fJ at the first slew when {}: rise {} fall {}", state.when, first(&state.rise), first(&state.fall));
@@ -1247,6 +1289,7 @@ pub fn main(words: &[String]) -> Result<()> {
     });
 
     let mut failures = Vec::new();
+    let mut stopped = Vec::new();
     let mut libraries = Vec::new();
     for (corner_at, (corner, row)) in corners.iter().zip(results).enumerate() {
         let mut figures = Vec::new();
@@ -1269,7 +1312,10 @@ pub fn main(words: &[String]) -> Result<()> {
                     }
                     figures.push(done.figures);
                 }
-                Err(error) => failures.push(format!("{} at {}: {error:#}", cell.name, corner.name)),
+                Err(error) => {
+                    let text = format!("{} at {}: {error:#}", cell.name, corner.name);
+                    if text.contains(STOPPED) { stopped.push(text) } else { failures.push(text) }
+                }
             }
         }
         libraries.push((corner, figures));
@@ -1277,6 +1323,7 @@ pub fn main(words: &[String]) -> Result<()> {
     let runs: usize = tallies.iter().flatten().map(Tally::runs).sum();
     let cpu: f64 = tallies.iter().flatten().map(Tally::cpu).sum();
     println!("characterise: {runs} ngspice runs, {cpu:.1} s CPU, {:.1} s wall at -j {}", started.elapsed().as_secs_f64(), options.jobs);
+    failures.extend(stopped);
     if !failures.is_empty() {
         bail!("{}", failures.join("\n"));
     }

@@ -451,15 +451,28 @@ pub struct DataPower {
     pub fall: f64,
 }
 
+// Charge over swing of one pin, each edge's mean over the chosen states
+// with the least and greatest of every edge measured
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct PinCapacitance {
-    pub rise: f64,
-    pub fall: f64,
+    pub rise:       f64,
+    pub fall:       f64,
+    pub rise_range: (f64, f64),
+    pub fall_range: (f64, f64),
 }
 
 impl PinCapacitance {
-    pub fn largest(&self) -> f64 {
-        self.rise.max(self.fall)
+    pub fn mean(&self) -> f64 {
+        0.5 * (self.rise + self.fall)
+    }
+
+    fn write(&self, text: &mut String) {
+        let unit = |value: f64| figure(value / CAPACITANCE_UNIT);
+        let _ = writeln!(text, "      capacitance       : {};", unit(self.mean()));
+        let _ = writeln!(text, "      rise_capacitance  : {};", unit(self.rise));
+        let _ = writeln!(text, "      fall_capacitance  : {};", unit(self.fall));
+        let _ = writeln!(text, "      rise_capacitance_range ({}, {});", unit(self.rise_range.0), unit(self.rise_range.1));
+        let _ = writeln!(text, "      fall_capacitance_range ({}, {});", unit(self.fall_range.0), unit(self.fall_range.1));
     }
 }
 
@@ -550,7 +563,11 @@ impl LibraryFigures {
         let _ = writeln!(text, "   from rail to rail that lasts {} times the slew. The slew and load", figure(ramp));
         let _ = writeln!(text, "   indices are taken from {}.", self.kit_reference);
         let _ = writeln!(text, "   Pulse widths are taken at a clock slew of {} ns, and pin capacitance", figure(self.pulse_slew / TIME_UNIT));
-        let _ = writeln!(text, "   and the energy of D at {} ns.", figure(self.capacitance_slew / TIME_UNIT));
+        let _ = writeln!(text, "   and the energy of D at {} ns. The capacitance of CLK is the mean", figure(self.capacitance_slew / TIME_UNIT));
+        let _ = writeln!(text, "   charge over swing of its edges with D and Q held, that of D the");
+        let _ = writeln!(text, "   mean of its edges in every state of CLK and Q, and each range spans");
+        let _ = writeln!(text, "   every edge measured. Leakage is the power that VDD delivers at an");
+        let _ = writeln!(text, "   operating point of each state.");
         let _ = writeln!(text, "   ==================================================================== */");
         let _ = writeln!(text);
 
@@ -664,9 +681,7 @@ impl LibraryFigures {
         let _ = writeln!(text, "    pin (CLK) {{");
         let _ = writeln!(text, "      direction         : input;");
         let _ = writeln!(text, "      clock             : true;");
-        let _ = writeln!(text, "      capacitance       : {};", figure(cell.clock_pin.largest() / CAPACITANCE_UNIT));
-        let _ = writeln!(text, "      rise_capacitance  : {};", figure(cell.clock_pin.rise / CAPACITANCE_UNIT));
-        let _ = writeln!(text, "      fall_capacitance  : {};", figure(cell.clock_pin.fall / CAPACITANCE_UNIT));
+        cell.clock_pin.write(text);
         let _ = writeln!(text, "      max_transition    : {};", figure(self.slews[self.slews.len() - 1] / TIME_UNIT));
         let _ = writeln!(text, "      timing () {{");
         let _ = writeln!(text, "        related_pin     : \"CLK\";");
@@ -698,9 +713,7 @@ impl LibraryFigures {
         let _ = writeln!(text, "    pin (D) {{");
         let _ = writeln!(text, "      direction         : input;");
         let _ = writeln!(text, "      nextstate_type    : data;");
-        let _ = writeln!(text, "      capacitance       : {};", figure(cell.data_pin.largest() / CAPACITANCE_UNIT));
-        let _ = writeln!(text, "      rise_capacitance  : {};", figure(cell.data_pin.rise / CAPACITANCE_UNIT));
-        let _ = writeln!(text, "      fall_capacitance  : {};", figure(cell.data_pin.fall / CAPACITANCE_UNIT));
+        cell.data_pin.write(text);
         let _ = writeln!(text, "      max_transition    : {};", figure(self.slews[self.slews.len() - 1] / TIME_UNIT));
         for (kind, constraint) in [("setup", &cell.setup), ("hold", &cell.hold)] {
             let _ = writeln!(text, "      timing () {{");

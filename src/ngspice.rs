@@ -10,7 +10,8 @@ use std::sync::atomic::{AtomicBool, AtomicU64, AtomicUsize, Ordering};
 use std::sync::{Condvar, Mutex};
 use std::time::Instant;
 
-pub const DONE: &str = "emitcells: deck done";
+pub const DONE:    &str = "emitcells: deck done";
+pub const STOPPED: &str = "stopped after another run failed";
 
 // ----------------------------------------------------------------------
 // Waveforms
@@ -383,7 +384,7 @@ impl Runner {
         let mut free = self.free.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
         loop {
             if self.stopped.load(Ordering::SeqCst) {
-                bail!("stopped after another run failed");
+                bail!("{STOPPED}");
             }
             if *free > 0 {
                 *free -= 1;
@@ -446,7 +447,7 @@ impl Runner {
         if cpu > 1.2 * wall + 0.1 {
             bail!("deck {}: ngspice used {cpu:.2} s of CPU in {wall:.2} s, so it ran more than one thread", deck.name);
         }
-        read_log(&deck.name, &deck.measures, &text).with_context(|| format!("see {}", log_path.display()))
+        read_log(&deck.name, &deck.measures, &text).map_err(|error| anyhow!("{error} (see {})", log_path.display()))
     }
 }
 
