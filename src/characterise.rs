@@ -1198,13 +1198,17 @@ fn options(words: &[String]) -> Result<Options> {
     Ok(found)
 }
 
-// A path that the run folder's deck can include, counted from that folder
-fn from_run_folder(path: &Path, depth: usize) -> String {
-    if path.is_absolute() {
-        path.display().to_string()
-    } else {
-        format!("{}{}", "../".repeat(depth), path.display())
+// A path that the run folder's deck can include. Two paths below the
+// project's root stay relative, so that a copy of the project reads its
+// own netlist, and any other is made absolute.
+pub fn from_run_folder(path: &Path, folder: &Path) -> Result<String> {
+    let plain = |path: &Path| path.is_relative() && path.components().all(|part| matches!(part, std::path::Component::Normal(_)));
+    if plain(path) && plain(folder) {
+        let depth = folder.components().count();
+        return Ok(format!("{}{}", "../".repeat(depth), path.display()));
     }
+    let absolute = std::fs::canonicalize(path).with_context(|| format!("cannot find {}", path.display()))?;
+    Ok(absolute.display().to_string())
 }
 
 pub fn main(words: &[String]) -> Result<()> {
@@ -1266,18 +1270,11 @@ pub fn main(words: &[String]) -> Result<()> {
                     .enumerate()
                     .map(|(cell_at, cell)| {
                         let folder = options.runs.join(&corner.name).join(&cell.name);
-                        let depth = folder.components().count() + 1;
-                        let bench = Bench {
-                            cell,
-                            corner,
-                            grid: &grids[corner_at].0,
-                            models: &kit.models,
-                            include: from_run_folder(&cell.netlist, depth),
-                            folder,
-                            runner: &runner,
-                            tally: &tallies[corner_at][cell_at],
-                        };
-                        scope.spawn(move || characterise_one(&bench))
+                        let (grid, models, runner, tally) = (&grids[corner_at].0, &kit.models, &runner, &tallies[corner_at][cell_at]);
+                        scope.spawn(move || {
+                            let include = from_run_folder(&cell.netlist, &folder.join("deck"))?;
+                            characterise_one(&Bench { cell, corner, grid, models, include, folder, runner, tally })
+                        })
                     })
                     .collect()
             })

@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use emitcells::characterise::{
-    bisect, boundary, edge_of, five_of, held_states, pin_capacitance, read_configuration, slowest, subckt_ports, Capture, STEPS,
+    bisect, boundary, edge_of, five_of, from_run_folder, held_states, pin_capacitance, read_configuration, slowest, subckt_ports, Capture, STEPS,
 };
 use emitcells::liberty::{
     self, CellFigures, ClockPower, ClockToQ, Constraint, DataPower, Edge, LibraryFigures, PinCapacitance, Table,
@@ -184,6 +184,18 @@ fn the_project_configuration_names_the_three_corners() {
     let found = read_configuration(Path::new("signoff/emitcells.toml")).unwrap();
     let corners: Vec<(&str, &str)> = found.corners.iter().map(|corner| (corner.name.as_str(), corner.process.as_str())).collect();
     assert_eq!(corners, [("typ_1p20V_25C", "tt"), ("slow_1p08V_125C", "ss"), ("fast_1p32V_m40C", "ff")]);
+}
+
+// A deck in build/characterise/typ/cell/delay reaches the netlist five
+// folders up. From a run folder elsewhere it takes the absolute path.
+#[test]
+fn a_deck_includes_the_netlist_from_its_own_folder() {
+    let netlist = Path::new("cells/ltcff_neg_1.cdl");
+    let relative = from_run_folder(netlist, Path::new("build/characterise/typ/ltcff_neg_1/delay")).unwrap();
+    assert_eq!(relative, "../../../../../cells/ltcff_neg_1.cdl");
+    let absolute = from_run_folder(netlist, &std::env::temp_dir().join("runs/deck")).unwrap();
+    assert_eq!(PathBuf::from(&absolute), std::fs::canonicalize(netlist).unwrap());
+    assert!(from_run_folder(Path::new("no/such.spice"), Path::new("/tmp/deck")).is_err());
 }
 
 #[test]

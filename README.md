@@ -6,7 +6,7 @@ EmitCells is a small library of single-phase, low-clock-power flip-flops for IHP
 
 ## 2. Cells
 
-Release 1 holds three falling-edge D flip-flops. Only the first is built so far. Its layout is 12 sites wide (5.76 by 3.78 um, 21.77 um2), the specification's goal, against 27 sites (49.0 um2) for the kit's `sg13g2_dfrbpq_1`, and passes the sign-off's drawn checks (drc, lvs, pex, lef, abutment and original). It has no Liberty or Verilog view yet. The schematics of the other two are written and checked, and their layouts do not route yet.
+Release 1 holds three falling-edge D flip-flops. Only the first is built so far. Its layout is 12 sites wide (5.76 by 3.78 um, 21.77 um2), the specification's goal, against 27 sites (49.0 um2) for the kit's `sg13g2_dfrbpq_1`, and passes the sign-off's drawn checks (drc, lvs, pex, lef, abutment and original). Its Liberty at the three corners and its Verilog model pass the sign-off's logic, liberty, arcs and rebuilt checks, as Section 8 describes. The schematics of the other two are written and checked, and their layouts do not route yet.
 
 | cell          | function                                          | devices | clock devices | width    | state     |
 |---------------|---------------------------------------------------|---------|---------------|----------|-----------|
@@ -18,7 +18,7 @@ Every cell has the ports `CLK`, `D`, `Q`, `VDD` and `VSS`, and captures data on 
 
 ## 3. Stages
 
-Data flows one way, from the kit and the schematic to the views, as EmitCells Architecture, Section 1, sets out. The first five stages exist now. Extraction belongs to the sign-off command, and the last four are not written yet.
+Data flows one way, from the kit and the schematic to the views, as EmitCells Architecture, Section 1, sets out. The first five stages and the characterisation and Verilog stages exist now. Extraction belongs to the sign-off command, and the last two stages are not written yet.
 
 | stage        | input                            | output                                         | tool                      | state     |
 |--------------|----------------------------------|------------------------------------------------|---------------------------|-----------|
@@ -28,8 +28,8 @@ Data flows one way, from the kit and the schematic to the views, as EmitCells Ar
 | place        | netlist, rules, template         | `build/plan/<cell>.toml`                       | `emitcells place` with z3 | built     |
 | draw         | plan, rules, template            | `build/gds/<cell>.gds`, `build/lef/<cell>.lef` | `emitcells draw`          | built     |
 | extract      | GDS and CDL                      | `build/extracted/<cell>.spice`                 | `signoff extract`         | signoff's |
-| characterise | extracted netlist, kit models    | `build/lib/emitcells_<corner>.lib`             | `emitcells characterise`  | not yet   |
-| verilog      | Liberty                          | `build/verilog/<cell>.v`                       | `emitcells verilog`       | not yet   |
+| characterise | extracted netlist, kit models    | `build/lib/emitcells_<corner>.lib`             | `emitcells characterise`  | built     |
+| verilog      | Liberty                          | `build/verilog/<cell>.v`                       | `emitcells verilog`       | built     |
 | block        | Liberty, LEF, GDS and RTL        | routed demonstrator block                      | OpenROAD-flow-scripts     | not yet   |
 | datasheet    | Liberty and sign-off report      | `doc/datasheets/<cell>.md`                     | `emitcells datasheet`     | not yet   |
 
@@ -92,3 +92,34 @@ The following table gives the result for `ltcff_neg_1` from `make all` on this c
 | access points                 | one a pin, all three at the cell's rows, off router tracks   |
 | solver queries and their time | 67 queries, 539 s summed over parallel processes             |
 | wall time of `make all`       | 3 min 32 s, the crate's build included                       |
+
+## 8. Characterisation
+
+`emitcells characterise CELL...` measures each cell on the netlist that `signoff extract` writes, `build/extracted/<cell>.spice`, at the corners of the sign-off configuration, and writes `build/lib/emitcells_<corner>.lib`. The corners come from `signoff/emitcells.toml` and the locked limits file it includes. Each corner's process selects the same section of the kit's `cornerMOSlv.lib` that signoff's own decks take (`mos_tt`, `mos_ss` or `mos_ff`), and the slew and load indices are five of the seven points of `sg13g2_dfrbpq_1` in the kit's Liberty of that corner, 18.6 ps to 2.507 ns and 1 to 300 fF. Every measurement is one ngspice deck in a run folder of its own under `build/characterise/<corner>/<cell>/`, run as `ngspice -b` with one thread. The option `-j N` sets how many run at once, the core count by default, and `CHARACTERISE_JOBS=N` passes it from make. A deck whose log lacks a measure, reports a failed one or ends before its last line fails its cell with the deck's name, and so do a missing ngspice and a missing netlist. Inputs are straight ramps from rail to rail lasting the slew divided by 0.6, delays run between the 50% points and slews between 20% and 80%, as the Liberty header states.
+
+The following table lists the runs of one cell at one corner.
+
+| measurement    | runs | method                                                                                                                              |
+|----------------|------|-------------------------------------------------------------------------------------------------------------------------------------|
+| CLK to Q       | 25   | 5 slews by 5 loads, 17 clock edges a run; D changes in an active and in an inactive phase before each capture, and the slower is written |
+| D pin          | 1    | D toggles in each state of CLK and Q; capacitance and internal energy                                                               |
+| leakage        | 1    | one operating point of eight copies of the cell, each held in one state of CLK, D and Q from the static check; power from VDD        |
+| setup and hold | 160  | 16 searches at the first and last slew, each a reference run, 8 bisection steps and one run 30% short of the answer                   |
+| pulse width    | 20   | CLK low with Q at 300 fF and CLK high at 1 fF, each capturing 1 and 0 in every run, searched as setup is                             |
+
+A search's boundary is where the clock-to-Q delay grows 10% past its value with a long margin. The cell must cross Q's middle by then and end within a tenth of its rail. The value written is the bisection's passing end, and a run 30% short of it must fail, which held for all 54 searches of `ltcff_neg_1`. A value that still passes 30% short is printed as a note and not padded. The CLK energy with D and Q held, and CLK's capacitance, come from the second of two held cycles, since the first after a capture still moves charge that the capture left. The CLK-low width is taken at Q's largest load, because the secondary latch feeds back from the loaded Q pin, and signoff's arcs check times pulses at the lightest load, so `[models] differs` in `signoff/emitcells.toml` keeps it from comparing them.
+
+`emitcells verilog CELL...` writes `build/verilog/<cell>.v` from the typical Liberty, with each specify delay, setup and hold read at the middle slew of 0.3294 ns and four `sg13g2_inv_1` inputs (11.47 fF). `make` runs `signoff extract`, the characterisation and the models after the GDS, and `make views` copies the Liberty and Verilog into `lib/` and `verilog/`, which the sign-off compares with the build as it does the LEF.
+
+The following table compares `ltcff_neg_1` with the kit's `sg13g2_dfrbpq_1` at `typ_1p20V_25C`, read from `lib/emitcells_typ_1p20V_25C.lib` and the kit's Liberty at the same points. Setup and hold are at 18.6 ps on both pins, the larger of D's rise and fall.
+
+| figure                                      | `ltcff_neg_1`      | `sg13g2_dfrbpq_1`  |
+|---------------------------------------------|--------------------|--------------------|
+| CLK to Q rise and fall, 0.3294 ns, 11.47 fF | 319.5 and 281.3 ps | 288.7 and 279.4 ps |
+| setup                                       | 134.2 ps           | 112.5 ps           |
+| hold                                        | 95.6 ps            | -34.2 ps           |
+| CLK internal energy a cycle, D = Q = 1      | 11.31 fJ           | 32.13 fJ           |
+| CLK capacitance                             | 5.37 fF            | 2.77 fF            |
+| leakage, mean of the states                 | 199.4 pW           | 510.5 pW           |
+
+One corner of `ltcff_neg_1` takes 207 ngspice runs and 82 to 122 s of CPU time, and the three corners took 90 s of wall time at `-j 4` on the shared 8-core machine.
