@@ -26,11 +26,11 @@ const LEAD:      f64 = 2e-9;
 const GAP:       f64 = 1e-9;
 const TAIL:      f64 = 0.1;
 
-// The delay run's clock edges: D changes in the middle of the phase
-// after each edge of DATA_AFTER, the first two active and the last two
-// inactive. The captures are of 1 and of 0 after each. The held edges are
-// inactive and active with D = Q = 0, the same with D = Q = 1, and the
-// inactive edge before each capture of the first pair.
+// The delay run's clock edges. D changes in the middle of the phase
+// after each edge of DATA_AFTER, the first two phases active and the last
+// two inactive, and the next active edge captures 1 or 0. The held edges
+// are inactive and active with D = Q = 0, the same with D = Q = 1, and the
+// inactive edge before each of the first two captures.
 const EDGES:      usize = 17;
 const DATA_AFTER: [usize; 4] = [4, 10, 13, 15];
 const CAPTURES:   [(usize, bool); 4] = [(6, true), (12, false), (14, true), (16, false)];
@@ -518,16 +518,14 @@ impl<'a> Bench<'a> {
         Ok(deck)
     }
 
-    fn window(&self, deck: &mut Deck, window: &Window, source: Option<&str>) {
+    fn window(&self, deck: &mut Deck, window: &Window, source: &str) {
         let (name, start, end) = (&window.name, window.start, window.end);
         let tail = end - TAIL * (end - start);
         deck.meas(&format!("e_{name}"), &format!("integ i(vvdd) from={} to={}", time(start), time(end)));
         deck.meas(&format!("l_{name}"), &format!("avg i(vvdd) from={} to={}", time(tail), time(end)));
         deck.meas(&format!("qa_{name}"), &format!("find v(q) at={}", time(start)));
         deck.meas(&format!("qb_{name}"), &format!("find v(q) at={}", time(end)));
-        if let Some(source) = source {
-            deck.meas(&format!("c_{name}"), &format!("integ i({source}) from={} to={}", time(start), time(end)));
-        }
+        deck.meas(&format!("c_{name}"), &format!("integ i({source}) from={} to={}", time(start), time(end)));
     }
 
     // Supply energy over the window less its standing current and less
@@ -540,7 +538,7 @@ impl<'a> Bench<'a> {
         Ok(self.vdd() * charge - self.vdd() * load * lift)
     }
 
-    fn pin_charge(&self, values: &Values, window: &Window) -> Result<f64> {
+    fn charge_over_swing(&self, values: &Values, window: &Window) -> Result<f64> {
         Ok(values.get(&format!("c_{}", window.name))?.abs() / self.vdd())
     }
 
@@ -564,6 +562,7 @@ impl<'a> Bench<'a> {
         let first = START + clock_ramp / 2.0;
         let middles: Vec<f64> = (0..EDGES).map(|k| first + k as f64 * phase).collect();
 
+        // Sources
         let mut clock = Wave::new(self.inactive_high(), self.vdd());
         for &middle in &middles {
             clock.edge(middle, clock_ramp);
@@ -573,6 +572,7 @@ impl<'a> Bench<'a> {
             data.edge(middles[after] + phase / 2.0, data_ramp);
         }
 
+        // Measures
         let name = format!("delay_s{slew_at}_l{load_at}");
         let stop = middles[EDGES - 1] + phase / 2.0;
         let mut deck = self.deck(&name, &clock, &data, load, stop, clock_ramp.min(data_ramp) / 10.0)?;
@@ -584,7 +584,7 @@ impl<'a> Bench<'a> {
             })
             .collect();
         for window in &windows[1..] {
-            self.window(&mut deck, window, Some("vclk"));
+            self.window(&mut deck, window, "vclk");
         }
         for (edge, rising) in CAPTURES {
             let after = windows[edge].start;
@@ -594,6 +594,7 @@ impl<'a> Bench<'a> {
             self.crossing(&mut deck, &format!("thi_{edge}"), upper, rising, after);
         }
 
+        // Figures
         let values = self.runner.run(&deck, self.tally)?;
         let capture = |edge: usize| -> Result<Capture> {
             let delay = values.get(&format!("t50_{edge}"))? - middles[edge];
@@ -611,7 +612,7 @@ impl<'a> Bench<'a> {
         let mut edges = Vec::new();
         for (k, window) in windows.iter().enumerate().skip(1) {
             let rising = (k % 2 == 1) == self.inactive_high();
-            edges.push((rising, HELD[..4].contains(&k), self.pin_charge(&values, window)?));
+            edges.push((rising, HELD[..4].contains(&k), self.charge_over_swing(&values, window)?));
         }
         let [rise_early, fall_early, rise_late, fall_late] = CAPTURES.map(|(edge, _)| capture(edge));
         let (rise_early, fall_early, rise_late, fall_late) = (rise_early?, fall_early?, rise_late?, fall_late?);
@@ -660,7 +661,7 @@ impl<'a> Bench<'a> {
             })
             .collect();
         for (_, _, window) in &measured {
-            self.window(&mut deck, window, Some("vd"));
+            self.window(&mut deck, window, "vd");
         }
         let values = self.runner.run(&deck, self.tally)?;
 
@@ -673,7 +674,7 @@ impl<'a> Bench<'a> {
             // Q is 0 before D's first rise in each phase, and D starts each
             // phase low after edges 0 and 1 and high after edges 2 and 3.
             let rising = if *edge < 2 { *slot_at == 0 } else { *slot_at == 1 };
-            let charge = self.pin_charge(&values, window)?;
+            let charge = self.charge_over_swing(&values, window)?;
             let energy = self.energy(&values, window, load)?;
             let held = values.get(&format!("qb_{}", window.name))?;
             if (held > self.vdd() / 2.0) != q {
@@ -783,7 +784,7 @@ impl<'a> Bench<'a> {
             let mut deck = self.deck(name, &clock, &data, load, stop, clock_ramp.min(data_ramp) / 10.0)?;
             match reference {
                 None => self.crossing(&mut deck, "t50", liberty::DELAY_THRESHOLD, captured, edge - clock_ramp / 2.0),
-                Some(delay) => self.judged(&mut deck, captured, edge + pushed(delay), stop),
+                Some(delay) => self.judged(&mut deck, captured, edge + pushed(delay), stop, ""),
             }
             deck.meas("qend", &format!("find v(q) at={}", time(stop)));
             self.runner.run(&deck, self.tally)
@@ -793,6 +794,7 @@ impl<'a> Bench<'a> {
             Kind::Setup => early,
             Kind::Hold => late,
         };
+        // Reference
         let values = run(&format!("{label}_reference"), long, None)?;
         let delay = values.get("t50")? - edge;
         if !self.settled(values.get("qend")?, captured) {
@@ -803,6 +805,7 @@ impl<'a> Bench<'a> {
         if high > long {
             bail!("{label}: the clock-to-Q delay {delay:e} s leaves no room for the search in the deck");
         }
+        // Search
         let mut step = 0;
         boundary(low, high, vec![delay], |margin| {
             step += 1;
@@ -814,11 +817,7 @@ impl<'a> Bench<'a> {
 
     // Q must be past its middle from the allowed delay to the end and
     // within a tenth of its rail at the end.
-    fn judged(&self, deck: &mut Deck, captured: bool, from: f64, to: f64) {
-        self.judged_named(deck, captured, from, to, "");
-    }
-
-    fn judged_named(&self, deck: &mut Deck, captured: bool, from: f64, to: f64, suffix: &str) {
+    fn judged(&self, deck: &mut Deck, captured: bool, from: f64, to: f64, suffix: &str) {
         let extreme = if captured { "min" } else { "max" };
         deck.meas(&format!("qworst{suffix}"), &format!("{extreme} v(q) from={} to={}", time(from), time(to)));
         deck.meas(&format!("qlast{suffix}"), &format!("find v(q) at={}", time(to)));
@@ -906,18 +905,20 @@ impl<'a> Bench<'a> {
                 let high = k == 0;
                 match reference {
                     None => self.crossing(&mut deck, &format!("t50_{k}"), liberty::DELAY_THRESHOLD, high, at - clock_ramp / 2.0),
-                    Some(delays) => self.judged_named(&mut deck, high, at + pushed(delays[k]), spans[k], &format!("_{k}")),
+                    Some(delays) => self.judged(&mut deck, high, at + pushed(delays[k]), spans[k], &format!("_{k}")),
                 }
             }
             self.runner.run(&deck, self.tally)
         };
 
+        // Reference
         let values = run(&format!("{label}_reference"), long, None)?;
         let delays = [values.get("t50_0")? - captures[0], values.get("t50_1")? - captures[1]];
         let high = clock_ramp + 2.0 * delays[0].max(delays[1]);
         if high > long {
             bail!("{label}: the clock-to-Q delays {delays:?} leave no room for the search in the deck");
         }
+        // Search
         let mut step = 0;
         boundary(0.0, high, delays.to_vec(), |width| {
             step += 1;
