@@ -38,7 +38,7 @@ fn netlist() -> PathBuf {
 fn header(title: &str) -> String {
     let models = pdk_root().join("ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib");
     format!(
-        "* {title}\n.lib {} mos_tt\n.include {}\n.temp 25\n.option method=gear reltol=1e-4 trtol=0.15\n\
+        "* {title} at {CORNER}\n.lib {} mos_tt\n.include {}\n.temp 25\n.option method=gear reltol=1e-4 trtol=0.15\n\
          xdut clk d q vdd vss {CELL}\nvvdd vdd 0 {VDD}\nvvss vss 0 0\n",
         models.display(),
         netlist().display(),
