@@ -330,7 +330,12 @@ the case stands in ``signoff/pending`` until that part shows the rule holds.
      - The minimum CLK-low width is measured with Q at its largest
        permitted load, for both captured values, and the worst result is
        written to Liberty.
-     - Not built yet. Listed as ``review:case:pulse_width_load``.
+     - Built in ``emitcells characterise``: the CLK-low width is searched
+       with Q at 300 fF, capturing 1 and 0 in every run, and compared
+       with a direct sweep in ``tests/characterise_ngspice.rs``.
+       Signoff's arcs check times pulses at the lightest load, where this
+       width still works 30% short, so that item stays on the pending list
+       with a 'tool:' reason.
    * - S3
      - The capture rows of the specification give only failure counts over
        20 samples, without the setup time, the injected charge or a margin
