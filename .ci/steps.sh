@@ -98,6 +98,14 @@ step_follow_make() {
             results=$(( results + 1 ))
         fi
 
+        # The characteriser's own count of ngspice runs and their CPU time
+        if [[ $line =~ ^characterise:\ +([^[:space:]]+)\ +([^[:space:]]+)\ +([0-9]+)\ ngspice\ runs\ +([0-9.]+)\ s\ CPU$ ]]; then
+            step_part_record characterise "${BASH_REMATCH[1]} ${BASH_REMATCH[2]}" - \
+                "${BASH_REMATCH[3]} runs, ${BASH_REMATCH[4]} s CPU"
+        elif [[ $line =~ ^characterise:\ ([0-9]+)\ ngspice\ runs,\ ([0-9.]+)\ s\ CPU ]]; then
+            step_runs_record characterise "${BASH_REMATCH[1]} ngspice runs, ${BASH_REMATCH[2]} s CPU"
+        fi
+
         [[ $current == signoff ]] && continue
         step_of_line "$line"
         [[ -z $step_seen ]] && continue

@@ -92,3 +92,37 @@ fn unreadable_plans_and_records_are_reported_and_not_counted_as_zero() {
     assert!(part(&records, "z3").is_none(), "a total was given over unreadable plans:\n{table}");
     assert_eq!(runs(&records), "3 plans unreadable, 1 record unreadable, no total, 1 cell unroutable");
 }
+
+// The characteriser's lines of make output give its step a part for each
+// cell and corner and a total. A line in another form records nothing.
+#[test]
+fn characteriser_counts_reach_the_step_table() {
+    let folder = common::scratch("ci_steps", "characterise");
+    let output = "build/target/release/emitcells characterise ltcff_neg_1\n\
+                  characterise: ltcff_neg_1    typ_1p20V_25C     207 ngspice runs      93.1 s CPU\n\
+                  characterise: ltcff_neg_1    slow_1p08V_125C   209 ngspice runs     122.4 s CPU\n\
+                  characterise: ltcff_neg_1 fast two ngspice runs 1.0 s CPU\n\
+                  characterise: 416 ngspice runs, 215.5 s CPU, 80.2 s wall at -j 4\n";
+    let steps = std::fs::canonicalize(".ci/steps.sh").unwrap();
+    let result = Command::new("bash")
+        .arg("-c")
+        .arg(format!("set -euo pipefail; source '{}'; printf '%s' \"$LINES\" | step_follow_make build > /dev/null", steps.display()))
+        .current_dir(&folder)
+        .env("STEP_FILE", "steps.tsv")
+        .env("LINES", output)
+        .output()
+        .expect("bash runs");
+    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+    let records: Vec<Vec<String>> = std::fs::read_to_string(folder.join("steps.tsv"))
+        .unwrap()
+        .lines()
+        .map(|line| line.split('\t').map(str::to_string).collect())
+        .collect();
+    let parts: Vec<&Vec<String>> = records.iter().filter(|record| record[0] == "part" && record[1] == "characterise").collect();
+    assert_eq!(parts.len(), 2, "{records:?}");
+    assert_eq!(parts[0][2..], ["ltcff_neg_1 typ_1p20V_25C", "-", "207 runs, 93.1 s CPU"]);
+    assert_eq!(parts[1][2..], ["ltcff_neg_1 slow_1p08V_125C", "-", "209 runs, 122.4 s CPU"]);
+    let totals: Vec<&Vec<String>> = records.iter().filter(|record| record[0] == "runs" && record[1] == "characterise").collect();
+    assert_eq!(totals.len(), 1, "{records:?}");
+    assert_eq!(totals[0][2], "416 ngspice runs, 215.5 s CPU");
+}
