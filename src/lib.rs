@@ -6,6 +6,7 @@ pub mod access;
 pub mod answer;
 pub mod check;
 pub mod connect;
+pub mod cpsat;
 pub mod draw;
 pub mod geometry;
 pub mod grid;

@@ -121,6 +121,7 @@ impl Shared {
 struct Pool {
     shared: Arc<Shared>,
     helper: Option<HelperThread>,
+    client: Option<Client>,
 }
 
 struct Token {
@@ -133,7 +134,7 @@ static POOL: OnceLock<Result<Pool, String>> = OnceLock::new();
 impl Pool {
     fn local(free: usize) -> Pool {
         let tally = Tally { free, waiting: 0, asked: 0, granted: Vec::new(), failure: None };
-        Pool { shared: Arc::new(Shared { tally: Mutex::new(tally), changed: Condvar::new() }), helper: None }
+        Pool { shared: Arc::new(Shared { tally: Mutex::new(tally), changed: Condvar::new() }), helper: None, client: None }
     }
 
     // A helper thread waits on make for each token asked, so that a token
@@ -141,6 +142,7 @@ impl Pool {
     // arrives when nobody waits any more goes straight back to make.
     fn make(client: Client) -> Result<Pool, String> {
         let mut pool = Pool::local(1);
+        pool.client = Some(client.clone());
         let shared = pool.shared.clone();
         let helper = client
             .into_helper_thread(move |acquired| {
@@ -216,6 +218,58 @@ impl Pool {
         }
         taken
     }
+
+    // Takes a token only where one is free now. Tokens that make sent for
+    // a waiter stay with it. A job server that cannot be read without
+    // waiting, as a pipe shared with make on a system without /dev/fd,
+    // gives none, so the caller runs on the tokens it holds.
+    fn try_acquire(&'static self) -> Result<Option<Token>> {
+        {
+            let mut tally = self.shared.lock();
+            if let Some(failure) = &tally.failure {
+                bail!("{failure}");
+            }
+            if tally.free > 0 {
+                tally.free -= 1;
+                return Ok(Some(Token { pool: self, acquired: None }));
+            }
+        }
+        let Some(client) = &self.client else { return Ok(None) };
+        match client.try_acquire() {
+            Ok(acquired) => Ok(acquired.map(|acquired| Token { pool: self, acquired: Some(acquired) })),
+            Err(error) if error.kind() == std::io::ErrorKind::Unsupported => Ok(None),
+            Err(error) => bail!("reading make's job server failed: {error}"),
+        }
+    }
+
+    // One token waited for, then as many more as are free up to the count
+    fn share(&'static self, most: usize) -> Result<Share> {
+        let mut tokens = vec![self.acquire()?];
+        while tokens.len() < most {
+            match self.try_acquire()? {
+                Some(token) => tokens.push(token),
+                None => break,
+            }
+        }
+        Ok(Share { tokens })
+    }
+}
+
+// Tokens that one process of several threads holds together. It never
+// waits for more than its first, so two such processes cannot hold each
+// other up under a small make -jN.
+pub struct Share {
+    tokens: Vec<Token>,
+}
+
+impl Share {
+    pub fn count(&self) -> usize {
+        self.tokens.len()
+    }
+}
+
+pub fn share(most: usize) -> Result<Share> {
+    Pool::shared()?.share(most)
 }
 
 // A job server token goes back to make as it drops.
@@ -505,6 +559,50 @@ mod tests {
         assert_eq!(server.available().unwrap(), 1, "the late token was kept");
         assert!(pool.shared.lock().granted.is_empty());
         drop(second);
+        assert_eq!(pool.shared.lock().free, 1);
+    }
+
+    #[test]
+    fn a_share_takes_the_free_tokens_up_to_its_count() {
+        let pool: &'static Pool = Box::leak(Box::new(Pool::local(3)));
+        let two = pool.share(2).unwrap();
+        assert_eq!(two.count(), 2);
+        assert_eq!(pool.shared.lock().free, 1);
+        drop(two);
+        let all = pool.share(8).unwrap();
+        assert_eq!(all.count(), 3, "a share of eight did not take all three free tokens");
+        assert_eq!(pool.shared.lock().free, 0);
+        drop(all);
+        assert_eq!(pool.shared.lock().free, 3);
+    }
+
+    // A share waits for its first token only.
+    #[test]
+    fn a_share_waits_for_one_token_when_none_is_free() {
+        let pool: &'static Pool = Box::leak(Box::new(Pool::local(2)));
+        let held = pool.share(8).unwrap();
+        assert_eq!(held.count(), 2);
+        let (sender, receiver) = std::sync::mpsc::channel();
+        std::thread::spawn(move || sender.send(pool.share(8).unwrap()).unwrap());
+        until("the share's waiter", || pool.shared.lock().waiting == 1);
+        assert!(receiver.try_recv().is_err(), "a share started on an empty pool");
+        drop(held);
+        let late = receiver.recv().unwrap();
+        assert!((1..=2).contains(&late.count()));
+        drop(late);
+        assert_eq!(pool.shared.lock().free, 2);
+    }
+
+    // A pipe that this process shares with its parent cannot be read
+    // without waiting, so the share keeps to the recipe's own token.
+    #[test]
+    fn a_share_of_a_shared_pipe_keeps_to_one_token() {
+        let server = Client::new(2).unwrap();
+        let pool: &'static Pool = Box::leak(Box::new(Pool::make(server.clone()).unwrap()));
+        let own = pool.share(8).unwrap();
+        assert_eq!(own.count(), 1);
+        assert_eq!(server.available().unwrap(), 2, "a token was read from the pipe");
+        drop(own);
         assert_eq!(pool.shared.lock().free, 1);
     }
 }

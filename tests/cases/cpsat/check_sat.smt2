@@ -1,0 +1,4 @@
+; A command that belongs to the caller
+(declare-const a Bool)
+(assert a)
+(check-sat)

@@ -1,0 +1,4 @@
+; A word between two commands
+(declare-const a Bool)
+assert a
+(assert a)

@@ -1,0 +1,4 @@
+; A command that never closes
+(declare-const a Bool)
+(declare-const b Bool)
+(assert (or a b)
