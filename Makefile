@@ -12,6 +12,12 @@ EXPECT_ltcff_neg_1 := 16 4
 EXPECT_ulpff_neg_1 := 22 4
 EXPECT_tgff_neg_1  := 24 12
 
+# Widths searched for a cell, first and last in sites; a cell without a
+# line searches from its lower bound to twice that. CP-SAT's calls go to
+# the first undecided placements in order, so ulpff_neg_1 is searched at
+# 20 sites, where its second placement at T = 5 routed in the model.
+SITES_ulpff_neg_1 := 20 20
+
 # Relative paths keep the fault copies that signoff makes self-contained.
 export CARGO_TARGET_DIR := $(BUILD)/target
 export EMITCELLS_Z3     := $(BUILD)/venv/bin/z3
@@ -72,7 +78,7 @@ $(BUILD)/check/%.txt: cells/%.cdl $(EMITCELLS)
 # reason make -n runs this line too.
 $(BUILD)/plan/%.done: cells/%.cdl $(BUILD)/rules.toml $(BUILD)/template.toml $(EMITCELLS_Z3) $(EMITCELLS)
 	rm -f $(BUILD)/plan/$*.toml $(BUILD)/plan/$*.unroutable
-	+$(EMITCELLS) place $< --out $(BUILD)/plan || test -f $(BUILD)/plan/$*.unroutable
+	+$(EMITCELLS) place $< --out $(BUILD)/plan $(if $(SITES_$*),--sites $(SITES_$*)) || test -f $(BUILD)/plan/$*.unroutable
 	touch $@
 
 $(BUILD)/gds/%.done: $(BUILD)/plan/%.done $(EMITCELLS)

@@ -360,6 +360,18 @@ impl Problem {
         out
     }
 
+    // Metal1 edges along rows and up columns, whose count is wire length
+    pub fn metal1_wires(&self) -> Vec<String> {
+        let mut names = Vec::new();
+        for slot in 0..self.slots {
+            for row in 0..self.rows {
+                names.push(format!("h_{slot}_{row}"));
+                names.push(format!("v_{slot}_{row}"));
+            }
+        }
+        names
+    }
+
     pub fn metal2_vertices(&self) -> Vec<String> {
         let mut names = Vec::new();
         for slot in 0..self.slots {

@@ -10,6 +10,7 @@ use std::time::Instant;
 
 use crate::access::Candidates;
 use crate::connect::Graph;
+use crate::cpsat::{self, Objective};
 use crate::grid::Grid;
 use crate::netlist::Subckt;
 use crate::placement::Placement;
@@ -20,6 +21,12 @@ use crate::solver::{Answer, Process, Session, Values, PLACEMENT_CHECK, ROUTING_C
 
 pub const PLACEMENTS_PER_THRESHOLD: usize = 8;
 pub const METAL2_STEPS:             usize = 8;
+
+// CP-SAT answers routing queries that z3 left undecided, in placement
+// order, for this many calls a cell, each under one deterministic limit
+// that its measured runs on the kept ULPFF placements set.
+pub const SECOND_SOLVER_CALLS: usize = 2;
+pub const SECOND_SOLVER_LIMIT: f64   = 3000.0;
 
 // ----------------------------------------------------------------------
 // Routing one placement
@@ -166,6 +173,7 @@ struct Search<'a> {
     folder:   PathBuf,
     history:  Vec<Query>,
     narrower: Vec<Narrower>,
+    second:   usize,
 }
 
 impl<'a> Search<'a> {
@@ -338,6 +346,18 @@ impl<'a> Search<'a> {
                 write_transcript(&transcript, &base, &forbidden)?;
                 return Ok(Some(plan));
             }
+            if let Some((index, values)) = self.second_solver(&problem, &routings, &summary, threshold, &mut record)? {
+                let routing = &routings[index];
+                let file = self.folder.join(format!("sites_{sites:02}_threshold_{threshold}_routing_{}.smt2", index + 1));
+                std::fs::write(&file, format!("{}{}", crate::solver::header(), routing.text))
+                    .map_err(|error| anyhow!("writing {}: {error}", file.display()))?;
+                if let Some(last) = self.history.last_mut() {
+                    last.file = file.display().to_string();
+                }
+                let plan = self.finish(&problem, &graph, routing, &values, threshold)?;
+                write_transcript(&transcript, &base, &forbidden)?;
+                return Ok(Some(plan));
+            }
         }
         write_transcript(&transcript, &base, &forbidden)?;
         self.narrower.push(record);
@@ -367,13 +387,64 @@ impl<'a> Search<'a> {
             last.file = file.display().to_string();
         }
         let values = self.fewest_metal2(problem, routed, routing, values, threshold, file)?;
-        let mut plan = problem.plan(graph, &routing.placement, &routing.candidates, &values)?;
-        let missing = problem.unconnected(graph, &routing.candidates, &values)?;
+        self.finish(problem, graph, routing, &values, threshold)
+    }
+
+    fn finish(&self, problem: &Problem, graph: &Graph, routing: &Routing, values: &Values, threshold: usize) -> Result<Plan> {
+        let mut plan = problem.plan(graph, &routing.placement, &routing.candidates, values)?;
+        let missing = problem.unconnected(graph, &routing.candidates, values)?;
         if let Some(first) = missing.first() {
             bail!("{}: the solver's routing leaves {} pieces unconnected, first at {first}", problem.cell, missing.len());
         }
         plan.threshold = threshold;
         Ok(plan)
+    }
+
+    // Placements that z3 left undecided go to CP-SAT in order while the
+    // cell has calls left. Its routing, with Metal2 and then wire length
+    // minimised in the same call, is used only where z3 confirms it as a
+    // model of the same query.
+    fn second_solver(
+        &mut self,
+        problem: &Problem,
+        routings: &[Routing],
+        summary: &[Option<(Answer, f64)>],
+        threshold: usize,
+        record: &mut Narrower,
+    ) -> Result<Option<(usize, Values)>> {
+        let (cell, sites, count) = (&problem.cell, problem.sites, routings.len());
+        for (index, outcome) in summary.iter().enumerate() {
+            if !matches!(outcome, Some((Answer::Unknown, _))) {
+                continue;
+            }
+            if self.second == 0 {
+                break;
+            }
+            self.second -= 1;
+            let routing = &routings[index];
+            let objective = Objective { metal2: problem.metal2_vertices(), wires: problem.metal1_wires() };
+            let (answer, effort) = cpsat::run(cell, &routing.text, &routing.names, SECOND_SOLVER_LIMIT, Some(&objective))?;
+            let word = answer.word();
+            eprintln!(
+                "{cell}: {sites} sites, threshold {threshold}, routing {}/{count} CP-SAT {word} ({:.0} units, {:.1} s, {} cores)",
+                index + 1,
+                effort.units,
+                effort.seconds,
+                effort.tokens
+            );
+            self.record(sites, threshold, &format!("routing cp-sat {word} at {:.0} units", effort.units), effort.seconds, index + 1, None);
+            if answer == Answer::Unsat {
+                record.undecided -= 1;
+                record.refuted += 1;
+            }
+            if let Answer::Sat(values) = answer {
+                if cpsat::confirm(cell, &routing.text, &values)? {
+                    return Ok(Some((index, values)));
+                }
+                self.record(sites, threshold, "routing cp-sat model refused by z3", 0.0, index + 1, None);
+            }
+        }
+        Ok(None)
     }
 
     // Metal2 bounds at even steps below the routed count are asked at once,
@@ -445,7 +516,7 @@ pub fn route_placement(
     folder: &Path,
     proposals: Option<usize>,
 ) -> Result<Plan> {
-    let mut search = Search { grid, cell, folder: folder.to_path_buf(), history: Vec::new(), narrower: Vec::new() };
+    let mut search = Search { grid, cell, folder: folder.to_path_buf(), history: Vec::new(), narrower: Vec::new(), second: SECOND_SOLVER_CALLS };
     let graph = problem.graph();
     let routings = vec![problem.routing(&graph, &problem.layers_text(), placement)?];
     let (summary, chosen, how) = match proposals {
@@ -511,7 +582,7 @@ fn write_transcript(file: &Path, base: &str, forbidden: &[String]) -> Result<()>
 }
 
 pub fn search(grid: &Grid, cell: &Subckt, folder: &Path, lower: i64, first: i64, upper: i64) -> Result<Plan> {
-    let mut search = Search { grid, cell, folder: folder.to_path_buf(), history: Vec::new(), narrower: Vec::new() };
+    let mut search = Search { grid, cell, folder: folder.to_path_buf(), history: Vec::new(), narrower: Vec::new(), second: SECOND_SOLVER_CALLS };
     for sites in first..=upper {
         if let Some(mut plan) = search.width(sites)? {
             plan.lower_bound = lower;
