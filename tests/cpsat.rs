@@ -249,12 +249,14 @@ fn the_answer_is_the_same_under_two_cpu_masks() {
 // Shared tokens
 // ----------------------------------------------------------------------
 
-// Run by shares_follow_the_job_server, under make
+// The probe that shares_follow_the_job_server runs as a make recipe. Run
+// by the harness outside make, it holds a share of the core count.
 #[test]
-#[ignore = "runs only as a make recipe of shares_follow_the_job_server"]
 fn share_under_make() {
-    assert!(std::env::var("MAKEFLAGS").is_ok_and(|flags| flags.contains("jobserver")), "no job server in MAKEFLAGS");
     let tokens = share(WORKERS).unwrap();
+    if !std::env::var("MAKEFLAGS").is_ok_and(|flags| flags.contains("jobserver")) {
+        assert!((1..=WORKERS).contains(&tokens.count()), "a share of {} outside make", tokens.count());
+    }
     // The test harness prints the test's name on the same line first.
     println!("\nshare {}", tokens.count());
 }
@@ -265,7 +267,7 @@ fn share_under_make() {
 fn shares_follow_the_job_server() {
     let folder = scratch("share");
     let makefile = folder.join("share.mk");
-    std::fs::write(&makefile, "all:\n\t+$(TEST) --exact share_under_make --ignored --nocapture --test-threads 1\n").unwrap();
+    std::fs::write(&makefile, "all:\n\t+$(TEST) --exact share_under_make --nocapture --test-threads 1\n").unwrap();
     let test = std::env::current_exe().unwrap();
     for style in ["fifo", "pipe"] {
         for (jobs, expected) in [(2, 2), (3, 3), (WORKERS + 1, WORKERS), (WORKERS + 4, WORKERS)] {
