@@ -163,6 +163,20 @@ fn both_strips_hold_contacts_on_the_chosen_rows() {
     assert!(placed.n_bottom >= grid.n_bottom && placed.p_top <= grid.p_top);
 }
 
+// Both row sets from 520 and from 630 nm hold eight rows for the LTCFF's
+// widths, and the one from 630 nm leaves three rows clear of both strips
+// against two, so it is taken. With a 420 nm PMOS device only the lower
+// set holds its contact, and the lower is taken instead.
+#[test]
+fn the_row_set_with_more_free_rows_is_taken() {
+    let grid = kit_grid();
+    let ltcff = grid.for_devices(&[("N1", 420)], &[("P1", 840)]).unwrap();
+    assert_eq!(ltcff.rows[0], 630);
+    let narrow = grid.for_devices(&[("N1", 420)], &[("P1", 840), ("P3", 420)]).unwrap();
+    assert!(narrow.rows[0] <= 595, "first row {}", narrow.rows[0]);
+    assert_eq!((ltcff.rows.len(), narrow.rows.len()), (8, 8));
+}
+
 #[test]
 fn rows_out_of_a_strip_fail_by_name() {
     let grid = kit_grid();
