@@ -134,6 +134,44 @@ views: gds lib verilog
 	cp $(BUILD)/lib/*.lib lib/
 
 # ----------------------------------------------------------------------
+# Demonstrator block
+# ----------------------------------------------------------------------
+
+include block/cells.mk
+
+FLOW_HOME     ?= /opt/orfs/flow
+BLOCK_ROUTED  := $(BUILD)/block/routed.done
+BLOCK_CORNERS := typ_1p20V_25C slow_1p08V_125C
+BLOCK_TIMING  := $(BLOCK_CORNERS:%=$(BUILD)/block/timing_%.txt)
+BLOCK_SOURCES := block/cells.mk block/config.mk block/flow.sh block/emitcells_block.sdc \
+                 block/make_tracks.tcl block/pdn.tcl block/fastroute.tcl $(wildcard block/rtl/*.v)
+
+.PHONY: block clean-block
+
+all: block
+
+# OpenROAD-flow-scripts places and routes the block with the committed
+# LEF and Liberty of its cells and the GDS just drawn, and writes all of
+# its work under build/block. The fault builds name neither target.
+$(BLOCK_ROUTED): $(BLOCK_CELLS:%=$(BUILD)/gds/%.done) $(BLOCK_CELLS:%=lef/%.lef) $(wildcard lib/*.lib) $(BLOCK_SOURCES)
+	FLOW_HOME=$(FLOW_HOME) block/flow.sh
+	touch $@
+
+# OpenSTA fails a corner that it cannot time or where either slack is
+# negative, and the report keeps its paths.
+$(BUILD)/block/timing_%.txt: $(BLOCK_ROUTED) block/timing.tcl lib/emitcells_%.lib
+	CORNER=$* NETLIST=$(BUILD)/block/6_final.v SPEF=$(BUILD)/block/6_final.spef SDC=block/emitcells_block.sdc \
+	    sta -no_splash -exit block/timing.tcl > $@ || { tail -n 3 $@; exit 1; }
+	grep '^timing: ' $@
+
+block: $(BLOCK_TIMING)
+
+clean: clean-block
+
+clean-block:
+	rm -rf $(BUILD)/block
+
+# ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
 
