@@ -3,7 +3,7 @@
 # ======================================================================
 
 STEP_FILE=${STEP_FILE:-build/ci/steps.tsv}
-STEP_ORDER="install|build|rules|template|check|place|draw|extract|characterise|verilog|cargo test|signoff"
+STEP_ORDER="install|build|rules|template|check|place|draw|extract|characterise|verilog|block|cargo test|signoff"
 
 # ----------------------------------------------------------------------
 # Records
@@ -65,6 +65,8 @@ step_of_line() {
         step_seen=${BASH_REMATCH[2]}
     elif [[ $line =~ (^|[[:space:]])signoff[[:space:]]+extract[[:space:]] ]]; then
         step_seen=extract
+    elif [[ $line =~ (^|[[:space:]])block/(flow\.sh|timing\.tcl)([[:space:]]|$) ]]; then
+        step_seen=block
     elif [[ $line =~ ^cargo[[:space:]]+build([[:space:]]|$) ]]; then
         step_seen=build
     elif [[ $line =~ ^[^[:space:]]*python[0-9.]*[[:space:]]+-m[[:space:]]+venv[[:space:]] ]]; then
@@ -104,6 +106,14 @@ step_follow_make() {
                 "${BASH_REMATCH[3]} runs, ${BASH_REMATCH[4]} s CPU"
         elif [[ $line =~ ^characterise:\ ([0-9]+)\ ngspice\ runs,\ ([0-9.]+)\ s\ CPU ]]; then
             step_runs_record characterise "${BASH_REMATCH[1]} ngspice runs, ${BASH_REMATCH[2]} s CPU"
+        fi
+
+        # The block's own flow time, and its slack at each corner
+        if [[ $line =~ ^block:\ flow\ ([0-9]+)\.([0-9])\ s\ wall,\ ([0-9]+)\ cores$ ]]; then
+            step_part_record block flow $(( 10#${BASH_REMATCH[1]} * 1000000 + BASH_REMATCH[2] * 100000 )) \
+                "OpenROAD-flow-scripts at ${BASH_REMATCH[3]} cores"
+        elif [[ $line =~ ^timing:\ ([^[:space:]]+)\ +setup\ slack\ (-?[0-9]+\.[0-9]+)\ ns\ +hold\ slack\ (-?[0-9]+\.[0-9]+)\ ns$ ]]; then
+            step_part_record block "${BASH_REMATCH[1]}" - "setup ${BASH_REMATCH[2]} ns, hold ${BASH_REMATCH[3]} ns"
         fi
 
         [[ $current == signoff ]] && continue

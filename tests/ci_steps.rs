@@ -126,3 +126,55 @@ fn characteriser_counts_reach_the_step_table() {
     assert_eq!(totals.len(), 1, "{records:?}");
     assert_eq!(totals[0][2], "416 ngspice runs, 215.5 s CPU");
 }
+
+// The block's recipe lines start its step, its flow time is a timed part
+// and each corner's slack an untimed one. Lines in another form, and a
+// recipe that only names build/block, record nothing of their own.
+#[test]
+fn block_flow_time_and_slack_reach_the_step_table() {
+    let folder = common::scratch("ci_steps", "block");
+    let output = "build/target/release/emitcells verilog ltcff_neg_1\n\
+                  FLOW_HOME=/opt/orfs/flow block/flow.sh\n\
+                  block: flow 44.8 s wall, 4 cores\n\
+                  block: flow 44 s wall, 4 cores\n\
+                  touch build/block/routed.done\n\
+                  CORNER=typ_1p20V_25C NETLIST=build/block/6_final.v SDC=block/emitcells_block.sdc \\\n    \
+                  sta -no_splash -exit block/timing.tcl > build/block/timing_typ_1p20V_25C.txt\n\
+                  grep '^timing: ' build/block/timing_typ_1p20V_25C.txt\n\
+                  timing: typ_1p20V_25C    setup slack 2.531 ns  hold slack 0.095 ns\n\
+                  timing: slow_1p08V_125C  setup slack -0.119 ns  hold slack 0.162 ns\n\
+                  timing: fast_1p32V_m40C  setup slack two ns  hold slack 0.1 ns\n";
+    let steps = std::fs::canonicalize(".ci/steps.sh").unwrap();
+    let result = Command::new("bash")
+        .arg("-c")
+        .arg(format!(
+            "set -euo pipefail; source '{}'; printf '%s' \"$LINES\" | step_follow_make build > /dev/null; step_table",
+            steps.display()
+        ))
+        .current_dir(&folder)
+        .env("STEP_FILE", "steps.tsv")
+        .env("LINES", output)
+        .output()
+        .expect("bash runs");
+    let table = String::from_utf8_lossy(&result.stdout).to_string();
+    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+    let records: Vec<Vec<String>> = std::fs::read_to_string(folder.join("steps.tsv"))
+        .unwrap()
+        .lines()
+        .map(|line| line.split('\t').map(str::to_string).collect())
+        .collect();
+
+    let parts: Vec<&Vec<String>> = records.iter().filter(|record| record[0] == "part").collect();
+    assert_eq!(parts.len(), 3, "{records:?}");
+    assert_eq!(parts[0][1..], ["block", "flow", "44800000", "OpenROAD-flow-scripts at 4 cores"]);
+    assert_eq!(parts[1][1..], ["block", "typ_1p20V_25C", "-", "setup 2.531 ns, hold 0.095 ns"]);
+    assert_eq!(parts[2][1..], ["block", "slow_1p08V_125C", "-", "setup -0.119 ns, hold 0.162 ns"]);
+
+    let commands = records.iter().filter(|record| record[0] == "command" && record[1] == "block").count();
+    assert_eq!(commands, 2, "{records:?}");
+    let order: Vec<&str> = table.lines().filter_map(|line| line.split_whitespace().next()).collect();
+    let place = |name: &str| order.iter().position(|step| *step == name).unwrap_or_else(|| panic!("no {name}:\n{table}"));
+    assert!(place("verilog") < place("block") && place("block") < place("cargo"), "{table}");
+    let flow = table.lines().find(|line| line.starts_with("  flow ")).unwrap_or_else(|| panic!("{table}"));
+    assert!(flow.trim_end().ends_with("44.8"), "{table}");
+}
