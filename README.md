@@ -18,7 +18,7 @@ Every cell has the ports `CLK`, `D`, `Q`, `VDD` and `VSS`, and captures data on 
 
 ## 3. Stages
 
-Data flows one way, from the kit and the schematic to the views, as EmitCells Architecture, Section 1, sets out. The first five stages and the characterisation and Verilog stages exist now. Extraction belongs to the sign-off command, and the last two stages are not written yet.
+Data flows one way, from the kit and the schematic to the views, as EmitCells Architecture, Section 1, sets out. The first five stages, the characterisation and Verilog stages and the block exist now. Extraction belongs to the sign-off command, and the last stage is not written yet.
 
 | stage        | input                            | output                                         | tool                      | state     |
 |--------------|----------------------------------|------------------------------------------------|---------------------------|-----------|
@@ -30,7 +30,7 @@ Data flows one way, from the kit and the schematic to the views, as EmitCells Ar
 | extract      | GDS and CDL                      | `build/extracted/<cell>.spice`                 | `signoff extract`         | signoff's |
 | characterise | extracted netlist, kit models    | `build/lib/emitcells_<corner>.lib`             | `emitcells characterise`  | built     |
 | verilog      | Liberty                          | `build/verilog/<cell>.v`                       | `emitcells verilog`       | built     |
-| block        | Liberty, LEF, GDS and RTL        | routed demonstrator block                      | OpenROAD-flow-scripts     | not yet   |
+| block        | Liberty, LEF, GDS and RTL        | `build/block/6_final.odb`, `6_final.gds`       | OpenROAD-flow-scripts     | built     |
 | datasheet    | Liberty and sign-off report      | `doc/datasheets/<cell>.md`                     | `emitcells datasheet`     | not yet   |
 
 ## 4. Set-up
@@ -42,25 +42,28 @@ make
 make test
 ```
 
-`make` builds every cell and view. A cell for which `emitcells place` finds no routing up to twice its least width leaves the solver's record in `build/plan/<cell>.unroutable` instead of a layout, `emitcells draw` then removes any GDS and LEF left from an earlier build of it, and the build goes on to the sign-off, where every check of that cell fails. `make gds CELLS=ltcff_neg_1` builds the layout of the named cells alone, as the generator fault build of the sign-off does. `make reroute CELLS=ltcff_neg_1` routes again the placement that an earlier build left in each named cell's plan and draws its GDS and LEF with no placement search, as the router fault build does. Its step `emitcells route CELL` refuses a plan whose devices differ from the CDL's in name, polarity, width or gate net, asks the search's routing and Metal2 queries of that one placement, and writes the plan back. With `--proposals COUNT` it asks the routing query in two levels instead, as EmitCells Architecture, Section 6.1, describes: a small query proposes a row and layer for every net at every cut it must cross, z3 answers the full query under that proposal as assumptions, and only the unsat core it names is forbidden before the next proposal, up to the count. The search itself does not use two levels, since on the larger cells they decided nothing within 3,000 proposals (EmitCells Design Review Findings, Section 8). `make test` runs every test and then the sign-off.
+`make` builds every cell and view and the demonstrator block of Section 9. A cell for which `emitcells place` finds no routing up to twice its least width leaves the solver's record in `build/plan/<cell>.unroutable` instead of a layout, `emitcells draw` then removes any GDS and LEF left from an earlier build of it, and the build goes on to the sign-off, where every check of that cell fails. `make gds CELLS=ltcff_neg_1` builds the layout of the named cells alone, as the generator fault build of the sign-off does. `make reroute CELLS=ltcff_neg_1` routes again the placement that an earlier build left in each named cell's plan and draws its GDS and LEF with no placement search, as the router fault build does. Its step `emitcells route CELL` refuses a plan whose devices differ from the CDL's in name, polarity, width or gate net, asks the search's routing and Metal2 queries of that one placement, and writes the plan back. With `--proposals COUNT` it asks the routing query in two levels instead, as EmitCells Architecture, Section 6.1, describes: a small query proposes a row and layer for every net at every cut it must cross, z3 answers the full query under that proposal as assumptions, and only the unsat core it names is forbidden before the next proposal, up to the count. The search itself does not use two levels, since on the larger cells they decided nothing within 3,000 proposals (EmitCells Design Review Findings, Section 8). `make test` runs every test and then the sign-off.
 
 `make -jN` places the cells side by side. Every z3 process that `emitcells place` starts holds a token of make's job server while it runs, the first on the token that make holds for the recipe itself, so all cells of one build together run at most N solver processes. Plain `make -j` without a count makes no job server, and outside make `emitcells place` runs as many z3 processes at once as the machine has cores. A job server that make names but that `emitcells place` cannot open or read stops it with an error, and a recipe from which make withholds the job server runs one z3 process at a time.
 
-CI runs `.ci/run` on a fresh clone. The script installs the apt packages that the build needs (make, patch, python3-venv, and ngspice where it is missing), so it must run as root or as a user with password-free sudo. It then runs `make -j$(nproc) all` and `make test`, prints the pending list and prints the time and counted runs of each step, with the solver queries and their summed time of each cell on a line of its own.
+CI runs `.ci/run` on a fresh clone. The script installs the apt packages that the build needs (make, patch, python3-venv, and ngspice where it is missing), so it must run as root or as a user with password-free sudo. It then runs `make -j$(nproc) all` and `make test`, prints the pending list and prints the time and counted runs of each step, with the solver queries and their summed time of each cell on a line of its own. The block's step gives the flow's own wall time and the slack at each timed corner on lines of their own, since under `-j` the flow runs beside the characterisation.
 
 ## 5. Tools
 
 The project needs the following tools on the machine.
 
-| tool               | used for                                                                                |
-|--------------------|-----------------------------------------------------------------------------------------|
-| Rust with cargo    | building `emitcells`, with crates from crates.io at the versions locked in `Cargo.lock` |
-| Python 3 with venv | `build/venv`, into which the build installs the pinned `z3-solver` from PyPI            |
-| IHP SG13G2 kit     | rule decks, kit cells and device models, found under `PDK_ROOT`                         |
-| ngspice            | the tests that simulate a netlist                                                       |
-| OpenROAD           | the test that reads every built and committed LEF with the kit's tech and cell LEF      |
-| make and patch     | the build, and the fault patches that the sign-off plants                               |
-| `signoff`          | the project's sign-off                                                                  |
+| tool                                         | used for                                                                                |
+|----------------------------------------------|-----------------------------------------------------------------------------------------|
+| Rust with cargo                              | building `emitcells`, with crates from crates.io at the versions locked in `Cargo.lock` |
+| Python 3 with venv                           | `build/venv`, into which the build installs the pinned `z3-solver` from PyPI            |
+| IHP SG13G2 kit                               | rule decks, kit cells and device models, found under `PDK_ROOT`                         |
+| ngspice                                      | the tests that simulate a netlist                                                       |
+| OpenROAD                                     | the test that reads every built and committed LEF with the kit's tech and cell LEF      |
+| OpenROAD-flow-scripts with Yosys and KLayout | the demonstrator block, from `FLOW_HOME` (by default `/opt/orfs/flow`)                  |
+| OpenSTA (`sta`)                              | the block's slack at two corners                                                        |
+| Icarus Verilog                               | the gate-level bench of the routed block                                                |
+| make and patch                               | the build, and the fault patches that the sign-off plants                               |
+| `signoff`                                    | the project's sign-off                                                                  |
 
 `emitcells place` writes each solver query as SMT-LIB2 text and calls the z3 binary of `build/venv`, so the solver's version is the one pinned in `requirements.txt` and not whatever z3 the machine has.
 
@@ -123,3 +126,47 @@ The following table compares `ltcff_neg_1` with the kit's `sg13g2_dfrbpq_1` at `
 | leakage, mean of the states                 | 199.4 pW           | 510.5 pW           |
 
 One corner of `ltcff_neg_1` takes 207 ngspice runs and 82 to 122 s of CPU time, and the three corners took 90 s of wall time at `-j 4` on the shared 8-core machine.
+
+## 9. Demonstrator block
+
+The block `emitcells_block` is an 8-bit counter beside an 8-bit shift register on one falling-edge clock, placed and routed with the project's cells as EmitCells Architecture, Section 9, describes. Its ports are `clk`, `clear`, `enable`, `serial_in`, `count[7:0]` and `taps[7:0]`. The RTL in `block/rtl/` names a project cell for each of the 16 registers, and the counter's next state, zero on `clear` and otherwise one more while `enable` is high, is plain RTL that Yosys maps to kit cells. `block/cells.mk` lists the cells that the block uses, `ltcff_neg_1` alone while the other release 1 cells do not route. A new cell joins by being listed there and taking over stages or counter bits in the RTL.
+
+The clock period of 4 ns is read from the typical Liberty. Its widest limit on `ltcff_neg_1` is the CLK-low width of 0.871 ns, against 0.32 ns of CLK to Q and 0.13 ns of setup, and the period is four times that width rounded up to a whole nanosecond. One factor of two gives the low half of a 50% duty cycle room for the width, and the other lets the slow corner's width of 1.367 ns fit too. Inputs and outputs have 20% of the period from the falling edge, and outputs drive 10 fF.
+
+`make block` runs `block/flow.sh`, which calls OpenROAD-flow-scripts at `FLOW_HOME` with `block/config.mk` and with `WORK_HOME` set to `build/block`, where all of the flow's work, logs and reports stay. Every run starts from synthesis. The script copies `6_final.odb`, `6_final.gds`, the routed netlist `6_final.v`, its parasitics `6_final.spef` and the flow's picture of the routed block, `6_final.png`, to `build/block`, and prints the flow's wall time. OpenSTA then times the routed netlist with its parasitics at `typ_1p20V_25C` and `slow_1p08V_125C`, with the kit's Liberty and the project's, and writes `build/block/timing_<corner>.txt`. A corner where a net lacks parasitics, no path is constrained or either slack is negative fails the build. The sign-off's fault builds run `make gds` and `make reroute`, which leave the block alone.
+
+The following table lists the flow's settings that differ from the platform's.
+
+| setting                                                | value                                                                  |
+|--------------------------------------------------------|------------------------------------------------------------------------|
+| `ADDITIONAL_LEFS`, `ADDITIONAL_LIBS`, `ADDITIONAL_GDS` | `lef/<cell>.lef`, `lib/emitcells_<corner>.lib`, `build/gds/<cell>.gds` |
+| `DONT_USE_CELLS`                                       | the kit's nine flip-flops and five latches                             |
+| `CORNERS`, `HOLD_SLACK_MARGIN`                         | slow and fast, 0.05 ns                                                 |
+| `DIE_AREA`, `CORE_AREA`                                | 83.52 by 86.94 um, core of 100 sites by 13 rows from (17.76, 18.90) um |
+| `MAKE_TRACKS`                                          | 0.48 um in x and 0.42 um in y on Metal1 to Metal5, from the origin     |
+| `PDN_TCL`                                              | the platform's ring and rails, without TopMetal stripes                |
+| `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE`                 | 8, 100 um                                                              |
+| `FASTROUTE_TCL`                                        | layer adjustment 0.3 on Metal2 to Metal5                               |
+| `FILL_CELLS`                                           | `sg13g2_fill_1`, `_2`, `_4` and `_8`, no decap                         |
+| `OR_SEED`, `NUM_CORES`                                 | 1, the core count unless given                                         |
+
+The core starts a whole number of sites and rows from the die's origin, where the tracks start, so every placed cell meets the tracks as its own grid has them and each pin's access point lies on a Metal2 track. The platform's TopMetal stripes do not fit a core 48 um wide, so the rails are fed by the ring alone.
+
+The following table gives the results of `make block NUM_CORES=4` on the shared 8-core machine while other searches ran beside it. Four runs of the same settings took 44.8 to 74.4 s.
+
+| figure                                  | value                                                                                                                                  |
+|-----------------------------------------|----------------------------------------------------------------------------------------------------------------------------------------|
+| cells                                   | 68, of which 16 are `ltcff_neg_1`, 27 kit logic cells, 20 `sg13g2_buf_1` at ports and in repair and 5 `sg13g2_buf_2` in the clock tree |
+| fill                                    | 163 cells                                                                                                                              |
+| core area                               | 2,358.7 um2 (48.00 by 49.14 um)                                                                                                        |
+| utilisation                             | 34% (809 um2 of cells)                                                                                                                 |
+| setup and hold slack, `typ_1p20V_25C`   | 2.531 ns and 0.095 ns                                                                                                                  |
+| setup and hold slack, `slow_1p08V_125C` | 2.119 ns and 0.162 ns                                                                                                                  |
+| flow time                               | 53.7 s wall, synthesis to the final GDS and pictures                                                                                   |
+| pin access                              | access points for all 196 pins (`#stdCellPinNoAp = 0`)                                                                                 |
+| detailed routing                        | 0 violations after four passes (25, 4, 1 and 0)                                                                                        |
+| sign-off `routed`                       | pass, `ltcff_neg_1` as now drawn, LVS 530 devices match, KLayout DRC no violation                                                      |
+
+The worst setup path runs from the `enable` input into bit 6 of the counter, and the worst hold path from one shift stage to the next. In the routed database each of the 48 signal pins of the `ltcff_neg_1` instances is reached by a Via1 on a Metal2 track and off the Metal1 tracks, 18 at the access point of the cell's plan and 30 at other points of the same pin. That count was read once with an OpenROAD Python script that is not part of the build.
+
+`tests/block_bench.rs` compiles the bench `block/bench/emitcells_block_bench.v` with the routed netlist, the models in `verilog/` and the kit's cell models, using Icarus Verilog with `-gspecify` so that the cells' CLK-to-Q delays apply. The bench drives `clear`, `enable` and `serial_in` from seed 5 for 1,000 cycles of 4 ns and compares `count` and `taps` with its own model 0.5 ns before each edge. It fails on any mismatch or unknown value, and on a run that never wraps the counter or never clears it from a count other than zero. It passes with 2 wraps and 3 clears, and the RTL gives the same result. A missing `iverilog` or routed netlist fails the test. Planted cases in `tests/cases/block/` must fail it, a register on the rising edge, one stuck at x, a shift stage skipped and a counter whose carry never reaches bit 7, and so must runs one cycle short of the first wrap or clear. `tests/block_timing.rs` runs the timing script on the routed block at both corners and on planted constraints, a 1 ns period that misses setup, a hold uncertainty that misses hold and no clock, and on cut parasitics.
