@@ -152,7 +152,7 @@ The following table lists the flow's settings that differ from the platform's.
 
 The core starts a whole number of sites and rows from the die's origin, where the tracks start, so every placed cell meets the tracks as its own grid has them and each pin's access point lies on a Metal2 track. The platform's TopMetal stripes do not fit a core 48 um wide, so the rails are fed by the ring alone.
 
-The following table gives the results of `make block NUM_CORES=4` on the shared 8-core machine while other searches ran beside it. Five runs of the same settings gave the same cells and slack and took 44.8 to 75.9 s, the longest under `make -j4 all` beside the characterisation.
+The following table gives the results of `make block NUM_CORES=4` on the shared 8-core machine while other searches ran beside it. Five runs of the same settings gave the same slack and took 44.8 to 75.9 s, the longest under `make -j4 all` beside the characterisation.
 
 | figure                                  | value                                                                                                                                  |
 |-----------------------------------------|----------------------------------------------------------------------------------------------------------------------------------------|
