@@ -95,10 +95,11 @@ pub fn parse_core(cell: &str, text: &str) -> Result<Vec<String>> {
 // Process pool
 // ----------------------------------------------------------------------
 
-// Every z3 process holds one token of a pool that the whole build shares.
-// Under make -jN the pool is make's job server, and the first token is the
-// one make holds for this recipe. Outside make, or where make passes no job
-// server, the pool is this machine's core count.
+// Every z3 process holds one token of a pool that the whole build shares,
+// and a CP-SAT process the share it could take. Under make -jN the pool
+// is make's job server, and the first token is the one make holds for
+// this recipe. Outside make, or where make passes no job server, the pool
+// is this machine's core count.
 struct Tally {
     free:    usize,
     waiting: usize,

@@ -55,7 +55,7 @@ The project needs the following tools on the machine.
 | tool               | used for                                                                                |
 |--------------------|-----------------------------------------------------------------------------------------|
 | Rust with cargo    | building `emitcells`, with crates from crates.io at the versions locked in `Cargo.lock` |
-| Python 3 with venv | `build/venv`, into which the build installs the pinned `z3-solver` from PyPI            |
+| Python 3 with venv | `build/venv`, into which the build installs the pinned `z3-solver` and `ortools`       |
 | IHP SG13G2 kit     | rule decks, kit cells and device models, found under `PDK_ROOT`                         |
 | ngspice            | the tests that simulate a netlist                                                       |
 | OpenROAD           | the test that reads every built and committed LEF with the kit's tech and cell LEF      |
@@ -79,6 +79,8 @@ The `lef21` crate (3.0.0-pre.2) writes the macro line as `MACRO name ;`, which O
 `emitcells place` searches widths from a lower bound set by the larger strip's gate column count up to twice that bound, as EmitCells Architecture, Section 6, describes. A device of `ng` fingers (times `m`) takes one gate column per finger, each of its width divided by the finger count and named by the device and finger number (`MP1.1`, `MP1.2`), on the device's own gate, drain and source nets, so LVS merges the fingers back into one device. A device whose width, or finger width, is below Act.a or more than its strip holds stops the cell with the device's name and width, and no plan is written. A device narrower than a contact (Cnt.a plus twice Cnt.c, 0.30 um) is drawn with a landing of a contact's width at each diffusion column and its gate over its own width. Its gate column widens until the landings clear the poly by Gat.d, and the widened columns must fit the cell's spare width. Every pad on a row (diffusion contact, gate contact, Via1 and pin) lies with its end caps along the row, as the tech LEF's `Via1_XY` does, so a Via1 pad is 0.21 um across the row and a contact pad 0.16 um. The Metal1 rows then lie 0.365 um apart, and eight of them fit between the rails for any first row from 0.52 to 0.705 um. Every first row of that pitch is tried, each strip moves from its outer edge only as far as its narrowest device, or that device's landing, needs to hold a contact on a row, and the row set with the most rows, then the most rows clear of both strips for gate contacts, is taken. Via1 pads of two nets on neighbouring rows keep two slots apart. An access point is judged against every Metal2 shape, the port net's own included, since the LEF puts all Metal2 in OBS. Metal2 runs along the cell's rows as well as its columns. Pieces of two nets keep two slots or two rows apart, so their end boxes (0.29 um along a row, 0.32 um along a column) clear M2.b, a piece of one net never steps diagonally, and a piece holds two rows of a column or three slots of a row to meet M2.d. At each width it raises a threshold on the nets that cross any column of the cell from its least `sat` value up to the rows that lie between the two strips plus the four Metal2 rows that pieces of different nets may take at one column, asks for eight placements at each threshold, each query in a z3 process of its own, and routes them at once, one z3 process each. Routing and Metal2 queries go to z3's SAT core after equation solving, and placement queries to its default strategy. The first placement in order that routes is taken. Its Metal2 count is then bounded at eight even steps below the routed count, each asked at once in a fresh process, and the least bound that routes is taken. Each signal pin has an access point on a Metal2 track of the block router, and a second where one fits. The plan `build/plan/<cell>.toml` records the width, whether it is proven minimal, the placements refuted or undecided at each narrower width, the threshold, the Metal1 rows, the access points, the Metal2 count and every query with its answer and time. Only the placement transcript of each width and the routing that was taken are kept as `.smt2` files. `emitcells place CELL.cdl --sites FIRST LAST` searches the named widths only, which serves studies of one width. The plan it writes is proven minimal only where FIRST is the lower bound and routes.
 
 The routing and Metal2 queries of one step start as the shared pool of Section 4 hands out tokens, and each z3 process ends, giving its token back, as soon as it has answered. The query taken is the first in order that routes whatever the number of tokens, so the plan does not depend on the number of cores or on `make -j`.
+
+CP-SAT from `ortools` is the second routing solver of EmitCells Architecture, Section 6.1, and the search does not call it yet. The shim `shim/cpsat_routing.py`, run with the Python of `build/venv`, reads the same SMT-LIB2 text as z3, parses it with z3's Python interface and builds a CP-SAT model, and a command or operator outside the Boolean set of the routing queries stops it with its name. It runs CP-SAT's interleaved search on 8 workers with seed 7 and stops at a deterministic limit that the caller gives, never at a wall time, so the answer is the same on any machine. Asked to minimise, it then lowers the Metal2 vertex count and after it the Metal1 edge count, starting from the routing it found and under the same limit again. `emitcells::cpsat` runs the shim on as many tokens of the shared pool as are free, at least one and at most its 8 workers, which it runs whatever the tokens. Every routing the shim returns is asserted back into z3 on the same query and is used only where z3 answers `sat`.
 
 The following table gives the result for `ltcff_neg_1` from `make all` on this commit on the 8-core development machine.
 
