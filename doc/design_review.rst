@@ -904,3 +904,84 @@ stays available to ``emitcells route`` for studies.
        its cut on two rows still routes, an impossible routing is
        refuted) and ``routing_again_in_two_levels_connects_every_net`` in
        ``tests/route.rs``; the runs above.
+
+CP-SAT is the second lever. The shim ``shim/cpsat_routing.py`` reads the
+routing query's SMT-LIB2 text through z3's parser, builds a CP-SAT model,
+and runs the interleaved search on 8 workers with seed 7 under a
+deterministic limit alone. The search gives it the routing queries that
+z3 leaves undecided, in placement order, for two calls a cell at 3,000
+units each, with the Metal2 count and then the Metal1 edge count
+minimised in the same call, and uses a routing only where z3 confirms it
+as a model of the same query. The following table gives the runs made
+while working.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 15 50
+
+   * - Query
+     - Limit
+     - Result
+   * - ``ulpff_20_placement_2`` on the eight rows, the study aid's default
+       portfolio on four workers with a wall-time limit
+     - 1,500 s
+     - A routing at 1,676 units (1,406 s), which z3 confirmed in 2 s.
+   * - the same query through the shim, interleaved search on eight
+       workers
+     - 2,000 units
+     - ``unknown`` at 2,005 units (2,412 s of solving beside other runs,
+       25 s to translate 307,961 asserts into 165,081 variables and
+       744,005 constraints).
+
+The interleaved search that makes the answer repeat on any machine did
+not find within 2,000 units the routing that the portfolio found at
+1,676, as R32 expected. The search's limit of 3,000 units was set from
+this run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - The CP-SAT cost was measured with the default portfolio and a
+       wall-time limit, which the shim does not use.
+     - high
+     - Run the kept ULPFF query through the shim with its own settings and
+       set the limit from that run.
+     - The runs above. The first kept query was not run through the shim,
+       since the build's own search asks it first (below).
+   * - R33
+     - A CP-SAT process counted as eight workers waits for eight tokens
+       under ``make -j2``, and fewer workers change the answer.
+     - medium
+     - The worker count is a constant of the shim. The process takes as
+       many shared tokens as are free, at least one and at most eight, and
+       runs all eight workers.
+     - ``the_answer_is_the_same_under_two_cpu_masks`` and
+       ``shares_follow_the_job_server`` in ``tests/cpsat.rs``.
+   * - R34
+     - z3's bounded Metal2 queries after a CP-SAT routing would be as
+       undecided as the first query.
+     - medium
+     - The shim minimises the Metal2 count and then the wire length,
+       hinted with its first routing, under the same limit, and each
+       routing it returns is confirmed in z3.
+     - ``minimising_never_adds_metal2`` and
+       ``confirm_refuses_values_the_query_forbids`` in ``tests/cpsat.rs``.
+   * - R35
+     - An undecided placement before the routable one costs a whole
+       CP-SAT limit, and the larger cells' searches did not fit the
+       admission rule.
+     - high
+     - Charge CP-SAT as two calls a cell in placement order, each at its
+       limit. A cell enters ``make``'s default list only when its search,
+       counted so, closes under the admission rule of Architecture
+       Section 11.
+     - CI's step table. ulpff_neg_1 and tgff_neg_1 stay out of the default
+       list: at 2,005 units in 2,412 s a call, two calls alone exceed the
+       45 minutes that the rule leaves for the whole run.
