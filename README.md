@@ -6,7 +6,7 @@ EmitCells is a small library of single-phase, low-clock-power flip-flops for IHP
 
 ## 2. Cells
 
-Release 1 holds three falling-edge D flip-flops. Only the first is built so far. Its layout is 12 sites wide (5.76 by 3.78 um, 21.77 um2), the specification's goal, against 27 sites (49.0 um2) for the kit's `sg13g2_dfrbpq_1`, and passes the sign-off's drawn checks (drc, lvs, pex, lef, abutment and original). Its Liberty at the three corners and its Verilog model pass the sign-off's logic, liberty, arcs and rebuilt checks, as Section 8 describes. The schematics of the other two are written and checked, and their layouts do not route yet.
+Release 1 holds three falling-edge D flip-flops. Only the first is built so far. Its layout is 12 sites wide (5.76 by 3.78 um, 21.77 um2), the specification's goal, against 27 sites (49.0 um2) for the kit's `sg13g2_dfrbpq_1`, and passes the sign-off's drawn checks (drc, lvs, pex, lef, abutment and original). Its Liberty at the three corners and its Verilog model pass the sign-off's logic, liberty and rebuilt checks and every item of arcs but the CLK-low pulse width, which stays open for the reason Section 8 gives, and sixteen of them route in the demonstrator block of Section 9. The schematics of the other two are written and checked, and their layouts do not route yet in the build. Both are searched with z3 and then CP-SAT on the eight Metal1 rows, `ulpff_neg_1` at 20 sites (`SITES_ulpff_neg_1` in the Makefile), and neither is in `make`'s default list, since their searches break the CI budget (EmitCells Design Review Findings, Section 8).
 
 | cell          | function                                          | devices | clock devices | width    | state     |
 |---------------|---------------------------------------------------|---------|---------------|----------|-----------|
