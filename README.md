@@ -44,7 +44,7 @@ make test
 
 `make` builds every cell and view and the demonstrator block of Section 9. A cell for which `emitcells place` finds no routing up to twice its least width leaves the solver's record in `build/plan/<cell>.unroutable` instead of a layout, `emitcells draw` then removes any GDS and LEF left from an earlier build of it, and the build goes on to the sign-off, where every check of that cell fails. `make gds CELLS=ltcff_neg_1` builds the layout of the named cells alone, as the generator fault build of the sign-off does. `make reroute CELLS=ltcff_neg_1` routes again the placement that an earlier build left in each named cell's plan and draws its GDS and LEF with no placement search, as the router fault build does. Its step `emitcells route CELL` refuses a plan whose devices differ from the CDL's in name, polarity, width or gate net, asks the search's routing and Metal2 queries of that one placement, and writes the plan back. With `--proposals COUNT` it asks the routing query in two levels instead, as EmitCells Architecture, Section 6.1, describes: a small query proposes a row and layer for every net at every cut it must cross, z3 answers the full query under that proposal as assumptions, and only the unsat core it names is forbidden before the next proposal, up to the count. The search itself does not use two levels, since on the larger cells they decided nothing within 3,000 proposals (EmitCells Design Review Findings, Section 8). `make test` runs every test and then the sign-off.
 
-`make -jN` places the cells side by side. Every z3 process that `emitcells place` starts holds a token of make's job server while it runs, the first on the token that make holds for the recipe itself, so all cells of one build together run at most N solver processes. Plain `make -j` without a count makes no job server, and outside make `emitcells place` runs as many z3 processes at once as the machine has cores. A job server that make names but that `emitcells place` cannot open or read stops it with an error, and a recipe from which make withholds the job server runs one z3 process at a time.
+`make -jN` places the cells side by side. Every z3 process that `emitcells place` starts holds a token of make's job server while it runs, the first on the token that make holds for the recipe itself, so all cells of one build together run at most N solver processes. Plain `make -j` without a count makes no job server, and outside make `emitcells place` runs as many z3 processes at once as the machine has cores. A job server that make names but that `emitcells place` cannot open or read stops it with an error, and a recipe from which make withholds the job server runs one z3 process at a time. The place recipe is marked `+` for that reason, so `make -n` and `make -t` run it too and start a search.
 
 CI runs `.ci/run` on a fresh clone. The script installs the apt packages that the build needs (make, patch, python3-venv, and ngspice where it is missing), so it must run as root or as a user with password-free sudo. It then runs `make -j$(nproc) all` and `make test`, prints the pending list and prints the time and counted runs of each step, with the solver queries and their summed time of each cell on a line of its own. The block's step gives the flow's own wall time and the slack at each timed corner on lines of their own, since under `-j` the flow runs beside the characterisation.
 
