@@ -46,13 +46,31 @@ fn rtl() -> Vec<PathBuf> {
     files("block/rtl", "v")
 }
 
-// The block's RTL with one module file taken out and the named case put in
-fn rtl_with(case: &str, left_out: &str) -> Vec<PathBuf> {
-    let mut sources: Vec<PathBuf> =
-        rtl().into_iter().filter(|path| !path.ends_with(left_out)).collect();
-    assert_eq!(sources.len(), rtl().len() - 1, "no {left_out} in block/rtl");
-    sources.push(Path::new("tests/cases/block").join(case));
-    sources
+// A copy of a source with a fault patch of tests/faults applied, written
+// to a scratch folder, so the source itself stays as it is
+fn patched(name: &str, source: &str) -> PathBuf {
+    let folder = common::scratch("block_bench", &format!("patch_{name}"));
+    let copy = folder.join(Path::new(source).file_name().unwrap());
+    let patch = Path::new("tests/faults").join(format!("{name}.patch"));
+    let output = Command::new("patch")
+        .arg("--silent")
+        .arg("--output")
+        .arg(&copy)
+        .arg(source)
+        .arg(&patch)
+        .output()
+        .expect("patch runs");
+    assert!(output.status.success(), "{} does not apply to {source}: {}", patch.display(), String::from_utf8_lossy(&output.stdout));
+    copy
+}
+
+// The sources given with one file swapped for its patched copy
+fn swapped(sources: Vec<PathBuf>, name: &str, source: &str) -> Vec<PathBuf> {
+    let kept: Vec<PathBuf> = sources.iter().filter(|path| !path.ends_with(source)).cloned().collect();
+    assert_eq!(kept.len(), sources.len() - 1, "no {source} among the sources");
+    let mut kept = kept;
+    kept.push(patched(name, source));
+    kept
 }
 
 // ----------------------------------------------------------------------
@@ -141,7 +159,8 @@ fn fails(name: &str, sources: &[PathBuf], parameters: &[(&str, u32)], says: &str
 #[test]
 fn register_on_the_rising_edge_fails() {
     let mut sources = rtl();
-    sources.push("tests/cases/block/rising_ltcff_neg_1.v".into());
+    sources.extend(files("verilog", "v"));
+    let sources = swapped(sources, "block_rising_register", "verilog/ltcff_neg_1.v");
     let printed = fails("rising", &sources, &[], "bench: FAIL");
     assert!(printed.contains("after the falling edge: count"), "{printed}");
     assert!(!printed.contains("before the falling edge"), "{printed}");
@@ -150,13 +169,14 @@ fn register_on_the_rising_edge_fails() {
 #[test]
 fn register_stuck_at_x_fails() {
     let mut sources = rtl();
-    sources.push("tests/cases/block/stuck_ltcff_neg_1.v".into());
+    sources.extend(files("verilog", "v"));
+    let sources = swapped(sources, "block_stuck_register", "verilog/ltcff_neg_1.v");
     fails("stuck", &sources, &[], "count xxxxxxxx, expected 00000000");
 }
 
 #[test]
 fn skipped_shift_stage_fails() {
-    let mut sources = rtl_with("falling_shifter_skipped_stage.v", "falling_shifter.v");
+    let mut sources = swapped(rtl(), "block_skipped_stage", "block/rtl/falling_shifter.v");
     sources.extend(models());
     let printed = fails("skipped", &sources, &[], "bench: FAIL");
     assert!(printed.contains(": taps[2] "), "{printed}");
@@ -165,7 +185,7 @@ fn skipped_shift_stage_fails() {
 
 #[test]
 fn counter_without_its_top_carry_fails() {
-    let mut sources = rtl_with("falling_counter_no_top_carry.v", "falling_counter.v");
+    let mut sources = swapped(rtl(), "block_no_top_carry", "block/rtl/falling_counter.v");
     sources.extend(models());
     let printed = fails("carry", &sources, &[], "bench: FAIL");
     assert!(printed.contains(": count "), "{printed}");

@@ -171,4 +171,4 @@ The following table gives the results of `make block NUM_CORES=4` on the shared 
 
 The worst setup path runs from the `enable` input into bit 6 of the counter, and the worst hold path from one shift stage to the next. In the routed database each of the 48 signal pins of the `ltcff_neg_1` instances is reached by a Via1 on a Metal2 track and off the Metal1 tracks, 18 at the access point of the cell's plan and 30 at other points of the same pin. That count was read once with an OpenROAD Python script that is not part of the build.
 
-`tests/block_bench.rs` compiles the bench `block/bench/emitcells_block_bench.v` with the routed netlist, the models in `verilog/` and the kit's cell models, using Icarus Verilog with `-gspecify` so that the cells' CLK-to-Q delays apply. The bench drives `clear`, `enable` and `serial_in` from seed 5 for 1,000 cycles of 4 ns and compares `count` and `taps` with its own model 0.5 ns before each edge. It fails on any mismatch or unknown value, and on a run that never wraps the counter or never clears it from a count other than zero. It passes with 2 wraps and 3 clears, and the RTL gives the same result. A missing `iverilog` or routed netlist fails the test. Planted cases in `tests/cases/block/` must fail it, a register on the rising edge, one stuck at x, a shift stage skipped and a counter whose carry never reaches bit 7, and so must runs one cycle short of the first wrap or clear. `tests/block_timing.rs` runs the timing script on the routed block at both corners and on planted constraints, a 1 ns period that misses setup, a hold uncertainty that misses hold and no clock, and on cut parasitics.
+`tests/block_bench.rs` compiles the bench `block/bench/emitcells_block_bench.v` with the routed netlist, the models in `verilog/` and the kit's cell models, using Icarus Verilog with `-gspecify` so that the cells' CLK-to-Q delays apply. The bench drives `clear`, `enable` and `serial_in` from seed 5 for 1,000 cycles of 4 ns and compares `count` and `taps` with its own model 0.5 ns before each edge. It fails on any mismatch or unknown value, and on a run that never wraps the counter or never clears it from a count other than zero. It passes with 2 wraps and 3 clears, and the RTL gives the same result. A missing `iverilog` or routed netlist fails the test. Deliberate test bugs in `tests/faults/`, applied by the test to scratch copies of the model and the RTL, must fail it: a register on the rising edge, one stuck at x, a shift stage skipped and a counter whose carry never reaches bit 7. So must runs one cycle short of the first wrap or clear. `tests/block_timing.rs` runs the timing script on the routed block at both corners and on planted constraints, a 1 ns period that misses setup, a hold uncertainty that misses hold and no clock, and on cut parasitics.
