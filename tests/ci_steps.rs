@@ -93,6 +93,29 @@ fn unreadable_plans_and_records_are_reported_and_not_counted_as_zero() {
     assert_eq!(runs(&records), "3 plans unreadable, 1 record unreadable, no total, 1 cell unroutable");
 }
 
+// Make output as CI reads it, with the records it leaves and the table
+fn followed(folder: &Path, output: &str) -> (Vec<Vec<String>>, String) {
+    let steps = std::fs::canonicalize(".ci/steps.sh").unwrap();
+    let result = Command::new("bash")
+        .arg("-c")
+        .arg(format!(
+            "set -euo pipefail; source '{}'; printf '%s' \"$LINES\" | step_follow_make build > /dev/null; step_table",
+            steps.display()
+        ))
+        .current_dir(folder)
+        .env("STEP_FILE", "steps.tsv")
+        .env("LINES", output)
+        .output()
+        .expect("bash runs");
+    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+    let records = std::fs::read_to_string(folder.join("steps.tsv"))
+        .unwrap()
+        .lines()
+        .map(|line| line.split('\t').map(str::to_string).collect())
+        .collect();
+    (records, String::from_utf8_lossy(&result.stdout).to_string())
+}
+
 // The characteriser's lines of make output give its step a part for each
 // cell and corner and a total. A line in another form records nothing.
 #[test]
@@ -103,21 +126,7 @@ fn characteriser_counts_reach_the_step_table() {
                   characterise: ltcff_neg_1    slow_1p08V_125C   209 ngspice runs     122.4 s CPU\n\
                   characterise: ltcff_neg_1 fast two ngspice runs 1.0 s CPU\n\
                   characterise: 416 ngspice runs, 215.5 s CPU, 80.2 s wall at -j 4\n";
-    let steps = std::fs::canonicalize(".ci/steps.sh").unwrap();
-    let result = Command::new("bash")
-        .arg("-c")
-        .arg(format!("set -euo pipefail; source '{}'; printf '%s' \"$LINES\" | step_follow_make build > /dev/null", steps.display()))
-        .current_dir(&folder)
-        .env("STEP_FILE", "steps.tsv")
-        .env("LINES", output)
-        .output()
-        .expect("bash runs");
-    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
-    let records: Vec<Vec<String>> = std::fs::read_to_string(folder.join("steps.tsv"))
-        .unwrap()
-        .lines()
-        .map(|line| line.split('\t').map(str::to_string).collect())
-        .collect();
+    let (records, _) = followed(&folder, output);
     let parts: Vec<&Vec<String>> = records.iter().filter(|record| record[0] == "part" && record[1] == "characterise").collect();
     assert_eq!(parts.len(), 2, "{records:?}");
     assert_eq!(parts[0][2..], ["ltcff_neg_1 typ_1p20V_25C", "-", "207 runs, 93.1 s CPU"]);
@@ -144,25 +153,7 @@ fn block_flow_time_and_slack_reach_the_step_table() {
                   timing: typ_1p20V_25C    setup slack 2.531 ns  hold slack 0.095 ns\n\
                   timing: slow_1p08V_125C  setup slack -0.119 ns  hold slack 0.162 ns\n\
                   timing: fast_1p32V_m40C  setup slack two ns  hold slack 0.1 ns\n";
-    let steps = std::fs::canonicalize(".ci/steps.sh").unwrap();
-    let result = Command::new("bash")
-        .arg("-c")
-        .arg(format!(
-            "set -euo pipefail; source '{}'; printf '%s' \"$LINES\" | step_follow_make build > /dev/null; step_table",
-            steps.display()
-        ))
-        .current_dir(&folder)
-        .env("STEP_FILE", "steps.tsv")
-        .env("LINES", output)
-        .output()
-        .expect("bash runs");
-    let table = String::from_utf8_lossy(&result.stdout).to_string();
-    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
-    let records: Vec<Vec<String>> = std::fs::read_to_string(folder.join("steps.tsv"))
-        .unwrap()
-        .lines()
-        .map(|line| line.split('\t').map(str::to_string).collect())
-        .collect();
+    let (records, table) = followed(&folder, output);
 
     let parts: Vec<&Vec<String>> = records.iter().filter(|record| record[0] == "part").collect();
     assert_eq!(parts.len(), 3, "{records:?}");
