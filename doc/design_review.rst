@@ -936,7 +936,11 @@ while working.
 The interleaved search that makes the answer repeat on any machine did
 not find within 2,000 units the routing that the portfolio found at
 1,676, as R32 expected. The search's limit of 3,000 units was set from
-this run.
+this run. ``make gds CELLS=ulpff_neg_1`` on this commit searched 20
+sites: at T = 5 all eight routings were undecided by z3 (144 to 172 s),
+and the first CP-SAT call, on the first placement, was stopped after 65
+minutes without an answer to end the working session, beside other runs.
+Neither larger cell has a routed layout from the build.
 
 .. list-table::
    :header-rows: 1
@@ -953,8 +957,8 @@ this run.
      - high
      - Run the kept ULPFF query through the shim with its own settings and
        set the limit from that run.
-     - The runs above. The first kept query was not run through the shim,
-       since the build's own search asks it first (below).
+     - The runs above. The first kept query was not run to its end
+       through the shim.
    * - R33
      - A CP-SAT process counted as eight workers waits for eight tokens
        under ``make -j2``, and fewer workers change the answer.
