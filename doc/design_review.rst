@@ -932,6 +932,10 @@ while working.
      - ``unknown`` at 2,005 units (2,412 s of solving beside other runs,
        25 s to translate 307,961 asserts into 165,081 variables and
        744,005 constraints).
+   * - ``ulpff_20_placement_1`` on the eight rows through the shim
+     - 2,000 units
+     - ``unknown`` at 2,005 units (2,044 s beside other runs, 29 s to
+       translate 308,354 asserts).
 
 The interleaved search that makes the answer repeat on any machine did
 not find within 2,000 units the routing that the portfolio found at
@@ -957,8 +961,7 @@ Neither larger cell has a routed layout from the build.
      - high
      - Run the kept ULPFF query through the shim with its own settings and
        set the limit from that run.
-     - The runs above. The first kept query was not run to its end
-       through the shim.
+     - The runs above, on both kept queries.
    * - R33
      - A CP-SAT process counted as eight workers waits for eight tokens
        under ``make -j2``, and fewer workers change the answer.
