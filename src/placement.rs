@@ -237,15 +237,13 @@ impl Problem {
         }
     }
 
-    // No signal net reaches further than this many slots from its first
-    // terminal to its last.
-    pub fn span_text(&self, span: usize) -> String {
+    // Crossings of all cuts together bounded
+    pub fn crossing_sum_text(&self, bound: usize) -> String {
         let mut out = String::new();
-        for net in (0..self.nets.len()).filter(|net| !self.is_rail(*net)) {
-            for slot in 0..self.slots.saturating_sub(span + 1) {
-                assert(&mut out, &format!("(not (and t_{net}_{slot} rt_{net}_{}))", slot + span));
-            }
-        }
+        let terms: Vec<String> = (1..self.slots.saturating_sub(1))
+            .flat_map(|slot| (0..self.nets.len()).filter(|net| !self.is_rail(*net)).map(move |net| format!("cx_{net}_{slot}")))
+            .collect();
+        at_most(&mut out, bound, &terms);
         out
     }
 

@@ -189,10 +189,10 @@ impl<'a> Search<'a> {
     }
 
     // Placements at one threshold, each with the most shared gate columns
-    // that it can still have, and then the narrowest span of its nets.
-    // Fewer shared columns and wider spans only add placements, and a
+    // that it can still have, and then the fewest crossings over all cuts.
+    // Fewer shared columns and more crossings only add placements, and a
     // forbidden placement only removes one, so each later placement first
-    // tries the count and span of the one before, and bisects only where
+    // tries the count and sum of the one before, and bisects only where
     // that fails. Each placement is forbidden with its mirror image as it
     // is found, and stays forbidden at higher thresholds.
     fn placements(
@@ -206,17 +206,16 @@ impl<'a> Search<'a> {
         if self.placement_query(problem, base, forbidden, "", threshold, 1, "any")?.is_none() {
             return Ok(found);
         }
-        let spans: Vec<usize> = (1..).map(|step| 2 * step).take_while(|span| span + 1 < problem.slots).collect();
         let mut want = problem.most_shared();
-        let mut narrowest: Option<usize> = None;
+        let mut least: Option<usize> = None;
         while found.len() < PLACEMENTS_PER_THRESHOLD {
             let attempt = found.len() + 1;
-            let shared = |search: &mut Self, count: usize, span: Option<usize>| {
+            let shared = |search: &mut Self, count: usize, bound: Option<usize>| {
                 let mut text = problem.shared_text(count);
-                let what = match span {
-                    Some(span) => {
-                        text.push_str(&problem.span_text(span));
-                        format!("{count} shared, span {span}")
+                let what = match bound {
+                    Some(bound) => {
+                        text.push_str(&problem.crossing_sum_text(bound));
+                        format!("{count} shared, {bound} crossings")
                     }
                     None => format!("{count} shared"),
                 };
@@ -230,26 +229,30 @@ impl<'a> Search<'a> {
                     let fewer = first_sat(0, want as i64 - 1, |step| shared(self, want - 1 - step as usize, None))?;
                     let Some((step, values)) = fewer else { break };
                     want -= 1 + step as usize;
-                    narrowest = None;
+                    least = None;
                     values
                 }
             };
 
-            // Narrowest span at that count, trying the last one first
-            let mut low = 0;
-            let mut kept = None;
-            if let Some(last) = narrowest {
-                kept = shared(self, want, Some(spans[last]))?;
-                low = last as i64 + 1;
+            // Fewest crossings at that count, trying the last sum first
+            let sum = problem.crossings(&problem.placement(&values)?).len();
+            let mut fewest = sum;
+            if sum > least.unwrap_or(0) {
+                let mut low = 0;
+                let mut kept = None;
+                if let Some(last) = least {
+                    kept = shared(self, want, Some(last))?;
+                    low = last as i64 + 1;
+                }
+                if let Some(kept) = kept {
+                    values = kept;
+                    fewest = least.unwrap_or(sum);
+                } else if let Some((bound, fewer)) = first_sat(low, sum as i64 - 1, |bound| shared(self, want, Some(bound as usize)))? {
+                    values = fewer;
+                    fewest = bound as usize;
+                }
             }
-            if let Some(kept) = kept {
-                values = kept;
-            } else if let Some((index, narrower)) =
-                first_sat(low, spans.len() as i64 - 1, |index| shared(self, want, Some(spans[index as usize])))?
-            {
-                values = narrower;
-                narrowest = Some(index as usize);
-            }
+            least = Some(fewest);
 
             let placement = problem.placement(&values)?;
             forbidden.push(problem.forbid(&placement));
