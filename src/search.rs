@@ -253,6 +253,7 @@ impl<'a> Search<'a> {
                 }
             }
             least = Some(fewest);
+            self.record(problem.sites, threshold, &format!("placement taken at {want} shared, {fewest} crossings"), 0.0, attempt, None);
 
             let placement = problem.placement(&values)?;
             forbidden.push(problem.forbid(&placement));
