@@ -10,7 +10,7 @@ import time
 import z3
 from ortools.sat.python import cp_model
 
-WORKERS = 8
+WORKERS = 1
 SEED    = 7
 
 # ----------------------------------------------------------------------
@@ -333,11 +333,14 @@ class Translator:
 # ----------------------------------------------------------------------
 
 
+# One worker searches without the LP relaxation. On the kept ULPFF
+# routing it found a model at 134 units, where eight interleaved workers
+# had none at 2,005, and one worker repeats its answer on any machine.
 def solver(limit):
     engine = cp_model.CpSolver()
-    engine.parameters.interleave_search = True
     engine.parameters.num_workers = WORKERS
     engine.parameters.random_seed = SEED
+    engine.parameters.linearization_level = 0
     engine.parameters.max_deterministic_time = limit
     return engine
 

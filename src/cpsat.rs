@@ -3,18 +3,19 @@
 // ======================================================================
 
 use anyhow::{anyhow, bail, Context, Result};
-use std::io::Write;
+use std::io::{Read, Write};
 use std::path::PathBuf;
-use std::process::{Command, Stdio};
+use std::process::{Child, Command, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::{Arc, Mutex};
 use std::time::Instant;
 
 use crate::solver::{parse_values, run_query, share, solver_path, Answer, Values, ROUTING_CHECK};
 
-// The shim runs this many workers on any machine, since CP-SAT's
-// interleaved search repeats its answer only for one worker count. It
-// must equal WORKERS in shim/cpsat_routing.py, and every run checks it.
-pub const WORKERS: usize = 8;
+// The shim runs this many workers on any machine, since CP-SAT repeats
+// its answer only for one worker count. It must equal WORKERS in
+// shim/cpsat_routing.py, and every run checks it.
+pub const WORKERS: usize = 1;
 
 pub const SHIM: &str = "shim/cpsat_routing.py";
 
@@ -53,6 +54,21 @@ impl Shim {
     }
 
     pub fn run(&self, cell: &str, text: &str, names: &[String], limit: f64, objective: Option<&Objective>) -> Result<(Answer, Effort)> {
+        self.run_until(cell, text, names, limit, objective, &Stop::default())?
+            .ok_or_else(|| anyhow!("{cell}: the CP-SAT shim was stopped"))
+    }
+
+    // None where another thread stopped the call, before or after the
+    // shim started
+    pub fn run_until(
+        &self,
+        cell: &str,
+        text: &str,
+        names: &[String],
+        limit: f64,
+        objective: Option<&Objective>,
+        stop: &Stop,
+    ) -> Result<Option<(Answer, Effort)>> {
         if !(limit > 0.0) {
             bail!("{cell}: the CP-SAT limit must be positive, not {limit}");
         }
@@ -63,7 +79,6 @@ impl Shim {
             bail!("{cell}: no CP-SAT shim at {}", self.script.display());
         }
         let lists = Lists::write(names, objective)?;
-        let start = Instant::now();
 
         let mut command = Command::new(&self.python);
         command.arg(&self.script).arg("-").arg("--limit").arg(limit.to_string());
@@ -74,37 +89,112 @@ impl Shim {
         }
         command.stdin(Stdio::piped()).stdout(Stdio::piped()).stderr(Stdio::piped());
 
+        let tokens = share(WORKERS)?;
+        let start = Instant::now();
+        let mut child = command.spawn().with_context(|| format!("{cell}: running {}", self.python.display()))?;
+        let mut input = child.stdin.take().ok_or_else(|| anyhow!("{cell}: the shim has no input pipe"))?;
+        let mut stdout = child.stdout.take().ok_or_else(|| anyhow!("{cell}: the shim has no output pipe"))?;
+        let mut stderr = child.stderr.take().ok_or_else(|| anyhow!("{cell}: the shim has no error pipe"))?;
+        if !stop.start(child) {
+            return Ok(None);
+        }
+
         // The shim reads the whole query before it writes, and the query
         // goes from a thread of its own all the same, so that a shim that
         // fails early never leaves this side blocked on a full pipe.
-        let tokens = share(WORKERS)?;
-        let mut child = command.spawn().with_context(|| format!("{cell}: running {}", self.python.display()))?;
-        let mut input = child.stdin.take().ok_or_else(|| anyhow!("{cell}: the shim has no input pipe"))?;
-        let (output, written) = std::thread::scope(|scope| {
+        let (written, out, err) = std::thread::scope(|scope| {
             let writer = scope.spawn(move || input.write_all(text.as_bytes()));
-            let output = child.wait_with_output();
+            let errors = scope.spawn(move || {
+                let mut text = Vec::new();
+                stderr.read_to_end(&mut text).map(|_| text)
+            });
+            let mut out = Vec::new();
+            let read = stdout.read_to_end(&mut out).map(|_| out);
             let written = writer.join().map_err(|_| anyhow!("{cell}: writing the query to the shim failed"));
-            (output, written)
+            let err = errors.join().map_err(|_| anyhow!("{cell}: reading the shim's report failed"));
+            (written, read, err)
         });
-        let output = output.with_context(|| format!("{cell}: waiting for the CP-SAT shim"))?;
+        let Some(status) = stop.finish().with_context(|| format!("{cell}: waiting for the CP-SAT shim"))? else {
+            return Ok(None);
+        };
         let held = tokens.count();
         drop(tokens);
 
-        let stdout = String::from_utf8_lossy(&output.stdout);
-        let stderr = String::from_utf8_lossy(&output.stderr);
-        if !output.status.success() {
+        let stdout = String::from_utf8_lossy(&out.with_context(|| format!("{cell}: reading the CP-SAT shim's answer"))?).into_owned();
+        let stderr = String::from_utf8_lossy(&err?.with_context(|| format!("{cell}: reading the CP-SAT shim's report"))?).into_owned();
+        if !status.success() {
             let reason = stderr.lines().rev().find(|line| !line.trim().is_empty()).unwrap_or("no message");
-            bail!("{cell}: the CP-SAT shim failed ({}): {reason}", output.status);
+            bail!("{cell}: the CP-SAT shim failed ({status}): {reason}");
         }
         written?.with_context(|| format!("{cell}: the CP-SAT shim did not read the whole query"))?;
         let units = settings(cell, &stderr)?;
         let answer = read_answer(cell, &stdout, names)?;
-        Ok((answer, Effort { units, seconds: start.elapsed().as_secs_f64(), tokens: held }))
+        Ok(Some((answer, Effort { units, seconds: start.elapsed().as_secs_f64(), tokens: held })))
     }
 }
 
 pub fn run(cell: &str, text: &str, names: &[String], limit: f64, objective: Option<&Objective>) -> Result<(Answer, Effort)> {
     Shim::located()?.run(cell, text, names, limit, objective)
+}
+
+pub fn run_until(
+    cell: &str,
+    text: &str,
+    names: &[String],
+    limit: f64,
+    objective: Option<&Objective>,
+    stop: &Stop,
+) -> Result<Option<(Answer, Effort)>> {
+    Shim::located()?.run_until(cell, text, names, limit, objective, stop)
+}
+
+// ----------------------------------------------------------------------
+// Stopping a call
+// ----------------------------------------------------------------------
+
+#[derive(Default)]
+enum Call {
+    #[default]
+    Waiting,
+    Running(Child),
+    Stopped,
+}
+
+// A call that another thread may stop while it waits for a core or runs
+#[derive(Clone, Default)]
+pub struct Stop(Arc<Mutex<Call>>);
+
+impl Stop {
+    fn call(&self) -> std::sync::MutexGuard<'_, Call> {
+        self.0.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
+    }
+
+    // The shim is kept to be stopped or waited for, or killed at once if
+    // the call was stopped while it waited.
+    fn start(&self, mut child: Child) -> bool {
+        let mut call = self.call();
+        if matches!(*call, Call::Stopped) {
+            let _ = child.kill();
+            let _ = child.wait();
+            return false;
+        }
+        *call = Call::Running(child);
+        true
+    }
+
+    fn finish(&self) -> std::io::Result<Option<std::process::ExitStatus>> {
+        match std::mem::replace(&mut *self.call(), Call::Stopped) {
+            Call::Running(mut child) => child.wait().map(Some),
+            _ => Ok(None),
+        }
+    }
+
+    pub fn stop(&self) {
+        if let Call::Running(mut child) = std::mem::replace(&mut *self.call(), Call::Stopped) {
+            let _ = child.kill();
+            let _ = child.wait();
+        }
+    }
 }
 
 // ----------------------------------------------------------------------

@@ -25,8 +25,8 @@ pub const METAL2_STEPS:             usize = 8;
 // CP-SAT answers routing queries that z3 left undecided, in placement
 // order, for this many calls a cell, each under one deterministic limit
 // that its measured runs on the kept ULPFF placements set.
-pub const SECOND_SOLVER_CALLS: usize = 2;
-pub const SECOND_SOLVER_LIMIT: f64   = 3000.0;
+pub const SECOND_SOLVER_CALLS: usize = 8;
+pub const SECOND_SOLVER_LIMIT: f64   = 1500.0;
 
 // ----------------------------------------------------------------------
 // Routing one placement
@@ -161,6 +161,13 @@ fn route_all(cell: &str, routings: &[Routing]) -> Result<(Vec<Option<(Answer, f6
         }
     }
     Ok((summary, chosen))
+}
+
+// A CP-SAT call's answer, and whether z3 confirmed its routing
+struct Called {
+    answer:    Answer,
+    effort:    cpsat::Effort,
+    confirmed: bool,
 }
 
 // ----------------------------------------------------------------------
@@ -404,10 +411,13 @@ impl<'a> Search<'a> {
         Ok(plan)
     }
 
-    // Placements that z3 left undecided go to CP-SAT in order while the
-    // cell has calls left. Its routing, with Metal2 and then wire length
-    // minimised in the same call, is used only where z3 confirms it as a
-    // model of the same query.
+    // Placements that z3 left undecided go to CP-SAT while the cell has
+    // calls left, one single-worker process each on the shared cores. Its
+    // routing, with Metal2 and then wire length minimised in the same
+    // call, is used only where z3 confirms it as a model of the same
+    // query. As with z3, the first confirmed routing in placement order is
+    // taken once every call before it has answered, and later calls are
+    // stopped, so the answer does not depend on the number of cores.
     fn second_solver(
         &mut self,
         problem: &Problem,
@@ -417,38 +427,108 @@ impl<'a> Search<'a> {
         record: &mut Narrower,
     ) -> Result<Option<(usize, Values)>> {
         let (cell, sites, count) = (&problem.cell, problem.sites, routings.len());
-        for (index, outcome) in summary.iter().enumerate() {
-            if !matches!(outcome, Some((Answer::Unknown, _))) {
-                continue;
+        let undecided: Vec<usize> = summary
+            .iter()
+            .enumerate()
+            .filter(|(_, outcome)| matches!(outcome, Some((Answer::Unknown, _))))
+            .map(|(index, _)| index)
+            .take(self.second)
+            .collect();
+        if undecided.is_empty() {
+            return Ok(None);
+        }
+        self.second -= undecided.len();
+        let objective = Objective { metal2: problem.metal2_vertices(), wires: problem.metal1_wires() };
+        let stops: Vec<cpsat::Stop> = undecided.iter().map(|_| cpsat::Stop::default()).collect();
+        let mut outcomes: Vec<Option<Result<Option<Called>>>> = undecided.iter().map(|_| None).collect();
+        let mut stopped = vec![false; undecided.len()];
+        let mut winner = None;
+
+        std::thread::scope(|scope| {
+            let (sender, receiver) = mpsc::channel::<(usize, Result<Option<Called>>)>();
+            for (position, &index) in undecided.iter().enumerate() {
+                let (sender, stop, routing, objective) = (sender.clone(), stops[position].clone(), &routings[index], &objective);
+                scope.spawn(move || {
+                    let called = cpsat::run_until(cell, &routing.text, &routing.names, SECOND_SOLVER_LIMIT, Some(objective), &stop)
+                        .and_then(|called| {
+                            let Some((answer, effort)) = called else { return Ok(None) };
+                            let confirmed = match &answer {
+                                Answer::Sat(values) => cpsat::confirm(cell, &routing.text, values)?,
+                                _ => false,
+                            };
+                            Ok(Some(Called { answer, effort, confirmed }))
+                        });
+                    let _ = sender.send((position, called));
+                });
             }
-            if self.second == 0 {
-                break;
+            drop(sender);
+
+            // The first confirmed routing in order, with every call before it answered
+            for (position, called) in receiver {
+                outcomes[position] = Some(called);
+                if winner.is_some() {
+                    continue;
+                }
+                for (place, outcome) in outcomes.iter().enumerate() {
+                    match outcome {
+                        Some(Ok(Some(called))) if called.confirmed => {
+                            winner = Some(place);
+                            break;
+                        }
+                        Some(Ok(Some(_))) => continue,
+                        _ => break,
+                    }
+                }
+                if let Some(won) = winner {
+                    for later in won + 1..undecided.len() {
+                        if outcomes[later].is_none() {
+                            stops[later].stop();
+                            stopped[later] = true;
+                        }
+                    }
+                }
             }
-            self.second -= 1;
-            let routing = &routings[index];
-            let objective = Objective { metal2: problem.metal2_vertices(), wires: problem.metal1_wires() };
-            let (answer, effort) = cpsat::run(cell, &routing.text, &routing.names, SECOND_SOLVER_LIMIT, Some(&objective))?;
-            let word = answer.word();
+        });
+
+        // A failed call that was not stopped ends the cell.
+        let mut chosen = None;
+        for (position, outcome) in outcomes.into_iter().enumerate() {
+            let index = undecided[position];
+            let called = match outcome {
+                Some(Ok(Some(called))) => called,
+                Some(Ok(None)) | None => {
+                    self.record(sites, threshold, "routing cp-sat stopped", 0.0, index + 1, None);
+                    continue;
+                }
+                Some(Err(_)) if stopped[position] => {
+                    self.record(sites, threshold, "routing cp-sat stopped", 0.0, index + 1, None);
+                    continue;
+                }
+                Some(Err(error)) => return Err(error.context(format!("{cell}: CP-SAT call on routing {} failed", index + 1))),
+            };
+            let (word, effort) = (called.answer.word(), &called.effort);
             eprintln!(
-                "{cell}: {sites} sites, threshold {threshold}, routing {}/{count} CP-SAT {word} ({:.0} units, {:.1} s, {} cores)",
+                "{cell}: {sites} sites, threshold {threshold}, routing {}/{count} CP-SAT {word} ({:.0} units, {:.1} s)",
                 index + 1,
                 effort.units,
-                effort.seconds,
-                effort.tokens
+                effort.seconds
             );
             self.record(sites, threshold, &format!("routing cp-sat {word} at {:.0} units", effort.units), effort.seconds, index + 1, None);
-            if answer == Answer::Unsat {
-                record.undecided -= 1;
-                record.refuted += 1;
-            }
-            if let Answer::Sat(values) = answer {
-                if cpsat::confirm(cell, &routing.text, &values)? {
-                    return Ok(Some((index, values)));
+            match called.answer {
+                Answer::Unsat => {
+                    record.undecided -= 1;
+                    record.refuted += 1;
                 }
-                self.record(sites, threshold, "routing cp-sat model refused by z3", 0.0, index + 1, None);
+                Answer::Sat(values) if called.confirmed => {
+                    if Some(position) == winner {
+                        chosen = Some((index, values));
+                    }
+                }
+                Answer::Sat(_) => self.record(sites, threshold, "routing cp-sat model refused by z3", 0.0, index + 1, None),
+                Answer::Unknown => {}
             }
         }
-        Ok(None)
+        Ok(chosen)
     }
 
     // Metal2 bounds at even steps below the routed count are asked at once,

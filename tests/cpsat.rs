@@ -4,6 +4,7 @@
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::time::{Duration, Instant};
 
 use emitcells::cpsat::{self, confirm, Effort, Objective, Shim, WORKERS};
 use emitcells::problem::Problem;
@@ -205,6 +206,30 @@ fn a_missing_crashing_or_garbled_shim_is_an_error() {
     assert!(error.contains("did not read"), "{error}");
 }
 
+// A call stopped before its shim starts gives no answer, and so does one
+// stopped while its shim searches. The stand-in would search for five
+// minutes.
+#[test]
+fn a_stopped_call_gives_no_answer() {
+    solver_ready();
+    let text = case("weighted.smt2");
+    let names = vec!["a".to_string()];
+    let early = cpsat::Stop::default();
+    early.stop();
+    assert!(stand_in("waiting_shim.py").run_until("weighted", &text, &names, LIMIT, None, &early).unwrap().is_none());
+
+    let stop = cpsat::Stop::default();
+    let started = Instant::now();
+    let called = std::thread::scope(|scope| {
+        let call = scope.spawn(|| stand_in("waiting_shim.py").run_until("weighted", &text, &names, LIMIT, None, &stop));
+        std::thread::sleep(Duration::from_secs(2));
+        stop.stop();
+        call.join().unwrap()
+    });
+    assert!(called.unwrap().is_none());
+    assert!(started.elapsed() < Duration::from_secs(60), "the stopped shim ran on for {:?}", started.elapsed());
+}
+
 // The shim on its own under two CPU masks, once to its first model and
 // once cut short by its limit. The inverter chain at 5 sites takes about
 // 7 units to its first model. Both the printed answer and the units at
@@ -249,13 +274,16 @@ fn the_answer_is_the_same_under_two_cpu_masks() {
 // Shared tokens
 // ----------------------------------------------------------------------
 
+// Tokens that the probe asks for at most
+const MOST: usize = 8;
+
 // The probe that shares_follow_the_job_server runs as a make recipe. Run
 // by the harness outside make, it holds a share of the core count.
 #[test]
 fn share_under_make() {
-    let tokens = share(WORKERS).unwrap();
+    let tokens = share(MOST).unwrap();
     if !std::env::var("MAKEFLAGS").is_ok_and(|flags| flags.contains("jobserver")) {
-        assert!((1..=WORKERS).contains(&tokens.count()), "a share of {} outside make", tokens.count());
+        assert!((1..=MOST).contains(&tokens.count()), "a share of {} outside make", tokens.count());
     }
     // The test harness prints the test's name on the same line first.
     println!("\nshare {}", tokens.count());
@@ -270,7 +298,7 @@ fn shares_follow_the_job_server() {
     std::fs::write(&makefile, "all:\n\t+$(TEST) --exact share_under_make --nocapture --test-threads 1\n").unwrap();
     let test = std::env::current_exe().unwrap();
     for style in ["fifo", "pipe"] {
-        for (jobs, expected) in [(2, 2), (3, 3), (WORKERS + 1, WORKERS), (WORKERS + 4, WORKERS)] {
+        for (jobs, expected) in [(2, 2), (3, 3), (MOST + 1, MOST), (MOST + 4, MOST)] {
             let output = Command::new("make")
                 .current_dir(&folder)
                 .env_remove("MAKEFLAGS")

@@ -6,4 +6,4 @@ import sys
 
 sys.stdin.read()
 print("sat\n((a maybe))")
-print("workers 8 seed 7 units 1.000 seconds 0.1", file=sys.stderr)
+print("workers 1 seed 7 units 1.000 seconds 0.1", file=sys.stderr)

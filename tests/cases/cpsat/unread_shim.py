@@ -5,4 +5,4 @@
 import sys
 
 print("unsat")
-print("workers 8 seed 7 units 1.000 seconds 0.1", file=sys.stderr)
+print("workers 1 seed 7 units 1.000 seconds 0.1", file=sys.stderr)
