@@ -208,6 +208,30 @@ impl Problem {
                 if row + 1 < rows {
                     assert(out, &format!("(not (and k_{gate}_{row} k_{gate}_{}))", row + 1));
                 }
+
+                // On the kit's pitch a pad also faces its own net's poly on
+                // the next row across less than Gat.b, as a space or as a
+                // notch beside the column, so poly there only runs into the
+                // pad along the column and carries no jumper.
+                if grid.row_pitch - grid.pad / 2 - grid.gate_length / 2 < grid.poly_space {
+                    for next in [row.wrapping_sub(1), row + 1] {
+                        if next >= rows {
+                            continue;
+                        }
+                        let mut jumpers = vec![format!("qh_{gate}_{next}")];
+                        if gate > 0 {
+                            jumpers.push(format!("qh_{}_{next}", gate - 1));
+                        }
+                        assert(
+                            out,
+                            &format!(
+                                "(=> (and k_{gate}_{row} qu_{gate}_{next}) (and qv_{gate}_{} (not {})))",
+                                row.min(next),
+                                or(&jumpers)
+                            ),
+                        );
+                    }
+                }
             }
         }
         for rule in jumpers {

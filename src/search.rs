@@ -630,11 +630,21 @@ pub fn route_placement(
     let (name, sites) = (&problem.cell, problem.sites);
     eprintln!("{name}: {sites} sites, threshold {threshold}, routing of the plan's placement {word}{how} ({seconds:.1} s)");
     search.record(sites, threshold, &format!("routing {word}{how}"), seconds, 1, None);
-    let Some(chosen) = chosen else {
-        bail!("{name}: the placement of its plan does not route at {sites} sites, z3 answered {word}");
-    };
     let file = search.folder.join(format!("sites_{sites:02}_threshold_{threshold}_route.smt2"));
-    let mut plan = search.settle(problem, &graph, &routings, chosen, &summary, threshold, &file)?;
+    let mut plan = match chosen {
+        Some(chosen) => search.settle(problem, &graph, &routings, chosen, &summary, threshold, &file)?,
+        None => {
+            // An undecided query goes to CP-SAT, as in the search.
+            let mut record = Narrower { sites, unsat: false, refuted: 0, undecided: 1 };
+            let second = if proposals.is_none() { search.second_solver(problem, &routings, &summary, threshold, &mut record)? } else { None };
+            let Some((_, values)) = second else {
+                bail!("{name}: the placement of its plan does not route at {sites} sites, z3 answered {word}");
+            };
+            std::fs::write(&file, format!("{}{}", crate::solver::header(), routings[0].text))
+                .map_err(|error| anyhow!("writing {}: {error}", file.display()))?;
+            search.finish(problem, &graph, &routings[0], &values, threshold)?
+        }
+    };
     plan.queries = search.history;
     Ok(plan)
 }

@@ -89,6 +89,33 @@ fn same_layer_crossing_is_rejected() {
 }
 
 // ----------------------------------------------------------------------
+// Gate contacts
+// ----------------------------------------------------------------------
+
+// A gate contact on band row 2 of nand2's gate column 1, with net A's poly
+// on row 3 too. That poly must join the pad along the column, and a jumper
+// of the same net on row 3, to either side, leaves a Gat.b notch beside
+// the pad, while one on row 4 does not.
+#[test]
+fn a_gate_pad_keeps_its_own_jumpers_off_the_next_row() {
+    let problem = nand2();
+    let net = problem.nets.iter().position(|net| net == "A").unwrap();
+    let base = format!(
+        "{}{}(assert k_1_2)\n(assert q_1_2_{net})\n(assert q_1_3_{net})\n",
+        problem.placement_text(),
+        problem.layers_text()
+    );
+    let answer = |extra: &str| run_query("nand2", &format!("{base}{extra}"), ROUTING_CHECK, &[], None).expect("decided").0;
+    assert_eq!(answer("(assert (not qv_1_2))\n"), Answer::Unsat, "poly of the pad's net on the next row, apart from it, was accepted");
+    let base = format!("{base}(assert qv_1_2)\n");
+    let answer = |extra: &str| run_query("nand2", &format!("{base}{extra}"), ROUTING_CHECK, &[], None).expect("decided").0;
+    assert!(matches!(answer(""), Answer::Sat(_)), "the pad with its poly along the column was refused");
+    assert_eq!(answer("(assert qh_1_3)\n"), Answer::Unsat, "a jumper to the right on the next row was accepted");
+    assert_eq!(answer("(assert qh_0_3)\n"), Answer::Unsat, "a jumper to the left on the next row was accepted");
+    assert!(matches!(answer("(assert qh_1_4)\n"), Answer::Sat(_)), "a jumper two rows away was refused");
+}
+
+// ----------------------------------------------------------------------
 // Pins
 // ----------------------------------------------------------------------
 
