@@ -26,11 +26,12 @@ pub struct Objective {
     pub wires:  Vec<String>,
 }
 
-// The deterministic units that the shim reports, its wall time and the
-// tokens of the shared pool that it held
+// The deterministic units that the shim reports in all and to its first
+// answer, its wall time and the tokens of the shared pool that it held
 #[derive(Clone, Debug, PartialEq)]
 pub struct Effort {
     pub units:   f64,
+    pub first:   f64,
     pub seconds: f64,
     pub tokens:  usize,
 }
@@ -129,7 +130,8 @@ impl Shim {
         written?.with_context(|| format!("{cell}: the CP-SAT shim did not read the whole query"))?;
         let units = settings(cell, &stderr)?;
         let answer = read_answer(cell, &stdout, names)?;
-        Ok(Some((answer, Effort { units, seconds: start.elapsed().as_secs_f64(), tokens: held })))
+        let first = first_answer(cell, &stderr)?;
+        Ok(Some((answer, Effort { units, first, seconds: start.elapsed().as_secs_f64(), tokens: held })))
     }
 }
 
@@ -259,6 +261,19 @@ pub fn settings(cell: &str, report: &str) -> Result<f64> {
     Ok(units)
 }
 
+// Units to the first answer, from the shim's line "answered WORD in UNITS
+// units and SECONDS s"
+pub fn first_answer(cell: &str, report: &str) -> Result<f64> {
+    let line = report.lines().find(|line| line.starts_with("answered ")).unwrap_or("");
+    let words: Vec<&str> = line.split_whitespace().collect();
+    match words.as_slice() {
+        ["answered", _, "in", units, "units", "and", _, "s"] => {
+            units.parse::<f64>().map_err(|_| anyhow!("{cell}: the CP-SAT shim's answer line could not be read: {line}"))
+        }
+        _ => bail!("{cell}: the CP-SAT shim's report has no answer line: {line}"),
+    }
+}
+
 // The answer line, then for sat the values of every name asked
 pub fn read_answer(cell: &str, text: &str, names: &[String]) -> Result<Answer> {
     let (word, rest) = text.split_once('\n').unwrap_or((text, ""));
@@ -362,6 +377,14 @@ mod tests {
         assert!(settings("cell", "").is_err());
         assert!(settings("cell", "workers 8 seed 7 units many seconds 3.1").is_err());
         assert!(settings("cell", "Traceback (most recent call last):").is_err());
+    }
+
+    #[test]
+    fn first_answer_read_and_checked() {
+        assert_eq!(first_answer("cell", "translated\nanswered sat in 134.250 units and 190.2 s\nworkers 1 seed 7").unwrap(), 134.25);
+        assert!(first_answer("cell", "workers 1 seed 7 units 1.000 seconds 0.1").is_err());
+        assert!(first_answer("cell", "answered sat in many units and 190.2 s").is_err());
+        assert!(first_answer("cell", "").is_err());
     }
 
     #[test]

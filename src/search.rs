@@ -508,12 +508,14 @@ impl<'a> Search<'a> {
             };
             let (word, effort) = (called.answer.word(), &called.effort);
             eprintln!(
-                "{cell}: {sites} sites, threshold {threshold}, routing {}/{count} CP-SAT {word} ({:.0} units, {:.1} s)",
+                "{cell}: {sites} sites, threshold {threshold}, routing {}/{count} CP-SAT {word} at {:.0} units ({:.0} units, {:.1} s in all)",
                 index + 1,
+                effort.first,
                 effort.units,
                 effort.seconds
             );
-            self.record(sites, threshold, &format!("routing cp-sat {word} at {:.0} units", effort.units), effort.seconds, index + 1, None);
+            let what = format!("routing cp-sat {word} at {:.0} units, {:.0} in all", effort.first, effort.units);
+            self.record(sites, threshold, &what, effort.seconds, index + 1, None);
             match called.answer {
                 Answer::Unsat => {
                     record.undecided -= 1;
