@@ -22,11 +22,12 @@ use crate::solver::{Answer, Process, Session, Values, PLACEMENT_CHECK, ROUTING_C
 pub const PLACEMENTS_PER_THRESHOLD: usize = 8;
 pub const METAL2_STEPS:             usize = 8;
 
-// CP-SAT answers routing queries that z3 left undecided, in placement
-// order, for this many calls a cell, each under one deterministic limit
-// that its measured runs on the kept ULPFF placements set.
+// CP-SAT answers routing queries that z3 left undecided, for this many
+// calls a cell, each under one deterministic limit for its first answer
+// and again for its minimisation. The first answers on the first ranked
+// placements of ulpff_neg_1 and tgff_neg_1 came at 292 and 16 units.
 pub const SECOND_SOLVER_CALLS: usize = 8;
-pub const SECOND_SOLVER_LIMIT: f64   = 1500.0;
+pub const SECOND_SOLVER_LIMIT: f64   = 600.0;
 
 // ----------------------------------------------------------------------
 // Routing one placement
@@ -210,7 +211,7 @@ impl<'a> Search<'a> {
         forbidden: &mut Vec<String>,
     ) -> Result<Vec<Placement>> {
         let mut found = Vec::new();
-        if self.placement_query(problem, base, forbidden, "", threshold, 1, "any")?.is_none() {
+        if self.placement_query(problem, base, forbidden, "", threshold, 1, "any", false)?.is_none() {
             return Ok(found);
         }
         let mut want = problem.most_shared();
@@ -226,7 +227,7 @@ impl<'a> Search<'a> {
                     }
                     None => format!("{count} shared"),
                 };
-                search.placement_query(problem, base, forbidden, &text, threshold, attempt, &what)
+                search.placement_query(problem, base, forbidden, &text, threshold, attempt, &what, bound.is_some())
             };
 
             // Most shared columns
@@ -273,7 +274,10 @@ impl<'a> Search<'a> {
     // Each placement query runs in a process of its own, because z3 counts
     // its resource limit from the start of a scope and not of a query, so
     // a long ladder in one process ran out of count part way. An
-    // undecided placement query stops the cell.
+    // undecided placement query stops the cell, except under a crossing
+    // bound, which only ranks placements that the query without it found.
+    // There an undecided bound counts as refused and the sum taken is the
+    // least that z3 decided.
     #[allow(clippy::too_many_arguments)]
     fn placement_query(
         &mut self,
@@ -284,6 +288,7 @@ impl<'a> Search<'a> {
         threshold: usize,
         attempt: usize,
         what: &str,
+        ranking: bool,
     ) -> Result<Option<Values>> {
         let start = Instant::now();
         let mut session = Session::start(&problem.cell)?;
@@ -301,7 +306,10 @@ impl<'a> Search<'a> {
         match answer {
             Answer::Sat(values) => Ok(Some(values)),
             Answer::Unsat => Ok(None),
-            Answer::Unknown => bail!("{}: z3 answered unknown to a placement query at {} sites", problem.cell, problem.sites),
+            Answer::Unknown if ranking => Ok(None),
+            Answer::Unknown => {
+                bail!("{}: z3 answered unknown to a placement query at {} sites, T = {threshold}, {what}", problem.cell, problem.sites)
+            }
         }
     }
 

@@ -80,14 +80,15 @@ fn each_placement_has_the_fewest_crossings_left() {
         let key = (query.sites, query.threshold, query.attempt);
         match word.as_str() {
             "taken" => assert!(taken.insert(key, (shared, crossings)).is_none(), "placement {key:?} taken twice"),
-            "unsat" => refused.entry(key).or_default().push((shared, crossings)),
+            "unsat" | "unknown" => refused.entry(key).or_default().push((shared, crossings)),
             _ => {}
         }
     }
     assert!(taken.len() >= 4, "fewer than four placements were ranked: {taken:?}");
 
-    // Every taken sum is the least: one fewer was refused at that count,
-    // by this placement or an earlier one of the same threshold.
+    // Every taken sum is the least that z3 decided: one fewer was refused
+    // at that count, by this placement or an earlier one of the same
+    // threshold.
     let mut last: BTreeMap<(i64, usize, usize), usize> = BTreeMap::new();
     for (&(sites, threshold, attempt), &(shared, crossings)) in &taken {
         let Some(fewer) = crossings.checked_sub(1) else { continue };
