@@ -2,7 +2,7 @@
 # Makefile    EmitCells build, test and sign-off
 # ======================================================================
 
-CELLS       ?= ltcff_neg_1
+CELLS       ?= ltcff_neg_1 ulpff_neg_1 tgff_neg_1
 BUILD       := build
 PYTHON      ?= python3
 
@@ -13,10 +13,12 @@ EXPECT_ulpff_neg_1 := 22 4
 EXPECT_tgff_neg_1  := 24 12
 
 # Widths searched for a cell, first and last in sites; a cell without a
-# line searches from its lower bound to twice that. CP-SAT's calls go to
-# the first undecided placements in order, so ulpff_neg_1 is searched at
-# 20 sites, where its second placement at T = 5 routed in the model.
+# line searches from its lower bound to twice that. The larger cells are
+# searched at the width where they routed, because each narrower width
+# holds many placements that z3 leaves undecided and CP-SAT's calls are
+# few.
 SITES_ulpff_neg_1 := 20 20
+SITES_tgff_neg_1  := 18 18
 
 # Relative paths keep the fault copies that signoff makes self-contained.
 export CARGO_TARGET_DIR := $(BUILD)/target

@@ -992,3 +992,118 @@ Neither larger cell has a routed layout from the build.
      - CI's step table. ulpff_neg_1 and tgff_neg_1 stay out of the default
        list: at 2,005 units in 2,412 s a call, two calls alone exceed the
        45 minutes that the rule leaves for the whole run.
+
+Ranking the placements at one threshold by the sum of their crossings is
+the third lever. Each placement keeps the most shared gate columns that it
+can still have, and the crossings over all cuts are then bounded and the
+least sum found by bisection, trying the last placement's sum first. The
+bound only orders placements that the query without it has found, so an
+undecided query under it counts as refused and the sum taken is the least
+that z3 decided. The following table gives the runs made while working,
+with z3 alone and several runs beside one another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 15 50
+
+   * - Cell
+     - Sites
+     - Result
+   * - ltcff_neg_1
+     - 12
+     - At T = 4 the first two placements routed (13 and 9 s) and the
+       sixth as well. Before the ranking the first placement routed too.
+   * - tgff_neg_1
+     - 18
+     - At T = 4 the second and fifth placements routed (84 and 32 s),
+       the first, third, fourth and sixth undecided (107 to 127 s). 68
+       Metal2 vertices after z3's bounds. Drawn checks passed.
+   * - ulpff_neg_1
+     - 20
+     - At T = 5 all eight routings undecided (158 to 197 s). At T = 6 a
+       placement query under a crossing bound was undecided, which then
+       stopped the cell.
+
+The lever made the TGFF routable by z3 alone at the width where no
+placement of the span order had routed, and left the ULPFF undecided.
+
+The shim was then changed, as R36 below records. CP-SAT, one worker
+without the LP relaxation and a limit of 1,500 units, was given the eight
+ranked ULPFF placements at 20 sites and T = 5 at once. The first, second,
+seventh and eighth routed (1,564 to 1,881 units with the minimisation,
+2,269 to 2,635 s beside one another), and the other four were stopped. The
+first was drawn, and the deck's Gat.b check marked it eight times, which
+R37 records. With the rule of R37 in the model, the same placement again
+left z3 undecided (67 s) and CP-SAT routed it, its first answer at 292
+units (312 s, measured alone without the minimisation), and the TGFF's
+second placement at 18 sites routed in CP-SAT at 16 units (23 s). Both
+layouts and ltcff_neg_1's passed ``signoff run --only
+drc,lvs,pex,lef,abutment,original`` on a configuration that listed the
+three cells. The kept ``ulpff_20_placement_2`` under the rule of R37 gave
+no answer within about 1,100 s of one worker, and the run was stopped.
+
+A search of tgff_neg_1 from its lower bound of 14 sites, with CP-SAT, found
+no placement at 14 sites. At 15 sites every placement at T = 4 and T = 5
+was refuted, four and six by z3 and the rest by CP-SAT in 10 to 31 units
+(30 to 48 s), and at T = 6 four by z3 and two by CP-SAT, which spent the
+cell's eight calls and left two undecided. A placement query at T = 7 under a crossing bound was
+then undecided and stopped the cell, before R38. The build therefore
+searches the TGFF at 18 sites only (``SITES_tgff_neg_1``), and the widths
+from 15 to 17 sites are neither refuted nor routed.
+
+The fourth lever, more placements for each threshold, is not built, since
+both larger cells routed on the first eight placements of their width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R36
+     - CP-SAT's interleaved search on eight workers left both kept ULPFF
+       queries undecided at 2,005 units. The default portfolio on four
+       workers found the second kept query's model at 937 units (508 s)
+       through its worker without the LP relaxation, and that search alone
+       on one worker found it at 134 units (222 s). One call of eight
+       workers also holds the cores that the other placements' calls
+       could use.
+     - high
+     - The shim runs one worker with seed 7 and without the LP relaxation,
+       which repeats its answer on any machine. The undecided placements
+       of one threshold each get a call of their own at once, on one
+       token each, and the first routing in placement order that z3
+       confirms is taken once every call before it has answered, as for
+       z3's routing queries. A cell has eight calls, each at 600 units
+       for its first answer and 600 more for the minimisation, twice the
+       292 units of the ULPFF's first answer.
+     - The runs above, ``the_answer_is_the_same_under_two_cpu_masks``
+       and ``a_stopped_call_gives_no_answer`` in ``tests/cpsat.rs``, and
+       CI's step table.
+   * - R37
+     - The routing model kept another net's poly two rows from a gate
+       contact pad, but let the pad's own net run a jumper on the next
+       row, or end a separate poly piece there. On the kit's pitch the
+       pad's edge then lies 0.15 um from that poly, under Gat.b (0.18 um),
+       as a space or as a notch beside the column. The first ULPFF layout
+       drawn from CP-SAT's routing had eight such markers.
+     - high
+     - A gate contact's poly on the next row of its column joins it along
+       the column, and no jumper on that row meets the column.
+     - ``a_gate_pad_keeps_its_own_jumpers_off_the_next_row`` in
+       ``tests/place.rs``, and drc on the three drawn cells.
+   * - R38
+     - A bound on the crossing sum made some placement queries harder, and
+       an undecided one stopped the whole cell (ulpff_neg_1 at 20 sites
+       and T = 6, tgff_neg_1 at 15 sites and T = 7).
+     - medium
+     - An undecided query under a crossing bound counts as refused, and
+       the sum taken is the least that z3 decided. An undecided query
+       without the bound still stops the cell.
+     - ``each_placement_has_the_fewest_crossings_left`` in
+       ``tests/ranking.rs`` reads undecided bounds as refused. No test
+       plants an undecided bound, and none of the build's searches met
+       one.

@@ -6,10 +6,16 @@
    with the kit's models at process ss, 1.08 V and 125 C.
    Inputs:
      build/extracted/ltcff_neg_1.spice (signoff extract)
+     build/extracted/ulpff_neg_1.spice (signoff extract)
+     build/extracted/tgff_neg_1.spice (signoff extract)
      $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib, section mos_ss
      $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (sg13g2_dfrbpq_1 indices)
      build/lef/ltcff_neg_1.lef (area)
      cells/ltcff_neg_1.cdl (states held for leakage)
+     build/lef/ulpff_neg_1.lef (area)
+     cells/ulpff_neg_1.cdl (states held for leakage)
+     build/lef/tgff_neg_1.lef (area)
+     cells/tgff_neg_1.cdl (states held for leakage)
 
    Delays run from 50% of the input swing to 50% of the output swing,
    and slews from 20% to 80%. Every input is driven by a straight ramp
@@ -92,61 +98,61 @@ library (emitcells_slow_1p08V_125C) {
     pin (CLK) {
       direction         : input;
       clock             : true;
-      capacitance       : 0.00523502;
-      rise_capacitance  : 0.00523664;
-      fall_capacitance  : 0.00523339;
-      rise_capacitance_range (0.00468314, 0.0063277);
-      fall_capacitance_range (0.00468158, 0.0060881);
+      capacitance       : 0.00474956;
+      rise_capacitance  : 0.00474984;
+      fall_capacitance  : 0.00474928;
+      rise_capacitance_range (0.00429676, 0.00571775);
+      fall_capacitance_range (0.004303, 0.00542951);
       max_transition    : 2.5074;
       timing () {
         related_pin     : "CLK";
         timing_type     : min_pulse_width;
-        rise_constraint (scalar) { values ("0.45453"); }
-        fall_constraint (scalar) { values ("1.36709"); }
+        rise_constraint (scalar) { values ("0.444854"); }
+        fall_constraint (scalar) { values ("1.35032"); }
       }
       internal_power () {
         when : "!D&!Q";
-        rise_power (clock_power_5) { values ("-0.00256524, -0.00261142, -0.0026094, -0.00262716, -0.00262928"); }
-        fall_power (clock_power_5) { values ("0.00262511, 0.0026356, 0.00263451, 0.00263872, 0.00263845"); }
+        rise_power (clock_power_5) { values ("-0.00250572, -0.00255353, -0.00256583, -0.00257028, -0.00257218"); }
+        fall_power (clock_power_5) { values ("0.00257916, 0.0025797, 0.00257871, 0.00258191, 0.00258092"); }
       }
       internal_power () {
         when : "D&Q";
-        rise_power (clock_power_5) { values ("0.000476553, 0.000231874, 7.41737e-5, 0.000507617, 0.00142577"); }
-        fall_power (clock_power_5) { values ("0.00878024, 0.00851771, 0.00838914, 0.00863496, 0.00940266"); }
+        rise_power (clock_power_5) { values ("0.000624427, 0.000416605, 0.000303613, 0.000762993, 0.0016946"); }
+        fall_power (clock_power_5) { values ("0.00811932, 0.00790177, 0.0078053, 0.00806407, 0.00884397"); }
       }
       internal_power () {
         when : "D&!Q";
-        rise_power (clock_power_5) { values ("0.000432484, 0.00019208, 1.38779e-6, 0.000161344, 0.000865178"); }
+        rise_power (clock_power_5) { values ("0.000341114, 0.000110156, -8.02376e-5, 8.10447e-5, 0.000788356"); }
         fall_power (scalar) { values ("0"); }
       }
       internal_power () {
         when : "!D&Q";
-        rise_power (clock_power_5) { values ("0.00696331, 0.00655718, 0.00610437, 0.00635411, 0.00730331"); }
+        rise_power (clock_power_5) { values ("0.00708782, 0.0067254, 0.00631998, 0.00660211, 0.00755524"); }
         fall_power (scalar) { values ("0"); }
       }
     }
     pin (D) {
       direction         : input;
       nextstate_type    : data;
-      capacitance       : 0.00225373;
-      rise_capacitance  : 0.0022422;
-      fall_capacitance  : 0.00226525;
-      rise_capacitance_range (0.00183113, 0.00254213);
-      fall_capacitance_range (0.00194382, 0.00253239);
+      capacitance       : 0.00199233;
+      rise_capacitance  : 0.0019809;
+      fall_capacitance  : 0.00200377;
+      rise_capacitance_range (0.001602, 0.00224199);
+      fall_capacitance_range (0.00172027, 0.00223844);
       max_transition    : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
         rise_constraint (constraint_2x2) {
           values ( \
-            "0.216267, 0.888794", \
-            "0.938726, 1.41721" \
+            "0.201243, 0.870082", \
+            "0.893693, 1.3975" \
           );
         }
         fall_constraint (constraint_2x2) {
           values ( \
-            "0.104072, 0.173127", \
-            "1.2329, 0.874175" \
+            "0.0855908, 0.148835", \
+            "1.3327, 0.874534" \
           );
         }
       }
@@ -155,36 +161,36 @@ library (emitcells_slow_1p08V_125C) {
         timing_type : hold_falling;
         rise_constraint (constraint_2x2) {
           values ( \
-            "0.139355, 0.46745", \
-            "1.56288, 1.28145" \
+            "0.140559, 0.467774", \
+            "1.48819, 1.28188" \
           );
         }
         fall_constraint (constraint_2x2) {
           values ( \
-            "0.0433697, 0.35582", \
-            "0.476738, 0.794257" \
+            "0.0389542, 0.343379", \
+            "0.399263, 0.778914" \
           );
         }
       }
       internal_power () {
         when : "!CLK&!Q";
-        rise_power (scalar) { values ("-0.000240252"); }
-        fall_power (scalar) { values ("0.00129717"); }
+        rise_power (scalar) { values ("-0.000141223"); }
+        fall_power (scalar) { values ("0.00120845"); }
       }
       internal_power () {
         when : "!CLK&Q";
-        rise_power (scalar) { values ("-0.00104683"); }
-        fall_power (scalar) { values ("0.00103724"); }
+        rise_power (scalar) { values ("-0.00106416"); }
+        fall_power (scalar) { values ("0.0010494"); }
       }
       internal_power () {
         when : "CLK&!Q";
-        rise_power (scalar) { values ("0.00120151"); }
-        fall_power (scalar) { values ("0.00629648"); }
+        rise_power (scalar) { values ("0.00110874"); }
+        fall_power (scalar) { values ("0.00620833"); }
       }
       internal_power () {
         when : "CLK&Q";
-        rise_power (scalar) { values ("0.000928537"); }
-        fall_power (scalar) { values ("0.00634248"); }
+        rise_power (scalar) { values ("0.00086032"); }
+        fall_power (scalar) { values ("0.00621529"); }
       }
     }
     pin (Q) {
@@ -197,38 +203,38 @@ library (emitcells_slow_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_5x5) {
           values ( \
-            "0.3122, 0.4145, 0.5936, 1.0908, 1.6085", \
-            "0.3493, 0.4517, 0.631, 1.1283, 1.6459", \
-            "0.435, 0.5375, 0.7172, 1.2143, 1.7321", \
-            "0.619, 0.7225, 0.9018, 1.3992, 1.9168", \
-            "0.7618, 0.8674, 1.0464, 1.5431, 2.0606" \
+            "0.2855, 0.3875, 0.5667, 1.064, 1.5816", \
+            "0.3235, 0.4257, 0.6051, 1.1022, 1.6198", \
+            "0.4115, 0.5138, 0.6937, 1.1908, 1.7084", \
+            "0.5962, 0.6993, 0.8786, 1.3758, 1.8935", \
+            "0.7364, 0.8413, 1.0203, 1.517, 2.0345" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.048, 0.1773, 0.4321, 1.1431, 1.8841", \
-            "0.0481, 0.1774, 0.4322, 1.143, 1.884", \
-            "0.0485, 0.1773, 0.4322, 1.1429, 1.8841", \
-            "0.0543, 0.1784, 0.4323, 1.1431, 1.8842", \
-            "0.0623, 0.1802, 0.4328, 1.143, 1.884" \
+            "0.0479, 0.1781, 0.4331, 1.1442, 1.8852", \
+            "0.0482, 0.1781, 0.4334, 1.1441, 1.8852", \
+            "0.0486, 0.1782, 0.4333, 1.1441, 1.8852", \
+            "0.0548, 0.1791, 0.433, 1.1441, 1.8853", \
+            "0.0629, 0.1811, 0.4336, 1.1438, 1.885" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.2512, 0.3692, 0.5324, 0.959, 1.3999", \
-            "0.2777, 0.3956, 0.5588, 0.9854, 1.4263", \
-            "0.3528, 0.4703, 0.6337, 1.0607, 1.5017", \
-            "0.551, 0.6801, 0.847, 1.2759, 1.7166", \
-            "0.6875, 0.836, 1.0072, 1.4356, 1.8774" \
+            "0.2535, 0.3713, 0.5346, 0.9614, 1.4023", \
+            "0.2795, 0.3971, 0.5605, 0.9873, 1.4282", \
+            "0.3539, 0.471, 0.6346, 1.0618, 1.5029", \
+            "0.551, 0.6791, 0.8459, 1.2749, 1.7158", \
+            "0.6885, 0.8351, 1.0056, 1.434, 1.8758" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.0708, 0.1763, 0.3709, 0.931, 1.5207", \
-            "0.0708, 0.1763, 0.3709, 0.931, 1.5206", \
-            "0.0709, 0.1764, 0.3709, 0.931, 1.5206", \
-            "0.0984, 0.1925, 0.3802, 0.9345, 1.5218", \
-            "0.1314, 0.2182, 0.393, 0.9399, 1.5269" \
+            "0.0725, 0.1778, 0.3727, 0.933, 1.5226", \
+            "0.0726, 0.1778, 0.3727, 0.9329, 1.5226", \
+            "0.0728, 0.1781, 0.3727, 0.933, 1.5226", \
+            "0.1011, 0.1943, 0.382, 0.9365, 1.5238", \
+            "0.135, 0.22, 0.395, 0.942, 1.529" \
           );
         }
       }
@@ -236,20 +242,384 @@ library (emitcells_slow_1p08V_125C) {
         related_pin : "CLK";
         rise_power (power_5x5) {
           values ( \
-            "0.0166846, 0.0169587, 0.0170296, 0.0169773, 0.00401838", \
-            "0.0164036, 0.0166755, 0.0167511, 0.0167032, 0.00372888", \
-            "0.016354, 0.0166212, 0.0167199, 0.0166782, 0.00465202", \
-            "0.0170758, 0.0173389, 0.0174696, 0.0175355, 0.00971002", \
-            "0.0186611, 0.0188784, 0.0190065, 0.0191403, 0.0156499" \
+            "0.0158948, 0.0161698, 0.0162491, 0.0161872, 0.00365521", \
+            "0.0156832, 0.0159693, 0.0160475, 0.0159889, 0.00341408", \
+            "0.0157412, 0.0160203, 0.0161217, 0.0160701, 0.00420412", \
+            "0.0165536, 0.0168292, 0.01697, 0.0170325, 0.00948187", \
+            "0.0181659, 0.0183983, 0.0185414, 0.0186774, 0.015232" \
           );
         }
         fall_power (power_5x5) {
           values ( \
-            "0.0112434, 0.0118222, 0.0120531, 0.0121702, 0.0121991", \
-            "0.0111679, 0.0117337, 0.0119684, 0.012089, 0.0121211", \
-            "0.0110923, 0.0115829, 0.0118437, 0.0120013, 0.0120436", \
-            "0.0111981, 0.0114677, 0.0117343, 0.0119792, 0.0120665", \
-            "0.0118289, 0.0118858, 0.0121038, 0.0123656, 0.0124773" \
+            "0.0112129, 0.0118406, 0.0121006, 0.01224, 0.0122753", \
+            "0.0111218, 0.0117343, 0.0119969, 0.0121419, 0.0121775", \
+            "0.0110313, 0.0115593, 0.0118477, 0.0120289, 0.0120778", \
+            "0.0111205, 0.0114094, 0.0116963, 0.0119658, 0.0120671", \
+            "0.0117641, 0.0118323, 0.0120664, 0.0123495, 0.0124732" \
+          );
+        }
+      }
+    }
+  }
+
+  cell (ulpff_neg_1) {
+    area               : 36.288;
+    cell_leakage_power : 1311.53;
+    leakage_power () { when : "!CLK&!D&!Q"; value : 1223.09; }
+    leakage_power () { when : "!CLK&!D&Q"; value : 857.861; }
+    leakage_power () { when : "!CLK&D&!Q"; value : 1550.15; }
+    leakage_power () { when : "!CLK&D&Q"; value : 866.824; }
+    leakage_power () { when : "CLK&!D&!Q"; value : 1082.45; }
+    leakage_power () { when : "CLK&!D&Q"; value : 1392.77; }
+    leakage_power () { when : "CLK&D&!Q"; value : 2579.76; }
+    leakage_power () { when : "CLK&D&Q"; value : 939.347; }
+    ff (IQ, IQN) {
+      clocked_on : "!CLK";
+      next_state : "D";
+    }
+    pin (CLK) {
+      direction         : input;
+      clock             : true;
+      capacitance       : 0.00498712;
+      rise_capacitance  : 0.00499119;
+      fall_capacitance  : 0.00498306;
+      rise_capacitance_range (0.00485511, 0.00650719);
+      fall_capacitance_range (0.00484672, 0.00598613);
+      max_transition    : 2.5074;
+      timing () {
+        related_pin     : "CLK";
+        timing_type     : min_pulse_width;
+        rise_constraint (scalar) { values ("0.503658"); }
+        fall_constraint (scalar) { values ("1.22442"); }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (clock_power_5) { values ("-0.00382108, -0.00388966, -0.00390547, -0.0039244, -0.00392841"); }
+        fall_power (clock_power_5) { values ("0.00387389, 0.00391342, 0.00391459, 0.00393481, 0.00393805"); }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (clock_power_5) { values ("-0.00289245, -0.00289966, -0.00290827, -0.00291005, -0.00292371"); }
+        fall_power (clock_power_5) { values ("0.00289139, 0.0028982, 0.00290676, 0.00290717, 0.00290762"); }
+      }
+      internal_power () {
+        when : "D&!Q";
+        rise_power (clock_power_5) { values ("0.000542958, 0.000171671, -9.95393e-5, 2.47470e-5, 0.000784116"); }
+        fall_power (scalar) { values ("0"); }
+      }
+      internal_power () {
+        when : "!D&Q";
+        rise_power (clock_power_5) { values ("0.00627799, 0.00595886, 0.00574557, 0.00595921, 0.00693608"); }
+        fall_power (scalar) { values ("0"); }
+      }
+    }
+    pin (D) {
+      direction         : input;
+      nextstate_type    : data;
+      capacitance       : 0.00413279;
+      rise_capacitance  : 0.0041273;
+      fall_capacitance  : 0.00413828;
+      rise_capacitance_range (0.00376679, 0.00450308);
+      fall_capacitance_range (0.00391799, 0.00451626);
+      max_transition    : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_2x2) {
+          values ( \
+            "0.153014, 0.80797", \
+            "0.74308, 1.2103" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          values ( \
+            "0.45513, 1.01954", \
+            "1.44329, 1.36038" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_2x2) {
+          values ( \
+            "0.289704, 0.749191", \
+            "1.82305, 1.79285" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          values ( \
+            "0.00307578, 0.251344", \
+            "0.00745215, 0.670254" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK&!Q";
+        rise_power (scalar) { values ("0.00108583"); }
+        fall_power (scalar) { values ("0.0041768"); }
+      }
+      internal_power () {
+        when : "!CLK&Q";
+        rise_power (scalar) { values ("-0.000185801"); }
+        fall_power (scalar) { values ("0.0045096"); }
+      }
+      internal_power () {
+        when : "CLK&!Q";
+        rise_power (scalar) { values ("0.00258394"); }
+        fall_power (scalar) { values ("0.00896893"); }
+      }
+      internal_power () {
+        when : "CLK&Q";
+        rise_power (scalar) { values ("0.0122674"); }
+        fall_power (scalar) { values ("0.0135793"); }
+      }
+    }
+    pin (Q) {
+      direction        : output;
+      function         : "IQ";
+      max_capacitance  : 0.3;
+      timing () {
+        related_pin  : "CLK";
+        timing_type  : falling_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_5x5) {
+          values ( \
+            "0.29348, 0.39868, 0.57763, 1.07455, 1.59207", \
+            "0.33784, 0.44331, 0.62243, 1.11908, 1.63672", \
+            "0.44094, 0.54643, 0.72569, 1.22257, 1.74001", \
+            "0.64788, 0.75438, 0.9338, 1.43026, 1.9479", \
+            "0.7603, 0.8687, 1.0482, 1.5449, 2.0621" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          values ( \
+            "0.04967, 0.17723, 0.43144, 1.14253, 1.8835", \
+            "0.04977, 0.1774, 0.43162, 1.14252, 1.8835", \
+            "0.04988, 0.17725, 0.43166, 1.14254, 1.88359", \
+            "0.05313, 0.17785, 0.43136, 1.14234, 1.88358", \
+            "0.0577, 0.1789, 0.4316, 1.142, 1.8831" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          values ( \
+            "0.3973, 0.5477, 0.7304, 1.1676, 1.6098", \
+            "0.4176, 0.5679, 0.7507, 1.1878, 1.63", \
+            "0.4853, 0.6351, 0.818, 1.2553, 1.6976", \
+            "0.7178, 0.8762, 1.0635, 1.5034, 1.946", \
+            "0.9058, 1.0836, 1.2761, 1.7199, 2.166" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          values ( \
+            "0.0968, 0.2085, 0.3977, 0.9428, 1.5265", \
+            "0.0968, 0.2086, 0.3978, 0.9428, 1.5266", \
+            "0.0967, 0.2086, 0.3978, 0.9428, 1.5266", \
+            "0.1153, 0.2208, 0.4065, 0.946, 1.5274", \
+            "0.1439, 0.2446, 0.4203, 0.9558, 1.5362" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_5x5) {
+          values ( \
+            "0.0207083, 0.020932, 0.0209314, 0.0208155, 0.00815772", \
+            "0.0207247, 0.0209589, 0.0209693, 0.0208373, 0.00819711", \
+            "0.0209695, 0.021188, 0.0212273, 0.0211119, 0.00884291", \
+            "0.0216885, 0.0219283, 0.0220398, 0.0220392, 0.0138563", \
+            "0.022836, 0.0230378, 0.0231606, 0.0232612, 0.019749" \
+          );
+        }
+        fall_power (power_5x5) {
+          values ( \
+            "0.0137679, 0.0141028, 0.0143657, 0.0145372, 0.0145872", \
+            "0.0136747, 0.0140124, 0.0142841, 0.0144527, 0.014501", \
+            "0.0135631, 0.0138712, 0.0141339, 0.0143218, 0.0143856", \
+            "0.0136883, 0.013799, 0.0140137, 0.0142607, 0.0143553", \
+            "0.0143186, 0.0142352, 0.0143733, 0.0145962, 0.0147056" \
+          );
+        }
+      }
+    }
+  }
+
+  cell (tgff_neg_1) {
+    area               : 32.6592;
+    cell_leakage_power : 2056.8;
+    leakage_power () { when : "!CLK&!D&!Q"; value : 1798.78; }
+    leakage_power () { when : "!CLK&!D&Q"; value : 1935.04; }
+    leakage_power () { when : "!CLK&D&!Q"; value : 2501.53; }
+    leakage_power () { when : "!CLK&D&Q"; value : 1995.82; }
+    leakage_power () { when : "CLK&!D&!Q"; value : 2045.42; }
+    leakage_power () { when : "CLK&!D&Q"; value : 1817.34; }
+    leakage_power () { when : "CLK&D&!Q"; value : 2615.27; }
+    leakage_power () { when : "CLK&D&Q"; value : 1745.23; }
+    ff (IQ, IQN) {
+      clocked_on : "!CLK";
+      next_state : "D";
+    }
+    pin (CLK) {
+      direction         : input;
+      clock             : true;
+      capacitance       : 0.00231444;
+      rise_capacitance  : 0.0023174;
+      fall_capacitance  : 0.00231148;
+      rise_capacitance_range (0.00231069, 0.00231855);
+      fall_capacitance_range (0.00215714, 0.0024692);
+      max_transition    : 2.5074;
+      timing () {
+        related_pin     : "CLK";
+        timing_type     : min_pulse_width;
+        rise_constraint (scalar) { values ("0.409766"); }
+        fall_constraint (scalar) { values ("0.400455"); }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (clock_power_5) { values ("0.00990686, 0.00978195, 0.00963212, 0.0100997, 0.0110803"); }
+        fall_power (clock_power_5) { values ("0.0123754, 0.0122631, 0.0121185, 0.0125257, 0.013464"); }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (clock_power_5) { values ("0.0102479, 0.0101315, 0.00998141, 0.0104431, 0.0114304"); }
+        fall_power (clock_power_5) { values ("0.0121493, 0.0120264, 0.0118736, 0.012287, 0.0132168"); }
+      }
+      internal_power () {
+        when : "D&!Q";
+        rise_power (clock_power_5) { values ("0.0185084, 0.0183804, 0.0182555, 0.0190134, 0.0202641"); }
+        fall_power (scalar) { values ("0"); }
+      }
+      internal_power () {
+        when : "!D&Q";
+        rise_power (clock_power_5) { values ("0.0168916, 0.0167553, 0.0165613, 0.0169393, 0.0179861"); }
+        fall_power (scalar) { values ("0"); }
+      }
+    }
+    pin (D) {
+      direction         : input;
+      nextstate_type    : data;
+      capacitance       : 0.00248437;
+      rise_capacitance  : 0.00248612;
+      fall_capacitance  : 0.00248262;
+      rise_capacitance_range (0.00247327, 0.00249803);
+      fall_capacitance_range (0.0024608, 0.00249974);
+      max_transition    : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_2x2) {
+          values ( \
+            "0.0242633, -0.487172", \
+            "0.703069, 0.138465" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          values ( \
+            "0.118541, -0.140903", \
+            "0.617695, 0.282652" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_2x2) {
+          values ( \
+            "0.0681119, 0.564575", \
+            "-0.341222, 0.0659726" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          values ( \
+            "-0.0535791, 0.240246", \
+            "-0.409311, -0.170773" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK&!Q";
+        rise_power (scalar) { values ("0.00173965"); }
+        fall_power (scalar) { values ("0.00338005"); }
+      }
+      internal_power () {
+        when : "!CLK&Q";
+        rise_power (scalar) { values ("0.000910858"); }
+        fall_power (scalar) { values ("0.00435535"); }
+      }
+      internal_power () {
+        when : "CLK&!Q";
+        rise_power (scalar) { values ("0.0073216"); }
+        fall_power (scalar) { values ("0.00941796"); }
+      }
+      internal_power () {
+        when : "CLK&Q";
+        rise_power (scalar) { values ("0.00662463"); }
+        fall_power (scalar) { values ("0.0103879"); }
+      }
+    }
+    pin (Q) {
+      direction        : output;
+      function         : "IQ";
+      max_capacitance  : 0.3;
+      timing () {
+        related_pin  : "CLK";
+        timing_type  : falling_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_5x5) {
+          values ( \
+            "0.4222, 0.53178, 0.71123, 1.20815, 1.72555", \
+            "0.45698, 0.5665, 0.746, 1.24284, 1.7603", \
+            "0.5581, 0.66767, 0.84716, 1.34399, 1.86143", \
+            "0.80641, 0.91591, 1.09526, 1.59216, 2.10957", \
+            "0.9841, 1.0937, 1.2731, 1.7698, 2.2871" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          values ( \
+            "0.0397, 0.165, 0.41915, 1.12994, 1.87096", \
+            "0.03985, 0.1651, 0.4188, 1.12995, 1.87096", \
+            "0.0398, 0.1651, 0.41919, 1.12995, 1.871", \
+            "0.03985, 0.16496, 0.41884, 1.12987, 1.87098", \
+            "0.0398, 0.1651, 0.4191, 1.1295, 1.8707" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          values ( \
+            "0.3378, 0.4347, 0.5878, 1.0103, 1.4501", \
+            "0.3727, 0.4696, 0.6226, 1.0451, 1.4849", \
+            "0.4738, 0.5707, 0.7237, 1.1463, 1.5861", \
+            "0.7275, 0.8247, 0.9779, 1.4005, 1.8403", \
+            "0.9121, 1.0094, 1.1625, 1.5852, 2.0253" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          values ( \
+            "0.0341, 0.135, 0.3359, 0.9028, 1.4934", \
+            "0.0342, 0.135, 0.336, 0.9027, 1.4934", \
+            "0.0342, 0.135, 0.336, 0.9028, 1.4933", \
+            "0.0345, 0.1352, 0.3363, 0.9029, 1.4934", \
+            "0.0351, 0.1352, 0.3361, 0.9032, 1.4938" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_5x5) {
+          values ( \
+            "0.023985, 0.0242487, 0.024336, 0.0242105, 0.00952386", \
+            "0.0238543, 0.0241193, 0.0242066, 0.0240863, 0.00967565", \
+            "0.0237422, 0.0240075, 0.024093, 0.0239859, 0.00992838", \
+            "0.0243637, 0.0246331, 0.0247071, 0.0246853, 0.0149448", \
+            "0.0255353, 0.025789, 0.0258902, 0.0259079, 0.0213239" \
+          );
+        }
+        fall_power (power_5x5) {
+          values ( \
+            "0.0226052, 0.0229266, 0.023006, 0.023054, 0.023067", \
+            "0.0224621, 0.0227864, 0.0228675, 0.0229152, 0.0229254", \
+            "0.0221993, 0.0225223, 0.0225976, 0.0226486, 0.0226517", \
+            "0.0224873, 0.0227951, 0.0228762, 0.0229262, 0.0229439", \
+            "0.0234514, 0.0237506, 0.0238353, 0.0238856, 0.0239064" \
           );
         }
       }

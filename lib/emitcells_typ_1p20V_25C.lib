@@ -6,10 +6,16 @@
    with the kit's models at process tt, 1.2 V and 25 C.
    Inputs:
      build/extracted/ltcff_neg_1.spice (signoff extract)
+     build/extracted/ulpff_neg_1.spice (signoff extract)
+     build/extracted/tgff_neg_1.spice (signoff extract)
      $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib, section mos_tt
      $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib (sg13g2_dfrbpq_1 indices)
      build/lef/ltcff_neg_1.lef (area)
      cells/ltcff_neg_1.cdl (states held for leakage)
+     build/lef/ulpff_neg_1.lef (area)
+     cells/ulpff_neg_1.cdl (states held for leakage)
+     build/lef/tgff_neg_1.lef (area)
+     cells/tgff_neg_1.cdl (states held for leakage)
 
    Delays run from 50% of the input swing to 50% of the output swing,
    and slews from 20% to 80%. Every input is driven by a straight ramp
@@ -92,61 +98,61 @@ library (emitcells_typ_1p20V_25C) {
     pin (CLK) {
       direction         : input;
       clock             : true;
-      capacitance       : 0.00537146;
-      rise_capacitance  : 0.00537138;
-      fall_capacitance  : 0.00537154;
-      rise_capacitance_range (0.00482477, 0.00649321);
-      fall_capacitance_range (0.00483123, 0.00625157);
+      capacitance       : 0.00487933;
+      rise_capacitance  : 0.00488455;
+      fall_capacitance  : 0.00487411;
+      rise_capacitance_range (0.00443458, 0.00589255);
+      fall_capacitance_range (0.00442483, 0.00560047);
       max_transition    : 2.5074;
       timing () {
         related_pin     : "CLK";
         timing_type     : min_pulse_width;
-        rise_constraint (scalar) { values ("0.325617"); }
-        fall_constraint (scalar) { values ("0.870962"); }
+        rise_constraint (scalar) { values ("0.318235"); }
+        fall_constraint (scalar) { values ("0.862625"); }
       }
       internal_power () {
         when : "!D&!Q";
-        rise_power (clock_power_5) { values ("-0.00330008, -0.00334101, -0.00334627, -0.00335866, -0.00335961"); }
-        fall_power (clock_power_5) { values ("0.00334916, 0.00335569, 0.00335566, 0.0033642, 0.00336504"); }
+        rise_power (clock_power_5) { values ("-0.00322699, -0.0032699, -0.00328302, -0.00328855, -0.00328955"); }
+        fall_power (clock_power_5) { values ("0.00326892, 0.00328467, 0.00328966, 0.00329443, 0.00329467"); }
       }
       internal_power () {
         when : "D&Q";
-        rise_power (clock_power_5) { values ("0.000360754, 2.71388e-5, 2.91480e-5, 0.00156219, 0.0041566"); }
-        fall_power (clock_power_5) { values ("0.0109521, 0.0106278, 0.0106381, 0.0118571, 0.0142734"); }
+        rise_power (clock_power_5) { values ("0.000551923, 0.000273758, 0.000329786, 0.00189475, 0.00449878"); }
+        fall_power (clock_power_5) { values ("0.0101472, 0.00989267, 0.00992289, 0.0111721, 0.0136043"); }
       }
       internal_power () {
         when : "D&!Q";
-        rise_power (clock_power_5) { values ("0.000197348, -0.000127511, -0.00026107, 0.000768586, 0.00319656"); }
+        rise_power (clock_power_5) { values ("8.59801e-5, -0.000227369, -0.00037433, 0.000672226, 0.0031158"); }
         fall_power (scalar) { values ("0"); }
       }
       internal_power () {
         when : "!D&Q";
-        rise_power (clock_power_5) { values ("0.00831528, 0.00770587, 0.00737422, 0.00883539, 0.0114738"); }
+        rise_power (clock_power_5) { values ("0.00847356, 0.00792528, 0.00765052, 0.00913938, 0.0117946"); }
         fall_power (scalar) { values ("0"); }
       }
     }
     pin (D) {
       direction         : input;
       nextstate_type    : data;
-      capacitance       : 0.00232332;
-      rise_capacitance  : 0.00231048;
-      fall_capacitance  : 0.00233616;
-      rise_capacitance_range (0.00187298, 0.00262062);
-      fall_capacitance_range (0.00199517, 0.00261651);
+      capacitance       : 0.00206238;
+      rise_capacitance  : 0.00204793;
+      fall_capacitance  : 0.00207684;
+      rise_capacitance_range (0.00164358, 0.00232355);
+      fall_capacitance_range (0.00177222, 0.00232066);
       max_transition    : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
         rise_constraint (constraint_2x2) {
           values ( \
-            "0.134158, 0.629508", \
-            "0.734614, 1.09713" \
+            "0.123433, 0.618614", \
+            "0.683435, 1.08531" \
           );
         }
         fall_constraint (constraint_2x2) {
           values ( \
-            "0.0657189, 0.167058", \
-            "1.21738, 0.842021" \
+            "0.0598962, 0.145964", \
+            "1.31097, 0.843259" \
           );
         }
       }
@@ -155,36 +161,36 @@ library (emitcells_typ_1p20V_25C) {
         timing_type : hold_falling;
         rise_constraint (constraint_2x2) {
           values ( \
-            "0.0955711, 0.320362", \
-            "1.38239, 1.18489" \
+            "0.0964442, 0.321336", \
+            "1.42108, 1.22444" \
           );
         }
         fall_constraint (constraint_2x2) {
           values ( \
-            "0.0270644, 0.250235", \
-            "0.528539, 0.866084" \
+            "0.0242886, 0.242445", \
+            "0.47938, 0.855366" \
           );
         }
       }
       internal_power () {
         when : "!CLK&!Q";
-        rise_power (scalar) { values ("-0.000366388"); }
-        fall_power (scalar) { values ("0.00166714"); }
+        rise_power (scalar) { values ("-0.00025489"); }
+        fall_power (scalar) { values ("0.00155665"); }
       }
       internal_power () {
         when : "!CLK&Q";
-        rise_power (scalar) { values ("-0.00134331"); }
-        fall_power (scalar) { values ("0.00131136"); }
+        rise_power (scalar) { values ("-0.00136277"); }
+        fall_power (scalar) { values ("0.00133454"); }
       }
       internal_power () {
         when : "CLK&!Q";
-        rise_power (scalar) { values ("0.00124483"); }
-        fall_power (scalar) { values ("0.0078981"); }
+        rise_power (scalar) { values ("0.00113393"); }
+        fall_power (scalar) { values ("0.00779535"); }
       }
       internal_power () {
         when : "CLK&Q";
-        rise_power (scalar) { values ("0.000943911"); }
-        fall_power (scalar) { values ("0.00796215"); }
+        rise_power (scalar) { values ("0.000858774"); }
+        fall_power (scalar) { values ("0.00781057"); }
       }
     }
     pin (Q) {
@@ -197,38 +203,38 @@ library (emitcells_typ_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_5x5) {
           values ( \
-            "0.1959, 0.2613, 0.3758, 0.6932, 1.0235", \
-            "0.2257, 0.2912, 0.4058, 0.7231, 1.0534", \
-            "0.2888, 0.3544, 0.4691, 0.7865, 1.1169", \
-            "0.4092, 0.476, 0.5906, 0.9078, 1.2381", \
-            "0.5004, 0.5691, 0.6833, 1.0005, 1.3307" \
+            "0.1801, 0.2454, 0.3599, 0.6772, 1.0075", \
+            "0.2117, 0.2771, 0.3917, 0.7089, 1.0392", \
+            "0.276, 0.3414, 0.4562, 0.7735, 1.1038", \
+            "0.396, 0.4625, 0.5769, 0.8942, 1.2244", \
+            "0.4849, 0.553, 0.6671, 0.9843, 1.3145" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.0309, 0.1144, 0.2795, 0.7395, 1.2188", \
-            "0.0309, 0.1145, 0.2796, 0.7395, 1.2188", \
-            "0.0319, 0.1144, 0.2795, 0.7395, 1.2188", \
-            "0.0377, 0.1156, 0.2799, 0.7394, 1.2188", \
-            "0.0436, 0.1175, 0.2802, 0.7396, 1.2187" \
+            "0.0309, 0.115, 0.2802, 0.7401, 1.2195", \
+            "0.031, 0.115, 0.2804, 0.7402, 1.2195", \
+            "0.0321, 0.1151, 0.2802, 0.7401, 1.2195", \
+            "0.0377, 0.1162, 0.2806, 0.7399, 1.2195", \
+            "0.0437, 0.118, 0.2805, 0.7401, 1.2193" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.1593, 0.2324, 0.3314, 0.5871, 0.8507", \
-            "0.1836, 0.2566, 0.3556, 0.6114, 0.875", \
-            "0.2467, 0.3208, 0.4203, 0.6764, 0.9401", \
-            "0.377, 0.4633, 0.5663, 0.8237, 1.0882", \
-            "0.4653, 0.5668, 0.6755, 0.9339, 1.1981" \
+            "0.1606, 0.2336, 0.3327, 0.5884, 0.8521", \
+            "0.1844, 0.2572, 0.3563, 0.6121, 0.8758", \
+            "0.247, 0.3208, 0.4204, 0.6766, 0.9405", \
+            "0.3777, 0.4629, 0.5655, 0.823, 1.0876", \
+            "0.4671, 0.567, 0.6751, 0.9332, 1.1975" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.0446, 0.1087, 0.2256, 0.5626, 0.9176", \
-            "0.0445, 0.1086, 0.2256, 0.5626, 0.9177", \
-            "0.0481, 0.1103, 0.2262, 0.5627, 0.9177", \
-            "0.0729, 0.1278, 0.2362, 0.5673, 0.9208", \
-            "0.0928, 0.1481, 0.2482, 0.5708, 0.9231" \
+            "0.0457, 0.1096, 0.2267, 0.5638, 0.9188", \
+            "0.0457, 0.1096, 0.2267, 0.5638, 0.9188", \
+            "0.0493, 0.1113, 0.2272, 0.5639, 0.9189", \
+            "0.0749, 0.1288, 0.2372, 0.5686, 0.9221", \
+            "0.095, 0.1492, 0.2492, 0.5721, 0.9244" \
           );
         }
       }
@@ -236,20 +242,384 @@ library (emitcells_typ_1p20V_25C) {
         related_pin : "CLK";
         rise_power (power_5x5) {
           values ( \
-            "0.0209527, 0.0212867, 0.0213296, 0.0214765, 0.0209277", \
-            "0.0205586, 0.020882, 0.0209475, 0.0210878, 0.0205422", \
-            "0.0207733, 0.0210912, 0.0211799, 0.0213182, 0.0208571", \
-            "0.023455, 0.0237272, 0.0238787, 0.0240783, 0.0239149", \
-            "0.0278106, 0.0280208, 0.0281288, 0.0283435, 0.0283697" \
+            "0.0199857, 0.020328, 0.0203845, 0.0204937, 0.0199608", \
+            "0.0197345, 0.0200876, 0.0201435, 0.0202597, 0.0197341", \
+            "0.0200743, 0.0204207, 0.0205157, 0.0206377, 0.0201699", \
+            "0.0228485, 0.0231408, 0.0233047, 0.0235023, 0.0233457", \
+            "0.0272232, 0.0274551, 0.0275708, 0.0277975, 0.0278274" \
           );
         }
         fall_power (power_5x5) {
           values ( \
-            "0.0141311, 0.0148583, 0.0151593, 0.0153069, 0.0153441", \
-            "0.0140219, 0.0147218, 0.015028, 0.0151901, 0.0152282", \
-            "0.0139272, 0.0144717, 0.0148296, 0.0150702, 0.015143", \
-            "0.014969, 0.0150404, 0.0153368, 0.0156608, 0.0157817", \
-            "0.0170111, 0.0167562, 0.0171923, 0.0173099, 0.0174782" \
+            "0.0140817, 0.0148733, 0.0152104, 0.0153861, 0.0154343", \
+            "0.0139499, 0.0147, 0.015046, 0.0152359, 0.0152884", \
+            "0.0138395, 0.0144207, 0.0148133, 0.0150886, 0.0151694", \
+            "0.0149026, 0.0149781, 0.0152975, 0.0156473, 0.0157846", \
+            "0.0169599, 0.0167082, 0.0169428, 0.0175204, 0.0174892" \
+          );
+        }
+      }
+    }
+  }
+
+  cell (ulpff_neg_1) {
+    area               : 36.288;
+    cell_leakage_power : 258.713;
+    leakage_power () { when : "!CLK&!D&!Q"; value : 293.714; }
+    leakage_power () { when : "!CLK&!D&Q"; value : 258.85; }
+    leakage_power () { when : "!CLK&D&!Q"; value : 316.77; }
+    leakage_power () { when : "!CLK&D&Q"; value : 211.408; }
+    leakage_power () { when : "CLK&!D&!Q"; value : 230.828; }
+    leakage_power () { when : "CLK&!D&Q"; value : 232.432; }
+    leakage_power () { when : "CLK&D&!Q"; value : 323.626; }
+    leakage_power () { when : "CLK&D&Q"; value : 202.076; }
+    ff (IQ, IQN) {
+      clocked_on : "!CLK";
+      next_state : "D";
+    }
+    pin (CLK) {
+      direction         : input;
+      clock             : true;
+      capacitance       : 0.0051256;
+      rise_capacitance  : 0.00512828;
+      fall_capacitance  : 0.00512292;
+      rise_capacitance_range (0.00497423, 0.00668726);
+      fall_capacitance_range (0.00495777, 0.00617604);
+      max_transition    : 2.5074;
+      timing () {
+        related_pin     : "CLK";
+        timing_type     : min_pulse_width;
+        rise_constraint (scalar) { values ("0.369543"); }
+        fall_constraint (scalar) { values ("0.786431"); }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (clock_power_5) { values ("-0.00487437, -0.00494715, -0.00498027, -0.00498888, -0.00499215"); }
+        fall_power (clock_power_5) { values ("0.0049077, 0.00496165, 0.00497695, 0.00499006, 0.00499527"); }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (clock_power_5) { values ("-0.00366096, -0.00367172, -0.0036805, -0.00368752, -0.00370261"); }
+        fall_power (clock_power_5) { values ("0.00366262, 0.00368087, 0.00369153, 0.00368756, 0.00368795"); }
+      }
+      internal_power () {
+        when : "D&!Q";
+        rise_power (clock_power_5) { values ("0.000245156, -0.000249364, -0.00046257, 0.000623416, 0.0032355"); }
+        fall_power (scalar) { values ("0"); }
+      }
+      internal_power () {
+        when : "!D&Q";
+        rise_power (clock_power_5) { values ("0.00744499, 0.00703256, 0.00681971, 0.0082628, 0.0110292"); }
+        fall_power (scalar) { values ("0"); }
+      }
+    }
+    pin (D) {
+      direction         : input;
+      nextstate_type    : data;
+      capacitance       : 0.00427586;
+      rise_capacitance  : 0.00428747;
+      fall_capacitance  : 0.00426424;
+      rise_capacitance_range (0.00400154, 0.00464796);
+      fall_capacitance_range (0.00403333, 0.00464352);
+      max_transition    : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_2x2) {
+          values ( \
+            "0.0964619, 0.568389", \
+            "0.520144, 0.903591" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          values ( \
+            "0.281281, 0.7467", \
+            "1.46051, 1.11835" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_2x2) {
+          values ( \
+            "0.19002, 0.531833", \
+            "1.69287, 1.59925" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          values ( \
+            "0.00321531, 0.113767", \
+            "0.110806, 0.44932" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK&!Q";
+        rise_power (scalar) { values ("0.000204827"); }
+        fall_power (scalar) { values ("0.00524466"); }
+      }
+      internal_power () {
+        when : "!CLK&Q";
+        rise_power (scalar) { values ("-0.00034107"); }
+        fall_power (scalar) { values ("0.00562392"); }
+      }
+      internal_power () {
+        when : "CLK&!Q";
+        rise_power (scalar) { values ("0.00282261"); }
+        fall_power (scalar) { values ("0.0112067"); }
+      }
+      internal_power () {
+        when : "CLK&Q";
+        rise_power (scalar) { values ("0.0152066"); }
+        fall_power (scalar) { values ("0.0167589"); }
+      }
+    }
+    pin (Q) {
+      direction        : output;
+      function         : "IQ";
+      max_capacitance  : 0.3;
+      timing () {
+        related_pin  : "CLK";
+        timing_type  : falling_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_5x5) {
+          values ( \
+            "0.18435, 0.25166, 0.36605, 0.68315, 1.01343", \
+            "0.22246, 0.28983, 0.40432, 0.72132, 1.05158", \
+            "0.29704, 0.36457, 0.47916, 0.79623, 1.12647", \
+            "0.40246, 0.47113, 0.58586, 0.90293, 1.23308", \
+            "0.4448, 0.5152, 0.6299, 0.9472, 1.2774" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          values ( \
+            "0.03176, 0.11454, 0.27934, 0.73908, 1.21846", \
+            "0.03178, 0.11457, 0.27929, 0.7392, 1.21859", \
+            "0.03242, 0.11459, 0.2791, 0.7392, 1.21854", \
+            "0.03588, 0.11527, 0.27927, 0.73896, 1.21837", \
+            "0.0399, 0.1163, 0.2794, 0.7389, 1.2182" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          values ( \
+            "0.2491, 0.3425, 0.4546, 0.7184, 0.9831", \
+            "0.2688, 0.3621, 0.4742, 0.738, 1.0028", \
+            "0.3325, 0.4253, 0.5375, 0.8016, 1.0665", \
+            "0.5033, 0.6078, 0.7244, 0.9927, 1.2594", \
+            "0.6345, 0.7551, 0.8784, 1.1483, 1.4148" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          values ( \
+            "0.0601, 0.1292, 0.2436, 0.5713, 0.922", \
+            "0.0602, 0.1291, 0.2436, 0.5713, 0.922", \
+            "0.0604, 0.1293, 0.2437, 0.5713, 0.9219", \
+            "0.0819, 0.1449, 0.2541, 0.5782, 0.9269", \
+            "0.1012, 0.1659, 0.2672, 0.5826, 0.9302" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_5x5) {
+          values ( \
+            "0.0261081, 0.026379, 0.0263545, 0.0264002, 0.025837", \
+            "0.0261644, 0.0264438, 0.0264382, 0.0264746, 0.0259192", \
+            "0.0266639, 0.0269418, 0.0269714, 0.027012, 0.0264957", \
+            "0.0286427, 0.0289008, 0.0290278, 0.0292059, 0.0290139", \
+            "0.0318661, 0.0320432, 0.0321506, 0.0323318, 0.0323604" \
+          );
+        }
+        fall_power (power_5x5) {
+          values ( \
+            "0.0173787, 0.0177576, 0.0180892, 0.0183037, 0.0183655", \
+            "0.0172368, 0.0175985, 0.017929, 0.0181504, 0.0182112", \
+            "0.0171437, 0.0174074, 0.0177326, 0.017995, 0.0180792", \
+            "0.0181371, 0.0179894, 0.0181804, 0.0184647, 0.0185946", \
+            "0.0201476, 0.0196899, 0.0197565, 0.0199906, 0.0201256" \
+          );
+        }
+      }
+    }
+  }
+
+  cell (tgff_neg_1) {
+    area               : 32.6592;
+    cell_leakage_power : 342.967;
+    leakage_power () { when : "!CLK&!D&!Q"; value : 323.356; }
+    leakage_power () { when : "!CLK&!D&Q"; value : 353.128; }
+    leakage_power () { when : "!CLK&D&!Q"; value : 395.812; }
+    leakage_power () { when : "!CLK&D&Q"; value : 322.147; }
+    leakage_power () { when : "CLK&!D&!Q"; value : 331.429; }
+    leakage_power () { when : "CLK&!D&Q"; value : 350.38; }
+    leakage_power () { when : "CLK&D&!Q"; value : 375.983; }
+    leakage_power () { when : "CLK&D&Q"; value : 291.499; }
+    ff (IQ, IQN) {
+      clocked_on : "!CLK";
+      next_state : "D";
+    }
+    pin (CLK) {
+      direction         : input;
+      clock             : true;
+      capacitance       : 0.00239421;
+      rise_capacitance  : 0.00239506;
+      fall_capacitance  : 0.00239336;
+      rise_capacitance_range (0.00239188, 0.00239848);
+      fall_capacitance_range (0.00223896, 0.00254721);
+      max_transition    : 2.5074;
+      timing () {
+        related_pin     : "CLK";
+        timing_type     : min_pulse_width;
+        rise_constraint (scalar) { values ("0.306305"); }
+        fall_constraint (scalar) { values ("0.290117"); }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (clock_power_5) { values ("0.0122276, 0.0120415, 0.012069, 0.0136888, 0.0165278"); }
+        fall_power (clock_power_5) { values ("0.0154058, 0.0152427, 0.0152751, 0.0169094, 0.0197796"); }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (clock_power_5) { values ("0.0126629, 0.0124887, 0.0125065, 0.0141316, 0.0169703"); }
+        fall_power (clock_power_5) { values ("0.0151265, 0.0149513, 0.0149826, 0.0166102, 0.019473"); }
+      }
+      internal_power () {
+        when : "D&!Q";
+        rise_power (clock_power_5) { values ("0.0228841, 0.0227051, 0.0228755, 0.0249686, 0.0281592"); }
+        fall_power (scalar) { values ("0"); }
+      }
+      internal_power () {
+        when : "!D&Q";
+        rise_power (clock_power_5) { values ("0.0208571, 0.0206481, 0.020574, 0.0222669, 0.0254317"); }
+        fall_power (scalar) { values ("0"); }
+      }
+    }
+    pin (D) {
+      direction         : input;
+      nextstate_type    : data;
+      capacitance       : 0.00256288;
+      rise_capacitance  : 0.00256471;
+      fall_capacitance  : 0.00256105;
+      rise_capacitance_range (0.00255008, 0.00258062);
+      fall_capacitance_range (0.0025457, 0.00257692);
+      max_transition    : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_2x2) {
+          values ( \
+            "0.0117414, -0.32609", \
+            "0.501652, 0.160362" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          values ( \
+            "0.0702105, -0.0980849", \
+            "0.408139, 0.182476" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_2x2) {
+          values ( \
+            "0.0403459, 0.395755", \
+            "-0.253961, 0.0236048" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          values ( \
+            "-0.0313043, 0.153369", \
+            "-0.259366, -0.12085" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK&!Q";
+        rise_power (scalar) { values ("0.00198653"); }
+        fall_power (scalar) { values ("0.00415067"); }
+      }
+      internal_power () {
+        when : "!CLK&Q";
+        rise_power (scalar) { values ("0.00097478"); }
+        fall_power (scalar) { values ("0.00533355"); }
+      }
+      internal_power () {
+        when : "CLK&!Q";
+        rise_power (scalar) { values ("0.00894026"); }
+        fall_power (scalar) { values ("0.0116285"); }
+      }
+      internal_power () {
+        when : "CLK&Q";
+        rise_power (scalar) { values ("0.00808898"); }
+        fall_power (scalar) { values ("0.0128378"); }
+      }
+    }
+    pin (Q) {
+      direction        : output;
+      function         : "IQ";
+      max_capacitance  : 0.3;
+      timing () {
+        related_pin  : "CLK";
+        timing_type  : falling_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_5x5) {
+          values ( \
+            "0.26185, 0.33187, 0.44654, 0.76361, 1.09381", \
+            "0.29517, 0.36529, 0.47983, 0.79699, 1.12713", \
+            "0.37895, 0.44896, 0.56357, 0.88074, 1.2109", \
+            "0.54, 0.60999, 0.72455, 1.04159, 1.37175", \
+            "0.6424, 0.7124, 0.8271, 1.1442, 1.4743" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          values ( \
+            "0.02514, 0.1063, 0.27096, 0.73082, 1.21013", \
+            "0.02514, 0.10633, 0.27085, 0.73081, 1.21013", \
+            "0.02516, 0.10633, 0.2707, 0.73082, 1.21013", \
+            "0.02512, 0.10631, 0.27067, 0.73066, 1.21009", \
+            "0.025, 0.1063, 0.2709, 0.7307, 1.2098" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          values ( \
+            "0.211, 0.2705, 0.3622, 0.6149, 0.8778", \
+            "0.2444, 0.3039, 0.3956, 0.6483, 0.9112", \
+            "0.3286, 0.3881, 0.4798, 0.7326, 0.9955", \
+            "0.4951, 0.5546, 0.6464, 0.8993, 1.1623", \
+            "0.6035, 0.6633, 0.7549, 1.0076, 1.2707" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          values ( \
+            "0.0211, 0.082, 0.2028, 0.5446, 0.9007", \
+            "0.0212, 0.0821, 0.2028, 0.5446, 0.9007", \
+            "0.0212, 0.0821, 0.2027, 0.5446, 0.9007", \
+            "0.0217, 0.0821, 0.2029, 0.5447, 0.9007", \
+            "0.0223, 0.0821, 0.2027, 0.5447, 0.901" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_5x5) {
+          values ( \
+            "0.0298978, 0.0302232, 0.030304, 0.0303694, 0.0297357", \
+            "0.0297102, 0.0300496, 0.0301099, 0.0301886, 0.0295471", \
+            "0.0298879, 0.0302102, 0.030282, 0.0303607, 0.0298107", \
+            "0.0319115, 0.0322367, 0.0323192, 0.0323852, 0.0321388", \
+            "0.0350993, 0.0354473, 0.0355212, 0.0356112, 0.0355458" \
+          );
+        }
+        fall_power (power_5x5) {
+          values ( \
+            "0.0280514, 0.0284661, 0.0285748, 0.0286299, 0.02865", \
+            "0.0278238, 0.0282364, 0.028342, 0.0283991, 0.0284184", \
+            "0.0276905, 0.0281057, 0.0282093, 0.0282623, 0.0282895", \
+            "0.0293384, 0.0297308, 0.029837, 0.0298997, 0.0299247", \
+            "0.0324454, 0.0328237, 0.0329359, 0.0329903, 0.033018" \
           );
         }
       }

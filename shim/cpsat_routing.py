@@ -394,13 +394,18 @@ def minimise(translation, first, metal2, wires, limit):
 def main():
     parser = argparse.ArgumentParser(description="Answers a Boolean SMT-LIB2 query with CP-SAT.")
     parser.add_argument("query", help="query file, or - for standard input")
-    parser.add_argument("--limit", type=float, required=True, help="deterministic time of each solve")
+    parser.add_argument("--limit", type=float, required=True, help="deterministic time of the first solve")
+    parser.add_argument("--improve", type=float, help="deterministic time of the minimisation")
     parser.add_argument("--names", help="file of the names whose values are printed")
     parser.add_argument("--minimise", help="file of the names whose count is minimised first")
     parser.add_argument("--wires", help="file of the names whose count is minimised second")
     options = parser.parse_args()
     if options.wires and not options.minimise:
         parser.error("--wires needs --minimise")
+    if bool(options.minimise) != (options.improve is not None):
+        parser.error("--minimise and --improve go together")
+    if options.improve is not None and not options.improve > 0:
+        parser.error("--improve must be positive")
     if not options.limit > 0:
         parser.error("--limit must be positive")
 
@@ -446,7 +451,7 @@ def main():
         values = list(engine.response_proto.solution) if answer == "sat" else []
         total = units
         if answer == "sat" and metal2:
-            values, spent = minimise(translation, values, metal2, wires, options.limit)
+            values, spent = minimise(translation, values, metal2, wires, options.improve)
             total += spent
     except Refused as error:
         print(f"cpsat_routing: {error}", file=sys.stderr)

@@ -20,10 +20,11 @@ pub const WORKERS: usize = 1;
 pub const SHIM: &str = "shim/cpsat_routing.py";
 
 // Names whose count the shim minimises, the Metal2 vertices first and
-// the wires second
+// the wires second, and the deterministic units that it may spend so
 pub struct Objective {
     pub metal2: Vec<String>,
     pub wires:  Vec<String>,
+    pub limit:  f64,
 }
 
 // The deterministic units that the shim reports in all and to its first
@@ -84,9 +85,13 @@ impl Shim {
         let mut command = Command::new(&self.python);
         command.arg(&self.script).arg("-").arg("--limit").arg(limit.to_string());
         command.arg("--names").arg(lists.file("names"));
-        if objective.is_some() {
+        if let Some(objective) = objective {
+            if !(objective.limit > 0.0) {
+                bail!("{cell}: the CP-SAT minimisation limit must be positive, not {}", objective.limit);
+            }
             command.arg("--minimise").arg(lists.file("metal2"));
             command.arg("--wires").arg(lists.file("wires"));
+            command.arg("--improve").arg(objective.limit.to_string());
         }
         command.stdin(Stdio::piped()).stdout(Stdio::piped()).stderr(Stdio::piped());
 

@@ -24,10 +24,12 @@ pub const METAL2_STEPS:             usize = 8;
 
 // CP-SAT answers routing queries that z3 left undecided, for this many
 // calls a cell, each under one deterministic limit for its first answer
-// and again for its minimisation. The first answers on the first ranked
-// placements of ulpff_neg_1 and tgff_neg_1 came at 292 and 16 units.
-pub const SECOND_SOLVER_CALLS: usize = 8;
-pub const SECOND_SOLVER_LIMIT: f64   = 600.0;
+// and a smaller one for its minimisation. The first answers on the first
+// ranked placements of ulpff_neg_1 and tgff_neg_1 came at 292 and 16
+// units.
+pub const SECOND_SOLVER_CALLS:   usize = 8;
+pub const SECOND_SOLVER_LIMIT:   f64   = 600.0;
+pub const SECOND_SOLVER_IMPROVE: f64   = 150.0;
 
 // ----------------------------------------------------------------------
 // Routing one placement
@@ -446,7 +448,7 @@ impl<'a> Search<'a> {
             return Ok(None);
         }
         self.second -= undecided.len();
-        let objective = Objective { metal2: problem.metal2_vertices(), wires: problem.metal1_wires() };
+        let objective = Objective { metal2: problem.metal2_vertices(), wires: problem.metal1_wires(), limit: SECOND_SOLVER_IMPROVE };
         let stops: Vec<cpsat::Stop> = undecided.iter().map(|_| cpsat::Stop::default()).collect();
         let mut outcomes: Vec<Option<Result<Option<Called>>>> = undecided.iter().map(|_| None).collect();
         let mut stopped = vec![false; undecided.len()];

@@ -65,7 +65,7 @@ fn objective(names: &[String]) -> Objective {
     let with = |prefixes: &[&str]| -> Vec<String> {
         names.iter().filter(|name| prefixes.iter().any(|prefix| name.starts_with(prefix))).cloned().collect()
     };
-    Objective { metal2: with(&["xu_"]), wires: with(&["h_", "v_"]) }
+    Objective { metal2: with(&["xu_"]), wires: with(&["h_", "v_"]), limit: LIMIT }
 }
 
 fn metal2(values: &Values) -> usize {
@@ -135,14 +135,17 @@ fn minimising_never_adds_metal2() {
     assert!(confirm("nand2", &routing.text, &best).unwrap(), "z3 refused the minimised routing");
 }
 
-// A limit of zero is refused, and the least positive one leaves a query
-// that needs search undecided.
+// A limit of zero is refused, for the first answer or the minimisation,
+// and the least positive one leaves a query that needs search undecided.
 #[test]
 fn a_limit_past_its_least_is_refused_or_undecided() {
     let routing = nand2_routing();
     let error = failure(cpsat::run("nand2", &routing.text, &routing.names, 0.0, None));
     assert!(error.contains("limit"), "{error}");
     assert_eq!(cpsat::run("nand2", &routing.text, &routing.names, f64::MIN_POSITIVE, None).unwrap().0, Answer::Unknown);
+    let idle = Objective { limit: 0.0, ..objective(&routing.names) };
+    let error = failure(cpsat::run("nand2", &routing.text, &routing.names, LIMIT, Some(&idle)));
+    assert!(error.contains("minimisation limit"), "{error}");
 }
 
 // ----------------------------------------------------------------------

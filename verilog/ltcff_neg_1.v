@@ -20,12 +20,12 @@ module ltcff_neg_1 (CLK, D, Q);
         Q <= D;
 
     specify
-        specparam clock_to_q_rise = 0.3195;
-        specparam clock_to_q_fall = 0.2813;
-        specparam setup_time      = 0.2689;
-        specparam hold_time       = 0.2778;
-        specparam active_width    = 0.8710;
-        specparam other_width     = 0.3256;
+        specparam clock_to_q_rise = 0.3066;
+        specparam clock_to_q_fall = 0.2815;
+        specparam setup_time      = 0.2537;
+        specparam hold_time       = 0.2834;
+        specparam active_width    = 0.8626;
+        specparam other_width     = 0.3182;
 
         (negedge CLK => (Q +: D)) = (clock_to_q_rise, clock_to_q_fall);
         $setuphold(negedge CLK, D, setup_time, hold_time);

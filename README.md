@@ -6,13 +6,13 @@ EmitCells is a small library of single-phase, low-clock-power flip-flops for IHP
 
 ## 2. Cells
 
-Release 1 holds three falling-edge D flip-flops. Only the first is built so far. Its layout is 12 sites wide (5.76 by 3.78 um, 21.77 um2), the specification's goal, against 27 sites (49.0 um2) for the kit's `sg13g2_dfrbpq_1`, and passes the sign-off's drawn checks (drc, lvs, pex, lef, abutment and original). Its Liberty at the three corners and its Verilog model pass the sign-off's logic, liberty and rebuilt checks and every item of arcs but the CLK-low pulse width, which stays open for the reason Section 8 gives, and sixteen of them route in the demonstrator block of Section 9. The schematics of the other two are written and checked, and their layouts do not route yet in the build. Both are searched with z3 and then CP-SAT on the eight Metal1 rows, `ulpff_neg_1` at 20 sites (`SITES_ulpff_neg_1` in the Makefile), and neither is in `make`'s default list, since their searches break the CI budget (EmitCells Design Review Findings, Section 8).
+Release 1 holds three falling-edge D flip-flops, and all three are built by `make`. `ltcff_neg_1` is 12 sites wide (5.76 by 3.78 um, 21.77 um2), the specification's goal. `ulpff_neg_1` is 20 sites (9.60 by 3.78 um, 36.29 um2) against a goal of 15, and `tgff_neg_1` 18 sites (8.64 by 3.78 um, 32.66 um2) against a goal of 17. The kit's `sg13g2_dfrbpq_1` is 27 sites (49.0 um2). The sign-off's results for each check are in `signoff/pending` where they are not met yet, and Section 8 gives the reason for the CLK-low pulse width items. Sixteen `ltcff_neg_1` route in the demonstrator block of Section 9.
 
 | cell          | function                                          | devices | clock devices | width    | state     |
 |---------------|---------------------------------------------------|---------|---------------|----------|-----------|
 | `ltcff_neg_1` | low transistor count flip-flop                    | 16      | 4             | 12 sites | layout    |
-| `ulpff_neg_1` | flip-flop whose node A1 holds while D and Q are 1 | 22      | 4             |          | schematic |
-| `tgff_neg_1`  | transmission-gate master-slave reference          | 24      | 12            |          | schematic |
+| `ulpff_neg_1` | flip-flop whose node A1 holds while D and Q are 1 | 22      | 4             | 20 sites | layout    |
+| `tgff_neg_1`  | transmission-gate master-slave reference          | 24      | 12            | 18 sites | layout    |
 
 Every cell has the ports `CLK`, `D`, `Q`, `VDD` and `VSS`, and captures data on the falling edge of `CLK`. The schematics are in `cells/`, and `emitcells check` recounts their devices and clock devices against the table above.
 
@@ -79,24 +79,27 @@ The `lef21` crate (3.0.0-pre.2) writes the macro line as `MACRO name ;`, which O
 
 ## 7. Placement and routing
 
-`emitcells place` searches widths from a lower bound set by the larger strip's gate column count up to twice that bound, as EmitCells Architecture, Section 6, describes. A device of `ng` fingers (times `m`) takes one gate column per finger, each of its width divided by the finger count and named by the device and finger number (`MP1.1`, `MP1.2`), on the device's own gate, drain and source nets, so LVS merges the fingers back into one device. A device whose width, or finger width, is below Act.a or more than its strip holds stops the cell with the device's name and width, and no plan is written. A device narrower than a contact (Cnt.a plus twice Cnt.c, 0.30 um) is drawn with a landing of a contact's width at each diffusion column and its gate over its own width. Its gate column widens until the landings clear the poly by Gat.d, and the widened columns must fit the cell's spare width. Every pad on a row (diffusion contact, gate contact, Via1 and pin) lies with its end caps along the row, as the tech LEF's `Via1_XY` does, so a Via1 pad is 0.21 um across the row and a contact pad 0.16 um. The Metal1 rows then lie 0.365 um apart, and eight of them fit between the rails for any first row from 0.52 to 0.705 um. Every first row of that pitch is tried, each strip moves from its outer edge only as far as its narrowest device, or that device's landing, needs to hold a contact on a row, and the row set with the most rows, then the most rows clear of both strips for gate contacts, is taken. Via1 pads of two nets on neighbouring rows keep two slots apart. An access point is judged against every Metal2 shape, the port net's own included, since the LEF puts all Metal2 in OBS. Metal2 runs along the cell's rows as well as its columns. Pieces of two nets keep two slots or two rows apart, so their end boxes (0.29 um along a row, 0.32 um along a column) clear M2.b, a piece of one net never steps diagonally, and a piece holds two rows of a column or three slots of a row to meet M2.d. At each width it raises a threshold on the nets that cross any column of the cell from its least `sat` value up to the rows that lie between the two strips plus the four Metal2 rows that pieces of different nets may take at one column, asks for eight placements at each threshold, each query in a z3 process of its own, and routes them at once, one z3 process each. Routing and Metal2 queries go to z3's SAT core after equation solving, and placement queries to its default strategy. The first placement in order that routes is taken. Its Metal2 count is then bounded at eight even steps below the routed count, each asked at once in a fresh process, and the least bound that routes is taken. Each signal pin has an access point on a Metal2 track of the block router, and a second where one fits. The plan `build/plan/<cell>.toml` records the width, whether it is proven minimal, the placements refuted or undecided at each narrower width, the threshold, the Metal1 rows, the access points, the Metal2 count and every query with its answer and time. Only the placement transcript of each width and the routing that was taken are kept as `.smt2` files. `emitcells place CELL.cdl --sites FIRST LAST` searches the named widths only, which serves studies of one width. The plan it writes is proven minimal only where FIRST is the lower bound and routes.
+`emitcells place` searches widths from a lower bound set by the larger strip's gate column count up to twice that bound, as EmitCells Architecture, Section 6, describes. A device of `ng` fingers (times `m`) takes one gate column per finger, each of its width divided by the finger count and named by the device and finger number (`MP1.1`, `MP1.2`), on the device's own gate, drain and source nets, so LVS merges the fingers back into one device. A device whose width, or finger width, is below Act.a or more than its strip holds stops the cell with the device's name and width, and no plan is written. A device narrower than a contact (Cnt.a plus twice Cnt.c, 0.30 um) is drawn with a landing of a contact's width at each diffusion column and its gate over its own width. Its gate column widens until the landings clear the poly by Gat.d, and the widened columns must fit the cell's spare width. Every pad on a row (diffusion contact, gate contact, Via1 and pin) lies with its end caps along the row, as the tech LEF's `Via1_XY` does, so a Via1 pad is 0.21 um across the row and a contact pad 0.16 um. The Metal1 rows then lie 0.365 um apart, and eight of them fit between the rails for any first row from 0.52 to 0.705 um. Every first row of that pitch is tried, each strip moves from its outer edge only as far as its narrowest device, or that device's landing, needs to hold a contact on a row, and the row set with the most rows, then the most rows clear of both strips for gate contacts, is taken. Via1 pads of two nets on neighbouring rows keep two slots apart. An access point is judged against every Metal2 shape, the port net's own included, since the LEF puts all Metal2 in OBS. Metal2 runs along the cell's rows as well as its columns. Pieces of two nets keep two slots or two rows apart, so their end boxes (0.29 um along a row, 0.32 um along a column) clear M2.b, a piece of one net never steps diagonally, and a piece holds two rows of a column or three slots of a row to meet M2.d. At each width it raises a threshold on the nets that cross any column of the cell from its least `sat` value up to the rows that lie between the two strips plus the four Metal2 rows that pieces of different nets may take at one column, asks for eight placements at each threshold, each query in a z3 process of its own, and routes them at once, one z3 process each. Each placement has the most shared gate columns that it can still have, and then the fewest crossings summed over all cuts, found by bisection on a bound of that sum. An undecided query under that bound counts as refused, since it only ranks placements that the query without it has found. Routing and Metal2 queries go to z3's SAT core after equation solving, and placement queries to its default strategy. The first placement in order that routes is taken. Its Metal2 count is then bounded at eight even steps below the routed count, each asked at once in a fresh process, and the least bound that routes is taken. Each signal pin has an access point on a Metal2 track of the block router, and a second where one fits. The plan `build/plan/<cell>.toml` records the width, whether it is proven minimal, the placements refuted or undecided at each narrower width, the threshold, the Metal1 rows, the access points, the Metal2 count and every query with its answer and time. Only the placement transcript of each width and the routing that was taken are kept as `.smt2` files. `emitcells place CELL.cdl --sites FIRST LAST` searches the named widths only, which serves studies of one width. The plan it writes is proven minimal only where FIRST is the lower bound and routes.
 
 The routing and Metal2 queries of one step start as the shared pool of Section 4 hands out tokens, and each z3 process ends, giving its token back, as soon as it has answered. The query taken is the first in order that routes whatever the number of tokens, so the plan does not depend on the number of cores or on `make -j`.
 
-CP-SAT from `ortools` is the second routing solver of EmitCells Architecture, Section 6.1. The search gives it the routing queries that z3 leaves undecided, in placement order, for two calls a cell at 3,000 deterministic units each, with the Metal2 count minimised in the same call. The shim `shim/cpsat_routing.py`, run with the Python of `build/venv`, reads the same SMT-LIB2 text as z3, parses it with z3's Python interface and builds a CP-SAT model, and a command or operator outside the Boolean set of the routing queries stops it with its name. It runs CP-SAT's interleaved search on 8 workers with seed 7 and stops at a deterministic limit that the caller gives, never at a wall time, so the answer is the same on any machine. Asked to minimise, it then lowers the Metal2 vertex count and after it the Metal1 edge count, starting from the routing it found and under the same limit again. `emitcells::cpsat` runs the shim on as many tokens of the shared pool as are free, at least one and at most its 8 workers, which it runs whatever the tokens. Every routing the shim returns is asserted back into z3 on the same query and is used only where z3 answers `sat`.
+CP-SAT from `ortools` is the second routing solver of EmitCells Architecture, Section 6.1. When z3 leaves routing queries of one threshold undecided, the search hands them to CP-SAT while the cell has calls left (eight a cell), one shim process a query on one token of the shared pool. As with z3, the first routing in placement order that z3 confirms is taken once every call before it has answered, and later calls are stopped. `emitcells route` hands an undecided query to CP-SAT the same way. The shim `shim/cpsat_routing.py`, run with the Python of `build/venv`, reads the same SMT-LIB2 text as z3, parses it with z3's Python interface and builds a CP-SAT model, and a command or operator outside the Boolean set of the routing queries stops it with its name. It runs one CP-SAT worker with seed 7 and without the LP relaxation, and stops at a deterministic limit of 600 units, never at a wall time, so the answer is the same on any machine. It then lowers the Metal2 vertex count and after it the Metal1 edge count, starting from the routing it found and under the same limit again. Every routing the shim returns is asserted back into z3 on the same query and is used only where z3 answers `sat`.
 
-The following table gives the result for `ltcff_neg_1` from `make -j8 all` on the 8-core development machine while other searches ran beside it, so its times are high.
+The following table gives the results of one `make -j8 all` of the three cells on the 8-core development machine, with no other run beside it. The solver times are summed over parallel processes.
 
-| figure                        | value                                                          |
-|-------------------------------|----------------------------------------------------------------|
-| width                         | 12 sites, proven minimal in the model                          |
-| lower bound and goal          | 10 sites, 12 sites (10 and 11 sites unsat up to the cap of 9)  |
-| threshold                     | 4 nets, under a cap of 9 (five band and four Metal2 rows)      |
-| Metal1 rows                   | eight, 0.63 to 3.185 um at 0.365 um                            |
-| Metal2 vertices               | 37 (bounds 0 and 7 unsat, 15 to 30 undecided)                  |
-| access points                 | one a pin, all three at the cell's rows, off router tracks     |
-| solver queries and their time | 69 queries, 999.5 s summed over parallel processes             |
-| wall time of `make -j8 all`   | 4 min 18 s, the crate's build included                         |
+| figure             | `ltcff_neg_1`                 | `ulpff_neg_1`                          | `tgff_neg_1`                  |
+|--------------------|-------------------------------|----------------------------------------|-------------------------------|
+| width              | 12 sites, proven minimal      | 20 sites, least found                  | 18 sites, least found         |
+| lower bound, goal  | 10, 12 sites                  | 15, 15 sites                           | 14, 17 sites                  |
+| widths searched    | 10 to 12                      | 20 (`SITES_ulpff_neg_1`)               | 18 (`SITES_tgff_neg_1`)       |
+| threshold          | 4, cap 9                      | 5, cap 9                               | 4, cap 9                      |
+| first Metal1 row   | 0.63 um                       | 0.52 um                                | 0.63 um                       |
+| placement routed   | first, by z3 (23 s)           | first, by CP-SAT at 292 units          | first, by z3 (25 s)           |
+| Metal2 vertices    | 26, by z3's bounds            | 75, by CP-SAT's minimisation           | 77, by z3's bounds            |
+| access points (um) | CLK (2.88, 1.36), D (2.40, 2.09), Q (5.28, 0.995) | CLK (1.44, 2.10), D (6.24, 1.615), Q (9.12, 2.52) | CLK (1.44, 1.725), D (8.16, 1.725), Q (0.96, 2.09) |
+| queries, time      | 90, 468.7 s                   | 54, 7,011.6 s                          | 56, 1,044.3 s                 |
+
+In the same build the ULPFF's eight routings at T = 5 were undecided by z3 (59 to 86 s each). CP-SAT then routed the first, fourth, sixth, seventh and eighth (first answers at 119 to 292 units) and the other three calls were stopped, so the first was taken after 1,275 s. Its 38 placement queries took 339 s in one process, which makes the ULPFF's search about 28 minutes of wall time, the longest step of `make`.
 
 ## 8. Characterisation
 
