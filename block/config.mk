@@ -65,8 +65,12 @@ export PDN_TCL     = $(BLOCK_HOME)/pdn.tcl
 # ----------------------------------------------------------------------
 
 # The kit's Liberty allows a fanout of 8, which binds the tree's leaves.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# The platform's arguments are given whole, since CTS_ARGS replaces them,
+# with dummy loads left out. A dummy load's output drives no net, so the
+# routed parasitics never cover it and the block's timing would fail.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+                  -sink_clustering_size 8 -distance_between_buffers 100 \
+                  -dont_use_dummy_load
 
 # ----------------------------------------------------------------------
 # Routing

@@ -1078,8 +1078,9 @@ both larger cells routed on the first eight placements of their width.
        token each, and the first routing in placement order that z3
        confirms is taken once every call before it has answered, as for
        z3's routing queries. A cell has eight calls, each at 600 units
-       for its first answer and 600 more for the minimisation, twice the
-       292 units of the ULPFF's first answer.
+       for its first answer, twice the 292 units of the ULPFF's, and 150
+       more for the minimisation, which at 600 units took two thirds of
+       the ULPFF's search.
      - The runs above, ``the_answer_is_the_same_under_two_cpu_masks``
        and ``a_stopped_call_gives_no_answer`` in ``tests/cpsat.rs``, and
        CI's step table.

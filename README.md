@@ -83,7 +83,7 @@ The `lef21` crate (3.0.0-pre.2) writes the macro line as `MACRO name ;`, which O
 
 The routing and Metal2 queries of one step start as the shared pool of Section 4 hands out tokens, and each z3 process ends, giving its token back, as soon as it has answered. The query taken is the first in order that routes whatever the number of tokens, so the plan does not depend on the number of cores or on `make -j`.
 
-CP-SAT from `ortools` is the second routing solver of EmitCells Architecture, Section 6.1. When z3 leaves routing queries of one threshold undecided, the search hands them to CP-SAT while the cell has calls left (eight a cell), one shim process a query on one token of the shared pool. As with z3, the first routing in placement order that z3 confirms is taken once every call before it has answered, and later calls are stopped. `emitcells route` hands an undecided query to CP-SAT the same way. The shim `shim/cpsat_routing.py`, run with the Python of `build/venv`, reads the same SMT-LIB2 text as z3, parses it with z3's Python interface and builds a CP-SAT model, and a command or operator outside the Boolean set of the routing queries stops it with its name. It runs one CP-SAT worker with seed 7 and without the LP relaxation, and stops at a deterministic limit of 600 units, never at a wall time, so the answer is the same on any machine. It then lowers the Metal2 vertex count and after it the Metal1 edge count, starting from the routing it found and under the same limit again. Every routing the shim returns is asserted back into z3 on the same query and is used only where z3 answers `sat`.
+CP-SAT from `ortools` is the second routing solver of EmitCells Architecture, Section 6.1. When z3 leaves routing queries of one threshold undecided, the search hands them to CP-SAT while the cell has calls left (eight a cell), one shim process a query on one token of the shared pool. As with z3, the first routing in placement order that z3 confirms is taken once every call before it has answered, and later calls are stopped. `emitcells route` hands an undecided query to CP-SAT the same way. The shim `shim/cpsat_routing.py`, run with the Python of `build/venv`, reads the same SMT-LIB2 text as z3, parses it with z3's Python interface and builds a CP-SAT model, and a command or operator outside the Boolean set of the routing queries stops it with its name. It runs one CP-SAT worker with seed 7 and without the LP relaxation, and stops at a deterministic limit of 600 units, never at a wall time, so the answer is the same on any machine. It then lowers the Metal2 vertex count and after it the Metal1 edge count, starting from the routing it found, for at most 150 units more. Every routing the shim returns is asserted back into z3 on the same query and is used only where z3 answers `sat`.
 
 The following table gives the results of one `make -j8 all` of the three cells on the 8-core development machine, with no other run beside it. The solver times are summed over parallel processes.
 
@@ -150,7 +150,7 @@ The following table lists the flow's settings that differ from the platform's.
 | `DIE_AREA`, `CORE_AREA`                                | 83.52 by 86.94 um, core of 100 sites by 13 rows from (17.76, 18.90) um |
 | `MAKE_TRACKS`                                          | 0.48 um in x and 0.42 um in y on Metal1 to Metal5, from the origin     |
 | `PDN_TCL`                                              | the platform's ring and rails, without TopMetal stripes                |
-| `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE`                 | 8, 100 um                                                              |
+| `CTS_ARGS`                                             | clusters of 8, buffers 100 um apart, no dummy loads                    |
 | `FASTROUTE_TCL`                                        | layer adjustment 0.3 on Metal2 to Metal5                               |
 | `FILL_CELLS`                                           | `sg13g2_fill_1`, `_2`, `_4` and `_8`, no decap                         |
 | `OR_SEED`, `NUM_CORES`                                 | 1, the core count unless given                                         |
