@@ -9,10 +9,10 @@ current_design emitcells_block
 # ----------------------------------------------------------------------
 
 # The typical Liberty's widest limit on ltcff_neg_1 is its CLK-low width,
-# 0.871 ns, against 0.32 ns of CLK to Q and 0.13 ns of setup. The period
+# 0.863 ns, against 0.31 ns of CLK to Q and 0.12 ns of setup. The period
 # is four times that width rounded up to a whole nanosecond, twice for the
 # low half of a 50% duty cycle and twice again so that the slow corner's
-# width of 1.367 ns fits too. ORFS reads the period for ABC from the
+# width of 1.350 ns fits too. ORFS reads the period for ABC from the
 # variable clk_period.
 set clk_period 4.0
 

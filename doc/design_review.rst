@@ -1108,3 +1108,16 @@ both larger cells routed on the first eight placements of their width.
        ``tests/ranking.rs`` reads undecided bounds as refused. No test
        plants an undecided bound, and none of the build's searches met
        one.
+
+With the three levers and the rule of R37, ``make -j8 all`` on the 8-core
+machine, with nothing beside it, built all three cells. ltcff_neg_1 routed
+on its first placement at 12 sites (90 queries, 576 s summed, 26 Metal2
+vertices), tgff_neg_1 on its first at 18 sites by z3 (56 queries, 1,001 s,
+77 Metal2 vertices), and ulpff_neg_1 at 20 sites on its first through
+CP-SAT after z3 had left all eight undecided (54 queries, 3,207 s, 75
+Metal2 vertices). CP-SAT's calls answered the first, fourth, fifth, sixth
+and seventh placements at 102 to 292 units, and the first was taken after
+549 s. The same build with 600 units for the minimisation gave the same
+Metal2 count and the same LEF after 1,275 s, which is why the
+minimisation was cut to 150 units. The three cells then entered ``make``'s default list and the
+library's list of the sign-off.

@@ -6,7 +6,7 @@ EmitCells is a small library of single-phase, low-clock-power flip-flops for IHP
 
 ## 2. Cells
 
-Release 1 holds three falling-edge D flip-flops, and all three are built by `make`. `ltcff_neg_1` is 12 sites wide (5.76 by 3.78 um, 21.77 um2), the specification's goal. `ulpff_neg_1` is 20 sites (9.60 by 3.78 um, 36.29 um2) against a goal of 15, and `tgff_neg_1` 18 sites (8.64 by 3.78 um, 32.66 um2) against a goal of 17. The kit's `sg13g2_dfrbpq_1` is 27 sites (49.0 um2). The sign-off's results for each check are in `signoff/pending` where they are not met yet, and Section 8 gives the reason for the CLK-low pulse width items. Sixteen `ltcff_neg_1` route in the demonstrator block of Section 9.
+Release 1 holds three falling-edge D flip-flops, and all three are built by `make`. `ltcff_neg_1` is 12 sites wide (5.76 by 3.78 um, 21.77 um2), the specification's goal. `ulpff_neg_1` is 20 sites (9.60 by 3.78 um, 36.29 um2) against a goal of 15, and `tgff_neg_1` 18 sites (8.64 by 3.78 um, 32.66 um2) against a goal of 17. The kit's `sg13g2_dfrbpq_1` is 27 sites (49.0 um2). The sign-off's results for each check are in `signoff/pending` where they are not met yet, and Section 8 gives the reason for the CLK-low pulse width items. All three route in the demonstrator block of Section 9.
 
 | cell          | function                                          | devices | clock devices | width    | state     |
 |---------------|---------------------------------------------------|---------|---------------|----------|-----------|
@@ -94,12 +94,12 @@ The following table gives the results of one `make -j8 all` of the three cells o
 | widths searched    | 10 to 12                      | 20 (`SITES_ulpff_neg_1`)               | 18 (`SITES_tgff_neg_1`)       |
 | threshold          | 4, cap 9                      | 5, cap 9                               | 4, cap 9                      |
 | first Metal1 row   | 0.63 um                       | 0.52 um                                | 0.63 um                       |
-| placement routed   | first, by z3 (23 s)           | first, by CP-SAT at 292 units          | first, by z3 (25 s)           |
+| placement routed   | first, by z3 (26 s)           | first, by CP-SAT at 292 units          | first, by z3 (23 s)           |
 | Metal2 vertices    | 26, by z3's bounds            | 75, by CP-SAT's minimisation           | 77, by z3's bounds            |
 | access points (um) | CLK (2.88, 1.36), D (2.40, 2.09), Q (5.28, 0.995) | CLK (1.44, 2.10), D (6.24, 1.615), Q (9.12, 2.52) | CLK (1.44, 1.725), D (8.16, 1.725), Q (0.96, 2.09) |
-| queries, time      | 90, 468.7 s                   | 54, 7,011.6 s                          | 56, 1,044.3 s                 |
+| queries, time      | 90, 576.3 s                   | 54, 3,206.8 s                          | 56, 1,001.3 s                 |
 
-In the same build the ULPFF's eight routings at T = 5 were undecided by z3 (59 to 86 s each). CP-SAT then routed the first, fourth, sixth, seventh and eighth (first answers at 119 to 292 units) and the other three calls were stopped, so the first was taken after 1,275 s. Its 38 placement queries took 339 s in one process, which makes the ULPFF's search about 28 minutes of wall time, the longest step of `make`.
+In the same build the ULPFF's eight routings at T = 5 were undecided by z3 (61 to 77 s each). CP-SAT then routed the first, fourth, fifth, sixth and seventh, with first answers at 102 to 292 units, and the other three calls were stopped, so the first was taken after 549 s (442 units with the minimisation). Its 38 placement queries took 342 s in one process, which makes the ULPFF's search about 16 minutes of wall time, the longest step of `make`.
 
 ## 8. Characterisation
 
@@ -134,9 +134,9 @@ One corner of `ltcff_neg_1` takes 207 ngspice runs and 82 to 122 s of CPU time, 
 
 ## 9. Demonstrator block
 
-The block `emitcells_block` is an 8-bit counter beside an 8-bit shift register on one falling-edge clock, placed and routed with the project's cells as EmitCells Architecture, Section 9, describes. Its ports are `clk`, `clear`, `enable`, `serial_in`, `count[7:0]` and `taps[7:0]`. The RTL in `block/rtl/` names a project cell for each of the 16 registers, and the counter's next state, zero on `clear` and otherwise one more while `enable` is high, is plain RTL that Yosys maps to kit cells. `block/cells.mk` lists the cells that the block uses, `ltcff_neg_1` alone while the other release 1 cells do not route. A new cell joins by being listed there and taking over stages or counter bits in the RTL.
+The block `emitcells_block` is an 8-bit counter beside an 8-bit shift register on one falling-edge clock, placed and routed with the project's cells as EmitCells Architecture, Section 9, describes. Its ports are `clk`, `clear`, `enable`, `serial_in`, `count[7:0]` and `taps[7:0]`. The RTL in `block/rtl/` names a project cell for each of the 16 registers, and the counter's next state, zero on `clear` and otherwise one more while `enable` is high, is plain RTL that Yosys maps to kit cells. `block/cells.mk` lists the cells that the block uses. The counter's eight bits are `ltcff_neg_1`, and the shift register's first four stages `ulpff_neg_1` and its last four `tgff_neg_1`. A new cell joins by being listed there and taking over stages or counter bits in the RTL.
 
-The clock period of 4 ns is read from the typical Liberty. Its widest limit on `ltcff_neg_1` is the CLK-low width of 0.871 ns, against 0.32 ns of CLK to Q and 0.13 ns of setup, and the period is four times that width rounded up to a whole nanosecond. One factor of two gives the low half of a 50% duty cycle room for the width, and the other lets the slow corner's width of 1.367 ns fit too. Inputs and outputs have 20% of the period from the falling edge, and outputs drive 10 fF.
+The clock period of 4 ns is read from the typical Liberty. Its widest limit, on `ltcff_neg_1`, is the CLK-low width of 0.863 ns, against 0.31 ns of CLK to Q and 0.12 ns of setup, and the period is four times that width rounded up to a whole nanosecond. One factor of two gives the low half of a 50% duty cycle room for the width, and the other lets the slow corner's width of 1.350 ns fit too. Inputs and outputs have 20% of the period from the falling edge, and outputs drive 10 fF.
 
 `make block` runs `block/flow.sh`, which calls OpenROAD-flow-scripts at `FLOW_HOME` with `block/config.mk` and with `WORK_HOME` set to `build/block`, where all of the flow's work, logs and reports stay. Every run starts from synthesis. The script copies `6_final.odb`, `6_final.gds`, the routed netlist `6_final.v`, its parasitics `6_final.spef` and the flow's picture of the routed block, `6_final.png`, to `build/block`, and prints the flow's wall time. OpenSTA then times the routed netlist with its parasitics at `typ_1p20V_25C` and `slow_1p08V_125C`, with the kit's Liberty and the project's, and writes `build/block/timing_<corner>.txt`. A corner where a net lacks parasitics, no path is constrained or either slack is negative fails the build. The sign-off's fault builds run `make gds` and `make reroute`, which leave the block alone.
 
@@ -157,21 +157,20 @@ The following table lists the flow's settings that differ from the platform's.
 
 The core starts a whole number of sites and rows from the die's origin, where the tracks start, so every placed cell meets the tracks as its own grid has them and each pin's access point lies on a Metal2 track. The platform's TopMetal stripes do not fit a core 48 um wide, so the rails are fed by the ring alone.
 
-The following table gives the results of `make block NUM_CORES=4` on the shared 8-core machine while other searches ran beside it. Five runs of the same settings gave the same slack and took 44.8 to 75.9 s, the longest under `make -j4 all` beside the characterisation.
+The following table gives the results of the block's step in one `make -j8 all` on the 8-core development machine, run after the cells' searches with nothing beside it.
 
-| figure                                  | value                                                                                                                                  |
-|-----------------------------------------|----------------------------------------------------------------------------------------------------------------------------------------|
-| cells                                   | 68, of which 16 are `ltcff_neg_1`, 27 kit logic cells, 20 `sg13g2_buf_1` at ports and in repair and 5 `sg13g2_buf_2` in the clock tree |
-| fill                                    | 163 cells                                                                                                                              |
-| core area                               | 2,358.7 um2 (48.00 by 49.14 um)                                                                                                        |
-| utilisation                             | 34% (809 um2 of cells)                                                                                                                 |
-| setup and hold slack, `typ_1p20V_25C`   | 2.531 ns and 0.095 ns                                                                                                                  |
-| setup and hold slack, `slow_1p08V_125C` | 2.119 ns and 0.162 ns                                                                                                                  |
-| flow time                               | 53.7 s wall, synthesis to the final GDS and pictures                                                                                   |
-| pin access                              | access points for all 196 pins (`#stdCellPinNoAp = 0`)                                                                                 |
-| detailed routing                        | 0 violations after four passes (25, 4, 1 and 0)                                                                                        |
-| sign-off `routed`                       | pass, `ltcff_neg_1` as now drawn, LVS 530 devices match, KLayout DRC no violation                                                      |
+| figure                                  | value                                                                                                                     |
+|-----------------------------------------|---------------------------------------------------------------------------------------------------------------------------|
+| cells                                   | 71, of which 8 are `ltcff_neg_1`, 4 `ulpff_neg_1`, 4 `tgff_neg_1`, 30 kit logic and delay cells and 25 buffers at ports, in repair and in the clock tree |
+| fill                                    | 145 cells                                                                                                                 |
+| core area                               | 2,358.7 um2 (48.00 by 49.14 um)                                                                                           |
+| utilisation                             | 41% (960 um2 of cells)                                                                                                    |
+| setup and hold slack, `typ_1p20V_25C`   | 2.583 ns and 0.168 ns                                                                                                     |
+| setup and hold slack, `slow_1p08V_125C` | 2.203 ns and 0.270 ns                                                                                                     |
+| flow time                               | 113.1 s wall, synthesis to the final GDS and pictures                                                                     |
+| pin access                              | access points for all 202 pins (`#stdCellPinNoAp = 0`)                                                                    |
+| detailed routing                        | 0 violations after six passes (28, 7, 8, 3, 3 and 0)                                                                      |
 
-The worst setup path runs from the `enable` input into bit 6 of the counter, and the worst hold path from one shift stage to the next. In the routed database each of the 48 signal pins of the `ltcff_neg_1` instances is reached by a Via1 on a Metal2 track and off the Metal1 tracks, 18 at the access point of the cell's plan and 30 at other points of the same pin. That count was read once with an OpenROAD Python script that is not part of the build.
+With dummy loads the clock tree had left two load cells whose outputs drive no net, which the parasitics cannot cover, so the block's timing failed until `CTS_ARGS` left them out.
 
 `tests/block_bench.rs` compiles the bench `block/bench/emitcells_block_bench.v` with the routed netlist, the models in `verilog/` and the kit's cell models, using Icarus Verilog with `-gspecify` so that the cells' CLK-to-Q delays apply. The bench drives `clear`, `enable` and `serial_in` from seed 5 for 1,000 cycles of 4 ns and compares `count` and `taps` with its own model 0.5 ns before each edge. It fails on any mismatch or unknown value, and on a run that never wraps the counter or never clears it from a count other than zero. It passes with 2 wraps and 3 clears, and the RTL gives the same result. A missing `iverilog` or routed netlist fails the test. Deliberate test bugs in `tests/faults/`, applied by the test to scratch copies of the model and the RTL, must fail it: a register on the rising edge, one stuck at x, a shift stage skipped and a counter whose carry never reaches bit 7. So must runs one cycle short of the first wrap or clear. `tests/block_timing.rs` runs the timing script on the routed block at both corners and on planted constraints, a 1 ns period that misses setup, a hold uncertainty that misses hold and no clock, and on cut parasitics.
