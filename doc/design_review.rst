@@ -1121,3 +1121,30 @@ and seventh placements at 102 to 292 units, and the first was taken after
 Metal2 count and the same LEF after 1,275 s, which is why the
 minimisation was cut to 150 units. The three cells then entered ``make``'s default list and the
 library's list of the sign-off.
+
+The two kept ULPFF placements were asked under each lever as the
+following table gives. The ranking lever orders placements and does not
+apply to a fixed one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Lever
+     - ``ulpff_20_placement_1``
+     - ``ulpff_20_placement_2``
+   * - z3 alone, eight rows
+     - Undecided (110 s).
+     - Undecided (112 s).
+   * - Two levels, 3,000 proposals
+     - Undecided (104 s).
+     - Undecided (102 s).
+   * - CP-SAT, eight interleaved workers, 2,000 units
+     - ``unknown`` at 2,005 units.
+     - ``unknown`` at 2,005 units.
+   * - CP-SAT, one worker without the LP relaxation, before R37
+     - No answer after about 1,800 s of one core, stopped.
+     - A routing at 134 units (222 s).
+   * - The same after R37
+     - Not run.
+     - No answer after about 1,100 s of one core, stopped.
