@@ -1143,8 +1143,8 @@ apply to a fixed one.
      - ``unknown`` at 2,005 units.
      - ``unknown`` at 2,005 units.
    * - CP-SAT, one worker without the LP relaxation, before R37
-     - No answer after about 1,800 s of one core, stopped.
+     - No answer within about 30 minutes beside other runs, stopped.
      - A routing at 134 units (222 s).
    * - The same after R37
      - Not run.
-     - No answer after about 1,100 s of one core, stopped.
+     - No answer within about 18 minutes beside other runs, stopped.
