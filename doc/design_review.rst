@@ -989,9 +989,10 @@ Neither larger cell has a routed layout from the build.
        limit. A cell enters ``make``'s default list only when its search,
        counted so, closes under the admission rule of Architecture
        Section 11.
-     - CI's step table. ulpff_neg_1 and tgff_neg_1 stay out of the default
-       list: at 2,005 units in 2,412 s a call, two calls alone exceed the
-       45 minutes that the rule leaves for the whole run.
+     - CI's step table. With the interleaved shim, at 2,005 units in
+       2,412 s a call, two calls alone exceeded the 45 minutes that the
+       rule leaves for the whole run. The calls of R36 below admitted both
+       cells.
 
 Ranking the placements at one threshold by the sum of their crossings is
 the third lever. Each placement keeps the most shared gate columns that it
