@@ -1121,7 +1121,10 @@ and seventh placements at 102 to 292 units, and the first was taken after
 549 s. The same build with 600 units for the minimisation gave the same
 Metal2 count and the same LEF after 1,275 s, which is why the
 minimisation was cut to 150 units. The three cells then entered ``make``'s default list and the
-library's list of the sign-off.
+library's list of the sign-off. The router fault's build, which routes
+ltcff_neg_1's clean placement again, now hands its undecided query to
+CP-SAT as well. In a run made while working z3 left it undecided (71 s)
+and CP-SAT at its 600 units, so that fault stays uncaught.
 
 The two kept ULPFF placements were asked under each lever as the
 following table gives. The ranking lever orders placements and does not
