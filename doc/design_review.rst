@@ -1124,7 +1124,10 @@ minimisation was cut to 150 units. The three cells then entered ``make``'s defau
 library's list of the sign-off. The router fault's build, which routes
 ltcff_neg_1's clean placement again, now hands its undecided query to
 CP-SAT as well. In a run made while working z3 left it undecided (71 s)
-and CP-SAT at its 600 units, so that fault stays uncaught.
+and CP-SAT at its 600 units, so that fault stays uncaught. CI on a clean
+clone with the three cells ran for 2,184 s (36 minutes, 8 cores), of which
+the fault builds took 659 s, so the table closes under the 45 minutes of
+the admission rule.
 
 The two kept ULPFF placements were asked under each lever as the
 following table gives. The ranking lever orders placements and does not
