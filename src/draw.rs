@@ -319,6 +319,21 @@ pub fn build(grid: &Grid, plan: &Plan) -> Result<Layout> {
         let first = pin.points.first().with_context(|| format!("{}: pin {} has no access point", plan.cell, pin.net))?;
         layout.labels.push((pin.net.clone(), first.x, first.y));
     }
+    // Inner net labels
+    // Every net that drives a gate is labelled on its first contact pad,
+    // so that a bench can probe it on the netlist that Magic extracts from
+    // a patched layout, where no schematic names the nets.
+    for net in inner_gate_nets(plan) {
+        let (column, row) = plan
+            .nodes
+            .iter()
+            .filter(|node| node.net == net)
+            .flat_map(|node| node.contact_rows.iter().map(move |&row| (2 * node.index, row)))
+            .min()
+            .with_context(|| format!("{}: gate net {net} has no diffusion contact", plan.cell))?;
+        layout.labels.push((net, x(column), y(row)));
+    }
+
     let pin_nets: Vec<String> = plan.pins.iter().map(|pin| pin.net.clone()).collect();
     let copies: Vec<Shape> = layout
         .shapes
@@ -335,6 +350,15 @@ pub fn build(grid: &Grid, plan: &Plan) -> Result<Layout> {
         }
     }
     Ok(layout)
+}
+
+// Gate nets that are no port, in name order
+pub fn inner_gate_nets(plan: &Plan) -> Vec<String> {
+    let mut nets: Vec<String> =
+        plan.devices.iter().map(|device| device.net.clone()).filter(|net| !plan.ports.contains(net)).collect();
+    nets.sort();
+    nets.dedup();
+    nets
 }
 
 // ----------------------------------------------------------------------

@@ -325,3 +325,23 @@ fn drawn_pads_lie_along_their_rows() {
         }
     }
 }
+
+// Benches probe inner nets of a patched layout by their labels, so each
+// gate net that is no port is labelled on a Metal1 shape of that net.
+#[test]
+fn inner_gate_nets_are_labelled_on_their_own_metal() {
+    let (plan, grid, _) = built("ltcff_neg_1");
+    let layout = draw::build(&grid, &plan).unwrap();
+    assert_eq!(draw::inner_gate_nets(&plan), ["A1", "A3", "A6"]);
+    for net in draw::inner_gate_nets(&plan) {
+        let (_, x, y) = layout.labels.iter().find(|(text, _, _)| *text == net).unwrap_or_else(|| panic!("no label {net}"));
+        let under: Vec<&Option<String>> = layout
+            .shapes
+            .iter()
+            .filter(|shape| shape.layer == draw::Layer::Metal1 && shape.rect.x0 <= *x && *x <= shape.rect.x1 && shape.rect.y0 <= *y && *y <= shape.rect.y1)
+            .map(|shape| &shape.net)
+            .collect();
+        assert!(!under.is_empty(), "label {net} lies on no Metal1");
+        assert!(under.iter().all(|found| found.as_deref() == Some(net.as_str())), "label {net} lies on {under:?}");
+    }
+}
