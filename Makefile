@@ -36,6 +36,9 @@ MODELS      := $(BUILD)/verilog/written.done
 # Processes of ngspice at once; empty takes the core count
 CHARACTERISE_JOBS ?=
 
+# Options of emitcells route in make reroute
+ROUTE_OPTIONS     ?=
+
 .PHONY: all gds reroute check extract lib verilog views test signoff clean
 .DELETE_ON_ERROR:
 
@@ -95,9 +98,11 @@ gds: $(GDS)
 # The router fault routes again the placement in each cell's plan from
 # the clean build, then draws it. The target names no plan marker, since
 # a patched binary is newer than every marker and would re-run place.
+# ROUTE_OPTIONS=--resized keeps the placement of a CDL whose widths
+# changed, as the keeper fault does.
 reroute: $(BUILD)/rules.toml $(BUILD)/template.toml $(EMITCELLS_Z3) $(EMITCELLS)
 	+for cell in $(CELLS); do \
-	    $(EMITCELLS) route $$cell --plan $(BUILD)/plan || exit 1; \
+	    $(EMITCELLS) route $$cell --plan $(BUILD)/plan $(ROUTE_OPTIONS) || exit 1; \
 	    $(EMITCELLS) draw $$cell --plan $(BUILD)/plan --gds $(BUILD)/gds --lef $(BUILD)/lef || exit 1; \
 	done
 

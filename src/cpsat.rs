@@ -144,17 +144,6 @@ pub fn run(cell: &str, text: &str, names: &[String], limit: f64, objective: Opti
     Shim::located()?.run(cell, text, names, limit, objective)
 }
 
-pub fn run_until(
-    cell: &str,
-    text: &str,
-    names: &[String],
-    limit: f64,
-    objective: Option<&Objective>,
-    stop: &Stop,
-) -> Result<Option<(Answer, Effort)>> {
-    Shim::located()?.run_until(cell, text, names, limit, objective, stop)
-}
-
 // ----------------------------------------------------------------------
 // Stopping a call
 // ----------------------------------------------------------------------

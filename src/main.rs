@@ -53,6 +53,15 @@ impl Arguments {
     pub fn values(&self, name: &str) -> Option<Vec<String>> {
         self.options.iter().find(|(key, _)| key == name).map(|(_, values)| values.clone())
     }
+
+    // A switch takes no value, so a word after it would be lost to it.
+    pub fn switch(&self, name: &str) -> Result<bool> {
+        match self.values(name) {
+            None => Ok(false),
+            Some(values) if values.is_empty() => Ok(true),
+            Some(values) => bail!("--{name} takes no value, not {}", values.join(" ")),
+        }
+    }
 }
 
 fn pdk_root() -> Result<PathBuf> {
@@ -106,7 +115,8 @@ fn run(words: Vec<String>) -> Result<()> {
                     _ => bail!("--proposals takes one count"),
                 },
             };
-            place::route_main(&arguments.positional, &arguments.value("plan", "build/plan"), cdl.as_deref(), proposals)
+            let resized = arguments.switch("resized")?;
+            place::route_main(&arguments.positional, &arguments.value("plan", "build/plan"), cdl.as_deref(), proposals, resized)
         }
         "draw" => draw::main(
             &arguments.positional,

@@ -70,16 +70,38 @@ pub fn main(cells: &[String], out: &str, widths: Option<(i64, i64)>) -> Result<(
 // Routing a plan again
 // ----------------------------------------------------------------------
 
+// Sites that a resized placement may add at its right edge
+pub const RESIZED_SITES: i64 = 8;
+
 // The placement that a clean build wrote to the plan, routed again by this
-// build's router and written back to the same file.
-pub fn route(grid: &Grid, cell: &Subckt, folder: &Path, proposals: Option<usize>) -> Result<Plan> {
+// build's router and written back to the same file. Resized, the CDL's
+// widths replace the plan's and the Metal1 rows may move with them. The
+// routing query holds the placement's diffusion and contact rules for the
+// new widths, so it refuses columns that no longer fit. Narrow devices
+// widen their columns into spare width, so a refused resized placement is
+// tried again with empty sites added at the right, up to RESIZED_SITES.
+pub fn route(grid: &Grid, cell: &Subckt, folder: &Path, proposals: Option<usize>, resized: bool) -> Result<Plan> {
     let file = folder.join(format!("{}.toml", cell.name));
     let old = Plan::read(&file).with_context(|| format!("{}: no plan to route", cell.name))?;
-    let problem = Problem::new(grid, cell, old.sites)?;
-    let placement = plan_placement(&problem, &old, &file)?;
     let queries = folder.join(&cell.name);
     std::fs::create_dir_all(&queries)?;
-    let mut plan = route_placement(grid, cell, &problem, placement, old.threshold, &queries, proposals)?;
+    let last = if resized { old.sites + RESIZED_SITES } else { old.sites };
+    let mut routed = None;
+    for sites in old.sites..=last {
+        let problem = Problem::new(grid, cell, sites)?;
+        let placement = plan_placement(&problem, &old, &file, resized)?;
+        routed = route_placement(grid, cell, &problem, placement, old.threshold, &queries, proposals)?;
+        if routed.is_some() {
+            break;
+        }
+    }
+    let Some(mut plan) = routed else {
+        let (name, first) = (&cell.name, old.sites);
+        match first == last {
+            true => bail!("{name}: the placement of its plan does not route at {first} sites, its routing query is unsat"),
+            false => bail!("{name}: the placement of its plan does not route at {first} to {last} sites, its routing query is unsat at each"),
+        }
+    };
     plan.lower_bound = old.lower_bound;
     plan.minimal = old.minimal;
     plan.narrower = old.narrower;
@@ -91,7 +113,7 @@ pub fn route(grid: &Grid, cell: &Subckt, folder: &Path, proposals: Option<usize>
 
 // The plan must describe this cell on this grid, device by device in the
 // order of the problem, since the routing query names devices by number.
-fn plan_placement(problem: &Problem, plan: &Plan, file: &Path) -> Result<Placement> {
+fn plan_placement(problem: &Problem, plan: &Plan, file: &Path, resized: bool) -> Result<Placement> {
     let (cell, shown) = (&problem.cell, file.display());
     if plan.cell != *cell {
         bail!("{cell}: the plan {shown} is of cell {}", plan.cell);
@@ -99,10 +121,10 @@ fn plan_placement(problem: &Problem, plan: &Plan, file: &Path) -> Result<Placeme
     if plan.ports != problem.ports {
         bail!("{cell}: the plan {shown} has the ports {}, the CDL {}", plan.ports.join(" "), problem.ports.join(" "));
     }
-    if plan.gates != problem.gates {
+    if plan.gates != problem.gates && !(resized && plan.gates < problem.gates) {
         bail!("{cell}: the plan {shown} has {} gate columns at {} sites, the grid {}", plan.gates, plan.sites, problem.gates);
     }
-    if plan.rows != problem.grid.rows {
+    if plan.rows != problem.grid.rows && !resized {
         bail!("{cell}: the Metal1 rows of the plan {shown} differ from those of the grid");
     }
     let cap = problem.threshold_cap();
@@ -126,7 +148,7 @@ fn plan_placement(problem: &Problem, plan: &Plan, file: &Path) -> Result<Placeme
             let polarity = |n: bool| if n { "nmos" } else { "pmos" };
             bail!("{cell}: device {name} is {} in the CDL and {} in the plan {shown}", polarity(device.n), polarity(placed.n));
         }
-        if placed.width != device.width {
+        if placed.width != device.width && !resized {
             bail!("{cell}: device {name} is {} nm wide in the CDL and {} nm in the plan {shown}", device.width, placed.width);
         }
         let gate = &problem.nets[device.gate];
@@ -149,7 +171,7 @@ fn plan_placement(problem: &Problem, plan: &Plan, file: &Path) -> Result<Placeme
     Ok(problem.placement_of(columns, flipped, breaks))
 }
 
-pub fn route_main(cells: &[String], out: &str, cdl: Option<&str>, proposals: Option<usize>) -> Result<()> {
+pub fn route_main(cells: &[String], out: &str, cdl: Option<&str>, proposals: Option<usize>, resized: bool) -> Result<()> {
     if cells.is_empty() {
         bail!("route needs at least one cell name");
     }
@@ -164,7 +186,7 @@ pub fn route_main(cells: &[String], out: &str, cdl: Option<&str>, proposals: Opt
             .into_iter()
             .find(|cell| cell.name == *name)
             .ok_or_else(|| anyhow!("{name}: {path} holds no subcircuit of that name"))?;
-        let plan = route(&grid, &cell, Path::new(out), proposals)?;
+        let plan = route(&grid, &cell, Path::new(out), proposals, resized)?;
         println!(
             "{}: {} sites, threshold {}, {} Metal2 vertices, routed again on the placement of its plan",
             cell.name, plan.sites, plan.threshold, plan.metal2_count,

@@ -105,6 +105,7 @@ impl Problem {
     fn poly_text(&self, out: &mut String) {
         let (gates, rows, nets) = (self.gates, self.rows, self.nets.len());
         let grid = &self.grid;
+        let pad_near_poly = grid.row_pitch - grid.pad / 2 - grid.gate_length / 2 < grid.poly_space;
         out.push_str("\n; poly\n");
         for gate in 0..gates {
             for row in 0..rows {
@@ -131,7 +132,7 @@ impl Problem {
                         (0..nets).map(|net| format!("(= q_{gate}_{row}_{net} q_{gate}_{next}_{net})")).collect();
                     let same = and(&same);
                     assert(out, &format!("(=> qv_{gate}_{row} (and qu_{gate}_{row} {same}))"));
-                    if grid.row_pitch - grid.pad / 2 - grid.gate_length / 2 < grid.poly_space {
+                    if pad_near_poly {
                         assert(
                             out,
                             &format!("(=> (and qu_{gate}_{row} qu_{gate}_{next} (not {same})) (not (or k_{gate}_{row} k_{gate}_{next})))"),
@@ -213,7 +214,7 @@ impl Problem {
                 // the next row across less than Gat.b, as a space or as a
                 // notch beside the column, so poly there only runs into the
                 // pad along the column and carries no jumper.
-                if grid.row_pitch - grid.pad / 2 - grid.gate_length / 2 < grid.poly_space {
+                if pad_near_poly {
                     for next in [row.wrapping_sub(1), row + 1] {
                         if next >= rows {
                             continue;

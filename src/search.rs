@@ -368,14 +368,8 @@ impl<'a> Search<'a> {
                 return Ok(Some(plan));
             }
             if let Some((index, values)) = self.second_solver(&problem, &routings, &summary, threshold, &mut record)? {
-                let routing = &routings[index];
                 let file = self.folder.join(format!("sites_{sites:02}_threshold_{threshold}_routing_{}.smt2", index + 1));
-                std::fs::write(&file, format!("{}{}", crate::solver::header(), routing.text))
-                    .map_err(|error| anyhow!("writing {}: {error}", file.display()))?;
-                if let Some(last) = self.history.last_mut() {
-                    last.file = file.display().to_string();
-                }
-                let plan = self.finish(&problem, &graph, routing, &values, threshold)?;
+                let plan = self.settle_second(&problem, &graph, &routings[index], &values, threshold, &file)?;
                 write_transcript(&transcript, &base, &forbidden)?;
                 return Ok(Some(plan));
             }
@@ -383,6 +377,17 @@ impl<'a> Search<'a> {
         write_transcript(&transcript, &base, &forbidden)?;
         self.narrower.push(record);
         Ok(None)
+    }
+
+    // A routing that CP-SAT found keeps its query beside the last record
+    // and becomes the plan as it stands.
+    fn settle_second(&mut self, problem: &Problem, graph: &Graph, routing: &Routing, values: &Values, threshold: usize, file: &Path) -> Result<Plan> {
+        std::fs::write(file, format!("{}{}", crate::solver::header(), routing.text))
+            .map_err(|error| anyhow!("writing {}: {error}", file.display()))?;
+        if let Some(last) = self.history.last_mut() {
+            last.file = file.display().to_string();
+        }
+        self.finish(problem, graph, routing, values, threshold)
     }
 
     // The routing taken has its Metal2 minimised and each net traced to
@@ -459,7 +464,8 @@ impl<'a> Search<'a> {
             for (position, &index) in undecided.iter().enumerate() {
                 let (sender, stop, routing, objective) = (sender.clone(), stops[position].clone(), &routings[index], &objective);
                 scope.spawn(move || {
-                    let called = cpsat::run_until(cell, &routing.text, &routing.names, SECOND_SOLVER_LIMIT, Some(objective), &stop)
+                    let called = cpsat::Shim::located()
+                        .and_then(|shim| shim.run_until(cell, &routing.text, &routing.names, SECOND_SOLVER_LIMIT, Some(objective), &stop))
                         .and_then(|called| {
                             let Some((answer, effort)) = called else { return Ok(None) };
                             let confirmed = match &answer {
@@ -602,7 +608,8 @@ impl<'a> Search<'a> {
 // The routing query that the search asks of a placement it found, asked
 // again alone and settled as the search settles it, with no placement
 // query. With a count of proposals the query is asked in two levels
-// instead. The plan holds this routing's queries only.
+// instead. The plan holds this routing's queries only, and there is none
+// where a solver refuted the routing.
 pub fn route_placement(
     grid: &Grid,
     cell: &Subckt,
@@ -611,7 +618,7 @@ pub fn route_placement(
     threshold: usize,
     folder: &Path,
     proposals: Option<usize>,
-) -> Result<Plan> {
+) -> Result<Option<Plan>> {
     let mut search = Search { grid, cell, folder: folder.to_path_buf(), history: Vec::new(), narrower: Vec::new(), second: SECOND_SOLVER_CALLS };
     let graph = problem.graph();
     let routings = vec![problem.routing(&graph, &problem.layers_text(), placement)?];
@@ -645,20 +652,23 @@ pub fn route_placement(
     let file = search.folder.join(format!("sites_{sites:02}_threshold_{threshold}_route.smt2"));
     let mut plan = match chosen {
         Some(chosen) => search.settle(problem, &graph, &routings, chosen, &summary, threshold, &file)?,
+        None if word == "unsat" => return Ok(None),
         None => {
             // An undecided query goes to CP-SAT, as in the search.
             let mut record = Narrower { sites, unsat: false, refuted: 0, undecided: 1 };
             let second = if proposals.is_none() { search.second_solver(problem, &routings, &summary, threshold, &mut record)? } else { None };
+            if record.refuted == 1 {
+                return Ok(None);
+            }
             let Some((_, values)) = second else {
-                bail!("{name}: the placement of its plan does not route at {sites} sites, z3 answered {word}");
+                let after = if proposals.is_none() { ", and CP-SAT found no routing within its limit" } else { "" };
+                bail!("{name}: the placement of its plan does not route at {sites} sites, z3 answered {word}{after}");
             };
-            std::fs::write(&file, format!("{}{}", crate::solver::header(), routings[0].text))
-                .map_err(|error| anyhow!("writing {}: {error}", file.display()))?;
-            search.finish(problem, &graph, &routings[0], &values, threshold)?
+            search.settle_second(problem, &graph, &routings[0], &values, threshold, &file)?
         }
     };
     plan.queries = search.history;
-    Ok(plan)
+    Ok(Some(plan))
 }
 
 // The first step from low to high at which a ladder that only gets easier

@@ -43,7 +43,7 @@ fn route_error(name: &str, plan: &Plan) -> String {
     let (grid, _) = clean();
     let folder = folder_with(name, plan);
     let before = std::fs::read(folder.join("nand2.toml")).unwrap();
-    let error = place::route(grid, &nand2(), &folder, None).expect_err("a plan that does not fit the CDL was routed");
+    let error = place::route(grid, &nand2(), &folder, None, false).expect_err("a plan that does not fit the CDL was routed");
     assert_eq!(std::fs::read(folder.join("nand2.toml")).unwrap(), before, "a refused plan was rewritten");
     format!("{error:#}")
 }
@@ -161,7 +161,7 @@ fn split_nets(plan: &Plan) -> Vec<String> {
 fn routing_again_keeps_the_placement_and_connects_every_net() {
     let (grid, placed) = clean();
     let folder = folder_with("again", placed);
-    let routed = place::route(grid, &nand2(), &folder, None).expect("the clean placement of nand2 routes again");
+    let routed = place::route(grid, &nand2(), &folder, None, false).expect("the clean placement of nand2 routes again");
     let columns = |plan: &Plan| -> Vec<(String, usize, bool)> {
         plan.devices.iter().map(|device| (device.name.clone(), device.gate, device.flipped)).collect()
     };
@@ -194,7 +194,7 @@ fn routing_again_keeps_the_placement_and_connects_every_net() {
 fn routing_again_in_two_levels_connects_every_net() {
     let (grid, placed) = clean();
     let folder = folder_with("two_levels", placed);
-    let routed = place::route(grid, &nand2(), &folder, Some(PROPOSALS)).expect("nand2 routes again in two levels");
+    let routed = place::route(grid, &nand2(), &folder, Some(PROPOSALS), false).expect("nand2 routes again in two levels");
     let again = &routed.queries[placed.queries.len()..];
     assert!(again[0].answer.starts_with("routing sat in two levels after"), "{:?}", again[0].answer);
     assert!(split_nets(&routed).is_empty(), "nets left in pieces: {:?}", split_nets(&routed));
@@ -315,7 +315,7 @@ fn breaks_or_rows_other_than_the_placement_makes_fail() {
 fn a_missing_plan_fails() {
     let (grid, _) = clean();
     let folder = common::scratch("route", "missing_plan");
-    let error = place::route(grid, &nand2(), &folder, None).expect_err("a cell without a plan was routed");
+    let error = place::route(grid, &nand2(), &folder, None, false).expect_err("a cell without a plan was routed");
     let message = format!("{error:#}");
     assert!(message.contains("nand2") && message.contains("no plan"), "{message}");
     assert!(!folder.join("nand2.toml").exists(), "a plan appeared");
@@ -328,7 +328,7 @@ fn a_garbled_plan_fails() {
     let text = std::fs::read_to_string(folder.join("nand2.toml")).unwrap();
     let cut = text.find("[[devices]]").expect("a device table");
     std::fs::write(folder.join("nand2.toml"), format!("{}[[devices]]\nname = ", &text[..cut])).unwrap();
-    let error = place::route(grid, &nand2(), &folder, None).expect_err("a garbled plan was routed");
+    let error = place::route(grid, &nand2(), &folder, None, false).expect_err("a garbled plan was routed");
     let message = format!("{error:#}");
     assert!(message.contains("nand2") && message.contains("parsing plan"), "{message}");
 }
@@ -345,4 +345,58 @@ fn a_placement_that_does_not_route_fails_by_name() {
     plan.breaks = problem.breaks_of(&plan.devices.iter().map(|device| device.gate).collect::<Vec<_>>());
     let message = route_error("overlap", &plan);
     assert!(message.contains("nand2") && message.contains("does not route") && message.contains("unsat"), "{message}");
+}
+
+// ----------------------------------------------------------------------
+// Resized devices
+// ----------------------------------------------------------------------
+
+fn narrow_nand2() -> Subckt {
+    cell("tests/cases/place/nand2_narrow.cdl")
+}
+
+// Halved NMOS keep their columns and flips, and take the CDL's widths.
+// Without the switch the same CDL is refused by device width.
+#[test]
+fn a_resized_cdl_routes_on_the_clean_placement() {
+    let (grid, placed) = clean();
+    let folder = folder_with("resized", placed);
+    let error = place::route(grid, &narrow_nand2(), &folder, None, false).expect_err("new widths were routed without the switch");
+    assert!(format!("{error:#}").contains("210 nm wide in the CDL and 420 nm"), "{error:#}");
+
+    let routed = place::route(grid, &narrow_nand2(), &folder, None, true).expect("the narrow nand2 routes on the clean columns");
+    let columns = |plan: &Plan| -> Vec<(String, usize, bool)> {
+        plan.devices.iter().map(|device| (device.name.clone(), device.gate, device.flipped)).collect()
+    };
+    assert_eq!(columns(&routed), columns(placed), "device columns or orientations moved");
+    assert!(routed.devices.iter().filter(|device| device.n).all(|device| device.width == 210));
+    assert!(routed.sites >= placed.sites && routed.sites <= placed.sites + place::RESIZED_SITES, "{} sites", routed.sites);
+    assert!(split_nets(&routed).is_empty(), "nets left in pieces: {:?}", split_nets(&routed));
+}
+
+// Two n devices in one column stay unsat at every added width, so the
+// ladder ends one step past its last width with the cell's name.
+#[test]
+fn a_resized_placement_refused_at_every_width_fails_by_name() {
+    let (grid, placed) = clean();
+    let mut plan = placed.clone();
+    let n: Vec<usize> = (0..plan.devices.len()).filter(|d| plan.devices[*d].n).collect();
+    plan.devices[n[1]].gate = plan.devices[n[0]].gate;
+    let problem = Problem::new(grid, &nand2(), plan.sites).unwrap();
+    plan.breaks = problem.breaks_of(&plan.devices.iter().map(|device| device.gate).collect::<Vec<_>>());
+    let folder = folder_with("resized_overlap", &plan);
+    let error = place::route(grid, &narrow_nand2(), &folder, None, true).expect_err("an overlapping placement was routed");
+    let last = plan.sites + place::RESIZED_SITES;
+    let message = format!("{error:#}");
+    assert!(message.contains(&format!("at {} to {last} sites", plan.sites)) && message.contains("unsat at each"), "{message}");
+}
+
+#[test]
+fn the_resized_switch_takes_no_value() {
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_emitcells"))
+        .args(["route", "--resized", "nand2"])
+        .output()
+        .expect("emitcells runs");
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("--resized takes no value, not nand2"));
 }

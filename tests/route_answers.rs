@@ -27,7 +27,7 @@ fn unknown_garbled_and_crashed_answers_are_errors() {
         placed.write(&folder.join("nand2.toml")).unwrap();
         let before = std::fs::read(folder.join("nand2.toml")).unwrap();
         std::env::set_var("EMITCELLS_Z3", Path::new("tests/cases/place").join(script));
-        let result = place::route(&grid, &nand, &folder, None);
+        let result = place::route(&grid, &nand, &folder, None, false);
         match &solver {
             Some(path) => std::env::set_var("EMITCELLS_Z3", path),
             None => std::env::remove_var("EMITCELLS_Z3"),
