@@ -238,6 +238,7 @@ pub struct Cell {
     pub area:    f64,
     pub edge:    Edge,
     pub states:  Vec<HeldState>,
+    pub reads_q: bool,
 }
 
 // A settled state of CLK, D and Q with the level of every net that the
@@ -337,6 +338,18 @@ pub fn held_states(cdl: &Path, cell: &str) -> Result<Vec<HeldState>> {
         }
     }
     Ok(states)
+}
+
+// Whether a device of the cell takes Q on its gate, so that the load on
+// the Q pin slows the cell's own feedback
+pub fn reads_output(cdl: &Path, cell: &str) -> Result<bool> {
+    let subckts = netlist::read_cdl(cdl)?;
+    let subckt = subckts.iter().find(|subckt| subckt.name == cell)
+        .ok_or_else(|| anyhow!("{}: no subckt {cell}", cdl.display()))?;
+    if !subckt.ports.iter().any(|port| port == "Q") {
+        bail!("{cell}: {} has no port Q", cdl.display());
+    }
+    Ok(subckt.devices.iter().any(|device| device.gate == "Q"))
 }
 
 // ----------------------------------------------------------------------
@@ -843,15 +856,16 @@ impl<'a> Bench<'a> {
     // ------------------------------------------------------------------
 
     // Two captures, of 1 and then of 0, in one run, and both must pass.
-    // The active pulse follows the capturing edge, and Q carries the
-    // largest load, since a short pulse cuts off Q's own transition. The
-    // inactive pulse comes before the capturing edge.
+    // The active pulse follows the capturing edge. Where a device reads Q,
+    // Q carries the largest load, since a short pulse cuts off the
+    // feedback from Q's own transition. Otherwise, and for the inactive
+    // pulse, which comes before the capturing edge, Q carries the least.
     fn pulse(&self, pulse: Pulse) -> Result<Boundary> {
         let clock_ramp = ramp(self.grid.middle());
         let data_ramp = ramp(self.grid.quick());
         let load = match pulse {
-            Pulse::Active => self.grid.heavy(),
-            Pulse::Inactive => self.grid.light(),
+            Pulse::Active if self.cell.reads_q => self.grid.heavy(),
+            _ => self.grid.light(),
         };
         let long = clock_ramp + SETTLE;
         let first = START + clock_ramp / 2.0;
@@ -1249,6 +1263,7 @@ pub fn main(words: &[String]) -> Result<()> {
             area: lef_area(&options.lef.join(format!("{name}.lef")))?,
             edge: edge_of(name)?,
             states: held_states(&options.cdl.join(format!("{name}.cdl")), name)?,
+            reads_q: reads_output(&options.cdl.join(format!("{name}.cdl")), name)?,
         });
     }
 

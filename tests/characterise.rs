@@ -6,7 +6,8 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use emitcells::characterise::{
-    bisect, boundary, edge_of, five_of, from_run_folder, held_states, pin_capacitance, read_configuration, slowest, subckt_ports, Capture, STEPS,
+    bisect, boundary, edge_of, five_of, from_run_folder, held_states, pin_capacitance, read_configuration, reads_output, slowest, subckt_ports,
+    Capture, STEPS,
 };
 use emitcells::liberty::{
     self, CellFigures, ClockPower, ClockToQ, Constraint, DataPower, Edge, LibraryFigures, PinCapacitance, Table,
@@ -208,6 +209,19 @@ fn eight_held_states_come_from_the_static_check() {
         // A6 is the inverse of Q in every settled state.
         assert_eq!(level(state, "A6"), Some(!state.q));
     }
+}
+
+// The LTCFF's and ULPFF's secondary latches take Q on P6 and N6, and the
+// TGFF's latches read only their own nodes.
+#[test]
+fn only_cells_whose_latch_takes_q_read_their_output() {
+    assert!(reads_output(Path::new("cells/ltcff_neg_1.cdl"), "ltcff_neg_1").unwrap());
+    assert!(reads_output(Path::new("cells/ulpff_neg_1.cdl"), "ulpff_neg_1").unwrap());
+    assert!(!reads_output(Path::new("cells/tgff_neg_1.cdl"), "tgff_neg_1").unwrap());
+    let error = reads_output(&case("no_q.cdl"), "buffer_no_q").unwrap_err().to_string();
+    assert!(error.contains("no port Q"), "{error}");
+    assert!(reads_output(&case("no_q.cdl"), "ltcff_neg_1").is_err());
+    assert!(reads_output(&case("absent.cdl"), "ltcff_neg_1").is_err());
 }
 
 #[test]

@@ -340,3 +340,47 @@ fn the_clk_low_width_agrees_with_a_direct_sweep_at_the_largest_load() {
     assert!(sweep[first] - step <= stated && stated <= sweep[first] + 1e-15,
             "CLK-low width {stated:e} s in Liberty, the sweep captures from {:e} s in steps of {step:e} s", sweep[first]);
 }
+
+// A low pulse of half the Liberty's CLK-low width captures 1 at 10 ns and
+// 0 at 20 ns. With Q at 1 fF every cell takes both values. With Q at its
+// largest load the LTCFF and ULPFF, whose P6 and N6 read Q, lose them,
+// because the pulse ends before Q's own edge has turned the feedback,
+// while the TGFF, whose latches read only their own nodes, keeps them.
+// Only the final values are judged, however late Q gets there.
+#[test]
+fn only_cells_whose_latch_reads_q_need_the_loaded_clk_low_width() {
+    let library = library();
+    let models = pdk_root().join("ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib");
+    let ramp = 50e-12;
+    let mut decks = Vec::new();
+    for name in ["ltcff_neg_1", "ulpff_neg_1", "tgff_neg_1"] {
+        let cell = library.cell(name).unwrap();
+        let widths = cell.pin("CLK").unwrap().timing("CLK", "min_pulse_width").unwrap();
+        let width = 0.5 * table(widths, "fall_constraint", &library).values[0][0] * 1e-9;
+        let heavy = cell.pin("Q").unwrap().number("max_capacitance").unwrap() * 1e-12;
+        let netlist = std::fs::canonicalize(format!("build/extracted/{name}.spice")).expect("run make extract first");
+        let mut points = vec![(0.0, VDD), (1e-9, VDD), (1e-9 + ramp, 0.0), (5e-9, 0.0), (5e-9 + ramp, VDD)];
+        for at in [10e-9, 20e-9] {
+            points.extend([(at, VDD), (at + ramp, 0.0), (at + ramp + width, 0.0), (at + 2.0 * ramp + width, VDD)]);
+        }
+        for (label, load) in [("light", 1e-15), ("heavy", heavy)] {
+            let text = format!(
+                "* half the CLK-low width of {name}, Q at {load:e} F\n.lib {} mos_tt\n.include {}\n.temp 25\n\
+                 xdut clk d q vdd vss {name}\nvvdd vdd 0 {VDD}\nvvss vss 0 0\nvclk clk 0 {}\n\
+                 vd d 0 {}\ncload q 0 {load:e}\n.control\nset num_threads=1\ntran 2p 30n 0 20p\n\
+                 meas tran qone find v(q) at=19n\nmeas tran qzero find v(q) at=29.5n\n.endc\n.end\n",
+                models.display(),
+                netlist.display(),
+                pwl(&points),
+                pwl(&[(0.0, 0.0), (7e-9, 0.0), (7.05e-9, VDD), (17e-9, VDD), (17.05e-9, 0.0)]),
+            );
+            decks.push((format!("{name}_{label}"), text, vec!["qone".to_string(), "qzero".to_string()]));
+        }
+    }
+    let results = run_all("characterise_half_width", decks);
+    let kept = |values: &std::collections::BTreeMap<String, Option<f64>>| {
+        values["qone"].unwrap() > 0.9 * VDD && values["qzero"].unwrap() < 0.1 * VDD
+    };
+    let outcome: Vec<bool> = results.iter().map(kept).collect();
+    assert_eq!(outcome, [true, false, true, false, true, true], "light and heavy for ltcff, ulpff and tgff");
+}

@@ -42,7 +42,7 @@ make
 make test
 ```
 
-`make` builds every cell and view and the demonstrator block of Section 9. A cell for which `emitcells place` finds no routing up to twice its least width leaves the solver's record in `build/plan/<cell>.unroutable` instead of a layout, `emitcells draw` then removes any GDS and LEF left from an earlier build of it, and the build goes on to the sign-off, where every check of that cell fails. `make gds CELLS=ltcff_neg_1` builds the layout of the named cells alone, as the generator fault build of the sign-off does. `make reroute CELLS=ltcff_neg_1` routes again the placement that an earlier build left in each named cell's plan and draws its GDS and LEF with no placement search, as the router fault build does. Its step `emitcells route CELL` refuses a plan whose devices differ from the CDL's in name, polarity, width or gate net, asks the search's routing and Metal2 queries of that one placement, and writes the plan back. With `--proposals COUNT` it asks the routing query in two levels instead, as EmitCells Architecture, Section 6.1, describes: a small query proposes a row and layer for every net at every cut it must cross, z3 answers the full query under that proposal as assumptions, and only the unsat core it names is forbidden before the next proposal, up to the count. The search itself does not use two levels, since on the larger cells they decided nothing within 3,000 proposals (EmitCells Design Review Findings, Section 8). `make test` runs every test and then the sign-off.
+`make` builds every cell and view and the demonstrator block of Section 9. A cell for which `emitcells place` finds no routing up to twice its least width leaves the solver's record in `build/plan/<cell>.unroutable` instead of a layout, `emitcells draw` then removes any GDS and LEF left from an earlier build of it, and the build goes on to the sign-off, where every check of that cell fails. `make gds CELLS=ltcff_neg_1` builds the layout of the named cells alone, as the generator fault build of the sign-off does. `make reroute CELLS=ltcff_neg_1` routes again the placement that an earlier build left in each named cell's plan and draws its GDS and LEF with no placement search, as the router fault build does. Its step `emitcells route CELL` refuses a plan whose devices differ from the CDL's in name, polarity, width or gate net, asks the search's routing and Metal2 queries of that one placement, and writes the plan back. With `--resized` (`make reroute ROUTE_OPTIONS=--resized`) it takes the CDL's widths in place of the plan's and keeps the plan's columns and orientations. The routing query holds the placement's diffusion and contact rules for the new widths, and a device narrowed below a contact widens its columns into spare width, so a refused placement is asked again with one more empty site at the right, up to eight more. The keeper fault's build uses it. With `--proposals COUNT` it asks the routing query in two levels instead, as EmitCells Architecture, Section 6.1, describes: a small query proposes a row and layer for every net at every cut it must cross, z3 answers the full query under that proposal as assumptions, and only the unsat core it names is forbidden before the next proposal, up to the count. The search itself does not use two levels, since on the larger cells they decided nothing within 3,000 proposals (EmitCells Design Review Findings, Section 8). `make test` runs every test and then the sign-off.
 
 `make -jN` places the cells side by side. Every z3 process that `emitcells place` starts holds a token of make's job server while it runs, the first on the token that make holds for the recipe itself, so all cells of one build together run at most N solver processes. Plain `make -j` without a count makes no job server, and outside make `emitcells place` runs as many z3 processes at once as the machine has cores. A job server that make names but that `emitcells place` cannot open or read stops it with an error, and a recipe from which make withholds the job server runs one z3 process at a time. The place recipe is marked `+` for that reason, so `make -n` and `make -t` run it too and start a search.
 
@@ -174,3 +174,27 @@ The following table gives the results of the block's step in one `make -j8 all` 
 With dummy loads the clock tree had left two load cells whose outputs drive no net, which the parasitics cannot cover, so the block's timing failed until `CTS_ARGS` left them out.
 
 `tests/block_bench.rs` compiles the bench `block/bench/emitcells_block_bench.v` with the routed netlist, the models in `verilog/` and the kit's cell models, using Icarus Verilog with `-gspecify` so that the cells' CLK-to-Q delays apply. The bench drives `clear`, `enable` and `serial_in` from seed 5 for 1,000 cycles of 4 ns and compares `count` and `taps` with its own model 0.5 ns before each edge. It fails on any mismatch or unknown value, and on a run that never wraps the counter or never clears it from a count other than zero. It passes with 2 wraps and 3 clears, and the RTL gives the same result. A missing `iverilog` or routed netlist fails the test. Deliberate test bugs in `tests/faults/`, applied by the test to scratch copies of the model and the RTL, must fail it: a register on the rising edge, one stuck at x, a shift stage skipped and a counter whose carry never reaches bit 7. So must runs one cycle short of the first wrap or clear. `tests/block_timing.rs` runs the timing script on the routed block at both corners and on planted constraints, a 1 ns period that misses setup, a hold uncertainty that misses hold and no clock, and on cut parasitics.
+
+## 10. Own benches and faults
+
+The sign-off runs the project's benches in `benches/` on the netlists that it extracts from the layouts, at every corner, as EmitCells Architecture, Section 8.2, lists them. They are plain ngspice decks, and signoff supplies the models, the supply parameter `vdd`, the temperature and the cells. `emitcells draw` labels each inner net that drives a gate on its first diffusion contact in the cell's top cell, so a bench probes it by name on the netlist of a patched layout as well as on the clean one. Those labels are A1, A3 and A6 in `ltcff_neg_1`, the same and Db in `ulpff_neg_1`, and CLKB, CLKBB, M, MB, S and SB in `tgff_neg_1`.
+
+`a1_toggle.sp` holds D at 1 under a 2 ns clock, so both flip-flops capture 1 at the first falling edge. It then counts the crossings of VDD/2 on each cell's A1 over the 16 periods from 4 to 36 ns, a window that opens and closes in the middle of a high clock phase, and the time points in that window where Q is below VDD/2. Every accepted time point is kept and a crossing is a change of side between two neighbours, with the step held at 10 ps. The following table gives the counts of `signoff sim signoff/emitcells.toml a1_toggle` on the layouts of this build.
+
+| corner            | `ulpff_neg_1` A1 | `ltcff_neg_1` A1 | points with Q low |
+|-------------------|------------------|------------------|-------------------|
+| `typ_1p20V_25C`   | 0                | 32               | 0 and 0           |
+| `slow_1p08V_125C` | 0                | 32               | 0 and 0           |
+| `fast_1p32V_m40C` | 0                | 32               | 0 and 0           |
+
+The LTCFF's A1 is the inverse of the clock while D and Q are 1, so by hand it crosses VDD/2 once at each of the 32 edges of 16 cycles. `tests/a1_toggle.rs` runs the bench on the extracted netlists and requires exactly that count, so half or twice the edges fail it. The same test runs the bench on stand-in cells whose A1 crosses 50 ps inside and 50 ps outside the window, with four crossings in one cell and three in the other, and on stand-ins without an A1 net, which must print no count.
+
+The specification's faults are `[[fault]]` entries of `signoff/emitcells.toml`, each a deliberate test bug in `tests/faults/` that signoff plants in a copy of the project before it runs the entry's build. The following table lists them.
+
+| patch                            | change                                                       | build                                        | must fail                 |
+|----------------------------------|--------------------------------------------------------------|----------------------------------------------|---------------------------|
+| `rule_spacing_minus_grid.patch`  | Cnt.f one 5 nm step lower in the rules reader                | `make gds CELLS=ltcff_neg_1`                 | drc                       |
+| `drop_vertex_exclusion.patch`    | the one-net rule of Metal1 vertices dropped from the router  | `make reroute CELLS=ltcff_neg_1`             | lvs                       |
+| `ulpff_a1_nor.patch`             | the ULPFF's A1 stage back to the LTCFF's NOR of CLK and A3   | `make gds CELLS=ulpff_neg_1`                 | spec row `ulpff_a1_quiet` |
+
+The A1 fault removes P9, P10, N9 and N10 and the data inverter, so its build searches the 16-device netlist again at 20 sites and draws it. In a run while working that search took 278 s of wall time and 49 queries, and the patched cell's A1 crossed VDD/2 32 times at every corner.
