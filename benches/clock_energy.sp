@@ -5,20 +5,22 @@
 * ======================================================================
 * Each cell runs in three copies, one for each data case, and every copy
 * has its own VDD, clock and data sources. The energy of a copy is what
-* its VDD, clock and data sources deliver over the 20 whole cycles from
-* 4 ns to 44 ns, divided by 20, in fJ. Each window starts and ends in
-* the middle of a high clock phase with the same state stored. The 2 ns
-* period of the 1.2 V supply is kept at every corner.
+* its VDD source delivers over the 20 whole cycles from 4 ns to 44 ns,
+* divided by 20, in fJ, plus what drivers of its clock and data pins
+* spend. Each window starts and ends in the middle of a high clock phase
+* with the same state stored. The 2 ns period of the 1.2 V supply is
+* kept at every corner.
 *
 * Case d1 holds D = 1 and case d0 holds D = 0. Case a10 has 10% data
 * activity. D rises a quarter period before the falling edge at 12.5 ns
 * and falls a quarter period before the one at 32.5 ns, so in the window
 * D and Q change twice and spend ten cycles at each value.
 *
-* The clock and data sources are ideal, so the energy that charges a pin
-* comes back to its source when the pin falls. The figure is what the
-* cell itself dissipates, and leaves out the C V^2 that a real driver
-* loses on each pin. Each Q carries 1 fF, charged from the cell's VDD.
+* The clock and data sources are ideal and would take back the charge
+* that a pin returns as it falls. Each pin is therefore counted at what
+* a CMOS driver on the copy's VDD spends on it, VDD times the charge
+* that flows into the pin while that current is positive. Each Q
+* carries 1 fF, charged from the cell's VDD.
 
 .param period = 2n
 .param ramp   = 50p
@@ -93,9 +95,8 @@ cq_tgff_a10  q_tgff_a10  0 1f
 * Run and integrate
 * ----------------------------------------------------------------------
 
-* The held figures are a few tenths of a fJ, what is left of the charge
-* that the clock source gives and takes back, and a 10 ps step overstated
-* them by half. A 1 ps step holds them within 2% of a 0.5 ps run.
+* A 1 ps step holds every figure within 0.5% of a 0.5 ps run on the
+* extracted cells at tt, 1.2 V and 25 C.
 .tran 0.5p {22.5*period} 0 1p
 
 * Each figure is printed only for copies that count, and each ratio
@@ -107,16 +108,36 @@ let inside = (time ge start) and (time le stop)
 let last   = length(time) - 1
 let mask   = inside[1,last]
 
-* Power that each copy's three sources deliver
-let p_ltcff_d1  = -v(vdd_ltcff_d1)*i(vdd_ltcff_d1)   - v(clk_ltcff_d1)*i(vclk_ltcff_d1)   - v(d_ltcff_d1)*i(vd_ltcff_d1)
-let p_ltcff_d0  = -v(vdd_ltcff_d0)*i(vdd_ltcff_d0)   - v(clk_ltcff_d0)*i(vclk_ltcff_d0)   - v(d_ltcff_d0)*i(vd_ltcff_d0)
-let p_ltcff_a10 = -v(vdd_ltcff_a10)*i(vdd_ltcff_a10) - v(clk_ltcff_a10)*i(vclk_ltcff_a10) - v(d_ltcff_a10)*i(vd_ltcff_a10)
-let p_ulpff_d1  = -v(vdd_ulpff_d1)*i(vdd_ulpff_d1)   - v(clk_ulpff_d1)*i(vclk_ulpff_d1)   - v(d_ulpff_d1)*i(vd_ulpff_d1)
-let p_ulpff_d0  = -v(vdd_ulpff_d0)*i(vdd_ulpff_d0)   - v(clk_ulpff_d0)*i(vclk_ulpff_d0)   - v(d_ulpff_d0)*i(vd_ulpff_d0)
-let p_ulpff_a10 = -v(vdd_ulpff_a10)*i(vdd_ulpff_a10) - v(clk_ulpff_a10)*i(vclk_ulpff_a10) - v(d_ulpff_a10)*i(vd_ulpff_a10)
-let p_tgff_d1   = -v(vdd_tgff_d1)*i(vdd_tgff_d1)     - v(clk_tgff_d1)*i(vclk_tgff_d1)     - v(d_tgff_d1)*i(vd_tgff_d1)
-let p_tgff_d0   = -v(vdd_tgff_d0)*i(vdd_tgff_d0)     - v(clk_tgff_d0)*i(vclk_tgff_d0)     - v(d_tgff_d0)*i(vd_tgff_d0)
-let p_tgff_a10  = -v(vdd_tgff_a10)*i(vdd_tgff_a10)   - v(clk_tgff_a10)*i(vclk_tgff_a10)   - v(d_tgff_a10)*i(vd_tgff_a10)
+* Current into each clock and data pin
+let clk_in_ltcff_d1   = -i(vclk_ltcff_d1)
+let data_in_ltcff_d1  = -i(vd_ltcff_d1)
+let clk_in_ltcff_d0   = -i(vclk_ltcff_d0)
+let data_in_ltcff_d0  = -i(vd_ltcff_d0)
+let clk_in_ltcff_a10  = -i(vclk_ltcff_a10)
+let data_in_ltcff_a10 = -i(vd_ltcff_a10)
+let clk_in_ulpff_d1   = -i(vclk_ulpff_d1)
+let data_in_ulpff_d1  = -i(vd_ulpff_d1)
+let clk_in_ulpff_d0   = -i(vclk_ulpff_d0)
+let data_in_ulpff_d0  = -i(vd_ulpff_d0)
+let clk_in_ulpff_a10  = -i(vclk_ulpff_a10)
+let data_in_ulpff_a10 = -i(vd_ulpff_a10)
+let clk_in_tgff_d1    = -i(vclk_tgff_d1)
+let data_in_tgff_d1   = -i(vd_tgff_d1)
+let clk_in_tgff_d0    = -i(vclk_tgff_d0)
+let data_in_tgff_d0   = -i(vd_tgff_d0)
+let clk_in_tgff_a10   = -i(vclk_tgff_a10)
+let data_in_tgff_a10  = -i(vd_tgff_a10)
+
+* Power from VDD and from drivers of the two pins
+let p_ltcff_d1  = v(vdd_ltcff_d1)  * (-i(vdd_ltcff_d1)  + (clk_in_ltcff_d1  gt 0)*clk_in_ltcff_d1  + (data_in_ltcff_d1  gt 0)*data_in_ltcff_d1)
+let p_ltcff_d0  = v(vdd_ltcff_d0)  * (-i(vdd_ltcff_d0)  + (clk_in_ltcff_d0  gt 0)*clk_in_ltcff_d0  + (data_in_ltcff_d0  gt 0)*data_in_ltcff_d0)
+let p_ltcff_a10 = v(vdd_ltcff_a10) * (-i(vdd_ltcff_a10) + (clk_in_ltcff_a10 gt 0)*clk_in_ltcff_a10 + (data_in_ltcff_a10 gt 0)*data_in_ltcff_a10)
+let p_ulpff_d1  = v(vdd_ulpff_d1)  * (-i(vdd_ulpff_d1)  + (clk_in_ulpff_d1  gt 0)*clk_in_ulpff_d1  + (data_in_ulpff_d1  gt 0)*data_in_ulpff_d1)
+let p_ulpff_d0  = v(vdd_ulpff_d0)  * (-i(vdd_ulpff_d0)  + (clk_in_ulpff_d0  gt 0)*clk_in_ulpff_d0  + (data_in_ulpff_d0  gt 0)*data_in_ulpff_d0)
+let p_ulpff_a10 = v(vdd_ulpff_a10) * (-i(vdd_ulpff_a10) + (clk_in_ulpff_a10 gt 0)*clk_in_ulpff_a10 + (data_in_ulpff_a10 gt 0)*data_in_ulpff_a10)
+let p_tgff_d1   = v(vdd_tgff_d1)   * (-i(vdd_tgff_d1)   + (clk_in_tgff_d1   gt 0)*clk_in_tgff_d1   + (data_in_tgff_d1   gt 0)*data_in_tgff_d1)
+let p_tgff_d0   = v(vdd_tgff_d0)   * (-i(vdd_tgff_d0)   + (clk_in_tgff_d0   gt 0)*clk_in_tgff_d0   + (data_in_tgff_d0   gt 0)*data_in_tgff_d0)
+let p_tgff_a10  = v(vdd_tgff_a10)  * (-i(vdd_tgff_a10)  + (clk_in_tgff_a10  gt 0)*clk_in_tgff_a10  + (data_in_tgff_a10  gt 0)*data_in_tgff_a10)
 
 * Energy over the window
 meas tran w_ltcff_d1  integ p_ltcff_d1  from=$&start to=$&stop
@@ -130,7 +151,7 @@ meas tran w_tgff_d0   integ p_tgff_d0   from=$&start to=$&stop
 meas tran w_tgff_a10  integ p_tgff_a10  from=$&start to=$&stop
 
 * A copy counts if its Q held its value through the window, or for a10
-* crossed VDD/2 exactly twice, and its sources delivered energy
+* crossed VDD/2 exactly twice, and it drew energy
 let ok_ltcff_d1  = (mean((v(q_ltcff_d1) lt half) * inside) eq 0) and (w_ltcff_d1 gt 0)
 let ok_ltcff_d0  = (mean((v(q_ltcff_d0) gt half) * inside) eq 0) and (w_ltcff_d0 gt 0)
 let ok_ulpff_d1  = (mean((v(q_ulpff_d1) lt half) * inside) eq 0) and (w_ulpff_d1 gt 0)

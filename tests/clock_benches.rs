@@ -168,12 +168,17 @@ fn a_q_that_never_moves_gives_no_delay() {
 // Clock energy, library cells
 // ----------------------------------------------------------------------
 
-// The energy that each source of a D = Q = 1 copy delivers on its own
+// The energy of a D = Q = 1 copy's VDD source, and of drivers on its
+// clock and data pins, each on its own
 fn by_source(cells: &[&str]) -> String {
     let mut lines = String::new();
     for short in cells {
-        for (part, voltage, current) in [("vdd", "vdd", "vdd"), ("clk", "clk", "vclk"), ("data", "d", "vd")] {
-            lines += &format!("let {part}_power_{short} = -v({voltage}_{short}_d1)*i({current}_{short}_d1)\n");
+        lines += &format!("let vdd_power_{short} = -v(vdd_{short}_d1)*i(vdd_{short}_d1)\n");
+        for (part, source) in [("clk", "vclk"), ("data", "vd")] {
+            lines += &format!("let {part}_current_{short} = -i({source}_{short}_d1)\n");
+            lines += &format!("let {part}_power_{short} = v(vdd_{short}_d1) * ({part}_current_{short} gt 0) * {part}_current_{short}\n");
+        }
+        for part in ["vdd", "clk", "data"] {
             lines += &format!("meas tran {part}_energy_{short} integ {part}_power_{short} from=$&start to=$&stop\n");
         }
     }
@@ -185,7 +190,7 @@ fn by_source(cells: &[&str]) -> String {
 // of 18.6 ps and 1 fF. The bench's VDD part keeps the leakage, about
 // 0.0004 fJ a cycle here, and its clock is a 50 ps ramp. The LTCFF's
 // table moves by 5% between the first two slews and the TGFF's by less.
-// The bench's figure must then be the three sources' sum per cycle.
+// The printed figure must be the VDD part plus the two drivers' parts.
 #[test]
 fn held_energy_matches_the_liberty() {
     let library = library();
@@ -203,7 +208,7 @@ fn held_energy_matches_the_liberty() {
 
         let total = figure(&values, &log, &format!("{cell}_d1_fj")) * 1e-15;
         let sum = supply + part("clk") + part("data");
-        assert!(close(total, sum, 0.001), "{cell}: {total:e} J a cycle printed, the sources give {sum:e} J");
+        assert!(close(total, sum, 0.001), "{cell}: {total:e} J a cycle printed, VDD and the drivers give {sum:e} J");
     }
 
     let ratio = |over: &str, under: &str, case: &str| {
@@ -219,18 +224,23 @@ fn held_energy_matches_the_liberty() {
 // Clock energy, stand-in cells
 // ----------------------------------------------------------------------
 
-// A resistor on the clock takes V^2/R through each high phase and a
-// third of that through each ramp.
+// A resistor R to VSS on a pin driven to v(t) draws v/R at all times,
+// so the pin's driver spends VDD times the integral of v/R. In a clock
+// cycle CLK is at VDD for T/2 - RAMP and at 0 for as long, and each of
+// its two ramps adds VDD RAMP/2, so the integral of v is VDD T/2 and
+// the ramps drop out.
 fn clock_through(ohms: f64) -> f64 {
-    VDD * VDD / ohms * (PERIOD / 2.0 - RAMP / 3.0)
+    VDD * VDD / ohms * PERIOD / 2.0
 }
 
-// A resistor on D in each case, over the whole window, per cycle
+// A resistor on D in each case, per cycle of the window. For a10, D is
+// at VDD for 10 T - RAMP between its ramps, and each ramp adds VDD
+// RAMP/2, so the integral of v is VDD 10 T.
 fn data_through(ohms: f64, case: &str) -> f64 {
     let high = match case {
         "d1" => CYCLES * PERIOD,
         "d0" => 0.0,
-        _ => 10.0 * PERIOD - RAMP / 3.0,
+        _ => 10.0 * PERIOD,
     };
     VDD * VDD / ohms * high / CYCLES
 }
@@ -275,6 +285,40 @@ fn only_charge_inside_the_window_counts() {
     for (name, wanted) in ratios {
         let found = figure(&values, &log, name);
         assert!(close(found, wanted, 0.003), "{name}: {found}, by hand {wanted}");
+    }
+}
+
+// A pin current that drew IN during the low phase and pushed OUT during
+// the high phase, both flat for T/2 - RAMP and linear through each
+// 50 ps ramp. Each ramp is positive for RAMP IN/(IN + OUT) and adds a
+// triangle of IN^2 RAMP/(2 (IN + OUT)). Per cycle the charge drawn is
+//   ltcff   2 uA 0.95 ns + 4e-12 50 ps/8 uA  = 1.925 fC
+//   ulpff   5 uA 0.95 ns + 25e-12 50 ps/6 uA = 4.958 fC
+// where the net charge would be -4 fC and 4 fC.
+fn drawn_in(into: f64, out: f64) -> f64 {
+    into * (PERIOD / 2.0 - RAMP) + into * into * RAMP / (into + out)
+}
+
+// The ULPFF stand-in's D pushes 2 uA out throughout, which costs its
+// driver nothing.
+#[test]
+fn only_charge_drawn_into_a_pin_counts() {
+    let (values, log) = run(ENERGY, "energy_outward", &[absolute("tests/cases/benches/energy_outward.sp")], "");
+    let by_hand = BTreeMap::from([
+        ("ltcff", VDD * 1e-6 * PERIOD + VDD * drawn_in(2e-6, 6e-6)),
+        ("ulpff", VDD * 0.5e-6 * PERIOD + VDD * drawn_in(5e-6, 1e-6)),
+        ("tgff",  VDD * 3e-6 * PERIOD),
+    ]);
+    for (short, joules) in &by_hand {
+        for case in ["d1", "d0", "a10"] {
+            let found = figure(&values, &log, &format!("{short}_neg_1_{case}_fj"));
+            assert!(close(found, joules * 1e15, 0.002), "{short} {case}: {found} fJ, by hand {} fJ", joules * 1e15);
+        }
+    }
+    for (over, under, case) in [("ulpff", "ltcff", "d1"), ("ltcff", "tgff", "d1"), ("ulpff", "ltcff", "a10"), ("ulpff", "ltcff", "d0")] {
+        let wanted = by_hand[over] / by_hand[under];
+        let found = figure(&values, &log, &format!("{over}_over_{under}_{case}"));
+        assert!(close(found, wanted, 0.003), "{over}_over_{under}_{case}: {found}, by hand {wanted}");
     }
 }
 
