@@ -50,7 +50,7 @@
 .param first  = {period/2}
 
 * A step limit of period/200 gave the margins of period/1000 within one
-* search step at every supply, and period/100 lost a step on the TGFF
+* search step at every supply, and period/100 lost up to two on the TGFF
 .param step   = {period/200}
 
 * A pulse of 5 ps edges and a 10 ps top carries its amplitude times 15 ps
