@@ -1155,3 +1155,143 @@ apply to a fixed one.
    * - The same after R37
      - Not run.
      - No answer within about 18 minutes beside other runs, stopped.
+
+9. Benches, faults and the supply sweep
+=======================================
+
+This section records the findings of the work that wrote the project's
+own benches of EmitCells Architecture, Section 8.2, the A1 and keeper
+faults of Section 8.4, and the capture, spread and clock energy studies.
+Each figure names the run that made it. Runs "while working" were made on
+the shared 8-core machine beside other jobs.
+
+R39. A bench that probes an inner net of a patched layout finds it only
+where the top cell labels it, since Magic names unlabelled nets itself.
+``emitcells draw`` now labels every net that drives a gate and is no port
+on its first diffusion contact. The labels leave drc, lvs, pex, lef,
+abutment and original passing (``signoff run --only`` on the three cells
+while working), and the LEF views are unchanged.
+
+R40. The A1 bench counts crossings of VDD/2 as changes of side between
+neighbouring time points, with the step held at 10 ps. On the layouts the
+ULPFF's A1 crossed 0 times and the LTCFF's 32 times at every corner, the
+count by hand for 16 clock cycles. The A1 fault's build searched the
+16-device netlist at 20 sites in 278 s of wall time (49 queries, 736 s
+summed, ``make gds CELLS=ulpff_neg_1`` with no job server), and the
+patched cell's A1 crossed 32 times at every corner, so the fault is
+caught by the row ``ulpff_a1_quiet``.
+
+R41. Halving the keepers of ltcff_neg_1 to 0.21 um makes four NMOS
+narrower than a contact, whose columns then widen for their landings. The
+clean placement is refused by the routing query at 12 to 16 sites and
+routes at 17 (``emitcells route --resized``), and a full search of the
+halved netlist also found 17 sites, proven minimal (78 queries, 407 s
+while working). The ULPFF's clean placement with its keepers halved was
+refused at every width from 20 to 28 sites, so the keeper patch covers
+ltcff_neg_1 alone and its ULPFF half is a listed item. In a run while
+working the halved LTCFF kept 0 capture failures at 1.2 V over 20 samples,
+and the margin's mean less three sigma fell from 6.49 to 5.30 fC, far
+above the row's 1 fC. The fault is entered and is not caught, and the
+bench is not changed to catch it.
+
+R42. The CLK-low width of the LTCFF and the ULPFF is needed at the
+largest load. In a run while working at the typical corner, with a 100 ps
+clock ramp, the least low pulse that captured both values was 100 ps at
+1 fF and 800 ps at 300 fF for ltcff_neg_1, 150 and 700 ps for
+ulpff_neg_1, and 50 ps at both loads for tgff_neg_1. The characteriser
+now takes the loaded width only for a cell in which a device reads Q, and
+writes every width as a table over the first and last clock slew, as the
+kit's cells give it over slew. The TGFF's five pulse items of the arcs
+check then passed, and the LTCFF's and ULPFF's CLK-low items stand as
+'tool:' rows with the test that shows the need.
+
+R43. With D and Q at 1 the ULPFF's X1 and X2 float, since P3, P5, P6 and
+P8 are off. At the fast corner their charge settles over several cycles,
+so the CLK energy of a held cycle depends on how long the state has been
+held. The characteriser's deck at -40 C gave 1.83 fJ in the first held
+cycle after the capture and 0.044 fJ in the second, which the Liberty
+takes, while signoff's run finds 1.654 fJ. The item stays open.
+
+R44. The clock energy rows compare what the cells cost a system, so the
+bench counts the energy that a CMOS driver on the cell's supply spends
+charging CLK and D, VDD times the charge drawn into the pin, beside the
+energy from VDD. With ideal sources alone the clock pin's C V2 comes back
+to its source, and the D = Q = 0 row read 1.297 at the typical corner,
+against 1.208 with the drivers counted, which is the cost that finding R10
+bounds. The following table gives the ratios of
+``signoff sim -j 3 signoff/emitcells.toml clock_energy`` while working.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15 15 25
+
+   * - Ratio
+     - typ
+     - slow
+     - fast
+     - Limit
+   * - ``ulpff_over_ltcff_d1``
+     - 0.411
+     - 0.404
+     - 0.423
+     - at most 1
+   * - ``ltcff_over_tgff_d1``
+     - 0.596
+     - 0.601
+     - 0.591
+     - at most 1
+   * - ``ulpff_over_ltcff_a10``
+     - 0.771
+     - 0.762
+     - 0.780
+     - at most 1
+   * - ``ulpff_over_ltcff_d0``
+     - 1.208
+     - 1.211
+     - 1.205
+     - at most 1.25
+
+R45. At 0.45 V the ULPFF misses captures of 0 after 1. A3 must rise
+through P3 and P5 in series, which are one times the NMOS width in the
+ULPFF, and within the row's 25 ns setup it did so only in some mismatch
+samples (67 wrong captures in 14 of 20 samples, doc/capture_study.md).
+The rows at 0.45 V are stretch rows, so the miss gates nothing and stands
+on the pending list. The same miss leaves the ULPFF without a CLK-to-Q
+figure in 12 of 20 samples of ``clk_to_q`` at 0.45 V. At the other four
+supplies the spread of CLK to Q stays within 0.1 of the mean in all three
+cells, as the following table of
+``signoff sim -j 3 signoff/emitcells.toml clk_to_q --samples 20`` gives
+(mean and sigma in ps, while working).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Supply
+     - ltcff_neg_1
+     - ulpff_neg_1
+     - tgff_neg_1
+   * - 1.20 V
+     - 176.1, 3.3
+     - 218.8, 2.7
+     - 240.6, 3.0
+   * - 0.90 V
+     - 388.1, 11.0
+     - 474.1, 8.4
+     - 517.9, 9.5
+   * - 0.70 V
+     - 1,023.8, 44.7
+     - 1,241.5, 35.3
+     - 1,358.1, 40.7
+   * - 0.55 V
+     - 3,872, 279
+     - 4,705, 235
+     - 5,174, 298
+   * - 0.45 V
+     - 16,314, 1,808
+     - 8 of 20 samples
+     - 23,374, 2,450
+
+The capture study itself is doc/capture_study.md. At 1.20, 0.90 and
+0.70 V, where the rows gate, no cell failed in any sample and every
+margin row held.

@@ -21,9 +21,9 @@
    and slews from 20% to 80%. Every input is driven by a straight ramp
    from rail to rail that lasts 1.66667 times the slew. The slew and load
    indices are taken from sg13g2_dfrbpq_1 in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib.
-   Pulse widths are taken at a clock slew of 0.3294 ns, and pin capacitance
-   and the energy of D at 0.0186 ns. The capacitance of CLK is the mean
-   charge over swing of its edges with D and Q held, that of D the
+   Pulse widths are taken at the clock slews of setup and hold, and pin
+   capacitance and the energy of D at 0.0186 ns. The capacitance of CLK is the
+   mean charge over swing of its edges with D and Q held, that of D the
    mean of its edges in every state of CLK and Q, and each range spans
    every edge measured. Leakage is the power that VDD delivers at an
    operating point of each state.
@@ -79,6 +79,10 @@ library (emitcells_typ_1p20V_25C) {
     index_1 ("0.0186, 2.5074");
     index_2 ("0.0186, 2.5074");
   }
+  lu_table_template (pulse_2) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.0186, 2.5074");
+  }
 
   cell (ltcff_neg_1) {
     area               : 21.7728;
@@ -107,8 +111,8 @@ library (emitcells_typ_1p20V_25C) {
       timing () {
         related_pin     : "CLK";
         timing_type     : min_pulse_width;
-        rise_constraint (scalar) { values ("0.318235"); }
-        fall_constraint (scalar) { values ("0.862625"); }
+        rise_constraint (pulse_2) { values ("0.140573, 0.864811"); }
+        fall_constraint (pulse_2) { values ("0.856192, 0.93083"); }
       }
       internal_power () {
         when : "!D&!Q";
@@ -289,8 +293,8 @@ library (emitcells_typ_1p20V_25C) {
       timing () {
         related_pin     : "CLK";
         timing_type     : min_pulse_width;
-        rise_constraint (scalar) { values ("0.369543"); }
-        fall_constraint (scalar) { values ("0.786431"); }
+        rise_constraint (pulse_2) { values ("0.239214, 0.978898"); }
+        fall_constraint (pulse_2) { values ("0.7546, 1.17706"); }
       }
       internal_power () {
         when : "!D&!Q";
@@ -471,8 +475,8 @@ library (emitcells_typ_1p20V_25C) {
       timing () {
         related_pin     : "CLK";
         timing_type     : min_pulse_width;
-        rise_constraint (scalar) { values ("0.306305"); }
-        fall_constraint (scalar) { values ("0.290117"); }
+        rise_constraint (pulse_2) { values ("0.12785, 0.853706"); }
+        fall_constraint (pulse_2) { values ("0.132175, 0.682965"); }
       }
       internal_power () {
         when : "!D&!Q";

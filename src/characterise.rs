@@ -860,8 +860,8 @@ impl<'a> Bench<'a> {
     // Q carries the largest load, since a short pulse cuts off the
     // feedback from Q's own transition. Otherwise, and for the inactive
     // pulse, which comes before the capturing edge, Q carries the least.
-    fn pulse(&self, pulse: Pulse) -> Result<Boundary> {
-        let clock_ramp = ramp(self.grid.middle());
+    fn pulse(&self, pulse: Pulse, clock_at: usize) -> Result<Boundary> {
+        let clock_ramp = ramp(self.grid.constraint_slews()[clock_at]);
         let data_ramp = ramp(self.grid.quick());
         let load = match pulse {
             Pulse::Active if self.cell.reads_q => self.grid.heavy(),
@@ -870,8 +870,8 @@ impl<'a> Bench<'a> {
         let long = clock_ramp + SETTLE;
         let first = START + clock_ramp / 2.0;
         let label = match pulse {
-            Pulse::Active => "pulse_active",
-            Pulse::Inactive => "pulse_inactive",
+            Pulse::Active => format!("pulse_active_c{clock_at}"),
+            Pulse::Inactive => format!("pulse_inactive_c{clock_at}"),
         };
 
         // The capturing edges, D's edges and the checked spans
@@ -965,8 +965,8 @@ struct DataFigures {
 pub struct Searches {
     pub setup:    [[[Boundary; 2]; 2]; 2],
     pub hold:     [[[Boundary; 2]; 2]; 2],
-    pub active:   Boundary,
-    pub inactive: Boundary,
+    pub active:   [Boundary; 2],
+    pub inactive: [Boundary; 2],
 }
 
 pub struct Characterised {
@@ -999,7 +999,8 @@ fn characterise_one(bench: &Bench) -> Result<Characterised> {
                 }
             }
         }
-        let pulses = [Pulse::Active, Pulse::Inactive].map(|pulse| scope.spawn(move || bench.pulse(pulse)));
+        let pulses = [(Pulse::Active, 0), (Pulse::Active, 1), (Pulse::Inactive, 0), (Pulse::Inactive, 1)]
+            .map(|(pulse, clock_at)| scope.spawn(move || bench.pulse(pulse, clock_at)));
         let points: Vec<Vec<Result<DelayPoint>>> = points.into_iter().map(|row| row.into_iter().map(join).collect()).collect();
         let constraints: Vec<_> = constraints.into_iter().map(|(key, handle)| (key, join(handle))).collect();
         let pulses = pulses.map(join);
@@ -1031,8 +1032,8 @@ fn characterise_one(bench: &Bench) -> Result<Characterised> {
     for ((kind, rises, data_at, clock_at), result) in constraints {
         found.insert((kind == Kind::Setup, rises, data_at, clock_at), result?);
     }
-    let [active, inactive] = pulses;
-    let (active, inactive) = (active?, inactive?);
+    let [active_quick, active_slow, inactive_quick, inactive_slow] = pulses;
+    let (active, inactive) = ([active_quick?, active_slow?], [inactive_quick?, inactive_slow?]);
 
     let table = |pick: &dyn Fn(&DelayPoint) -> f64| -> Vec<Vec<f64>> {
         grid_points.iter().map(|row| row.iter().map(pick).collect()).collect()
@@ -1085,8 +1086,8 @@ fn characterise_one(bench: &Bench) -> Result<Characterised> {
         clock_to_q,
         setup:          constraint(true),
         hold:           constraint(false),
-        active_pulse:   active.value,
-        inactive_pulse: inactive.value,
+        active_pulse:   [active[0].value, active[1].value],
+        inactive_pulse: [inactive[0].value, inactive[1].value],
         clock_pin,
         data_pin,
         clock_power,
@@ -1137,8 +1138,10 @@ fn report(bench: &Bench, figures: &CellFigures, searches: &Searches, points: &[V
             }
         }
     }
-    line("pulse after the active edge".to_string(), &searches.active);
-    line("pulse before the active edge".to_string(), &searches.inactive);
+    for (clock_at, slew) in slews.iter().enumerate() {
+        line(format!("pulse after the active edge CLK {}", ps(*slew)), &searches.active[clock_at]);
+        line(format!("pulse before the active edge CLK {}", ps(*slew)), &searches.inactive[clock_at]);
+    }
     let _ = writeln!(text);
     for (pin, found) in [("CLK", &figures.clock_pin), ("D", &figures.data_pin)] {
         let _ = writeln!(text, "pin capacitance of {pin} in fF: rise {:.3} ({:.3} to {:.3}), fall {:.3} ({:.3} to {:.3})",
@@ -1362,7 +1365,6 @@ pub fn main(words: &[String]) -> Result<()> {
             slews:            grid.slews.clone(),
             loads:            grid.loads.clone(),
             constraint_slews: grid.constraint_slews(),
-            pulse_slew:       grid.middle(),
             capacitance_slew: grid.quick(),
             kit_reference:    format!("{KIT_REFERENCE} in {kit_liberty}"),
             inputs,
@@ -1387,9 +1389,11 @@ pub fn notes(searches: &Searches) -> Vec<(String, Boundary)> {
             }
         }
     }
-    for (name, boundary) in [("pulse after the active edge", &searches.active), ("pulse before the active edge", &searches.inactive)] {
-        if boundary.short_ok {
-            found.push((name.to_string(), boundary.clone()));
+    for (name, boundaries) in [("pulse after the active edge", &searches.active), ("pulse before the active edge", &searches.inactive)] {
+        for (clock_at, boundary) in boundaries.iter().enumerate() {
+            if boundary.short_ok {
+                found.push((format!("{name} c{clock_at}"), boundary.clone()));
+            }
         }
     }
     found

@@ -320,18 +320,20 @@ pub fn build(grid: &Grid, plan: &Plan) -> Result<Layout> {
         layout.labels.push((pin.net.clone(), first.x, first.y));
     }
     // Inner net labels
-    // Every net that drives a gate is labelled on its first contact pad,
-    // so that a bench can probe it on the netlist that Magic extracts from
-    // a patched layout, where no schematic names the nets.
+    // Every net that drives a gate is labelled on its first diffusion
+    // contact pad, so that a bench can probe it on the netlist that Magic
+    // extracts from a patched layout, where no schematic names the nets.
+    // A gate net that no device drives has no such pad and no label.
     for net in inner_gate_nets(plan) {
-        let (column, row) = plan
+        let first = plan
             .nodes
             .iter()
             .filter(|node| node.net == net)
             .flat_map(|node| node.contact_rows.iter().map(move |&row| (2 * node.index, row)))
-            .min()
-            .with_context(|| format!("{}: gate net {net} has no diffusion contact", plan.cell))?;
-        layout.labels.push((net, x(column), y(row)));
+            .min();
+        if let Some((slot, row)) = first {
+            layout.labels.push((net, x(slot), y(row)));
+        }
     }
 
     let pin_nets: Vec<String> = plan.pins.iter().map(|pin| pin.net.clone()).collect();

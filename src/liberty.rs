@@ -484,8 +484,8 @@ pub struct CellFigures {
     pub clock_to_q:     ClockToQ,
     pub setup:          Constraint,
     pub hold:           Constraint,
-    pub active_pulse:   f64,
-    pub inactive_pulse: f64,
+    pub active_pulse:   [f64; 2],
+    pub inactive_pulse: [f64; 2],
     pub clock_pin:      PinCapacitance,
     pub data_pin:       PinCapacitance,
     pub clock_power:    Vec<ClockPower>,
@@ -503,7 +503,6 @@ pub struct LibraryFigures {
     pub slews:             Vec<f64>,
     pub loads:             Vec<f64>,
     pub constraint_slews:  [f64; 2],
-    pub pulse_slew:        f64,
     pub capacitance_slew:  f64,
     pub kit_reference:     String,
     pub inputs:            Vec<String>,
@@ -562,9 +561,9 @@ impl LibraryFigures {
         let _ = writeln!(text, "   and slews from 20% to 80%. Every input is driven by a straight ramp");
         let _ = writeln!(text, "   from rail to rail that lasts {} times the slew. The slew and load", figure(ramp));
         let _ = writeln!(text, "   indices are taken from {}.", self.kit_reference);
-        let _ = writeln!(text, "   Pulse widths are taken at a clock slew of {} ns, and pin capacitance", figure(self.pulse_slew / TIME_UNIT));
-        let _ = writeln!(text, "   and the energy of D at {} ns. The capacitance of CLK is the mean", figure(self.capacitance_slew / TIME_UNIT));
-        let _ = writeln!(text, "   charge over swing of its edges with D and Q held, that of D the");
+        let _ = writeln!(text, "   Pulse widths are taken at the clock slews of setup and hold, and pin");
+        let _ = writeln!(text, "   capacitance and the energy of D at {} ns. The capacitance of CLK is the", figure(self.capacitance_slew / TIME_UNIT));
+        let _ = writeln!(text, "   mean charge over swing of its edges with D and Q held, that of D the");
         let _ = writeln!(text, "   mean of its edges in every state of CLK and Q, and each range spans");
         let _ = writeln!(text, "   every edge measured. Leakage is the power that VDD delivers at an");
         let _ = writeln!(text, "   operating point of each state.");
@@ -634,6 +633,10 @@ impl LibraryFigures {
         let _ = writeln!(text, "    index_1 (\"{}\");", list(&self.constraint_slews, TIME_UNIT));
         let _ = writeln!(text, "    index_2 (\"{}\");", list(&self.constraint_slews, TIME_UNIT));
         let _ = writeln!(text, "  }}");
+        let _ = writeln!(text, "  lu_table_template (pulse_2) {{");
+        let _ = writeln!(text, "    variable_1 : related_pin_transition;");
+        let _ = writeln!(text, "    index_1 (\"{}\");", list(&self.constraint_slews, TIME_UNIT));
+        let _ = writeln!(text, "  }}");
 
         for cell in &self.cells {
             self.write_cell(&mut text, cell, &delay, &power, &clock)
@@ -686,8 +689,8 @@ impl LibraryFigures {
         let _ = writeln!(text, "      timing () {{");
         let _ = writeln!(text, "        related_pin     : \"CLK\";");
         let _ = writeln!(text, "        timing_type     : min_pulse_width;");
-        let _ = writeln!(text, "        rise_constraint {}", scalar(high_pulse, TIME_UNIT));
-        let _ = writeln!(text, "        fall_constraint {}", scalar(low_pulse, TIME_UNIT));
+        let _ = writeln!(text, "        rise_constraint (pulse_2) {{ values (\"{}\"); }}", list(&high_pulse, TIME_UNIT));
+        let _ = writeln!(text, "        fall_constraint (pulse_2) {{ values (\"{}\"); }}", list(&low_pulse, TIME_UNIT));
         let _ = writeln!(text, "      }}");
         for state in &cell.clock_power {
             let _ = writeln!(text, "      internal_power () {{");

@@ -257,8 +257,8 @@ fn figures() -> LibraryFigures {
         },
         setup:          Constraint { rise: [[50.0 * ps, 60.0 * ps], [70.0 * ps, 80.0 * ps]], fall: [[40.0 * ps, 45.0 * ps], [90.0 * ps, 95.0 * ps]] },
         hold:           Constraint { rise: [[-5.0 * ps, 5.0 * ps], [15.0 * ps, 25.0 * ps]], fall: [[10.0 * ps, 12.0 * ps], [30.0 * ps, 32.0 * ps]] },
-        active_pulse:   300.0 * ps,
-        inactive_pulse: 200.0 * ps,
+        active_pulse:   [300.0 * ps, 900.0 * ps],
+        inactive_pulse: [200.0 * ps, 700.0 * ps],
         clock_pin:      PinCapacitance { rise: 6e-15, fall: 5e-15, rise_range: (5e-15, 7e-15), fall_range: (4e-15, 6e-15) },
         data_pin:       PinCapacitance { rise: 2e-15, fall: 2.5e-15, rise_range: (1e-15, 3e-15), fall_range: (2e-15, 3e-15) },
         clock_power:    vec![ClockPower { when: "D&Q".to_string(), rise: Some(vec![1e-15; 5]), fall: None }],
@@ -274,7 +274,6 @@ fn figures() -> LibraryFigures {
         slews:            vec![0.0186e-9, 0.0966e-9, 0.3294e-9, 1.263e-9, 2.5074e-9],
         loads:            vec![0.001e-12, 0.0234e-12, 0.0648e-12, 0.18e-12, 0.3e-12],
         constraint_slews: [0.0186e-9, 2.5074e-9],
-        pulse_slew:       0.3294e-9,
         capacitance_slew: 0.0186e-9,
         kit_reference:    "a kit cell".to_string(),
         inputs:           vec!["netlist".to_string()],
@@ -303,8 +302,12 @@ fn the_written_liberty_reads_back_in_its_units() {
     let fall = Table::of(setup.all("fall_constraint").next().unwrap(), &library).unwrap();
     assert_eq!(fall.values, vec![vec![0.04, 0.045], vec![0.09, 0.095]]);
     let widths = cell.pin("CLK").unwrap().timing("CLK", "min_pulse_width").unwrap();
-    // The active pulse of a falling-edge cell is its low pulse.
-    assert_eq!(Table::of(widths.all("fall_constraint").next().unwrap(), &library).unwrap().values, vec![vec![0.3]]);
+    // The active pulse of a falling-edge cell is its low pulse, taken at
+    // the slews of setup and hold.
+    let low = Table::of(widths.all("fall_constraint").next().unwrap(), &library).unwrap();
+    assert_eq!((low.first.clone(), low.values.clone()), (vec![0.0186, 2.5074], vec![vec![0.3, 0.9]]));
+    let high = Table::of(widths.all("rise_constraint").next().unwrap(), &library).unwrap();
+    assert_eq!(high.values, vec![vec![0.2, 0.7]]);
 }
 
 #[test]
@@ -336,7 +339,8 @@ fn specify_entries_are_read_at_the_middle_slew_and_the_given_load() {
     assert!(hold > between(between(-5.0, 5.0), between(15.0, 25.0)) * 1e-12);
     assert!((found.setup - setup).abs() < 1e-16, "{found:?}");
     assert!((found.hold - hold).abs() < 1e-16, "{found:?}");
-    assert!((found.width_low - 300e-12).abs() < 1e-18 && (found.width_high - 200e-12).abs() < 1e-18, "{found:?}");
+    assert!((found.width_low - between(300.0, 900.0) * 1e-12).abs() < 1e-16, "{found:?}");
+    assert!((found.width_high - between(200.0, 700.0) * 1e-12).abs() < 1e-16, "{found:?}");
 
     let text = verilog::model("test_neg_1", &found, &["a source".to_string()]);
     assert!(text.contains("always @(negedge CLK)"));

@@ -279,15 +279,14 @@ fn setup_agrees_with_a_direct_capture_sweep() {
 }
 
 // A low pulse of the given width captures 1 at 10 ns and another captures
-// 0 at 20 ns, with Q at its largest load.
+// 0 at 20 ns, with Q at its largest load and the clock at the first slew
+// of the width's table.
 #[test]
 fn the_clk_low_width_agrees_with_a_direct_sweep_at_the_largest_load() {
     let library = library();
     let cell = library.cell(CELL).unwrap();
-    let widths = cell.pin("CLK").unwrap().timing("CLK", "min_pulse_width").unwrap();
-    let stated = table(widths, "fall_constraint", &library).values[0][0] * 1e-9;
-    let arc = table(cell.pin("Q").unwrap().timing("CLK", "falling_edge").unwrap(), "cell_rise", &library);
-    let slew = arc.first[arc.first.len() / 2] * 1e-9;
+    let widths = table(cell.pin("CLK").unwrap().timing("CLK", "min_pulse_width").unwrap(), "fall_constraint", &library);
+    let (stated, slew) = (widths.values[0][0] * 1e-9, widths.first[0] * 1e-9);
     let load = cell.pin("Q").unwrap().number("max_capacitance").unwrap() * 1e-12;
     let ramp = slew / 0.6;
     let captures = [10e-9, 20e-9];
@@ -341,27 +340,28 @@ fn the_clk_low_width_agrees_with_a_direct_sweep_at_the_largest_load() {
             "CLK-low width {stated:e} s in Liberty, the sweep captures from {:e} s in steps of {step:e} s", sweep[first]);
 }
 
-// A low pulse of half the Liberty's CLK-low width captures 1 at 10 ns and
-// 0 at 20 ns. With Q at 1 fF every cell takes both values. With Q at its
-// largest load the LTCFF and ULPFF, whose P6 and N6 read Q, lose them,
-// because the pulse ends before Q's own edge has turned the feedback,
-// while the TGFF, whose latches read only their own nodes, keeps them.
-// Only the final values are judged, however late Q gets there.
+// A low pulse captures 1 at 10 ns and 0 at 20 ns at the first slew of the
+// width's table. The LTCFF and ULPFF, whose P6 and N6 read Q, get half
+// their Liberty width, taken at 300 fF: with Q at 1 fF they take both
+// values, and at 300 fF they lose them, because the pulse ends before Q's
+// own edge has turned the feedback. The TGFF, whose latches read only
+// their own nodes, gets its Liberty width, taken at 1 fF, and keeps both
+// values at 300 fF too. Only the final values are judged, however late Q
+// gets there.
 #[test]
 fn only_cells_whose_latch_reads_q_need_the_loaded_clk_low_width() {
     let library = library();
     let models = pdk_root().join("ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib");
-    let ramp = 50e-12;
     let mut decks = Vec::new();
-    for name in ["ltcff_neg_1", "ulpff_neg_1", "tgff_neg_1"] {
+    for (name, share) in [("ltcff_neg_1", 0.5), ("ulpff_neg_1", 0.5), ("tgff_neg_1", 1.0)] {
         let cell = library.cell(name).unwrap();
-        let widths = cell.pin("CLK").unwrap().timing("CLK", "min_pulse_width").unwrap();
-        let width = 0.5 * table(widths, "fall_constraint", &library).values[0][0] * 1e-9;
+        let widths = table(cell.pin("CLK").unwrap().timing("CLK", "min_pulse_width").unwrap(), "fall_constraint", &library);
+        let (width, ramp) = (share * widths.values[0][0] * 1e-9, widths.first[0] * 1e-9 / 0.6);
         let heavy = cell.pin("Q").unwrap().number("max_capacitance").unwrap() * 1e-12;
         let netlist = std::fs::canonicalize(format!("build/extracted/{name}.spice")).expect("run make extract first");
         let mut points = vec![(0.0, VDD), (1e-9, VDD), (1e-9 + ramp, 0.0), (5e-9, 0.0), (5e-9 + ramp, VDD)];
         for at in [10e-9, 20e-9] {
-            points.extend([(at, VDD), (at + ramp, 0.0), (at + ramp + width, 0.0), (at + 2.0 * ramp + width, VDD)]);
+            points.extend([(at, VDD), (at + ramp, 0.0), (at + width, 0.0), (at + width + ramp, VDD)]);
         }
         for (label, load) in [("light", 1e-15), ("heavy", heavy)] {
             let text = format!(

@@ -345,3 +345,16 @@ fn inner_gate_nets_are_labelled_on_their_own_metal() {
         assert!(under.iter().all(|found| found.as_deref() == Some(net.as_str())), "label {net} lies on {under:?}");
     }
 }
+
+// CB of two_switches drives two gates and no device drives it, so it
+// has no diffusion pad and no label, while C, on the same kind of gates,
+// is a port.
+#[test]
+fn a_gate_net_that_no_device_drives_has_no_label() {
+    solver_ready();
+    let (_, grid) = kit();
+    let plan = place::place(&grid, &cell("tests/cases/place/two_switches.cdl"), &scratch("two_switches")).expect("two_switches places");
+    assert_eq!(draw::inner_gate_nets(&plan), ["CB"]);
+    let layout = draw::build(&grid, &plan).expect("a cell with an undriven gate net is drawn");
+    assert!(layout.labels.iter().all(|(text, _, _)| text != "CB"), "{:?}", layout.labels);
+}

@@ -24,8 +24,8 @@ module tgff_neg_1 (CLK, D, Q);
         specparam clock_to_q_fall = 0.3564;
         specparam setup_time      = 0.0905;
         specparam hold_time       = 0.0468;
-        specparam active_width    = 0.2901;
-        specparam other_width     = 0.3063;
+        specparam active_width    = 0.2010;
+        specparam other_width     = 0.2185;
 
         (negedge CLK => (Q +: D)) = (clock_to_q_rise, clock_to_q_fall);
         $setuphold(negedge CLK, D, setup_time, hold_time);

@@ -24,8 +24,8 @@ module ulpff_neg_1 (CLK, D, Q);
         specparam clock_to_q_fall = 0.3759;
         specparam setup_time      = 0.4741;
         specparam hold_time       = 0.4136;
-        specparam active_width    = 0.7864;
-        specparam other_width     = 0.3695;
+        specparam active_width    = 0.8074;
+        specparam other_width     = 0.3316;
 
         (negedge CLK => (Q +: D)) = (clock_to_q_rise, clock_to_q_fall);
         $setuphold(negedge CLK, D, setup_time, hold_time);

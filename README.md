@@ -113,9 +113,9 @@ The following table lists the runs of one cell at one corner.
 | D pin          | 1    | D toggles in each state of CLK and Q; capacitance and internal energy                                                               |
 | leakage        | 1    | one operating point of eight copies of the cell, each held in one state of CLK, D and Q from the static check; power from VDD        |
 | setup and hold | 160  | 16 searches at the first and last slew, each a reference run, 8 bisection steps and one run 30% short of the answer                   |
-| pulse width    | 20   | CLK low with Q at 300 fF and CLK high at 1 fF, each capturing 1 and 0 in every run, searched as setup is                             |
+| pulse width    | 40   | CLK low and CLK high at the first and last slew, each capturing 1 and 0 in every run, searched as setup is                           |
 
-A search's boundary is where the clock-to-Q delay grows 10% past its value with a long margin. The cell must cross Q's middle by then and end within a tenth of its rail. The value written is the bisection's passing end, and a run 30% short of it must fail, which held for all 54 searches of `ltcff_neg_1`. A value that still passes 30% short is printed as a note and not padded. The CLK energy with D and Q held, and CLK's capacitance, come from the second of two held cycles, since the first after a capture still moves charge that the capture left. The CLK-low width is taken at Q's largest load, because the secondary latch feeds back from the loaded Q pin. Signoff's arcs check times pulses at the lightest load, where that width still works 30% short, so its pulse item stays open on `signoff/pending` with a reason that starts with 'tool:', and the test `tests/characterise_ngspice.rs` that sweeps the CLK-low width at 300 fF stands in.
+A search's boundary is where the clock-to-Q delay grows 10% past its value with a long margin. The cell must cross Q's middle by then and end within a tenth of its rail. The value written is the bisection's passing end, and a run 30% short of it must fail, which held for all 54 searches of `ltcff_neg_1`. A value that still passes 30% short is printed as a note and not padded. The CLK energy with D and Q held, and CLK's capacitance, come from the second of two held cycles, since the first after a capture still moves charge that the capture left. Pulse widths are written as tables over the clock slews of setup and hold, as the kit's cells give them over clock slew. The CLK-low width of a cell in which a device takes Q on its gate is taken at Q's largest load, because its secondary latch feeds back from the loaded Q pin, and every other width at the lightest load. `tests/characterise_ngspice.rs` shows the need at the first slew: a low pulse of half the loaded width captures both values in the LTCFF and ULPFF with Q at 1 fF and loses them at 300 fF, because the pulse ends before Q's own edge has turned the feedback through P6 and N6, while the TGFF keeps both values at 300 fF with its width taken at 1 fF. Signoff's arcs check times pulses at the lightest load, where the loaded width still works 30% short, so those pulse items stay open on `signoff/pending` with a reason that starts with 'tool:', and the test of the same file that sweeps the CLK-low width at 300 fF stands in.
 
 `emitcells verilog CELL...` writes `build/verilog/<cell>.v` from the typical Liberty, with each specify delay, setup and hold read at the middle slew of 0.3294 ns and four `sg13g2_inv_1` inputs (11.47 fF). `make` runs `signoff extract`, the characterisation and the models after the GDS, and `make views` copies the Liberty and Verilog into `lib/` and `verilog/`, which the sign-off compares with the build as it does the LEF.
 
@@ -189,12 +189,23 @@ The sign-off runs the project's benches in `benches/` on the netlists that it ex
 
 The LTCFF's A1 is the inverse of the clock while D and Q are 1, so by hand it crosses VDD/2 once at each of the 32 edges of 16 cycles. `tests/a1_toggle.rs` runs the bench on the extracted netlists and requires exactly that count, so half or twice the edges fail it. The same test runs the bench on stand-in cells whose A1 crosses 50 ps inside and 50 ps outside the window, with four crossings in one cell and three in the other, and on stand-ins without an A1 net, which must print no count.
 
+`clk_to_q.sp` clocks all three cells at the period that EmitCells Architecture, Section 8.2, gives for the supply (2, 4, 10, 40 and 100 ns from 1.20 to 0.45 V), with D changing a quarter period before each falling edge and 1 fF on each Q. It prints each cell's delay in ps from the falling clock's middle to Q's, the mean of a rising and a falling Q. The stretch rows judge its spread over 20 mismatch samples at each supply.
+
+`clock_energy.sp` runs each cell in three copies, with D held at 1, held at 0, and changing twice in 20 cycles (10% activity), each copy with its own supply, clock and data sources. A copy's energy a cycle is what its VDD delivers over 20 whole cycles of 2 ns, plus what a CMOS driver on the same supply spends charging CLK and D, VDD times the charge drawn into each pin, divided by 20. The bench prints the four ratios that the specification's rows name and the nine energies in fJ. A copy whose Q lost its state, or whose sources delivered nothing, prints no figure and leaves its ratios out.
+
+`capture.sp` holds all three cells under a fixed 16-cycle pattern at the row's period and setup, and injects the row's charge into each storage node in its hold phase, A3, A6 and Q in the LTCFF and ULPFF and M, MB, S and SB in the TGFF, pushing each away from the value it stores. A cycle fails where a checked node lies on the wrong side of VDD/2 at the end of either clock phase. The margin is the least charge that fails cycles 0 and 1, found by one run at 16 times the row's charge and eight bisection steps in the deck's control block, so one run is one mismatch sample. `doc/capture_study.md` gives the bench in full and the results at the five supplies, with 20 samples each.
+
+The tests of each bench run it with ngspice directly on stand-in cells with known waveforms, just inside and outside each window and limit, with unequal figures in the three cells, and on stand-ins that lack a net, which must print nothing. Each kind of figure is also compared once with a second method: the A1 count with the clock's edges, the delays with the Liberty's first table entry (within 7%), the VDD part of the held clock energy with the Liberty's CLK energy (within 5%), the capture margin of the LTCFF's A6 with its capacitance times VDD/2, and one mismatch sample of signoff's capture run with the same deck run again under its seed, which gives the same failures and margins.
+
 The specification's faults are `[[fault]]` entries of `signoff/emitcells.toml`, each a deliberate test bug in `tests/faults/` that signoff plants in a copy of the project before it runs the entry's build. The following table lists them.
 
-| patch                            | change                                                       | build                                        | must fail                 |
-|----------------------------------|--------------------------------------------------------------|----------------------------------------------|---------------------------|
-| `rule_spacing_minus_grid.patch`  | Cnt.f one 5 nm step lower in the rules reader                | `make gds CELLS=ltcff_neg_1`                 | drc                       |
-| `drop_vertex_exclusion.patch`    | the one-net rule of Metal1 vertices dropped from the router  | `make reroute CELLS=ltcff_neg_1`             | lvs                       |
-| `ulpff_a1_nor.patch`             | the ULPFF's A1 stage back to the LTCFF's NOR of CLK and A3   | `make gds CELLS=ulpff_neg_1`                 | spec row `ulpff_a1_quiet` |
+| patch                           | change                                                      | build                                                        | must fail                          |
+|---------------------------------|-------------------------------------------------------------|--------------------------------------------------------------|------------------------------------|
+| `rule_spacing_minus_grid.patch` | Cnt.f one 5 nm step lower in the rules reader               | `make -j8 gds CELLS=ltcff_neg_1`                             | drc                                |
+| `drop_vertex_exclusion.patch`   | the one-net rule of Metal1 vertices dropped from the router | `make -j8 reroute CELLS=ltcff_neg_1`                         | lvs                                |
+| `ulpff_a1_nor.patch`            | the ULPFF's A1 stage back to the LTCFF's NOR of CLK and A3  | `make -j8 gds CELLS=ulpff_neg_1`                             | spec row `ulpff_a1_quiet`          |
+| `keeper_half.patch`             | the LTCFF's keepers P2, N2, P5, N5, P6 and N6 halved        | `make -j8 reroute CELLS=ltcff_neg_1 ROUTE_OPTIONS=--resized` | spec row `ltcff_neg_1_capture_1p2` |
 
-The A1 fault removes P9, P10, N9 and N10 and the data inverter, so its build searches the 16-device netlist again at 20 sites and draws it. In a run while working that search took 278 s of wall time and 49 queries, and the patched cell's A1 crossed VDD/2 32 times at every corner.
+Each build runs eight make jobs, so that its z3 processes share eight tokens of the job server as in `make -j8`. The A1 fault removes P9, P10, N9 and N10 and the data inverter, so its build searches the 16-device netlist again at 20 sites and draws it. In a run while working that search took 278 s of wall time with one job (49 queries), and the patched cell's A1 crossed VDD/2 32 times at every corner.
+
+The keeper fault routes the LTCFF's clean placement again at 17 sites, where its four NMOS of 0.21 um find room for their landings, and is not caught: the halved keepers still held every stored value at the row's charge (EmitCells Design Review Findings, Section 9). The ULPFF's placement with its keepers halved does not route up to 28 sites, so the patch leaves that cell alone. Both stand on `signoff/pending`.

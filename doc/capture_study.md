@@ -127,7 +127,7 @@ The following table states, for each supply, whether ltcff_neg_1 and ulpff_neg_1
 | 0.55 V | yes, 0 and 0 | yes, 0 and 0 |
 | 0.45 V | yes, 0 and 0 | no, 67 and 0 |
 
-The miss of ulpff_neg_1 at 0.45 V is not yet on the pending list.
+The miss of ulpff_neg_1 at 0.45 V stands on `signoff/pending` as `study:capture:ulpff_neg_1_0p45`, and the TGFF's margin at 0.45 V as `study:capture:tgff_neg_1_0p45`.
 
 ## 6. Checks of the bench
 
@@ -148,4 +148,4 @@ ngspice 45 skipped some 20 ps pulses of PULSE sources with a 200 ns period and a
 
 `signoff sim ... --at` replaces every row's own `at`, and judges all capture rows against the one supply run. At 0.45 V it printed `row ulpff_neg_1_capture_1p2, missed: 5 failures (at most 0) at typ_1p20V_25C charge=3.75e-16 period=1e-07 setup=2.5e-08 vdd=0.45 sample 1; 20 values from 0 to 5, 14 outside` and exited with status 1. Only the rows whose name matches the supply are read in Sections 3 and 4.
 
-The study did not run the slow and fast corners with mismatch, nor the keeper fault of EmitCells Architecture, Section 8.4, nor `signoff run`.
+The study did not run the slow and fast corners with mismatch, nor `signoff run`. The keeper fault of EmitCells Architecture, Section 8.4, is recorded in EmitCells Design Review Findings, Section 9.
