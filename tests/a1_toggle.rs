@@ -2,11 +2,11 @@
 // a1_toggle.rs    A1 toggle bench against hand counts
 // ======================================================================
 
-use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 mod common;
+
+use common::bench::{pdk_root, run_deck, Values};
 
 const BENCH:  &str = "benches/a1_toggle.sp";
 const CYCLES: f64 = 16.0;
@@ -15,42 +15,21 @@ const CYCLES: f64 = 16.0;
 // Runs
 // ----------------------------------------------------------------------
 
-fn pdk_root() -> PathBuf {
-    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit folder"))
-}
-
 fn absolute(path: &str) -> PathBuf {
     assert!(Path::new(path).is_file(), "no {path}");
     std::fs::canonicalize(path).unwrap()
 }
 
-// The bench with a header that stands for what signoff supplies, run in
-// a folder of its own. Every "name = number" line of the log is returned.
-fn run(name: &str, header: &str) -> (BTreeMap<String, f64>, String) {
-    let folder = common::scratch("a1_toggle", name);
-    let osdi = pdk_root().join("ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi");
-    std::fs::write(folder.join(".spiceinit"), format!("set num_threads=1\nset ng_nomodcheck\nosdi {}\n", osdi.display())).unwrap();
-    let bench = std::fs::read_to_string(BENCH).expect(BENCH);
-    std::fs::write(folder.join("deck.sp"), format!("* a1_toggle, {name}\n{header}{bench}")).unwrap();
-    let output = Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&folder).output().expect("ngspice must be on the PATH");
-    let log = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-    let mut values = BTreeMap::new();
-    for line in log.lines() {
-        let Some((left, right)) = line.split_once(" = ") else { continue };
-        if let Ok(value) = right.trim().parse::<f64>() {
-            values.insert(left.trim().to_string(), value);
-        }
-    }
-    (values, log)
-}
-
-fn on_cells(name: &str, cells: &[PathBuf]) -> (BTreeMap<String, f64>, String) {
+// The bench after a header that stands for what signoff supplies
+fn on_cells(name: &str, cells: &[PathBuf]) -> (Values, String) {
     let includes: String = cells.iter().map(|path| format!(".include {}\n", path.display())).collect();
     let models = pdk_root().join("ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib");
-    run(name, &format!(".lib {} mos_tt\n.param vdd = 1.2\n.temp 25\n{includes}", models.display()))
+    let bench = std::fs::read_to_string(BENCH).expect(BENCH);
+    let deck = format!("* a1_toggle, {name}\n.lib {} mos_tt\n.param vdd = 1.2\n.temp 25\n{includes}{bench}", models.display());
+    run_deck("a1_toggle", name, &deck, "")
 }
 
-fn figure(values: &BTreeMap<String, f64>, log: &str, name: &str) -> f64 {
+fn figure(values: &Values, log: &str, name: &str) -> f64 {
     *values.get(name).unwrap_or_else(|| panic!("no {name} in the log\n{log}"))
 }
 

@@ -2,17 +2,15 @@
 // capture.rs    capture bench on stand-ins, hand sums and a sample
 // ======================================================================
 
-use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use std::process::Command;
-use std::sync::{Condvar, Mutex};
 
 mod common;
+
+use common::bench::{pdk_root, run_deck, Values};
 
 const BENCH:     &str = "benches/capture.sp";
 const STAND_INS: &str = "tests/cases/benches";
 const SAMPLE:    &str = "tests/fixtures/capture_sample";
-const AT_ONCE:   usize = 3;
 
 // The stand-ins run at a 200 ns period, so that their keepers (about
 // 10 ns) have settled a disturbance that flipped nothing before the next
@@ -33,12 +31,6 @@ const FIGURES: [&str; 6] = [
 // Runs
 // ----------------------------------------------------------------------
 
-static RUNNING: (Mutex<usize>, Condvar) = (Mutex::new(0), Condvar::new());
-
-fn pdk_root() -> PathBuf {
-    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit folder"))
-}
-
 fn absolute(path: &str) -> PathBuf {
     assert!(Path::new(path).is_file(), "no {path}");
     std::fs::canonicalize(path).unwrap()
@@ -49,7 +41,7 @@ fn stand_in(name: &str) -> PathBuf {
 }
 
 struct Run {
-    values: BTreeMap<String, f64>,
+    values: Values,
     log:    String,
 }
 
@@ -66,33 +58,11 @@ impl Run {
 // The bench between a header that stands for what signoff supplies and
 // a tail of parameters, which ngspice takes over the bench's own. A
 // control block in front runs in place of the bench's when it quits.
-// At most three decks of this file run at once, with one thread each.
 fn run(name: &str, header: &str, front: &str, tail: &str) -> Run {
-    let folder = common::scratch("capture", name);
-    let osdi = pdk_root().join("ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi");
-    std::fs::write(folder.join(".spiceinit"), format!("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {}\n", osdi.display())).unwrap();
     let bench = std::fs::read_to_string(BENCH).expect(BENCH);
     let body = bench.trim_end().strip_suffix(".end").expect("the bench ends with .end");
-    std::fs::write(folder.join("deck.sp"), format!("* capture, {name}\n{header}{front}{body}\n{tail}.end\n")).unwrap();
-
-    let (count, turn) = &RUNNING;
-    let mut running = turn.wait_while(count.lock().unwrap(), |running| *running >= AT_ONCE).unwrap();
-    *running += 1;
-    drop(running);
-    let output = Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&folder).output();
-    *count.lock().unwrap() -= 1;
-    turn.notify_one();
-
-    let output = output.expect("ngspice must be on the PATH");
-    let log = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-    let mut values = BTreeMap::new();
-    for line in log.lines() {
-        let Some((left, right)) = line.split_once('=') else { continue };
-        let Some(word) = right.split_whitespace().next() else { continue };
-        if let Ok(value) = word.parse::<f64>() {
-            values.insert(left.trim().to_string(), value);
-        }
-    }
+    let deck = format!("* capture, {name}\n{header}{front}{body}\n{tail}.end\n");
+    let (values, log) = run_deck("capture", name, &deck, "set numdgt=10\n");
     Run { values, log }
 }
 

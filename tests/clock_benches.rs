@@ -4,18 +4,17 @@
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use std::process::Command;
-use std::sync::{Condvar, Mutex};
 
 use emitcells::liberty::{self, Group, Table, Units};
 
 mod common;
 
+use common::bench::{pdk_root, run_deck, Values};
+
 const DELAY:   &str = "benches/clk_to_q.sp";
 const ENERGY:  &str = "benches/clock_energy.sp";
 const LIBRARY: &str = "build/lib/emitcells_typ_1p20V_25C.lib";
 const CELLS:   [&str; 3] = ["ltcff_neg_1", "ulpff_neg_1", "tgff_neg_1"];
-const AT_ONCE: usize = 3;
 
 // The benches' own timing at 1.2 V
 const VDD:       f64 = 1.2;
@@ -29,55 +28,21 @@ const CYCLES:    f64 = 20.0;
 // Runs
 // ----------------------------------------------------------------------
 
-static RUNNING: (Mutex<usize>, Condvar) = (Mutex::new(0), Condvar::new());
-
-fn pdk_root() -> PathBuf {
-    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit folder"))
-}
-
 fn absolute(path: &str) -> PathBuf {
     assert!(Path::new(path).is_file(), "no {path}");
     std::fs::canonicalize(path).unwrap()
 }
 
-type Values = BTreeMap<String, f64>;
-
-// The bench with a header that stands for what signoff supplies, run in
-// a folder of its own, beside its log. Lines to add go before the
-// bench's .endc. The first number after "name =" on each line of the log
-// is returned.
+// The bench with a header that stands for what signoff supplies. Lines
+// to add go before the bench's .endc.
 fn run(bench: &str, name: &str, cells: &[PathBuf], added: &str) -> (Values, String) {
-    let folder = common::scratch("clock_benches", name);
-    let osdi = pdk_root().join("ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi");
-    std::fs::write(folder.join(".spiceinit"), format!("set num_threads=1\nset ng_nomodcheck\nosdi {}\n", osdi.display())).unwrap();
     let models = pdk_root().join("ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib");
     let includes: String = cells.iter().map(|path| format!(".include {}\n", path.display())).collect();
     let text = std::fs::read_to_string(bench).expect(bench);
     assert!(text.contains(".endc"), "{bench} has no .endc");
     let text = text.replacen(".endc", &format!("{added}.endc"), 1);
     let header = format!("* {name}\n.lib {} mos_tt\n.param vdd = {VDD}\n.temp 25\n{includes}", models.display());
-    std::fs::write(folder.join("deck.sp"), header + &text).unwrap();
-
-    // At most three ngspice processes at once
-    let (count, freed) = &RUNNING;
-    let mut running = freed.wait_while(count.lock().unwrap(), |running| *running >= AT_ONCE).unwrap();
-    *running += 1;
-    drop(running);
-    let output = Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&folder).output();
-    *count.lock().unwrap() -= 1;
-    freed.notify_one();
-
-    let output = output.expect("ngspice must be on the PATH");
-    let log = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-    std::fs::write(folder.join("deck.log"), &log).unwrap();
-    let mut values = BTreeMap::new();
-    for line in log.lines() {
-        let Some((left, right)) = line.split_once(" = ") else { continue };
-        if let Some(Ok(value)) = right.split_whitespace().next().map(str::parse::<f64>) {
-            values.insert(left.trim().to_string(), value);
-        }
-    }
-    (values, log)
+    run_deck("clock_benches", name, &(header + &text), "")
 }
 
 fn extracted() -> Vec<PathBuf> {

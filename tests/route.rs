@@ -333,17 +333,23 @@ fn a_garbled_plan_fails() {
     assert!(message.contains("nand2") && message.contains("parsing plan"), "{message}");
 }
 
-// Two n devices in one column break the placement rules, so the routing
-// query is unsat, and the cell fails by name.
-#[test]
-fn a_placement_that_does_not_route_fails_by_name() {
-    let (grid, placed) = clean();
+// The clean plan with its two n devices in one column, which breaks the
+// placement rules
+fn overlapping(grid: &Grid, placed: &Plan) -> Plan {
     let mut plan = placed.clone();
     let n: Vec<usize> = (0..plan.devices.len()).filter(|d| plan.devices[*d].n).collect();
     plan.devices[n[1]].gate = plan.devices[n[0]].gate;
     let problem = Problem::new(grid, &nand2(), plan.sites).unwrap();
     plan.breaks = problem.breaks_of(&plan.devices.iter().map(|device| device.gate).collect::<Vec<_>>());
-    let message = route_error("overlap", &plan);
+    plan
+}
+
+// An overlapping placement's routing query is unsat, and the cell fails
+// by name.
+#[test]
+fn a_placement_that_does_not_route_fails_by_name() {
+    let (grid, placed) = clean();
+    let message = route_error("overlap", &overlapping(grid, placed));
     assert!(message.contains("nand2") && message.contains("does not route") && message.contains("unsat"), "{message}");
 }
 
@@ -374,16 +380,12 @@ fn a_resized_cdl_routes_on_the_clean_placement() {
     assert!(split_nets(&routed).is_empty(), "nets left in pieces: {:?}", split_nets(&routed));
 }
 
-// Two n devices in one column stay unsat at every added width, so the
-// ladder ends one step past its last width with the cell's name.
+// An overlapping placement stays unsat at every added width, so the
+// ladder ends after its last width with the cell's name.
 #[test]
 fn a_resized_placement_refused_at_every_width_fails_by_name() {
     let (grid, placed) = clean();
-    let mut plan = placed.clone();
-    let n: Vec<usize> = (0..plan.devices.len()).filter(|d| plan.devices[*d].n).collect();
-    plan.devices[n[1]].gate = plan.devices[n[0]].gate;
-    let problem = Problem::new(grid, &nand2(), plan.sites).unwrap();
-    plan.breaks = problem.breaks_of(&plan.devices.iter().map(|device| device.gate).collect::<Vec<_>>());
+    let plan = overlapping(grid, placed);
     let folder = folder_with("resized_overlap", &plan);
     let error = place::route(grid, &narrow_nand2(), &folder, None, true).expect_err("an overlapping placement was routed");
     let last = plan.sites + place::RESIZED_SITES;

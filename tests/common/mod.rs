@@ -4,6 +4,8 @@
 
 #![allow(dead_code)]
 
+pub mod bench;
+
 use std::path::{Path, PathBuf};
 
 use emitcells::grid::Grid;
