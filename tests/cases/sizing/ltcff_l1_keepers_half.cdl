@@ -1,0 +1,35 @@
+************************************************************************
+* ltcff_neg_1    sizing candidate L1, keepers halved
+************************************************************************
+* The committed ltcff_neg_1 with the devices that hold each stored node
+* at half width, P2, N2, P5, N5, P6 and N6, PMOS 0.42 um and NMOS 0.21 um.
+
+.SUBCKT ltcff_neg_1 CLK D Q VDD VSS
+*.PININFO CLK:I D:I Q:O VDD:B VSS:B
+
+* primary latch, NOR
+MP1 n1 CLK VDD VDD sg13_lv_pmos m=1 w=840n l=130n ng=1
+MP2 A1 A3  n1  VDD sg13_lv_pmos m=1 w=420n l=130n ng=1
+MN1 A1 CLK VSS VSS sg13_lv_nmos m=1 w=420n l=130n ng=1
+MN2 A1 A3  VSS VSS sg13_lv_nmos m=1 w=210n l=130n ng=1
+
+* primary latch, AOI21
+MP3 X1 D   VDD VDD sg13_lv_pmos m=1 w=840n l=130n ng=1
+MP5 A3 A1  X1  VDD sg13_lv_pmos m=1 w=420n l=130n ng=1
+MN3 A3 D   Y   VSS sg13_lv_nmos m=1 w=420n l=130n ng=1
+MN5 A3 A1  VSS VSS sg13_lv_nmos m=1 w=210n l=130n ng=1
+
+* shared clock devices
+MP4 X2 CLK X1  VDD sg13_lv_pmos m=1 w=840n l=130n ng=1
+MN4 Y  CLK VSS VSS sg13_lv_nmos m=1 w=420n l=130n ng=1
+
+* secondary latch, AOI21
+MP6 X2 Q   VDD VDD sg13_lv_pmos m=1 w=420n l=130n ng=1
+MP8 A6 A1  X2  VDD sg13_lv_pmos m=1 w=840n l=130n ng=1
+MN6 A6 Q   Y   VSS sg13_lv_nmos m=1 w=210n l=130n ng=1
+MN8 A6 A1  VSS VSS sg13_lv_nmos m=1 w=420n l=130n ng=1
+
+* output inverter
+MP9 Q  A6  VDD VDD sg13_lv_pmos m=1 w=1.12u l=130n ng=1
+MN9 Q  A6  VSS VSS sg13_lv_nmos m=1 w=740n l=130n ng=1
+.ENDS
