@@ -2,7 +2,7 @@
 
 ## 1. Overview
 
-EmitCells is a small library of single-phase, low-clock-power flip-flops for IHP SG13G2 together with the Rust generator that draws them. The generator, `emitcells`, reads a transistor netlist written in CDL and the rule values from the kit's own DRC decks, and writes each cell as GDS and LEF. Liberty, Verilog models and datasheets will follow from the extracted layout. The cells are drawn to the row height, rails and edge profile measured from `sg13g2_stdcell`, so they sit in its rows and abut its cells.
+EmitCells is a small library of single-phase, low-clock-power flip-flops for IHP SG13G2 together with the Rust generator that draws them. The generator, `emitcells`, reads a transistor netlist written in CDL and the rule values from the kit's own DRC decks, and writes each cell as GDS and LEF. Liberty and Verilog models follow from the extracted layout, and datasheets are not written yet. The cells are drawn to the row height, rails and edge profile measured from `sg13g2_stdcell`, so they sit in its rows and abut its cells.
 
 ## 2. Cells
 
@@ -193,7 +193,7 @@ The LTCFF's A1 is the inverse of the clock while D and Q are 1, so by hand it cr
 
 `clock_energy.sp` runs each cell in three copies, with D held at 1, held at 0, and changing twice in 20 cycles (10% activity), each copy with its own supply, clock and data sources. A copy's energy a cycle is what its VDD delivers over 20 whole cycles of 2 ns, plus what a CMOS driver on the same supply spends charging CLK and D, VDD times the charge drawn into each pin, divided by 20. The bench prints the four ratios that the specification's rows name and the nine energies in fJ. A copy whose Q lost its state, or whose sources delivered nothing, prints no figure and leaves its ratios out.
 
-`capture.sp` holds all three cells under a fixed 16-cycle pattern at the row's period and setup, and injects the row's charge into each storage node in its hold phase, A3, A6 and Q in the LTCFF and ULPFF and M, MB, S and SB in the TGFF, pushing each away from the value it stores. A cycle fails where a checked node lies on the wrong side of VDD/2 at the end of either clock phase. The margin is the least charge that fails cycles 0 and 1, found by one run at 16 times the row's charge and eight bisection steps in the deck's control block, so one run is one mismatch sample. `doc/capture_study.md` gives the bench in full and the results at the five supplies, with 20 samples each.
+`capture.sp` holds all three cells under a fixed 16-cycle pattern at the row's period and setup, and injects the row's charge into each storage node in its hold phase, A3, A6 and Q in the LTCFF and ULPFF and M, MB, S and SB in the TGFF, pushing each away from the value it stores. A cycle fails where a checked node lies on the wrong side of VDD/2 at the end of either clock phase. The margin is the least charge that fails cycles 0 and 1, found by one run at 16 times the row's charge and eight bisection steps in the deck's control block, so one run is one mismatch sample. `doc/capture_study.md` gives the bench in full and the results at the five supplies, with 20 samples each. `doc/sizing_study.md` runs the same benches on the schematic netlists of five candidate sizings of the LTCFF and ULPFF beside the committed ones, and keeps the committed sizes, which are the smallest in area that meet the capture rows at 1.20, 0.90 and 0.70 V.
 
 The tests of each bench run it with ngspice directly on stand-in cells with known waveforms, just inside and outside each window and limit, with unequal figures in the three cells, and on stand-ins that lack a net, which must print nothing. Each kind of figure is also compared once with a second method: the A1 count with the clock's edges, the delays with the Liberty's first table entry (within 7%), the VDD part of the held clock energy with the Liberty's CLK energy (within 5%), the capture margin of the LTCFF's A6 with its capacitance times VDD/2, and one mismatch sample of signoff's capture run with the same deck run again under its seed, which gives the same failures and margins.
 
