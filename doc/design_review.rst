@@ -1295,3 +1295,14 @@ cells, as the following table of
 The capture study itself is doc/capture_study.md. At 1.20, 0.90 and
 0.70 V, where the rows gate, no cell failed in any sample and every
 margin row held.
+
+R46. The sizing study (doc/sizing_study.md) ran the capture, CLK-to-Q
+and clock energy benches on the schematic netlists of the committed
+LTCFF and ULPFF and of five candidates. Halved keepers (L1, U1) met every
+gating capture row with smaller device widths, but the LTCFF with halved
+keepers needs 17 sites against 12 (R41), so the narrower devices cost
+area in this generator. Narrower PMOS clock devices in the LTCFF (L2)
+failed one sample of 20 at 0.70 V and raised the ULPFF's D = Q = 0 clock
+energy ratio to 1.64. The ULPFF candidates were not laid out, so only
+their device widths are known. The committed sizes are kept and no CDL
+was changed.
