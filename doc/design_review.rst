@@ -1306,3 +1306,17 @@ failed one sample of 20 at 0.70 V and raised the ULPFF's D = Q = 0 clock
 energy ratio to 1.64. The ULPFF candidates were not laid out, so only
 their device widths are known. The committed sizes are kept and no CDL
 was changed.
+
+R47. CI on a clean clone of the commit that entered the benches and the
+two new faults ran for 2,707 s (45.1 minutes, 8 cores) and ended with
+``SIGNOFF OPEN``, every failing item on the pending list. Its steps took
+258 s to place (200 z3 queries, 5,281 s summed), 873 s in the extract
+step, whose wall holds the ULPFF's CP-SAT phase, 199 s to characterise
+(2,043 ngspice runs, 1,290 s of CPU), 223 s for the block's flow, 211 s
+for ``cargo test`` (345 passed, 1 ignored as a listed miss) and 1,112 s
+for the sign-off, of which 257 s were the spec rows and 854 s the four
+faults. The A1 and rules faults were caught, and the keeper and router
+faults were not. The run lies within the 60 minutes that CI allows and
+0.1 minutes past the 45 minutes that the admission rule keeps for a new
+cell, so no cell enters CI before the searches or the faults get
+cheaper.
