@@ -1175,7 +1175,7 @@ while working), and the LEF views are unchanged.
 R40. The A1 bench counts crossings of VDD/2 as changes of side between
 neighbouring time points, with the step held at 10 ps. On the layouts the
 ULPFF's A1 crossed 0 times and the LTCFF's 32 times at every corner, the
-count by hand for 16 clock cycles. The A1 fault's build searched the
+count expected from the clock for 16 cycles. The A1 fault's build searched the
 16-device netlist at 20 sites in 278 s of wall time (49 queries, 736 s
 summed, ``make gds CELLS=ulpff_neg_1`` with no job server), and the
 patched cell's A1 crossed 32 times at every corner, so the fault is

@@ -313,7 +313,7 @@ fn node_capacitance(netlist: &str, net: &str) -> f64 {
 }
 
 // At tt and 1.2 V the LTCFF's margin is set by A6 (6.9 fC, against
-// 9.5 fC at A3 and over the bound at Q). A6 holds about 5.2 fF by hand,
+// 9.5 fC at A3 and over the bound at Q). A6 holds about 5.2 fF summed from the netlist,
 // so C x VDD/2 is about 3.1 fC. The keepers return charge during the
 // flip, so the margin lies above that, and within 1.5 to 3.5 times it.
 // A charge twice or half what the bench states would put it near 1.1 or
@@ -322,19 +322,19 @@ fn node_capacitance(netlist: &str, net: &str) -> f64 {
 fn ltcff_margin_against_its_a6_charge_by_hand() {
     let netlist = std::fs::read_to_string(absolute("build/extracted/ltcff_neg_1.spice")).unwrap();
     let capacitance = node_capacitance(&netlist, "a6");
-    assert!(capacitance > 3e-15 && capacitance < 8e-15, "A6 by hand: {capacitance} F");
-    let hand_fc = capacitance * 0.6 * 1e15;
+    assert!(capacitance > 3e-15 && capacitance < 8e-15, "A6 summed: {capacitance} F");
+    let estimate_fc = capacitance * 0.6 * 1e15;
 
     let run = on_extracted("nominal", "mos_tt", 1, "");
     for cell in CELLS {
         assert_eq!(run.figure(&format!("{cell}_failures")), 0.0, "{cell} at tt, 1.2 V");
     }
-    let ratio = run.figure("ltcff_neg_1_margin_fc") / hand_fc;
-    assert!((1.5..=3.5).contains(&ratio), "margin over C x VDD/2 by hand: {ratio} ({hand_fc} fC by hand)");
+    let ratio = run.figure("ltcff_neg_1_margin_fc") / estimate_fc;
+    assert!((1.5..=3.5).contains(&ratio), "margin over C x VDD/2: {ratio} ({estimate_fc} fC from C x VDD/2)");
 }
 
 // ----------------------------------------------------------------------
-// One sample of signoff's, by hand
+// One sample of signoff's, run again in a deck of its own
 // ----------------------------------------------------------------------
 
 // signoff draws sample N with the kit's mismatch sections and
@@ -343,7 +343,7 @@ fn ltcff_margin_against_its_a6_charge_by_hand() {
 // mos_tt_mismatch, the seed and the row's parameters alone, run on the
 // fixture's cells, and must print the same six figures.
 #[test]
-fn one_signoff_sample_rerun_by_hand() {
+fn one_signoff_sample_run_again_gives_its_figures() {
     let deck = std::fs::read_to_string(absolute(&format!("{SAMPLE}/run.sp"))).unwrap();
     let log = std::fs::read_to_string(absolute(&format!("{SAMPLE}/run.log"))).unwrap();
     let cells = absolute(&format!("{SAMPLE}/cells.spice"));

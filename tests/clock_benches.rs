@@ -108,7 +108,7 @@ fn crossings_inside_the_low_phase_count() {
     let (values, log) = run(DELAY, "delay_window", &[absolute("tests/cases/benches/clk_window.sp")], "");
     for (cell, wanted) in [("ltcff_neg_1", 150.0), ("ulpff_neg_1", 400.0), ("tgff_neg_1", 500.0)] {
         let found = figure(&values, &log, &format!("{cell}_ps"));
-        assert!((found - wanted).abs() < 0.05, "{cell}: {found} ps, by hand {wanted} ps");
+        assert!((found - wanted).abs() < 0.05, "{cell}: {found} ps, expected {wanted} ps");
     }
 }
 
@@ -118,7 +118,7 @@ fn crossings_outside_the_low_phase_give_no_delay() {
     assert!(!values.contains_key("ltcff_neg_1_ps"), "a delay from a crossing after the window\n{log}");
     assert!(!values.contains_key("ulpff_neg_1_ps"), "a delay from a crossing before the window\n{log}");
     let found = figure(&values, &log, "tgff_neg_1_ps");
-    assert!((found - 300.0).abs() < 0.05, "tgff_neg_1: {found} ps, by hand 300 ps");
+    assert!((found - 300.0).abs() < 0.05, "tgff_neg_1: {found} ps, expected 300 ps");
 }
 
 #[test]
@@ -219,14 +219,14 @@ fn energies_of_known_loads() {
         for case in ["d1", "d0", "a10"] {
             let joules = VDD * amps * PERIOD + clock_through(clock_ohms) + data_through(data_ohms, case);
             let found = figure(&values, &log, &format!("{short}_neg_1_{case}_fj"));
-            assert!(close(found, joules * 1e15, 0.002), "{short} {case}: {found} fJ, by hand {} fJ", joules * 1e15);
+            assert!(close(found, joules * 1e15, 0.002), "{short} {case}: {found} fJ, expected {} fJ", joules * 1e15);
             by_hand.insert(format!("{short}_{case}"), joules);
         }
     }
     for (over, under, case) in [("ulpff", "ltcff", "d1"), ("ltcff", "tgff", "d1"), ("ulpff", "ltcff", "a10"), ("ulpff", "ltcff", "d0")] {
         let wanted = by_hand[&format!("{over}_{case}")] / by_hand[&format!("{under}_{case}")];
         let found = figure(&values, &log, &format!("{over}_over_{under}_{case}"));
-        assert!(close(found, wanted, 0.003), "{over}_over_{under}_{case}: {found}, by hand {wanted}");
+        assert!(close(found, wanted, 0.003), "{over}_over_{under}_{case}: {found}, expected {wanted}");
     }
 }
 
@@ -238,7 +238,7 @@ fn only_charge_inside_the_window_counts() {
     let ulpff = (VDD * 0.5e-6 * CYCLES * PERIOD + VDD * 30e-15) / CYCLES;
     for case in ["d1", "d0", "a10"] {
         let found = figure(&values, &log, &format!("ulpff_neg_1_{case}_fj"));
-        assert!(close(found, ulpff * 1e15, 0.002), "ulpff {case}: {found} fJ, by hand {} fJ", ulpff * 1e15);
+        assert!(close(found, ulpff * 1e15, 0.002), "ulpff {case}: {found} fJ, expected {} fJ", ulpff * 1e15);
     }
     let ltcff = VDD * 1e-6 * PERIOD;
     let ratios = [
@@ -249,7 +249,7 @@ fn only_charge_inside_the_window_counts() {
     ];
     for (name, wanted) in ratios {
         let found = figure(&values, &log, name);
-        assert!(close(found, wanted, 0.003), "{name}: {found}, by hand {wanted}");
+        assert!(close(found, wanted, 0.003), "{name}: {found}, expected {wanted}");
     }
 }
 
@@ -277,13 +277,13 @@ fn only_charge_drawn_into_a_pin_counts() {
     for (short, joules) in &by_hand {
         for case in ["d1", "d0", "a10"] {
             let found = figure(&values, &log, &format!("{short}_neg_1_{case}_fj"));
-            assert!(close(found, joules * 1e15, 0.002), "{short} {case}: {found} fJ, by hand {} fJ", joules * 1e15);
+            assert!(close(found, joules * 1e15, 0.002), "{short} {case}: {found} fJ, expected {} fJ", joules * 1e15);
         }
     }
     for (over, under, case) in [("ulpff", "ltcff", "d1"), ("ltcff", "tgff", "d1"), ("ulpff", "ltcff", "a10"), ("ulpff", "ltcff", "d0")] {
         let wanted = by_hand[over] / by_hand[under];
         let found = figure(&values, &log, &format!("{over}_over_{under}_{case}"));
-        assert!(close(found, wanted, 0.003), "{over}_over_{under}_{case}: {found}, by hand {wanted}");
+        assert!(close(found, wanted, 0.003), "{over}_over_{under}_{case}: {found}, expected {wanted}");
     }
 }
 
@@ -294,7 +294,7 @@ fn a_cell_that_draws_nothing_gives_no_ratio() {
         assert!(!values.contains_key(name), "{name} from a stand-in that draws nothing\n{log}");
     }
     let found = figure(&values, &log, "ltcff_over_tgff_d1");
-    assert!(close(found, 1.0 / 3.0, 0.003), "ltcff_over_tgff_d1: {found}, by hand 1/3");
+    assert!(close(found, 1.0 / 3.0, 0.003), "ltcff_over_tgff_d1: {found}, expected 1/3");
 }
 
 #[test]
@@ -311,8 +311,8 @@ fn a_lost_state_gives_no_figure() {
     for (short, amps) in [("ltcff", 1e-6), ("ulpff", 0.5e-6), ("tgff", 3e-6)] {
         let found = figure(&values, &log, &format!("{short}_neg_1_d0_fj"));
         let wanted = VDD * amps * PERIOD * 1e15;
-        assert!(close(found, wanted, 0.002), "{short} d0: {found} fJ, by hand {wanted} fJ");
+        assert!(close(found, wanted, 0.002), "{short} d0: {found} fJ, expected {wanted} fJ");
     }
     let found = figure(&values, &log, "ulpff_over_ltcff_d0");
-    assert!(close(found, 0.5, 0.003), "ulpff_over_ltcff_d0: {found}, by hand 0.5");
+    assert!(close(found, 0.5, 0.003), "ulpff_over_ltcff_d0: {found}, expected 0.5");
 }

@@ -187,7 +187,7 @@ The sign-off runs the project's benches in `benches/` on the netlists that it ex
 | `slow_1p08V_125C` | 0                | 32               | 0 and 0           |
 | `fast_1p32V_m40C` | 0                | 32               | 0 and 0           |
 
-The LTCFF's A1 is the inverse of the clock while D and Q are 1, so by hand it crosses VDD/2 once at each of the 32 edges of 16 cycles. `tests/a1_toggle.rs` runs the bench on the extracted netlists and requires exactly that count, so half or twice the edges fail it. The same test runs the bench on stand-in cells whose A1 crosses 50 ps inside and 50 ps outside the window, with four crossings in one cell and three in the other, and on stand-ins without an A1 net, which must print no count.
+The LTCFF's A1 is the inverse of the clock while D and Q are 1, so counted from the clock it crosses VDD/2 once at each of the 32 edges of 16 cycles. `tests/a1_toggle.rs` runs the bench on the extracted netlists and requires exactly that count, so half or twice the edges fail it. The same test runs the bench on stand-in cells whose A1 crosses 50 ps inside and 50 ps outside the window, with four crossings in one cell and three in the other, and on stand-ins without an A1 net, which must print no count.
 
 `clk_to_q.sp` clocks all three cells at the period that EmitCells Architecture, Section 8.2, gives for the supply (2, 4, 10, 40 and 100 ns from 1.20 to 0.45 V), with D changing a quarter period before each falling edge and 1 fF on each Q. It prints each cell's delay in ps from the falling clock's middle to Q's, the mean of a rising and a falling Q. The stretch rows judge its spread over 20 mismatch samples at each supply.
 
