@@ -87,10 +87,13 @@ pub fn route(grid: &Grid, cell: &Subckt, folder: &Path, proposals: Option<usize>
     std::fs::create_dir_all(&queries)?;
     let last = if resized { old.sites + RESIZED_SITES } else { old.sites };
     let mut routed = None;
+    let mut asked = Vec::new();
     for sites in old.sites..=last {
         let problem = Problem::new(grid, cell, sites)?;
         let placement = plan_placement(&problem, &old, &file, resized)?;
-        routed = route_placement(grid, cell, &problem, placement, old.threshold, &queries, proposals)?;
+        let again = route_placement(grid, cell, &problem, placement, old.threshold, &queries, proposals)?;
+        asked.extend(again.queries);
+        routed = again.plan;
         if routed.is_some() {
             break;
         }
@@ -105,7 +108,7 @@ pub fn route(grid: &Grid, cell: &Subckt, folder: &Path, proposals: Option<usize>
     plan.lower_bound = old.lower_bound;
     plan.minimal = old.minimal;
     plan.narrower = old.narrower;
-    plan.queries = old.queries.into_iter().chain(plan.queries).collect();
+    plan.queries = old.queries.into_iter().chain(asked).collect();
     plan.rerouted = true;
     plan.write(&file)?;
     Ok(plan)

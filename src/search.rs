@@ -605,11 +605,17 @@ impl<'a> Search<'a> {
 // One placement again
 // ----------------------------------------------------------------------
 
+// A placement routed again, with the queries that it asked, and no plan
+// where a solver refuted the routing
+pub struct RoutedAgain {
+    pub plan:    Option<Plan>,
+    pub queries: Vec<Query>,
+}
+
 // The routing query that the search asks of a placement it found, asked
 // again alone and settled as the search settles it, with no placement
 // query. With a count of proposals the query is asked in two levels
-// instead. The plan holds this routing's queries only, and there is none
-// where a solver refuted the routing.
+// instead.
 pub fn route_placement(
     grid: &Grid,
     cell: &Subckt,
@@ -618,7 +624,7 @@ pub fn route_placement(
     threshold: usize,
     folder: &Path,
     proposals: Option<usize>,
-) -> Result<Option<Plan>> {
+) -> Result<RoutedAgain> {
     let mut search = Search { grid, cell, folder: folder.to_path_buf(), history: Vec::new(), narrower: Vec::new(), second: SECOND_SOLVER_CALLS };
     let graph = problem.graph();
     let routings = vec![problem.routing(&graph, &problem.layers_text(), placement)?];
@@ -650,15 +656,16 @@ pub fn route_placement(
     eprintln!("{name}: {sites} sites, threshold {threshold}, routing of the plan's placement {word}{how} ({seconds:.1} s)");
     search.record(sites, threshold, &format!("routing {word}{how}"), seconds, 1, None);
     let file = search.folder.join(format!("sites_{sites:02}_threshold_{threshold}_route.smt2"));
-    let mut plan = match chosen {
+    let refused = |search: Search| Ok(RoutedAgain { plan: None, queries: search.history });
+    let plan = match chosen {
         Some(chosen) => search.settle(problem, &graph, &routings, chosen, &summary, threshold, &file)?,
-        None if word == "unsat" => return Ok(None),
+        None if word == "unsat" => return refused(search),
         None => {
             // An undecided query goes to CP-SAT, as in the search.
             let mut record = Narrower { sites, unsat: false, refuted: 0, undecided: 1 };
             let second = if proposals.is_none() { search.second_solver(problem, &routings, &summary, threshold, &mut record)? } else { None };
             if record.refuted == 1 {
-                return Ok(None);
+                return refused(search);
             }
             let Some((_, values)) = second else {
                 let after = if proposals.is_none() { ", and CP-SAT found no routing within its limit" } else { "" };
@@ -667,8 +674,7 @@ pub fn route_placement(
             search.settle_second(problem, &graph, &routings[0], &values, threshold, &file)?
         }
     };
-    plan.queries = search.history;
-    Ok(Some(plan))
+    Ok(RoutedAgain { plan: Some(plan), queries: search.history })
 }
 
 // The first step from low to high at which a ladder that only gets easier

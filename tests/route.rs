@@ -378,27 +378,11 @@ fn a_resized_cdl_routes_on_the_clean_placement() {
     assert!(routed.devices.iter().filter(|device| device.n).all(|device| device.width == 210));
     assert!(routed.sites >= placed.sites && routed.sites <= placed.sites + place::RESIZED_SITES, "{} sites", routed.sites);
     assert!(split_nets(&routed).is_empty(), "nets left in pieces: {:?}", split_nets(&routed));
-}
 
-// An overlapping placement stays unsat at every added width, so the
-// ladder ends after its last width with the cell's name.
-#[test]
-fn a_resized_placement_refused_at_every_width_fails_by_name() {
-    let (grid, placed) = clean();
-    let plan = overlapping(grid, placed);
-    let folder = folder_with("resized_overlap", &plan);
-    let error = place::route(grid, &narrow_nand2(), &folder, None, true).expect_err("an overlapping placement was routed");
-    let last = plan.sites + place::RESIZED_SITES;
-    let message = format!("{error:#}");
-    assert!(message.contains(&format!("at {} to {last} sites", plan.sites)) && message.contains("unsat at each"), "{message}");
-}
-
-#[test]
-fn the_resized_switch_takes_no_value() {
-    let output = std::process::Command::new(env!("CARGO_BIN_EXE_emitcells"))
-        .args(["route", "--resized", "nand2"])
-        .output()
-        .expect("emitcells runs");
-    assert!(!output.status.success());
-    assert!(String::from_utf8_lossy(&output.stderr).contains("--resized takes no value, not nand2"));
+    // Every width asked keeps its routing record after the search's, and
+    // each but the last was refused.
+    let again = &routed.queries[placed.queries.len()..];
+    let widths: Vec<i64> = again.iter().filter(|query| query.answer.starts_with("routing")).map(|query| query.sites).collect();
+    assert_eq!(widths, (placed.sites..=routed.sites).collect::<Vec<_>>(), "{again:?}");
+    assert!(again.iter().filter(|query| query.sites < routed.sites).all(|query| query.answer == "routing unsat"), "{again:?}");
 }

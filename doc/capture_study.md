@@ -138,7 +138,7 @@ The miss of ulpff_neg_1 at 0.45 V stands on `signoff/pending` as `study:capture:
 - `capture_missing.sp` names the LTCFF's A6 net A6X, and no figure is printed.
 - `capture_charge.sp` makes each injected net a 100 fF capacitor. Every pulse, in each of the 16 cycles, steps its net by 1 fC over the net's capacitance within 1%, in its own slot and with the sense of that cycle's D, and nothing else moves the net in the cycle. This test and the cases of 16 failures failed on a first version of the bench, whose slots were periodic PULSE sources that lost some pulses between time steps.
 
-The hand estimate compares the margin of ltcff_neg_1 at tt and 1.20 V, which A6 sets, with C x VDD/2 for A6 from `build/extracted/ltcff_neg_1.spice`. A6 holds 1.50 fF of wiring and 3.73 fF of gate oxide (Cox = 15.4 fF/um2 from toxo = 2.2404 nm of `sg13g2_moslv_parm.lib`, on the 1.12 um and 0.74 um output devices), 5.23 fF in all without junctions, or 3.14 fC. The bench's 6.875 fC is 2.19 times that, since the keeper returns charge while the node is pushed. The test requires a ratio between 1.5 and 3.5, where a charge twice or half the stated one would give about 1.1 or 4.4. The estimate is rough, and A3 of the same cell (4.26 fF by hand, 9.5 fC alone) lies at 3.7 times.
+The estimate from the netlist compares the margin of ltcff_neg_1 at tt and 1.20 V, which A6 sets, with C x VDD/2 for A6 from `build/extracted/ltcff_neg_1.spice`. A6 holds 1.50 fF of wiring and 3.73 fF of gate oxide (Cox = 15.4 fF/um2 from toxo = 2.2404 nm of `sg13g2_moslv_parm.lib`, on the 1.12 um and 0.74 um output devices), 5.23 fF in all without junctions, or 3.14 fC. The bench's 6.875 fC is 2.19 times that, since the keeper returns charge while the node is pushed. The test requires a ratio between 1.5 and 3.5, where a charge twice or half the stated one would give about 1.1 or 4.4. The estimate is rough, and A3 of the same cell (4.26 fF summed the same way, 9.5 fC alone) lies at 3.7 times.
 
 The second method runs one of signoff's samples again in a deck of its own. `tests/fixtures/capture_sample/` holds `run.sp`, `run.log` and `cells.spice` of sample 12 of `capture_0p45_s20`, whose deck reads `mos_tt_mismatch` and sets `.option seed=12`. The test `one_signoff_sample_run_again_gives_its_figures` builds its own deck from `cornerMOSlv.lib mos_tt_mismatch`, `.option seed=12`, `.temp 25`, the row's four parameters, the fixture's cells and the current bench, runs it with ngspice, and finds the same six figures as signoff's log, among them 4 ulpff_neg_1 failures and margins of 2.15625, 2.4140625 and 1.8515625 fC. The other model libraries of signoff's header do not change the draw. The fixture must be taken again after the bench or the layout changes.
 
