@@ -386,3 +386,26 @@ fn a_resized_cdl_routes_on_the_clean_placement() {
     assert_eq!(widths, (placed.sites..=routed.sites).collect::<Vec<_>>(), "{again:?}");
     assert!(again.iter().filter(|query| query.sites < routed.sites).all(|query| query.answer == "routing unsat"), "{again:?}");
 }
+
+// An overlapping placement stays unsat at every added width, so the
+// ladder ends after its last width with the cell's name.
+#[test]
+fn a_resized_placement_refused_at_every_width_fails_by_name() {
+    let (grid, placed) = clean();
+    let plan = overlapping(grid, placed);
+    let folder = folder_with("resized_overlap", &plan);
+    let error = place::route(grid, &narrow_nand2(), &folder, None, true).expect_err("an overlapping placement was routed");
+    let last = plan.sites + place::RESIZED_SITES;
+    let message = format!("{error:#}");
+    assert!(message.contains(&format!("at {} to {last} sites", plan.sites)) && message.contains("unsat at each"), "{message}");
+}
+
+#[test]
+fn the_resized_switch_takes_no_value() {
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_emitcells"))
+        .args(["route", "--resized", "nand2"])
+        .output()
+        .expect("emitcells runs");
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("--resized takes no value, not nand2"));
+}
