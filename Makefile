@@ -30,6 +30,7 @@ PLANS       := $(CELLS:%=$(BUILD)/plan/%.done)
 GDS         := $(CELLS:%=$(BUILD)/gds/%.done)
 CHECKS      := $(CELLS:%=$(BUILD)/check/%.txt)
 EXTRACTED   := $(CELLS:%=$(BUILD)/extracted/%.done)
+FIGURES     := $(CELLS:%=$(BUILD)/lib/figures/%.done)
 LIBERTY     := $(BUILD)/lib/characterised.done
 MODELS      := $(BUILD)/verilog/written.done
 
@@ -116,15 +117,24 @@ $(BUILD)/extracted/%.done: $(BUILD)/gds/%.done
 
 extract: $(EXTRACTED)
 
-# The Liberty of every corner holds the cells that have a netlist, and a
-# cell without one is named and left out, as draw leaves out its GDS.
-$(LIBERTY): $(EXTRACTED) $(CELLS:%=cells/%.cdl) signoff/emitcells.toml signoff/emitcells.limits.toml $(EMITCELLS)
+# Each cell is characterised as soon as its netlist exists, at the lowest
+# priority, so that its ngspice runs take the cores that a slower cell's
+# search leaves idle. The Liberty of every corner then holds the cells that
+# have a netlist, and a cell without one is named and left out, as draw
+# leaves out its GDS.
+$(BUILD)/lib/figures/%.done: $(BUILD)/extracted/%.done cells/%.cdl signoff/emitcells.toml signoff/emitcells.limits.toml $(EMITCELLS)
+	@mkdir -p $(BUILD)/lib/figures
+	rm -f $(BUILD)/lib/figures/*/$*.toml
+	test ! -f $(BUILD)/extracted/$*.spice || nice -n 19 $(EMITCELLS) characterise $* --figures $(BUILD)/lib/figures $(if $(CHARACTERISE_JOBS),-j $(CHARACTERISE_JOBS))
+	touch $@
+
+$(LIBERTY): $(FIGURES) $(EMITCELLS)
 	@mkdir -p $(BUILD)/lib
 	@for cell in $(CELLS); do \
 	    if [ -f $(BUILD)/extracted/$$cell.spice ]; then echo $$cell; \
 	    else echo "characterise: $$cell has no extracted netlist and is left out" >&2; fi; \
 	done > $(BUILD)/lib/cells
-	$(EMITCELLS) characterise $$(cat $(BUILD)/lib/cells) $(if $(CHARACTERISE_JOBS),-j $(CHARACTERISE_JOBS))
+	$(EMITCELLS) characterise $$(cat $(BUILD)/lib/cells) --from $(BUILD)/lib/figures
 	touch $@
 
 lib: $(LIBERTY)

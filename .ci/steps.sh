@@ -61,8 +61,8 @@ step_time() {
 step_of_line() {
     local line=$1
     step_seen=
-    if [[ $line =~ ^([^[:space:]]*/)?emitcells[[:space:]]+(rules|template|check|place|draw|characterise|verilog)([[:space:]]|$) ]]; then
-        step_seen=${BASH_REMATCH[2]}
+    if [[ $line =~ (^|[[:space:]])([^[:space:]]*/)?emitcells[[:space:]]+(rules|template|check|place|draw|characterise|verilog)([[:space:]]|$) ]]; then
+        step_seen=${BASH_REMATCH[3]}
     elif [[ $line =~ (^|[[:space:]])signoff[[:space:]]+extract[[:space:]] ]]; then
         step_seen=extract
     elif [[ $line =~ (^|[[:space:]])block/(flow\.sh|timing\.tcl)([[:space:]]|$) ]]; then
@@ -88,6 +88,7 @@ step_follow_make() {
     local fallback=$1
     local line current= start started now
     local passed=0 failed=0 results=0
+    local spice_runs=0 spice_tenths=0 spice_counts=0
     start=${EPOCHREALTIME/./}
     started=$start
 
@@ -104,8 +105,10 @@ step_follow_make() {
         if [[ $line =~ ^characterise:\ +([^[:space:]]+)\ +([^[:space:]]+)\ +([0-9]+)\ ngspice\ runs\ +([0-9.]+)\ s\ CPU$ ]]; then
             step_part_record characterise "${BASH_REMATCH[1]} ${BASH_REMATCH[2]}" - \
                 "${BASH_REMATCH[3]} runs, ${BASH_REMATCH[4]} s CPU"
-        elif [[ $line =~ ^characterise:\ ([0-9]+)\ ngspice\ runs,\ ([0-9.]+)\ s\ CPU ]]; then
-            step_runs_record characterise "${BASH_REMATCH[1]} ngspice runs, ${BASH_REMATCH[2]} s CPU"
+        elif [[ $line =~ ^characterise:\ ([0-9]+)\ ngspice\ runs,\ ([0-9]+)\.([0-9])\ s\ CPU ]]; then
+            spice_runs=$(( spice_runs + BASH_REMATCH[1] ))
+            spice_tenths=$(( spice_tenths + 10#${BASH_REMATCH[2]} * 10 + BASH_REMATCH[3] ))
+            spice_counts=$(( spice_counts + 1 ))
         fi
 
         # The block's own flow time, and its slack at each corner
@@ -138,6 +141,11 @@ step_follow_make() {
     fi
     if (( results > 0 )); then
         step_runs_record "cargo test" "$passed passed, $failed failed"
+    fi
+
+    # Each cell is characterised on its own, so the counts add up.
+    if (( spice_counts > 0 )); then
+        step_runs_record characterise "$spice_runs ngspice runs, $(( spice_tenths / 10 )).$(( spice_tenths % 10 )) s CPU"
     fi
 }
 

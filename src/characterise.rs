@@ -3,6 +3,7 @@
 // ======================================================================
 
 use anyhow::{anyhow, bail, Context, Result};
+use std::cell::RefCell;
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
@@ -11,12 +12,18 @@ use std::time::Instant;
 use crate::check;
 use crate::liberty::{self, figure, CellFigures, ClockPower, ClockToQ, Constraint, DataPower, Edge, LibraryFigures, PinCapacitance, Table, Units};
 use crate::netlist;
-use crate::ngspice::{ngspice_path, Deck, Runner, Tally, Values, Wave, STOPPED};
+use crate::ngspice::{ngspice_path, Deck, Runner, Session, Tally, Values, Wave, STOPPED};
 
 pub const KIT_REFERENCE: &str = "sg13g2_dfrbpq_1";
 pub const STEPS:         usize = 8;
+pub const MOST_STEPS:    usize = 12;
 pub const PUSH_OUT:      f64 = 1.1;
 pub const SHORT:         f64 = 0.3;
+
+// A table value stands where the boundary lies within 5% of itself or
+// 2 ps of it.
+pub const SHARE: f64 = 0.05;
+pub const FLOOR: f64 = 2e-12;
 
 // Q counts as settled within a tenth of the swing of its rail.
 const SETTLED:   f64 = 0.1;
@@ -39,6 +46,17 @@ const HELD:       [usize; 6] = [3, 4, 9, 10, 5, 11];
 // Internal nodes switch in tens of picoseconds however slow the inputs,
 // so the time step is bounded and the truncation error held tight.
 const MOST_STEP: f64 = 50e-12;
+const OVERRUN:   f64 = 1e-12;
+
+// Setup and hold runs may step up to 100 ps where both ramps are slow,
+// since Q is judged at the limit itself rather than at the next time
+// point. At 200 ps some boundaries at the slowest clock moved by up to
+// 12 ps against runs at 20 ps, and at 100 ps none moved past its allowance.
+const CONSTRAINT_STEP: f64 = 100e-12;
+
+// A long margin grows by 10 ns a pF of load on Q, so that it holds twice
+// the clock-to-Q delay into the largest load at the slow corner.
+const LOADED: f64 = 1e4;
 
 // ----------------------------------------------------------------------
 // Corners and kit
@@ -165,8 +183,9 @@ impl Kit {
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Grid {
-    pub slews: Vec<f64>,
-    pub loads: Vec<f64>,
+    pub slews:       Vec<f64>,
+    pub loads:       Vec<f64>,
+    pub constraints: Vec<f64>,
 }
 
 // Five points of an index: its first two, its middle and its last two
@@ -189,7 +208,14 @@ impl Grid {
         let table = Table::of(group, library)?;
         let slews: Vec<f64> = five_of(&table.first)?.iter().map(|slew| slew * units.time).collect();
         let loads: Vec<f64> = five_of(&table.second)?.iter().map(|load| load * units.capacitance).collect();
-        Ok(Grid { slews, loads })
+
+        // Setup and hold bend between fewer points too far for a straight
+        // line, so they take every slew of the index.
+        let constraints: Vec<f64> = table.first.iter().map(|slew| slew * units.time).collect();
+        if constraints.len() < 4 {
+            bail!("{KIT_REFERENCE}'s slew index of {} points is too coarse for setup and hold", constraints.len());
+        }
+        Ok(Grid { slews, loads, constraints })
     }
 
     pub fn quick(&self) -> f64 {
@@ -200,8 +226,9 @@ impl Grid {
         self.slews[self.slews.len() / 2]
     }
 
-    pub fn constraint_slews(&self) -> [f64; 2] {
-        [self.slews[0], self.slews[self.slews.len() - 1]]
+    // Pulse widths are taken at the first and last constraint slew.
+    pub fn pulse_slews(&self) -> [f64; 2] {
+        [self.constraints[0], self.constraints[self.constraints.len() - 1]]
     }
 
     pub fn light(&self) -> f64 {
@@ -433,6 +460,25 @@ pub fn bisect(low: f64, high: f64, steps: usize, mut passes: impl FnMut(f64) -> 
     Ok(Bisection { low, high, tried })
 }
 
+// The least margin that holds at every load. The first load is searched
+// in full, and each further load is run at the answer so far and searched
+// upwards from it only where that run fails, since that load then needs
+// more.
+pub fn over_loads<L: Copy>(
+    loads: &[L],
+    mut search: impl FnMut(L, Option<f64>) -> Result<Boundary>,
+    mut captures: impl FnMut(L, f64) -> Result<bool>,
+) -> Result<(L, Boundary)> {
+    let (&first, rest) = loads.split_first().ok_or_else(|| anyhow!("no load to search"))?;
+    let mut taken = (first, search(first, None)?);
+    for &load in rest {
+        if !captures(load, taken.1.value)? {
+            taken = (load, search(load, Some(taken.1.value))?);
+        }
+    }
+    Ok(taken)
+}
+
 // The search's answer, checked: it must pass, and 30% less margin must
 // fail. A value that still passes short of that is reported, not padded.
 #[derive(Clone, Debug, PartialEq)]
@@ -444,8 +490,27 @@ pub struct Boundary {
     pub short_ok:  bool,
 }
 
+// The least and greatest boundary that lies within 5% of itself or 2 ps
+// of a table value
+pub fn allowance(value: f64) -> (f64, f64) {
+    let (lower, upper) = if value >= 0.0 {
+        (value / (1.0 + SHARE), value / (1.0 - SHARE))
+    } else {
+        (value / (1.0 - SHARE), value / (1.0 + SHARE))
+    };
+    (lower.min(value - FLOOR), upper.max(value + FLOOR))
+}
+
+// The count of halvings is fixed, and is raised up to its most only while
+// the failing end lies below the allowance of the passing end, so that
+// the value written stands against the boundary wherever the count allows.
 pub fn boundary(low: f64, high: f64, reference: Vec<f64>, mut passes: impl FnMut(f64) -> Result<bool>) -> Result<Boundary> {
-    let bisection = bisect(low, high, STEPS, &mut passes)?;
+    let mut bisection = bisect(low, high, STEPS, &mut passes)?;
+    while bisection.tried.len() < MOST_STEPS && bisection.low < allowance(bisection.high).0 {
+        let more = bisect(bisection.low, bisection.high, 1, &mut passes)?;
+        bisection.tried.extend(more.tried);
+        (bisection.low, bisection.high) = (more.low, more.high);
+    }
     let value = bisection.high;
     if !bisection.tried.iter().any(|&(at, passed)| at == value && passed) && !passes(value)? {
         bail!("the search's upper end {value:e} s does not capture");
@@ -459,16 +524,67 @@ pub fn boundary(low: f64, high: f64, reference: Vec<f64>, mut passes: impl FnMut
 // Bench
 // ----------------------------------------------------------------------
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Kind {
     Setup,
     Hold,
+}
+
+impl Kind {
+    pub fn word(self) -> &'static str {
+        match self {
+            Kind::Setup => "setup",
+            Kind::Hold => "hold",
+        }
+    }
+}
+
+// One setup or hold arc of D at a pair of slews and a load on Q
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Arc {
+    pub kind:       Kind,
+    pub data_rises: bool,
+    pub data_slew:  f64,
+    pub clock_slew: f64,
+    pub load:       f64,
+}
+
+impl Arc {
+    // Setup captures D's new value, hold the value that D leaves.
+    pub fn captured(&self) -> bool {
+        match self.kind {
+            Kind::Setup => self.data_rises,
+            Kind::Hold => !self.data_rises,
+        }
+    }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Pulse {
     Active,
     Inactive,
+}
+
+// Times of a setup or hold run. The clock falls, rises and then makes
+// the edge that captures.
+struct Span {
+    clock_ramp: f64,
+    data_ramp:  f64,
+    early:      f64,
+    long:       f64,
+    first:      f64,
+    second:     f64,
+    edge:       f64,
+    stop:       f64,
+}
+
+// What a setup or hold run measures: the delay with a long margin, Q at
+// and after the limit, or Q's last crossing of its middle
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Judge {
+    Reference,
+    Limit(f64),
+    Crossing,
 }
 
 // Measures of one clock edge over its window, from its ramp's start to
@@ -479,19 +595,38 @@ struct Window {
     end:   f64,
 }
 
-struct Bench<'a> {
-    cell:    &'a Cell,
-    corner:  &'a Corner,
-    grid:    &'a Grid,
-    models:  &'a Path,
-    include: String,
-    folder:  PathBuf,
-    runner:  &'a Runner,
-    tally:   &'a Tally,
+// The lines before the cell's instance give the models, the netlist and
+// the temperature.
+pub struct Bench<'a> {
+    pub cell:    &'a Cell,
+    pub corner:  &'a Corner,
+    pub grid:    &'a Grid,
+    pub prelude: Vec<String>,
+    pub folder:  PathBuf,
+    pub runner:  &'a Runner,
+    pub tally:   &'a Tally,
+}
+
+// The kit's models of the corner and the netlist, from a run folder
+pub fn kit_prelude(models: &Path, corner: &Corner, include: &str) -> Vec<String> {
+    vec![
+        format!(".lib {} {}", models.display(), Kit::section(corner)),
+        format!(".include {include}"),
+        format!(".temp {}", figure(corner.temp)),
+    ]
 }
 
 fn time(value: f64) -> String {
     format!("{value:.9e}")
+}
+
+// A transient printed at a tenth of the faster ramp, at most 10 ps, whose
+// step grows to ten times that and at most the given bound. The run goes
+// on a picosecond past the last measure, since the last time point can
+// fall short of the stop time by rounding.
+fn analysis(step: f64, stop: f64, most: f64) -> String {
+    let step = step.min(MOST_STEP / 5.0);
+    format!("tran {} {} 0 {}", time(step), time(stop + OVERRUN), time((10.0 * step).min(most)))
 }
 
 fn direction(rising: bool) -> &'static str {
@@ -503,6 +638,15 @@ fn direction(rising: bool) -> &'static str {
 }
 
 impl<'a> Bench<'a> {
+    // The arc of a search at each load that its table covers
+    pub fn arcs(&self, (kind, data_rises, data_at, clock_at): ConstraintKey) -> Vec<Arc> {
+        let slews = &self.grid.constraints;
+        constraint_loads(kind, self.cell, self.grid)
+            .into_iter()
+            .map(|load| Arc { kind, data_rises, data_slew: slews[data_at], clock_slew: slews[clock_at], load })
+            .collect()
+    }
+
     fn vdd(&self) -> f64 {
         self.corner.vdd
     }
@@ -511,23 +655,27 @@ impl<'a> Bench<'a> {
         self.cell.edge == Edge::Falling
     }
 
-    // The cell with its supplies, the clock, D and a load on Q
-    fn deck(&self, name: &str, clock: &Wave, data: &Wave, load: f64, stop: f64, step: f64) -> Result<Deck> {
+    // The cell with its supplies, the clock, D's source and a load on Q
+    fn circuit(&self, name: &str, clock: &Wave, data: &str, load: f64) -> Result<Deck> {
         let corner = self.corner;
         let title = format!("{} at {} ({}, {} V, {} C)", self.cell.name, corner.name, corner.process, figure(corner.vdd), figure(corner.temp));
         let mut deck = Deck::new(name, &self.folder, &title);
-        deck.line(format!(".lib {} {}", self.models.display(), Kit::section(corner)))
-            .line(format!(".include {}", self.include))
-            .line(format!(".temp {}", figure(corner.temp)))
-            .line(".option seed=1 method=gear reltol=1e-4 trtol=0.15")
+        for line in &self.prelude {
+            deck.line(line.clone());
+        }
+        deck.line(".option seed=1 method=gear reltol=1e-4 trtol=0.15")
             .line(format!("xdut {} {}", self.cell.ports.iter().map(|port| port.to_lowercase()).collect::<Vec<_>>().join(" "), self.cell.name))
             .line(format!("vvdd vdd 0 {}", figure(self.vdd())))
             .line("vvss vss 0 0")
             .line(format!("vclk clk 0 {}", clock.pwl()?))
-            .line(format!("vd d 0 {}", data.pwl()?))
+            .line(format!("vd d 0 {data}"))
             .line(format!("cload q 0 {load:e}"));
-        let step = step.min(MOST_STEP / 5.0);
-        deck.analysis = format!("tran {} {} 0 {}", time(step), time(stop), time((10.0 * step).min(MOST_STEP)));
+        Ok(deck)
+    }
+
+    fn deck(&self, name: &str, clock: &Wave, data: &Wave, load: f64, stop: f64, step: f64) -> Result<Deck> {
+        let mut deck = self.circuit(name, clock, &data.pwl()?, load)?;
+        deck.analysis = analysis(step, stop, MOST_STEP);
         Ok(deck)
     }
 
@@ -712,10 +860,10 @@ impl<'a> Bench<'a> {
     fn leakage(&self) -> Result<Vec<(String, f64)>> {
         let corner = self.corner;
         let mut deck = Deck::new("leakage", &self.folder, &format!("{} at {} operating points", self.cell.name, corner.name));
-        deck.line(format!(".lib {} {}", self.models.display(), Kit::section(corner)))
-            .line(format!(".include {}", self.include))
-            .line(format!(".temp {}", figure(corner.temp)))
-            .line(".option seed=1 gmin=1e-15 abstol=1e-16 vntol=1e-7 itl1=500");
+        for line in &self.prelude {
+            deck.line(line.clone());
+        }
+        deck.line(".option seed=1 gmin=1e-15 abstol=1e-16 vntol=1e-7 itl1=500");
         let volts = |high: bool| if high { self.vdd() } else { 0.0 };
         for (k, state) in self.cell.states.iter().enumerate() {
             let nodes: Vec<String> = self.cell.ports.iter().map(|port| format!("{}{k}", port.to_lowercase())).collect();
@@ -766,72 +914,109 @@ impl<'a> Bench<'a> {
     // Q starts at the other value. For setup, D takes the captured value
     // the given time before the clock's middle. For hold, D takes it long
     // before and leaves it the given time after.
-    fn constraint(&self, kind: Kind, data_rises: bool, data_at: usize, clock_at: usize) -> Result<Boundary> {
-        let slews = self.grid.constraint_slews();
-        let (clock_ramp, data_ramp) = (ramp(slews[clock_at]), ramp(slews[data_at]));
-        let captured = match kind {
-            Kind::Setup => data_rises,
-            Kind::Hold => !data_rises,
-        };
-        let early = clock_ramp + 2.0 * data_ramp + 3e-9;
-        let late = 0.5 * (clock_ramp + data_ramp) + 3e-9;
+    fn span(&self, arc: &Arc) -> Span {
+        let (clock_ramp, data_ramp) = (ramp(arc.clock_slew), ramp(arc.data_slew));
+        let room = 3e-9 + LOADED * arc.load;
+        let early = clock_ramp + 2.0 * data_ramp + room;
+        let late = 0.5 * (clock_ramp + data_ramp) + room;
         let first = START + clock_ramp / 2.0;
         let second = first + clock_ramp + SETTLE;
         let edge = second + clock_ramp / 2.0 + GAP + data_ramp / 2.0 + early;
         let stop = edge + late + data_ramp + SETTLE;
-        let label = format!("{}_{}_d{data_at}_c{clock_at}", match kind { Kind::Setup => "setup", Kind::Hold => "hold" }, direction(data_rises));
-        let load = self.grid.light();
-
-        let run = |name: &str, margin: f64, reference: Option<f64>| -> Result<Values> {
-            let mut clock = Wave::new(self.inactive_high(), self.vdd());
-            clock.edge(first, clock_ramp).edge(second, clock_ramp).edge(edge, clock_ramp);
-            let mut data = Wave::new(!captured, self.vdd());
-            match kind {
-                Kind::Setup => {
-                    data.edge(edge - margin, data_ramp);
-                }
-                Kind::Hold => {
-                    data.edge(edge - early, data_ramp).edge(edge + margin, data_ramp);
-                }
-            }
-            let mut deck = self.deck(name, &clock, &data, load, stop, clock_ramp.min(data_ramp) / 10.0)?;
-            match reference {
-                None => self.crossing(&mut deck, "t50", liberty::DELAY_THRESHOLD, captured, edge - clock_ramp / 2.0),
-                Some(delay) => self.judged(&mut deck, captured, edge + pushed(delay), stop, ""),
-            }
-            deck.meas("qend", &format!("find v(q) at={}", time(stop)));
-            self.runner.run(&deck, self.tally)
-        };
-
-        let long = match kind {
+        let long = match arc.kind {
             Kind::Setup => early,
             Kind::Hold => late,
         };
-        // Reference
-        let values = run(&format!("{label}_reference"), long, None)?;
-        let delay = values.get("t50")? - edge;
-        if !self.settled(values.get("qend")?, captured) {
-            bail!("deck {label}_reference: Q does not capture {} with a long margin", captured as u8);
-        }
-        let low = -0.5 * (clock_ramp + data_ramp) - delay;
-        let high = 0.5 * (clock_ramp + data_ramp) + 2.0 * delay;
-        if high > long {
-            bail!("{label}: the clock-to-Q delay {delay:e} s leaves no room for the search in the deck");
-        }
-        // Search
-        let mut step = 0;
-        boundary(low, high, vec![delay], |margin| {
-            step += 1;
-            let values = run(&format!("{label}_{step}"), margin, Some(delay))?;
-            self.captured(&values, captured, "")
-        })
-        .with_context(|| format!("{} {label}", self.cell.name))
+        Span { clock_ramp, data_ramp, early, long, first, second, edge, stop }
     }
 
-    // Q must be past its middle from the allowed delay to the end and
-    // within a tenth of its rail at the end.
+    // One arc's circuit in a session of its own, D's moving edge placed by
+    // the parameter margin
+    pub fn probe(&self, arc: &Arc, label: &str) -> Result<Probe<'_>> {
+        let span = self.span(arc);
+        let captured = arc.captured();
+        let mut clock = Wave::new(self.inactive_high(), self.vdd());
+        clock.edge(span.first, span.clock_ramp).edge(span.second, span.clock_ramp).edge(span.edge, span.clock_ramp);
+
+        // The moving edge never meets the fixed one, so each is a ramp of
+        // its own and the points stay in order for every margin searched.
+        let volts = |high: bool| figure(if high { self.vdd() } else { 0.0 });
+        let half = time(span.data_ramp / 2.0);
+        let middles = match arc.kind {
+            Kind::Setup => vec![format!("{}-margin", time(span.edge))],
+            Kind::Hold => vec![time(span.edge - span.early), format!("{}+margin", time(span.edge))],
+        };
+        let mut points = vec![format!("0 {}", volts(!captured))];
+        let mut level = !captured;
+        for middle in middles {
+            points.push(format!("{{{middle}-{half}}} {}", volts(level)));
+            points.push(format!("{{{middle}+{half}}} {}", volts(!level)));
+            level = !level;
+        }
+
+        let mut deck = self.circuit(label, &clock, &format!("pwl({})", points.join(" ")), arc.load)?;
+        deck.line(".param margin=0");
+        let analysis = analysis(span.clock_ramp.min(span.data_ramp) / 10.0, span.stop, CONSTRAINT_STEP);
+        let session = self.runner.session(&deck, self.tally)?;
+        Ok(Probe { bench: self, arc: *arc, span, label: label.to_string(), analysis, session, delay: None })
+    }
+
+    // The search runs from the margin at which D's ramp ends where the
+    // clock's begins, less the delay, to twice the delay past the reverse.
+    fn search_range(&self, arc: &Arc, delay: f64, label: &str) -> Result<(f64, f64)> {
+        let span = self.span(arc);
+        let low = -0.5 * (span.clock_ramp + span.data_ramp) - delay;
+        let high = 0.5 * (span.clock_ramp + span.data_ramp) + 2.0 * delay;
+        if high > span.long {
+            bail!("{label}: the clock-to-Q delay {delay:e} s leaves no room for the search in the deck");
+        }
+        Ok((low, high))
+    }
+
+    pub fn constraint(&self, arc: &Arc, label: &str) -> Result<Boundary> {
+        let mut probe = self.probe(arc, label)?;
+        let found = probe.search(None)?;
+        probe.finish()?;
+        Ok(found)
+    }
+
+    // The least margin that holds at every load of the arcs. Each load's
+    // session ends before the next starts, so that a search never holds
+    // two of the runner's places.
+    pub fn constraint_over(&self, arcs: &[Arc], label: &str) -> Result<(Arc, Boundary)> {
+        let label_of = |k: usize| if k == 0 { label.to_string() } else { format!("{label}_load{k}") };
+        let probes: RefCell<Vec<Option<Probe>>> = RefCell::new(arcs.iter().map(|_| None).collect());
+        let open = |k: usize| -> Result<()> {
+            let mut probes = probes.borrow_mut();
+            if probes[k].is_none() {
+                for earlier in probes.iter_mut() {
+                    if let Some(probe) = earlier.take() {
+                        probe.finish()?;
+                    }
+                }
+                probes[k] = Some(self.probe(&arcs[k], &label_of(k))?);
+            }
+            Ok(())
+        };
+        let taken = |k: usize| -> Result<std::cell::RefMut<'_, Probe>> {
+            open(k)?;
+            std::cell::RefMut::filter_map(probes.borrow_mut(), |probes| probes[k].as_mut()).map_err(|_| anyhow!("{}: no session", label_of(k)))
+        };
+        let indices: Vec<usize> = (0..arcs.len()).collect();
+        let (k, found) = over_loads(&indices, |k, from| taken(k)?.search(from), |k, value| taken(k)?.captures("at", value))?;
+        for probe in probes.into_inner().into_iter().flatten() {
+            probe.finish()?;
+        }
+        Ok((arcs[k], found))
+    }
+
+    // Q must be past its middle at the allowed delay itself and at every
+    // time point after it, and within a tenth of its rail at the end. The
+    // value at the limit is interpolated at that instant, because the
+    // first time point after it can come tens of picoseconds later.
     fn judged(&self, deck: &mut Deck, captured: bool, from: f64, to: f64, suffix: &str) {
         let extreme = if captured { "min" } else { "max" };
+        deck.meas(&format!("qlimit{suffix}"), &format!("find v(q) at={}", time(from)));
         deck.meas(&format!("qworst{suffix}"), &format!("{extreme} v(q) from={} to={}", time(from), time(to)));
         deck.meas(&format!("qlast{suffix}"), &format!("find v(q) at={}", time(to)));
     }
@@ -845,10 +1030,11 @@ impl<'a> Bench<'a> {
     }
 
     fn captured(&self, values: &Values, high: bool, suffix: &str) -> Result<bool> {
+        let past = |volts: f64| if high { volts > self.vdd() / 2.0 } else { volts < self.vdd() / 2.0 };
+        let limit = values.get(&format!("qlimit{suffix}"))?;
         let worst = values.get(&format!("qworst{suffix}"))?;
         let last = values.get(&format!("qlast{suffix}"))?;
-        let past = if high { worst > self.vdd() / 2.0 } else { worst < self.vdd() / 2.0 };
-        Ok(past && self.settled(last, high))
+        Ok(past(limit) && past(worst) && self.settled(last, high))
     }
 
     // ------------------------------------------------------------------
@@ -861,7 +1047,7 @@ impl<'a> Bench<'a> {
     // feedback from Q's own transition. Otherwise, and for the inactive
     // pulse, which comes before the capturing edge, Q carries the least.
     fn pulse(&self, pulse: Pulse, clock_at: usize) -> Result<Boundary> {
-        let clock_ramp = ramp(self.grid.constraint_slews()[clock_at]);
+        let clock_ramp = ramp(self.grid.pulse_slews()[clock_at]);
         let data_ramp = ramp(self.grid.quick());
         let load = match pulse {
             Pulse::Active if self.cell.reads_q => self.grid.heavy(),
@@ -944,6 +1130,107 @@ impl<'a> Bench<'a> {
 }
 
 // ----------------------------------------------------------------------
+// Probe of one setup or hold arc
+// ----------------------------------------------------------------------
+
+// One arc in its session, with its delay at a long margin once that has
+// been run. Each run is named after the arc's label and its own.
+pub struct Probe<'a> {
+    bench:    &'a Bench<'a>,
+    arc:      Arc,
+    span:     Span,
+    label:    String,
+    analysis: String,
+    session:  Session<'a>,
+    delay:    Option<f64>,
+}
+
+impl Probe<'_> {
+    fn run(&mut self, name: &str, margin: f64, judge: Judge) -> Result<Values> {
+        let (bench, span) = (self.bench, &self.span);
+        let run = format!("{}_{name}", self.label);
+        let half = span.data_ramp / 2.0;
+        let in_order = match self.arc.kind {
+            Kind::Setup => span.edge - margin - half > 0.0,
+            Kind::Hold => margin - half > half - span.early,
+        };
+        if !in_order {
+            bail!("deck {run}: a margin of {margin:e} s moves D's edge past the deck's other edge");
+        }
+
+        let captured = self.arc.captured();
+        let after = span.edge - span.clock_ramp / 2.0;
+        let mut measures = Deck::new(&run, Path::new(""), "");
+        match judge {
+            Judge::Reference => bench.crossing(&mut measures, "t50", liberty::DELAY_THRESHOLD, captured, after),
+            Judge::Limit(delay) => bench.judged(&mut measures, captured, span.edge + pushed(delay), span.stop, ""),
+            Judge::Crossing => {
+                let threshold = figure(liberty::DELAY_THRESHOLD * bench.vdd());
+                measures.meas_may_fail("tlast", &format!("when v(q)={threshold} {}=last td={}", direction(captured), time(after)));
+            }
+        }
+        measures.meas("qend", &format!("find v(q) at={}", time(span.stop)));
+        self.session.run(&run, &[("margin", margin)], &self.analysis, &measures.measures)
+    }
+
+    // The clock-to-Q delay with a long margin, from the clock's middle
+    pub fn reference(&mut self) -> Result<f64> {
+        if let Some(delay) = self.delay {
+            return Ok(delay);
+        }
+        let values = self.run("reference", self.span.long, Judge::Reference)?;
+        if !self.bench.settled(values.get("qend")?, self.arc.captured()) {
+            bail!("deck {}_reference: Q does not capture {} with a long margin", self.label, self.arc.captured() as u8);
+        }
+        let delay = values.get("t50")? - self.span.edge;
+        self.delay = Some(delay);
+        Ok(delay)
+    }
+
+    // Whether the cell captures with the given margin, judged against the
+    // long-margin delay
+    pub fn captures(&mut self, name: &str, margin: f64) -> Result<bool> {
+        let delay = self.reference()?;
+        let values = self.run(name, margin, Judge::Limit(delay))?;
+        self.bench.captured(&values, self.arc.captured(), "")
+    }
+
+    // The delay from the clock's middle to Q's last crossing of its middle
+    // towards the captured value, none where Q never gets there or does not
+    // end within a tenth of that rail
+    pub fn crossing_delay(&mut self, name: &str, margin: f64) -> Result<Option<f64>> {
+        let values = self.run(name, margin, Judge::Crossing)?;
+        if !self.bench.settled(values.get("qend")?, self.arc.captured()) {
+            return Ok(None);
+        }
+        Ok(values.found("tlast").map(|time| time - self.span.edge))
+    }
+
+    // A search over the whole range, or upwards from a margin at which the
+    // cell is known to fail
+    pub fn search(&mut self, from: Option<f64>) -> Result<Boundary> {
+        let delay = self.reference()?;
+        let (low, high) = self.bench.search_range(&self.arc, delay, &self.label)?;
+        let low = match from {
+            None => low,
+            Some(value) if high > value => value,
+            Some(value) => bail!("{}: the search's upper end {high:e} s lies below {value:e} s, where the cell fails", self.label),
+        };
+        let context = format!("{} {}", self.bench.cell.name, self.label);
+        let mut step = 0;
+        boundary(low, high, vec![delay], |margin| {
+            step += 1;
+            self.captures(&step.to_string(), margin)
+        })
+        .context(context)
+    }
+
+    pub fn finish(self) -> Result<()> {
+        self.session.finish()
+    }
+}
+
+// ----------------------------------------------------------------------
 // Figures of one cell at one corner
 // ----------------------------------------------------------------------
 
@@ -962,17 +1249,53 @@ struct DataFigures {
     power: Vec<DataPower>,
 }
 
+// Setup and hold by kind, D's direction and the indices of D's and the
+// clock's slew, and the pulses at the first and last clock slew
+pub type ConstraintKey = (Kind, bool, usize, usize);
+
 pub struct Searches {
-    pub setup:    [[[Boundary; 2]; 2]; 2],
-    pub hold:     [[[Boundary; 2]; 2]; 2],
-    pub active:   [Boundary; 2],
-    pub inactive: [Boundary; 2],
+    pub constraints: BTreeMap<ConstraintKey, (Arc, Boundary)>,
+    pub active:      [Boundary; 2],
+    pub inactive:    [Boundary; 2],
 }
 
 pub struct Characterised {
     pub figures:  CellFigures,
     pub searches: Searches,
     pub report:   String,
+}
+
+// Setup is taken with Q at the lightest load. Hold is taken there too,
+// and where a device reads Q also at Q's largest load, and the larger
+// margin is written, since the table has no load axis. A loaded Q slows
+// the feedback of such a cell, so D may not leave as early, but its
+// longer delay also widens the 10% that the boundary allows, so neither
+// load needs the larger margin everywhere.
+pub fn constraint_loads(kind: Kind, cell: &Cell, grid: &Grid) -> Vec<f64> {
+    match kind {
+        Kind::Hold if cell.reads_q => vec![grid.light(), grid.heavy()],
+        _ => vec![grid.light()],
+    }
+}
+
+// Every setup and hold search of the grid
+pub fn constraint_keys(grid: &Grid) -> Vec<ConstraintKey> {
+    let count = grid.constraints.len();
+    let mut keys = Vec::new();
+    for kind in [Kind::Setup, Kind::Hold] {
+        for rises in [true, false] {
+            for data_at in 0..count {
+                for clock_at in 0..count {
+                    keys.push((kind, rises, data_at, clock_at));
+                }
+            }
+        }
+    }
+    keys
+}
+
+pub fn label((kind, rises, data_at, clock_at): ConstraintKey) -> String {
+    format!("{}_{}_d{data_at}_c{clock_at}", kind.word(), direction(rises))
 }
 
 fn join<T>(handle: std::thread::ScopedJoinHandle<'_, Result<T>>) -> Result<T> {
@@ -990,14 +1313,9 @@ fn characterise_one(bench: &Bench) -> Result<Characterised> {
         let data = scope.spawn(|| bench.data_pin());
         let leakage = scope.spawn(|| bench.leakage());
         let mut constraints = Vec::new();
-        for kind in [Kind::Setup, Kind::Hold] {
-            for data_rises in [true, false] {
-                for data_at in 0..2 {
-                    for clock_at in 0..2 {
-                        constraints.push(((kind, data_rises, data_at, clock_at), scope.spawn(move || bench.constraint(kind, data_rises, data_at, clock_at))));
-                    }
-                }
-            }
+        for key in constraint_keys(grid) {
+            let arcs = bench.arcs(key);
+            constraints.push((key, scope.spawn(move || bench.constraint_over(&arcs, &label(key)))));
         }
         let pulses = [(Pulse::Active, 0), (Pulse::Active, 1), (Pulse::Inactive, 0), (Pulse::Inactive, 1)]
             .map(|(pulse, clock_at)| scope.spawn(move || bench.pulse(pulse, clock_at)));
@@ -1028,9 +1346,9 @@ fn characterise_one(bench: &Bench) -> Result<Characterised> {
     }
     let data = data?;
     let leakage = leakage?;
-    let mut found: BTreeMap<(bool, bool, usize, usize), Boundary> = BTreeMap::new();
-    for ((kind, rises, data_at, clock_at), result) in constraints {
-        found.insert((kind == Kind::Setup, rises, data_at, clock_at), result?);
+    let mut found: BTreeMap<ConstraintKey, (Arc, Boundary)> = BTreeMap::new();
+    for (key, result) in constraints {
+        found.insert(key, result?);
     }
     let [active_quick, active_slow, inactive_quick, inactive_slow] = pulses;
     let (active, inactive) = ([active_quick?, active_slow?], [inactive_quick?, inactive_slow?]);
@@ -1066,15 +1384,10 @@ fn characterise_one(bench: &Bench) -> Result<Characterised> {
     let clock_pin = grid_points[0][0].clock_pin;
     let data_pin = data.pin;
 
-    let constraint = |setup: bool| -> Constraint {
-        let pick = |rises: bool| -> [[f64; 2]; 2] {
-            let mut values = [[0.0; 2]; 2];
-            for (data_at, row) in values.iter_mut().enumerate() {
-                for (clock_at, value) in row.iter_mut().enumerate() {
-                    *value = found[&(setup, rises, data_at, clock_at)].value;
-                }
-            }
-            values
+    let count = grid.constraints.len();
+    let constraint = |kind: Kind| -> Constraint {
+        let pick = |rises: bool| -> Vec<Vec<f64>> {
+            (0..count).map(|data_at| (0..count).map(|clock_at| found[&(kind, rises, data_at, clock_at)].1.value).collect()).collect()
         };
         Constraint { rise: pick(true), fall: pick(false) }
     };
@@ -1084,8 +1397,8 @@ fn characterise_one(bench: &Bench) -> Result<Characterised> {
         area:           bench.cell.area,
         edge:           bench.cell.edge,
         clock_to_q,
-        setup:          constraint(true),
-        hold:           constraint(false),
+        setup:          constraint(Kind::Setup),
+        hold:           constraint(Kind::Hold),
         active_pulse:   [active[0].value, active[1].value],
         inactive_pulse: [inactive[0].value, inactive[1].value],
         clock_pin,
@@ -1095,9 +1408,7 @@ fn characterise_one(bench: &Bench) -> Result<Characterised> {
         leakage,
     };
 
-    let take = |setup: bool, rises: bool, data_at: usize, clock_at: usize| found[&(setup, rises, data_at, clock_at)].clone();
-    let nest = |setup: bool| [true, false].map(|rises| [0, 1].map(|data_at| [0, 1].map(|clock_at| take(setup, rises, data_at, clock_at))));
-    let searches = Searches { setup: nest(true), hold: nest(false), active, inactive };
+    let searches = Searches { constraints: found, active, inactive };
     let report = report(bench, &figures, &searches, &grid_points);
     Ok(Characterised { figures, searches, report })
 }
@@ -1128,16 +1439,12 @@ fn report(bench: &Bench, figures: &CellFigures, searches: &Searches, points: &[V
         let verdict = if found.short_ok { "captures, so the value is not on the boundary" } else { "fails" };
         let _ = writeln!(text, "{name:<28} {:>9} {:>9} {:>9}  {verdict}", ps(found.value), ps(found.bisection.low), ps(found.short));
     };
-    let slews = bench.grid.constraint_slews();
-    for (kind, table) in [("setup", &searches.setup), ("hold", &searches.hold)] {
-        for (rises, by_data) in [true, false].iter().zip(table.iter()) {
-            for (data_at, by_clock) in by_data.iter().enumerate() {
-                for (clock_at, found) in by_clock.iter().enumerate() {
-                    line(format!("{kind} {} D {} CLK {}", direction(*rises), ps(slews[data_at]), ps(slews[clock_at])), found);
-                }
-            }
-        }
+    let slews = &bench.grid.constraints;
+    for (&(kind, rises, data_at, clock_at), (arc, found)) in &searches.constraints {
+        let name = format!("{} {} D {} CLK {} Q {} fF", kind.word(), direction(rises), ps(slews[data_at]), ps(slews[clock_at]), figure(arc.load * 1e15));
+        line(name, found);
     }
+    let slews = bench.grid.pulse_slews();
     for (clock_at, slew) in slews.iter().enumerate() {
         line(format!("pulse after the active edge CLK {}", ps(*slew)), &searches.active[clock_at]);
         line(format!("pulse before the active edge CLK {}", ps(*slew)), &searches.inactive[clock_at]);
@@ -1172,11 +1479,13 @@ struct Options {
     cdl:       PathBuf,
     jobs:      usize,
     corners:   Option<Vec<String>>,
+    figures:   Option<PathBuf>,
+    from:      Option<PathBuf>,
 }
 
 const USAGE: &str = "usage: emitcells characterise CELL... [--config signoff/emitcells.toml] [--out build/lib] \
                      [--runs build/characterise] [--extracted build/extracted] [--lef build/lef] [--cdl cells] \
-                     [-j N] [--corners NAME,...]";
+                     [-j N] [--corners NAME,...] [--figures DIR | --from DIR]";
 
 fn options(words: &[String]) -> Result<Options> {
     let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
@@ -1190,6 +1499,8 @@ fn options(words: &[String]) -> Result<Options> {
         cdl:       PathBuf::from("cells"),
         jobs:      cores,
         corners:   None,
+        figures:   None,
+        from:      None,
     };
     let mut words = words.iter();
     while let Some(word) = words.next() {
@@ -1206,12 +1517,17 @@ fn options(words: &[String]) -> Result<Options> {
                 found.jobs = text.parse().map_err(|_| anyhow!("-j takes a whole number, not {text:?}"))?;
             }
             "--corners" => found.corners = Some(value()?.split(',').map(str::to_string).collect()),
+            "--figures" => found.figures = Some(PathBuf::from(value()?)),
+            "--from" => found.from = Some(PathBuf::from(value()?)),
             other if other.starts_with('-') => bail!("unknown option {other}\n{USAGE}"),
             cell => found.cells.push(cell.to_string()),
         }
     }
     if found.cells.is_empty() {
         bail!("characterise needs at least one cell\n{USAGE}");
+    }
+    if found.figures.is_some() && found.from.is_some() {
+        bail!("--figures writes what --from reads, so a run takes one of them\n{USAGE}");
     }
     Ok(found)
 }
@@ -1237,7 +1553,6 @@ pub fn main(words: &[String]) -> Result<()> {
         _ => bail!("PDK_ROOT is not set"),
     };
     let kit = Kit::new(&pdk_root, &configuration.kit)?;
-    let runner = Runner::new(options.jobs, &ngspice_path(), &kit.osdi)?;
 
     let corners: Vec<Corner> = match &options.corners {
         None => configuration.corners.clone(),
@@ -1277,6 +1592,51 @@ pub fn main(words: &[String]) -> Result<()> {
         grids.push((Grid::from_kit(&library).with_context(|| format!("{}", path.display()))?, path));
     }
 
+    let libraries = match &options.from {
+        Some(folder) => read_figures(folder, &corners, &cells)?,
+        None => measure_all(&options, &corners, &cells, &grids, &kit)?,
+    };
+    if let Some(folder) = &options.figures {
+        return write_figures(folder, &libraries);
+    }
+
+    std::fs::create_dir_all(&options.out).with_context(|| format!("cannot create {}", options.out.display()))?;
+    for (corner_at, (corner, figures)) in libraries.into_iter().enumerate() {
+        let grid = &grids[corner_at].0;
+        let kit_liberty = grids[corner_at].1.strip_prefix(&pdk_root).map(|path| format!("$PDK_ROOT/{}", path.display()))
+            .unwrap_or_else(|_| grids[corner_at].1.display().to_string());
+        let mut inputs: Vec<String> = cells.iter().map(|cell| format!("{} (signoff extract)", cell.netlist.display())).collect();
+        inputs.push(format!("$PDK_ROOT/{}/libs.tech/ngspice/models/cornerMOSlv.lib, section {}", configuration.kit, Kit::section(corner)));
+        inputs.push(format!("{kit_liberty} ({KIT_REFERENCE} indices)"));
+        for cell in &cells {
+            inputs.push(format!("{} (area)", options.lef.join(format!("{}.lef", cell.name)).display()));
+            inputs.push(format!("{} (states held for leakage)", options.cdl.join(format!("{}.cdl", cell.name)).display()));
+        }
+        let library = LibraryFigures {
+            name:             configuration.name.clone(),
+            corner:           corner.name.clone(),
+            process:          corner.process.clone(),
+            vdd:              corner.vdd,
+            temp:             corner.temp,
+            slews:            grid.slews.clone(),
+            loads:            grid.loads.clone(),
+            constraint_slews: grid.constraints.clone(),
+            pulse_slews:      grid.pulse_slews(),
+            capacitance_slew: grid.quick(),
+            kit_reference:    format!("{KIT_REFERENCE} in {kit_liberty}"),
+            inputs,
+            cells:            figures,
+        };
+        let path = options.out.join(format!("{}_{}.lib", configuration.name, corner.name));
+        std::fs::write(&path, library.write()?).with_context(|| format!("cannot write {}", path.display()))?;
+    }
+    Ok(())
+}
+
+// Every cell at every corner, run side by side on one count of ngspice
+// processes
+fn measure_all<'a>(options: &Options, corners: &'a [Corner], cells: &[Cell], grids: &[(Grid, PathBuf)], kit: &Kit) -> Result<Vec<(&'a Corner, Vec<CellFigures>)>> {
+    let runner = Runner::new(options.jobs, &ngspice_path(), &kit.osdi)?;
     let started = Instant::now();
     let tallies: Vec<Vec<Tally>> = corners.iter().map(|_| cells.iter().map(|_| Tally::default()).collect()).collect();
     let results: Vec<Vec<Result<Characterised>>> = std::thread::scope(|scope| {
@@ -1292,7 +1652,8 @@ pub fn main(words: &[String]) -> Result<()> {
                         let (grid, models, runner, tally) = (&grids[corner_at].0, &kit.models, &runner, &tallies[corner_at][cell_at]);
                         scope.spawn(move || {
                             let include = from_run_folder(&cell.netlist, &folder.join("deck"))?;
-                            characterise_one(&Bench { cell, corner, grid, models, include, folder, runner, tally })
+                            let prelude = kit_prelude(models, corner, &include);
+                            characterise_one(&Bench { cell, corner, grid, prelude, folder, runner, tally })
                         })
                     })
                     .collect()
@@ -1344,49 +1705,50 @@ pub fn main(words: &[String]) -> Result<()> {
         bail!("{}", failures.join("\n"));
     }
 
-    std::fs::create_dir_all(&options.out).with_context(|| format!("cannot create {}", options.out.display()))?;
-    for (corner_at, (corner, figures)) in libraries.into_iter().enumerate() {
-        let grid = &grids[corner_at].0;
-        let kit_liberty = grids[corner_at].1.strip_prefix(&pdk_root).map(|path| format!("$PDK_ROOT/{}", path.display()))
-            .unwrap_or_else(|_| grids[corner_at].1.display().to_string());
-        let mut inputs: Vec<String> = cells.iter().map(|cell| format!("{} (signoff extract)", cell.netlist.display())).collect();
-        inputs.push(format!("$PDK_ROOT/{}/libs.tech/ngspice/models/cornerMOSlv.lib, section {}", configuration.kit, Kit::section(corner)));
-        inputs.push(format!("{kit_liberty} ({KIT_REFERENCE} indices)"));
-        for cell in &cells {
-            inputs.push(format!("{} (area)", options.lef.join(format!("{}.lef", cell.name)).display()));
-            inputs.push(format!("{} (states held for leakage)", options.cdl.join(format!("{}.cdl", cell.name)).display()));
+    Ok(libraries)
+}
+
+// One file of figures for each cell at each corner, as --figures writes
+fn figures_path(folder: &Path, corner: &Corner, cell: &str) -> PathBuf {
+    folder.join(&corner.name).join(format!("{cell}.toml"))
+}
+
+fn write_figures(folder: &Path, libraries: &[(&Corner, Vec<CellFigures>)]) -> Result<()> {
+    for (corner, figures) in libraries {
+        std::fs::create_dir_all(folder.join(&corner.name)).with_context(|| format!("cannot create {}", folder.display()))?;
+        for cell in figures {
+            let path = figures_path(folder, corner, &cell.name);
+            let text = toml::to_string(cell).with_context(|| format!("{}", path.display()))?;
+            std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
         }
-        let library = LibraryFigures {
-            name:             configuration.name.clone(),
-            corner:           corner.name.clone(),
-            process:          corner.process.clone(),
-            vdd:              corner.vdd,
-            temp:             corner.temp,
-            slews:            grid.slews.clone(),
-            loads:            grid.loads.clone(),
-            constraint_slews: grid.constraint_slews(),
-            capacitance_slew: grid.quick(),
-            kit_reference:    format!("{KIT_REFERENCE} in {kit_liberty}"),
-            inputs,
-            cells:            figures,
-        };
-        let path = options.out.join(format!("{}_{}.lib", configuration.name, corner.name));
-        std::fs::write(&path, library.write()?).with_context(|| format!("cannot write {}", path.display()))?;
     }
     Ok(())
 }
 
+fn read_figures<'a>(folder: &Path, corners: &'a [Corner], cells: &[Cell]) -> Result<Vec<(&'a Corner, Vec<CellFigures>)>> {
+    let mut libraries = Vec::new();
+    for corner in corners {
+        let mut figures = Vec::new();
+        for cell in cells {
+            let path = figures_path(folder, corner, &cell.name);
+            let text = std::fs::read_to_string(&path)
+                .with_context(|| format!("{} at {}: no figures at {}; run characterise --figures first", cell.name, corner.name, path.display()))?;
+            let found: CellFigures = toml::from_str(&text).with_context(|| format!("{}", path.display()))?;
+            if found.name != cell.name {
+                bail!("{}: the figures of {}, not of {}", path.display(), found.name, cell.name);
+            }
+            figures.push(found);
+        }
+        libraries.push((corner, figures));
+    }
+    Ok(libraries)
+}
+
 pub fn notes(searches: &Searches) -> Vec<(String, Boundary)> {
     let mut found = Vec::new();
-    for (kind, table) in [("setup", &searches.setup), ("hold", &searches.hold)] {
-        for (rises, by_data) in [true, false].iter().zip(table.iter()) {
-            for (data_at, by_clock) in by_data.iter().enumerate() {
-                for (clock_at, boundary) in by_clock.iter().enumerate() {
-                    if boundary.short_ok {
-                        found.push((format!("{kind} {} d{data_at} c{clock_at}", direction(*rises)), boundary.clone()));
-                    }
-                }
-            }
+    for (&key, (_, boundary)) in &searches.constraints {
+        if boundary.short_ok {
+            found.push((label(key), boundary.clone()));
         }
     }
     for (name, boundaries) in [("pulse after the active edge", &searches.active), ("pulse before the active edge", &searches.inactive)] {

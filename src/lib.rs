@@ -7,6 +7,7 @@ pub mod answer;
 pub mod characterise;
 pub mod check;
 pub mod connect;
+pub mod constraints;
 pub mod cpsat;
 pub mod draw;
 pub mod geometry;

@@ -3,6 +3,7 @@
 // ======================================================================
 
 use anyhow::{anyhow, bail, Context, Result};
+use serde::{Deserialize, Serialize};
 use std::fmt::Write as _;
 use std::path::Path;
 
@@ -401,7 +402,7 @@ pub const DELAY_THRESHOLD: f64 = 0.5;
 pub const SLEW_LOWER:      f64 = 0.2;
 pub const SLEW_UPPER:      f64 = 0.8;
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
 pub enum Edge {
     Rising,
     Falling,
@@ -418,7 +419,7 @@ impl Edge {
 
 // Each delay table holds one row for each clock slew and one column for
 // each load. Energies are internal, without the load's own CV2.
-#[derive(Clone, Debug, PartialEq)]
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct ClockToQ {
     pub rise_delay:  Vec<Vec<f64>>,
     pub rise_slew:   Vec<Vec<f64>>,
@@ -429,22 +430,22 @@ pub struct ClockToQ {
 }
 
 // Rows are the data slews and columns the clock slews.
-#[derive(Clone, Debug, PartialEq)]
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Constraint {
-    pub rise: [[f64; 2]; 2],
-    pub fall: [[f64; 2]; 2],
+    pub rise: Vec<Vec<f64>>,
+    pub fall: Vec<Vec<f64>>,
 }
 
 // Energy of the clock pin's edges in one state of D and Q, one value for
 // each clock slew. An edge that the output arc covers has none.
-#[derive(Clone, Debug, PartialEq)]
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct ClockPower {
     pub when: String,
     pub rise: Option<Vec<f64>>,
     pub fall: Option<Vec<f64>>,
 }
 
-#[derive(Clone, Debug, PartialEq)]
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct DataPower {
     pub when: String,
     pub rise: f64,
@@ -453,7 +454,7 @@ pub struct DataPower {
 
 // Charge over swing of one pin, each edge's mean over the chosen states
 // with the least and greatest of every edge measured
-#[derive(Clone, Copy, Debug, PartialEq)]
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
 pub struct PinCapacitance {
     pub rise:       f64,
     pub fall:       f64,
@@ -476,7 +477,7 @@ impl PinCapacitance {
     }
 }
 
-#[derive(Clone, Debug, PartialEq)]
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct CellFigures {
     pub name:           String,
     pub area:           f64,
@@ -502,7 +503,8 @@ pub struct LibraryFigures {
     pub temp:              f64,
     pub slews:             Vec<f64>,
     pub loads:             Vec<f64>,
-    pub constraint_slews:  [f64; 2],
+    pub constraint_slews:  Vec<f64>,
+    pub pulse_slews:       [f64; 2],
     pub capacitance_slew:  f64,
     pub kit_reference:     String,
     pub inputs:            Vec<String>,
@@ -611,6 +613,8 @@ impl LibraryFigures {
         let delay = format!("delay_{slew_count}x{load_count}");
         let power = format!("power_{slew_count}x{load_count}");
         let clock = format!("clock_power_{slew_count}");
+        let constraint_count = self.constraint_slews.len();
+        let constraint = format!("constraint_{constraint_count}x{constraint_count}");
         let _ = writeln!(text, "  lu_table_template ({delay}) {{");
         let _ = writeln!(text, "    variable_1 : input_net_transition;");
         let _ = writeln!(text, "    variable_2 : total_output_net_capacitance;");
@@ -627,7 +631,7 @@ impl LibraryFigures {
         let _ = writeln!(text, "    variable_1 : input_transition_time;");
         let _ = writeln!(text, "    index_1 (\"{}\");", list(&self.slews, TIME_UNIT));
         let _ = writeln!(text, "  }}");
-        let _ = writeln!(text, "  lu_table_template (constraint_2x2) {{");
+        let _ = writeln!(text, "  lu_table_template ({constraint}) {{");
         let _ = writeln!(text, "    variable_1 : constrained_pin_transition;");
         let _ = writeln!(text, "    variable_2 : related_pin_transition;");
         let _ = writeln!(text, "    index_1 (\"{}\");", list(&self.constraint_slews, TIME_UNIT));
@@ -635,23 +639,29 @@ impl LibraryFigures {
         let _ = writeln!(text, "  }}");
         let _ = writeln!(text, "  lu_table_template (pulse_2) {{");
         let _ = writeln!(text, "    variable_1 : related_pin_transition;");
-        let _ = writeln!(text, "    index_1 (\"{}\");", list(&self.constraint_slews, TIME_UNIT));
+        let _ = writeln!(text, "    index_1 (\"{}\");", list(&self.pulse_slews, TIME_UNIT));
         let _ = writeln!(text, "  }}");
 
         for cell in &self.cells {
-            self.write_cell(&mut text, cell, &delay, &power, &clock)
+            self.write_cell(&mut text, cell, &delay, &power, &clock, &constraint)
                 .with_context(|| format!("cell {}", cell.name))?;
         }
         let _ = writeln!(text, "}}");
         Ok(text)
     }
 
-    fn write_cell(&self, text: &mut String, cell: &CellFigures, delay: &str, power: &str, clock: &str) -> Result<()> {
-        let shape = |table: &Vec<Vec<f64>>| table.len() == self.slews.len() && table.iter().all(|row| row.len() == self.loads.len());
+    fn write_cell(&self, text: &mut String, cell: &CellFigures, delay: &str, power: &str, clock: &str, constraint: &str) -> Result<()> {
+        let shape = |table: &Vec<Vec<f64>>, rows: usize, columns: usize| table.len() == rows && table.iter().all(|row| row.len() == columns);
         let arc = &cell.clock_to_q;
         for table in [&arc.rise_delay, &arc.rise_slew, &arc.fall_delay, &arc.fall_slew, &arc.rise_energy, &arc.fall_energy] {
-            if !shape(table) {
+            if !shape(table, self.slews.len(), self.loads.len()) {
                 bail!("a clock-to-Q table is not {} by {}", self.slews.len(), self.loads.len());
+            }
+        }
+        let count = self.constraint_slews.len();
+        for table in [&cell.setup.rise, &cell.setup.fall, &cell.hold.rise, &cell.hold.fall] {
+            if !shape(table, count, count) {
+                bail!("a setup or hold table is not {count} by {count}");
             }
         }
         if cell.leakage.is_empty() {
@@ -718,14 +728,13 @@ impl LibraryFigures {
         let _ = writeln!(text, "      nextstate_type    : data;");
         cell.data_pin.write(text);
         let _ = writeln!(text, "      max_transition    : {};", figure(self.slews[self.slews.len() - 1] / TIME_UNIT));
-        for (kind, constraint) in [("setup", &cell.setup), ("hold", &cell.hold)] {
+        for (kind, limits) in [("setup", &cell.setup), ("hold", &cell.hold)] {
             let _ = writeln!(text, "      timing () {{");
             let _ = writeln!(text, "        related_pin : \"CLK\";");
             let _ = writeln!(text, "        timing_type : {kind}_{edge};");
-            for (word, values) in [("rise_constraint", &constraint.rise), ("fall_constraint", &constraint.fall)] {
-                let _ = writeln!(text, "        {word} (constraint_2x2) {{");
-                let rows_of: Vec<Vec<f64>> = values.iter().map(|row| row.to_vec()).collect();
-                text.push_str(&rows(&rows_of, TIME_UNIT, "          "));
+            for (word, values) in [("rise_constraint", &limits.rise), ("fall_constraint", &limits.fall)] {
+                let _ = writeln!(text, "        {word} ({constraint}) {{");
+                text.push_str(&rows(values, TIME_UNIT, "          "));
                 let _ = writeln!(text, "        }}");
             }
             let _ = writeln!(text, "      }}");

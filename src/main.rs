@@ -126,6 +126,7 @@ fn run(words: Vec<String>) -> Result<()> {
         ),
         "characterise" => emitcells::characterise::main(&words[1..]),
         "verilog" => emitcells::verilog::main(&words[1..]),
+        "constraints" => emitcells::constraints::main(&words[1..]),
         _ => usage(),
     }
 }

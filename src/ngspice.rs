@@ -4,8 +4,9 @@
 
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
+use std::io::{BufRead, BufReader, Write};
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
+use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
 use std::sync::atomic::{AtomicBool, AtomicU64, AtomicUsize, Ordering};
 use std::sync::{Condvar, Mutex};
 use std::time::Instant;
@@ -448,6 +449,153 @@ impl Runner {
             bail!("deck {}: ngspice used {cpu:.2} s of CPU in {wall:.2} s, so it ran more than one thread", deck.name);
         }
         read_log(&deck.name, &deck.measures, &text).map_err(|error| anyhow!("{error} (see {})", log_path.display()))
+    }
+}
+
+// ----------------------------------------------------------------------
+// Session
+// ----------------------------------------------------------------------
+
+// One ngspice process in pipe mode that holds one circuit and runs it
+// again for each set of parameters. Loading the models takes about as long
+// as a short transient, so a search of a dozen runs in one process costs
+// about half as much. Each run is its own transient with its own measures,
+// read as a deck's log is read, and the process holds one of the runner's
+// places until it ends.
+pub struct Session<'a> {
+    runner:  &'a Runner,
+    tally:   &'a Tally,
+    name:    String,
+    child:   Option<Child>,
+    input:   ChildStdin,
+    output:  BufReader<ChildStdout>,
+    log:     std::fs::File,
+    path:    PathBuf,
+    started: Instant,
+    runs:    usize,
+}
+
+impl Runner {
+    // The deck's circuit without its analysis, which each run gives
+    pub fn session<'a>(&'a self, deck: &Deck, tally: &'a Tally) -> Result<Session<'a>> {
+        self.take()?;
+        match self.start_session(deck, tally) {
+            Ok(session) => Ok(session),
+            Err(error) => {
+                self.give();
+                Err(error)
+            }
+        }
+    }
+
+    fn start_session<'a>(&'a self, deck: &Deck, tally: &'a Tally) -> Result<Session<'a>> {
+        let folder = &deck.folder;
+        if folder.exists() {
+            std::fs::remove_dir_all(folder).with_context(|| format!("cannot clear {}", folder.display()))?;
+        }
+        std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+        std::fs::write(folder.join(".spiceinit"), format!("{}set noaskquit\n", self.spiceinit))?;
+        let mut lines = deck.circuit.clone();
+        lines.push(".end".to_string());
+        std::fs::write(folder.join("deck.sp"), lines.join("\n") + "\n")?;
+        let path = folder.join("ngspice.log");
+        let log = std::fs::File::create(&path)?;
+
+        // The shell joins ngspice's errors to its output and then gives
+        // way to it, so the process waited for is ngspice itself.
+        let mut child = Command::new("sh")
+            .args(["-c", "exec \"$0\" -p deck.sp 2>&1"])
+            .arg(&self.program)
+            .current_dir(folder)
+            .env("OMP_NUM_THREADS", "1")
+            .stdin(Stdio::piped())
+            .stdout(Stdio::piped())
+            .stderr(Stdio::null())
+            .spawn()
+            .with_context(|| format!("deck {}: cannot start {}", deck.name, self.program.display()))?;
+        let input = child.stdin.take().ok_or_else(|| anyhow!("deck {}: no input to ngspice", deck.name))?;
+        let output = BufReader::new(child.stdout.take().ok_or_else(|| anyhow!("deck {}: no output of ngspice", deck.name))?);
+        Ok(Session { runner: self, tally, name: deck.name.clone(), child: Some(child), input, output, log, path, started: Instant::now(), runs: 0 })
+    }
+}
+
+impl Session<'_> {
+    // One transient after the parameters are set, with its measures. The
+    // run's output ends at the echo that follows its last measure.
+    pub fn run(&mut self, run: &str, parameters: &[(&str, f64)], analysis: &str, measures: &[Measure]) -> Result<Values> {
+        if self.runner.stopped.load(Ordering::SeqCst) {
+            bail!("{STOPPED}");
+        }
+        let mut commands = String::new();
+        for (name, value) in parameters {
+            commands += &format!("alterparam {name}={value:.12e}\n");
+        }
+        commands += "reset\n";
+        commands += &format!("{analysis}\n");
+        for measure in measures {
+            for line in &measure.lines {
+                commands += &format!("{line}\n");
+            }
+        }
+        commands += &format!("echo {DONE}\ndestroy all\n");
+        let _ = writeln!(self.log, "* run {run}\n{commands}");
+        self.input.write_all(commands.as_bytes()).with_context(|| format!("deck {run}: ngspice took no more input; see {}", self.path.display()))?;
+        self.input.flush()?;
+
+        let mut text = String::new();
+        loop {
+            let mut line = String::new();
+            let read = self.output.read_line(&mut line).with_context(|| format!("deck {run}: reading ngspice"))?;
+            let _ = self.log.write_all(line.as_bytes());
+            if read == 0 {
+                bail!("deck {run}: ngspice ended before the run's last line; see {}", self.path.display());
+            }
+            let done = line.trim() == DONE;
+            text += &line;
+            if done {
+                break;
+            }
+        }
+        self.runs += 1;
+        self.tally.runs.fetch_add(1, Ordering::SeqCst);
+        read_log(run, measures, &text).map_err(|error| anyhow!("{error} (see {})", self.path.display()))
+    }
+
+    // The process ends with its CPU time counted and checked as a deck's
+    pub fn finish(mut self) -> Result<()> {
+        let mut child = self.child.take().ok_or_else(|| anyhow!("deck {}: ended twice", self.name))?;
+        let _ = self.input.write_all(b"quit\n");
+        let _ = self.input.flush();
+        let mut rest = String::new();
+        let _ = std::io::Read::read_to_string(&mut self.output, &mut rest);
+        let _ = self.log.write_all(rest.as_bytes());
+        let (ended, cpu) = reap::wait(child.id()).with_context(|| format!("deck {}: waiting for ngspice", self.name))?;
+        let _ = child.try_wait();
+        let wall = self.started.elapsed().as_secs_f64();
+        self.tally.cpu_micros.fetch_add((cpu * 1e6) as u64, Ordering::SeqCst);
+        self.tally.wall_micros.fetch_add((wall * 1e6) as u64, Ordering::SeqCst);
+        match ended {
+            Ok(0) => {}
+            Ok(code) => bail!("deck {}: ngspice exited with status {code}; see {}", self.name, self.path.display()),
+            Err(signal) => bail!("deck {}: ngspice ended by signal {signal}; see {}", self.name, self.path.display()),
+        }
+        if cpu > 1.2 * wall + 0.1 {
+            bail!("deck {}: ngspice used {cpu:.2} s of CPU in {wall:.2} s, so it ran more than one thread", self.name);
+        }
+        Ok(())
+    }
+}
+
+// A session that ends on an error stops its process and frees its place.
+impl Drop for Session<'_> {
+    fn drop(&mut self) {
+        if let Some(mut child) = self.child.take() {
+            let _ = child.kill();
+            let _ = child.wait();
+            self.runner.stop();
+        }
+        self.runner.give();
+        self.runner.freed.notify_all();
     }
 }
 

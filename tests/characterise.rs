@@ -6,13 +6,13 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use emitcells::characterise::{
-    bisect, boundary, edge_of, five_of, from_run_folder, held_states, pin_capacitance, read_configuration, reads_output, slowest, subckt_ports,
-    Capture, STEPS,
+    bisect, boundary, edge_of, five_of, from_run_folder, held_states, over_loads, pin_capacitance, read_configuration, reads_output, slowest,
+    subckt_ports, Bisection, Boundary, Capture, MOST_STEPS, STEPS,
 };
 use emitcells::liberty::{
     self, CellFigures, ClockPower, ClockToQ, Constraint, DataPower, Edge, LibraryFigures, PinCapacitance, Table,
 };
-use emitcells::ngspice::{read_log, Measure};
+use emitcells::ngspice::{read_log, Deck, Measure, Runner, Tally, Values};
 use emitcells::verilog;
 
 mod common;
@@ -153,10 +153,59 @@ fn a_boundary_checks_its_value_and_thirty_percent_short() {
     assert!((negative.short - 1.3 * negative.value).abs() < 1e-12);
 }
 
+// Halving goes on past the fixed count only while the failing end lies
+// below the allowance of the passing end, and never past the most. Over
+// 1 ns the ends lie 3.9 ps apart after eight steps, where a boundary of
+// 20 ps is allowed 2 ps, so a ninth step is taken and no tenth.
+#[test]
+fn a_search_halves_on_until_its_answer_stands() {
+    let found = boundary(0.0, 1e-9, vec![], |at| Ok(at >= 20e-12)).unwrap();
+    assert_eq!(found.bisection.tried.len(), STEPS + 1, "{found:?}");
+    assert!(found.value - found.bisection.low <= 2e-12 && found.value >= 20e-12, "{found:?}");
+
+    // 200 ps allows 9.5 ps, so eight steps do.
+    let found = boundary(0.0, 1e-9, vec![], |at| Ok(at >= 200e-12)).unwrap();
+    assert_eq!(found.bisection.tried.len(), STEPS, "{found:?}");
+
+    // A boundary at the failing end never stands, so the most is taken.
+    let found = boundary(0.0, 1.0, vec![], |at| Ok(at > 0.0)).unwrap();
+    assert_eq!(found.bisection.tried.len(), MOST_STEPS, "{found:?}");
+}
+
 #[test]
 fn a_search_whose_upper_end_fails_stops() {
     let error = boundary(0.0, 1.0, vec![], |_| Ok(false)).unwrap_err().to_string();
     assert!(error.contains("does not capture"), "{error}");
+}
+
+fn found(value: f64) -> Boundary {
+    Boundary { value, bisection: Bisection { low: value - 0.01, high: value, tried: Vec::new() }, reference: Vec::new(), short: 0.7 * value, short_ok: false }
+}
+
+// Two loads whose needs differ, in both orders. The second load is run at
+// the first's answer and searched from there only where it fails.
+#[test]
+fn the_larger_margin_over_loads_is_taken_in_either_order() {
+    for (needs, taken, searches) in [([0.3, 0.5], (1, 0.5), vec![(0, None), (1, Some(0.3))]), ([0.5, 0.3], (0, 0.5), vec![(0, None)])] {
+        let mut searched = Vec::new();
+        let (load, answer) = over_loads(
+            &[0usize, 1],
+            |load, from| {
+                searched.push((load, from));
+                Ok(found(needs[load]))
+            },
+            |load, value| Ok(value >= needs[load]),
+        )
+        .unwrap();
+        assert_eq!((load, answer.value), taken);
+        assert_eq!(searched, searches);
+    }
+
+    // Equal needs take the first load's search alone.
+    let (load, _) = over_loads(&[0usize, 1], |_, _| Ok(found(0.4)), |_, value| Ok(value >= 0.4)).unwrap();
+    assert_eq!(load, 0);
+    assert!(over_loads(&[] as &[usize], |_, _| Ok(found(0.4)), |_, _| Ok(true)).is_err());
+    assert!(over_loads(&[0usize, 1], |_, _| Ok(found(0.4)), |_, _| anyhow::bail!("deck failed")).is_err());
 }
 
 // ----------------------------------------------------------------------
@@ -255,8 +304,8 @@ fn figures() -> LibraryFigures {
             rise_energy: grid(5, 5, 1e-15),
             fall_energy: grid(5, 5, 2e-15),
         },
-        setup:          Constraint { rise: [[50.0 * ps, 60.0 * ps], [70.0 * ps, 80.0 * ps]], fall: [[40.0 * ps, 45.0 * ps], [90.0 * ps, 95.0 * ps]] },
-        hold:           Constraint { rise: [[-5.0 * ps, 5.0 * ps], [15.0 * ps, 25.0 * ps]], fall: [[10.0 * ps, 12.0 * ps], [30.0 * ps, 32.0 * ps]] },
+        setup:          Constraint { rise: vec![vec![50.0 * ps, 60.0 * ps], vec![70.0 * ps, 80.0 * ps]], fall: vec![vec![40.0 * ps, 45.0 * ps], vec![90.0 * ps, 95.0 * ps]] },
+        hold:           Constraint { rise: vec![vec![-5.0 * ps, 5.0 * ps], vec![15.0 * ps, 25.0 * ps]], fall: vec![vec![10.0 * ps, 12.0 * ps], vec![30.0 * ps, 32.0 * ps]] },
         active_pulse:   [300.0 * ps, 900.0 * ps],
         inactive_pulse: [200.0 * ps, 700.0 * ps],
         clock_pin:      PinCapacitance { rise: 6e-15, fall: 5e-15, rise_range: (5e-15, 7e-15), fall_range: (4e-15, 6e-15) },
@@ -273,7 +322,8 @@ fn figures() -> LibraryFigures {
         temp:             25.0,
         slews:            vec![0.0186e-9, 0.0966e-9, 0.3294e-9, 1.263e-9, 2.5074e-9],
         loads:            vec![0.001e-12, 0.0234e-12, 0.0648e-12, 0.18e-12, 0.3e-12],
-        constraint_slews: [0.0186e-9, 2.5074e-9],
+        constraint_slews: vec![0.0186e-9, 2.5074e-9],
+        pulse_slews:      [0.0186e-9, 2.5074e-9],
         capacitance_slew: 0.0186e-9,
         kit_reference:    "a kit cell".to_string(),
         inputs:           vec!["netlist".to_string()],
@@ -415,4 +465,87 @@ fn a_missing_measure_fails_the_cell_with_the_deck_name() {
 fn a_failed_measure_fails_the_cell_with_the_deck_name() {
     let printed = bad_log("failed");
     assert!(printed.contains("deck ") && printed.contains("failed"), "{printed}");
+}
+
+// ----------------------------------------------------------------------
+// Figures of one cell
+// ----------------------------------------------------------------------
+
+// Figures written by --figures read back whole, so the Liberty that --from
+// writes is the one that a single run writes.
+#[test]
+fn figures_read_back_whole() {
+    let cell = figures().cells[0].clone();
+    let text = toml::to_string(&cell).unwrap();
+    let back: CellFigures = toml::from_str(&text).unwrap();
+    assert_eq!(back, cell);
+}
+
+#[test]
+fn a_liberty_from_missing_figures_fails_by_name() {
+    let folder = common::scratch("characterise", "no_figures");
+    let output = Command::new(env!("CARGO_BIN_EXE_emitcells"))
+        .args(["characterise", "ltcff_neg_1", "--corners", "typ_1p20V_25C", "--lef", "lef"])
+        .arg("--extracted").arg(case("extracted"))
+        .arg("--from").arg(folder.join("figures"))
+        .arg("--out").arg(folder.join("lib"))
+        .output()
+        .expect("emitcells runs");
+    let printed = String::from_utf8_lossy(&output.stderr).to_string();
+    assert!(!output.status.success(), "{printed}");
+    assert!(printed.contains("ltcff_neg_1 at typ_1p20V_25C: no figures at"), "{printed}");
+    assert!(!folder.join("lib").exists());
+
+    let output = Command::new(env!("CARGO_BIN_EXE_emitcells"))
+        .args(["characterise", "ltcff_neg_1", "--figures", "a", "--from", "b"])
+        .output()
+        .expect("emitcells runs");
+    assert!(!output.status.success());
+}
+
+// ----------------------------------------------------------------------
+// Sessions
+// ----------------------------------------------------------------------
+
+// A stand-in for ngspice in pipe mode answers each run of a session, and
+// the session reads each run's measures as a deck's log is read.
+fn session_runs(kind: &str) -> Vec<Result<Values, String>> {
+    let folder = common::scratch("characterise_session", kind);
+    let fake = std::fs::canonicalize(case("fake_pipe_ngspice.sh")).unwrap();
+    std::env::set_var("FAKE_NGSPICE", kind);
+    let runner = Runner::new(1, &fake, &[]).unwrap();
+    let tally = Tally::default();
+    let mut deck = Deck::new("probe", &folder, "a stand-in");
+    deck.line("v1 a 0 1");
+    let measures = vec![measure("qlimit", false), measure("qend", false)];
+    let mut results = Vec::new();
+    let mut session = runner.session(&deck, &tally).unwrap();
+    for run in ["probe_1", "probe_2"] {
+        results.push(session.run(run, &[("margin", 1e-10)], "tran 1p 1n", &measures).map_err(|error| error.to_string()));
+    }
+    if results.iter().all(Result::is_ok) {
+        session.finish().unwrap();
+        assert_eq!(tally.runs(), 2);
+    }
+    results
+}
+
+#[test]
+fn a_session_reads_each_run_and_fails_a_run_that_fails() {
+    let answered = session_runs("answers");
+    assert_eq!(answered.len(), 2);
+    for values in answered {
+        assert_eq!(values.unwrap().get("qend").unwrap(), 1.0e-10);
+    }
+
+    let failed = session_runs("failed");
+    let error = failed[0].as_ref().unwrap_err();
+    assert!(error.contains("deck probe_1") && error.contains("qlimit failed"), "{error}");
+
+    // The process may be gone before the second run is written or while
+    // it is read, and either way the run fails by name.
+    let ended = session_runs("ends");
+    assert!(ended[0].is_ok(), "{ended:?}");
+    let error = ended[1].as_ref().unwrap_err();
+    assert!(error.contains("deck probe_2") && (error.contains("ended before") || error.contains("took no more input")), "{error}");
 }

@@ -219,9 +219,7 @@ fn leakage_agrees_with_the_supply_current_of_an_operating_point() {
 // Setup and the CLK-low width, swept
 // ----------------------------------------------------------------------
 
-// The clock falls at 10 ns after a fall at 1 ns and a rise at 5 ns. Q
-// counts as captured where it crosses its middle no later than 10% past
-// the delay with a long margin and ends within a tenth of its rail.
+// One deck for each run of a sweep, 30 ns long at steps of at most 20 ps
 fn capture_decks(name: &str, runs: &[(String, String)], extra: &str) -> Vec<(String, String, Vec<String>)> {
     runs.iter()
         .map(|(label, sources)| {
@@ -234,31 +232,28 @@ fn capture_decks(name: &str, runs: &[(String, String)], extra: &str) -> Vec<(Str
         .collect()
 }
 
-#[test]
-#[ignore = "a listed miss, review:case:ltcff_setup_direct_sweep in signoff/pending"]
-fn setup_agrees_with_a_direct_capture_sweep() {
+// Setup with D rising, read from the table at one slew on both pins,
+// against a sweep of the margin in steps of 5% from half the value to
+// half as much again, then at the value and 30% short of it.
+fn setup_sweep(slew: f64, group: &str) {
     let library = library();
     let cell = library.cell(CELL).unwrap();
     let timing = cell.pin("D").unwrap().timing("CLK", "setup_falling").unwrap();
-    let constraint = table(timing, "rise_constraint", &library);
-    let slew = constraint.first[0] * 1e-9;
-    let stated = constraint.values[0][0] * 1e-9;
+    let stated = table(timing, "rise_constraint", &library).at(slew * 1e9, slew * 1e9) * 1e-9;
     let ramp = slew / 0.6;
     let edge = 10e-9;
     let clock = format!("vclk clk 0 {}\n", pwl(&[(0.0, VDD), (1e-9, VDD), (1e-9 + ramp, 0.0), (5e-9, 0.0), (5e-9 + ramp, VDD), (edge - ramp / 2.0, VDD), (edge + ramp / 2.0, 0.0)]));
     let data = |setup: f64| format!("vd d 0 {}\ncload q 0 1f\n", pwl(&[(0.0, 0.0), (edge - setup - ramp / 2.0, 0.0), (edge - setup + ramp / 2.0, VDD)]));
-    let measure = format!("meas tran tq when v(q)=0.6 rise=1 td={:e}\nmeas tran qend find v(q) at=29n\n", edge - ramp / 2.0);
+    let measure = format!("meas tran tq when v(q)=0.6 rise=last td={:e}\nmeas tran qend find v(q) at=29n\n", edge - ramp / 2.0);
 
     let reference = capture_decks("setup", &[("reference".to_string(), clock.clone() + &data(3e-9))], &measure);
-    let delay = run_all("characterise_setup", reference)[0]["tq"].unwrap() - edge;
+    let delay = run_all(group, reference)[0]["tq"].unwrap() - edge;
 
-    // The sweep runs from half the stated setup to half as much again in
-    // steps of 5%, then at the stated value and 30% short of it.
     let step = 0.05 * stated;
     let mut margins: Vec<f64> = (0..=20).map(|k| 0.5 * stated + k as f64 * step).collect();
     margins.extend([stated, 0.7 * stated]);
     let runs: Vec<(String, String)> = margins.iter().enumerate().map(|(k, margin)| (format!("{k}"), clock.clone() + &data(*margin))).collect();
-    let results = run_all("characterise_setup", capture_decks("setup", &runs, &measure));
+    let results = run_all(group, capture_decks("setup", &runs, &measure));
     let mut captured: Vec<bool> = results
         .iter()
         .map(|values| values["tq"].is_some_and(|time| time - edge <= 1.1 * delay) && values["qend"].unwrap() > 0.9 * VDD)
@@ -276,6 +271,22 @@ fn setup_agrees_with_a_direct_capture_sweep() {
             "setup {stated:e} s in Liberty, the sweep captures from {:e} s in steps of {step:e} s", margins[first]);
     assert!(at_stated, "the cell does not capture at the stated setup {stated:e} s");
     assert!(!short, "the cell still captures 30% short of the stated setup {stated:e} s");
+}
+
+// The clock falls at 10 ns after a fall at 1 ns and a rise at 5 ns. Q
+// counts as captured where its last crossing of its middle comes no later
+// than 10% past the delay with a long margin and it ends within a tenth of
+// its rail.
+#[test]
+fn setup_agrees_with_a_direct_capture_sweep() {
+    setup_sweep(18.6e-12, "characterise_setup");
+}
+
+// Halfway between the index points 329.4 and 640.8 ps on both pins, where
+// the table is read by interpolation
+#[test]
+fn setup_between_index_points_agrees_with_a_direct_capture_sweep() {
+    setup_sweep(485.1e-12, "characterise_setup_between");
 }
 
 // A low pulse of the given width captures 1 at 10 ns and another captures
@@ -383,4 +394,55 @@ fn only_cells_whose_latch_reads_q_need_the_loaded_clk_low_width() {
     };
     let outcome: Vec<bool> = results.iter().map(kept).collect();
     assert_eq!(outcome, [true, false, true, false, true, true], "light and heavy for ltcff, ulpff and tgff");
+}
+
+// ----------------------------------------------------------------------
+// Crossing at the table's setup
+// ----------------------------------------------------------------------
+
+fn ns_after(line: &str, before: &str) -> f64 {
+    let rest = &line[line.find(before).unwrap_or_else(|| panic!("no {before:?} in {line}")) + before.len()..];
+    rest.split_whitespace().next().unwrap().parse().unwrap()
+}
+
+// The constraints check's runs at the first slews of the typical table,
+// against the direct deck of the sweep at the same margin: Q's last
+// crossing of its middle and the delay with a long margin. The decks
+// differ in their clock history, so a tenth is allowed.
+#[test]
+fn the_crossing_at_the_table_setup_agrees_with_a_direct_deck() {
+    let folder = common::scratch("characterise_crossing", "check");
+    let header = folder.join("header.spice");
+    let models = pdk_root().join("ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib");
+    std::fs::write(&header, format!("* {CORNER}\n.lib {} mos_tt\n.temp 25\n.param vdd={VDD}\n", models.display())).unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_emitcells"))
+        .args(["constraints", CELL, "--liberty", LIBRARY, "--checks", "limit", "-j", "4"])
+        .env("SIGNOFF_CORNER", CORNER)
+        .env("SIGNOFF_PROCESS", "tt")
+        .env("SIGNOFF_VDD", VDD.to_string())
+        .env("SIGNOFF_TEMP", "25")
+        .env("SIGNOFF_HEADER", &header)
+        .env("SIGNOFF_NETLIST", netlist())
+        .env("SIGNOFF_DIR", &folder)
+        .output()
+        .expect("emitcells runs");
+    let printed = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "{printed}");
+    let line = printed.lines().find(|line| line.starts_with("limit setup rise D 0.0186 CLK 0.0186 ns:")).expect("no first point");
+    let crossing = ns_after(line, "Q crosses its middle") * 1e-9;
+    let delay = ns_after(line, "ns (") * 1e-9;
+    let table_value = ns_after(line, "table") * 1e-9;
+
+    let ramp = 18.6e-12 / 0.6;
+    let edge = 10e-9;
+    let clock = format!("vclk clk 0 {}\n", pwl(&[(0.0, VDD), (1e-9, VDD), (1e-9 + ramp, 0.0), (5e-9, 0.0), (5e-9 + ramp, VDD), (edge - ramp / 2.0, VDD), (edge + ramp / 2.0, 0.0)]));
+    let data = |setup: f64| format!("vd d 0 {}\ncload q 0 1f\n", pwl(&[(0.0, 0.0), (edge - setup - ramp / 2.0, 0.0), (edge - setup + ramp / 2.0, VDD)]));
+    let measure = format!("meas tran tq when v(q)=0.6 rise=last td={:e}\n", edge - ramp / 2.0);
+    let runs = [("reference".to_string(), clock.clone() + &data(3e-9)), ("table".to_string(), clock + &data(table_value))];
+    let results = run_all("characterise_crossing", capture_decks("crossing", &runs, &measure));
+    let direct_delay = results[0]["tq"].unwrap() - edge;
+    let direct_crossing = results[1]["tq"].unwrap() - edge;
+    assert!((delay - direct_delay).abs() <= 0.1 * direct_delay, "long margin: {delay:e} s in the check, {direct_delay:e} s direct");
+    assert!((crossing - direct_crossing).abs() <= 0.1 * direct_crossing, "at {table_value:e} s: {crossing:e} s in the check, {direct_crossing:e} s direct");
+    assert!(crossing > delay, "Q crosses at the table's margin no earlier than with a long one");
 }

@@ -136,6 +136,24 @@ fn characteriser_counts_reach_the_step_table() {
     assert_eq!(totals[0][2], "416 ngspice runs, 215.5 s CPU");
 }
 
+// Each cell is characterised by a recipe of its own that starts with a
+// test, and the three totals add up to one for the step.
+#[test]
+fn characteriser_totals_of_each_cell_add_up() {
+    let folder = common::scratch("ci_steps", "characterise_cells");
+    let output = "test ! -f build/extracted/ltcff_neg_1.spice || nice -n 19 build/target/release/emitcells characterise ltcff_neg_1 --figures f\n\
+                  characterise: 2000 ngspice runs, 300.5 s CPU, 80.2 s wall at -j 8\n\
+                  characterise: 1500 ngspice runs, 200.7 s CPU, 60.0 s wall at -j 8\n\
+                  characterise: 9 ngspice runs, 1 s CPU, 1.0 s wall at -j 8\n\
+                  characterise: 2100 ngspice runs, 310.0 s CPU, 90.0 s wall at -j 8\n";
+    let (records, table) = followed(&folder, output);
+    let commands = records.iter().filter(|record| record[0] == "command" && record[1] == "characterise").count();
+    assert_eq!(commands, 1, "{records:?}");
+    let totals: Vec<&Vec<String>> = records.iter().filter(|record| record[0] == "runs" && record[1] == "characterise").collect();
+    assert_eq!(totals.len(), 1, "{records:?}");
+    assert_eq!(totals[0][2], "5600 ngspice runs, 811.2 s CPU", "{table}");
+}
+
 // The block's recipe lines start its step, its flow time is a timed part
 // and each corner's slack an untimed one. Lines in another form, and a
 // recipe that only names build/block, record nothing of their own.
