@@ -1320,3 +1320,18 @@ faults were not. The run lies within the 60 minutes that CI allows and
 0.1 minutes past the 45 minutes that the admission rule keeps for a new
 cell, so no cell enters CI before the searches or the faults get
 cheaper.
+
+10. Setup and hold
+==================
+
+R48. Setup and hold tables of two slews lay as low as half the boundary
+between them. Both pins now take the kit's seven delay slews, and
+``emitcells constraints`` brackets points between them at 5% or 2 ps.
+
+R49. With Q at 300 fF the LTCFF and ULPFF needed up to twice their 1 fF
+hold. Hold of a cell whose latch reads Q is now the larger of the searches
+at 1 and 300 fF.
+
+R50. Searches judged Q at the first time point after the 10% limit, which
+came up to 31 ps late, so tables were up to 21% optimistic. Q is now judged
+at the limit itself.

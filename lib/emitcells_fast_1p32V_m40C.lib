@@ -73,11 +73,11 @@ library (emitcells_fast_1p32V_m40C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
   }
-  lu_table_template (constraint_2x2) {
+  lu_table_template (constraint_7x7) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 2.5074");
-    index_2 ("0.0186, 2.5074");
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
   lu_table_template (pulse_2) {
     variable_1 : related_pin_transition;
@@ -111,7 +111,7 @@ library (emitcells_fast_1p32V_m40C) {
       timing () {
         related_pin     : "CLK";
         timing_type     : min_pulse_width;
-        rise_constraint (pulse_2) { values ("0.0986899, 0.617886"); }
+        rise_constraint (pulse_2) { values ("0.100725, 0.617886"); }
         fall_constraint (pulse_2) { values ("0.553964, 0.660987"); }
       }
       internal_power () {
@@ -147,32 +147,52 @@ library (emitcells_fast_1p32V_m40C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_2x2) {
+        rise_constraint (constraint_7x7) {
           values ( \
-            "0.0877143, 0.469251", \
-            "0.679844, 0.981404" \
+            "0.0893116, 0.105907, 0.131101, 0.168906, 0.228895, 0.319844, 0.469251", \
+            "0.118315, 0.136687, 0.157666, 0.192688, 0.252606, 0.340347, 0.477239", \
+            "0.148509, 0.161847, 0.181057, 0.213995, 0.270466, 0.361749, 0.485308", \
+            "0.191098, 0.20675, 0.22164, 0.256384, 0.309334, 0.39433, 0.523511", \
+            "0.254758, 0.269494, 0.285448, 0.309014, 0.366719, 0.465649, 0.605999", \
+            "0.37705, 0.394947, 0.413942, 0.439112, 0.478766, 0.574149, 0.739104", \
+            "0.71541, 0.776005, 0.811101, 0.830296, 0.842066, 0.870663, 0.981504" \
           );
         }
-        fall_constraint (constraint_2x2) {
+        fall_constraint (constraint_7x7) {
           values ( \
-            "0.0372949, 0.133516", \
-            "1.12918, 1.0593" \
+            "0.044585, 0.0412141, 0.0433531, 0.0545433, 0.0754197, 0.097353, 0.13353", \
+            "0.0676075, 0.0648798, 0.0659771, 0.0747348, 0.0949648, 0.119683, 0.158517", \
+            "0.0938604, 0.0879266, 0.0868281, 0.097364, 0.117563, 0.144002, 0.179685", \
+            "0.149355, 0.134103, 0.135375, 0.140623, 0.154442, 0.178713, 0.214044", \
+            "0.294262, 0.237399, 0.217508, 0.225183, 0.241762, 0.263626, 0.29792", \
+            "0.606318, 0.505443, 0.456875, 0.417454, 0.427524, 0.455179, 0.519216", \
+            "1.23515, 1.05632, 0.969912, 0.881522, 0.880463, 0.950285, 1.09569" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_2x2) {
+        rise_constraint (constraint_7x7) {
           values ( \
-            "0.0649971, 0.213693", \
-            "1.1645, 1.27675" \
+            "0.130539, 0.1489, 0.169619, 0.20963, 0.251953, 0.304993, 0.405667", \
+            "0.149974, 0.170828, 0.187251, 0.222129, 0.272088, 0.327466, 0.411918", \
+            "0.167118, 0.186712, 0.207657, 0.240311, 0.280268, 0.332203, 0.423157", \
+            "0.20854, 0.221491, 0.23722, 0.265756, 0.307953, 0.353896, 0.451365", \
+            "0.365876, 0.343785, 0.33602, 0.332963, 0.357217, 0.407119, 0.489979", \
+            "0.682794, 0.618838, 0.589139, 0.565551, 0.575414, 0.629675, 0.716207", \
+            "1.32345, 1.16678, 1.10378, 1.04507, 1.06359, 1.14272, 1.2769" \
           );
         }
-        fall_constraint (constraint_2x2) {
+        fall_constraint (constraint_7x7) {
           values ( \
-            "0.0145761, 0.14991", \
-            "0.626481, 0.83677" \
+            "0.016168, 0.0341633, 0.0444725, 0.0616557, 0.0828622, 0.110295, 0.134941", \
+            "0.017639, 0.0352295, 0.0460504, 0.0607891, 0.0847163, 0.112516, 0.134462", \
+            "0.0275638, 0.0461752, 0.0558764, 0.0712062, 0.0948953, 0.121135, 0.139331", \
+            "0.0538379, 0.0721564, 0.0835302, 0.0996132, 0.128632, 0.154012, 0.16083", \
+            "0.125072, 0.147156, 0.149766, 0.170002, 0.204107, 0.23497, 0.239875", \
+            "0.280171, 0.311043, 0.313236, 0.339326, 0.374531, 0.438149, 0.430452", \
+            "0.64426, 0.683071, 0.69537, 0.706867, 0.750107, 0.843132, 0.836864" \
           );
         }
       }
@@ -293,8 +313,8 @@ library (emitcells_fast_1p32V_m40C) {
       timing () {
         related_pin     : "CLK";
         timing_type     : min_pulse_width;
-        rise_constraint (pulse_2) { values ("0.162896, 0.830517"); }
-        fall_constraint (pulse_2) { values ("0.496013, 0.861674"); }
+        rise_constraint (pulse_2) { values ("0.165589, 0.830517"); }
+        fall_constraint (pulse_2) { values ("0.501179, 0.861674"); }
       }
       internal_power () {
         when : "!D&!Q";
@@ -329,32 +349,52 @@ library (emitcells_fast_1p32V_m40C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_2x2) {
+        rise_constraint (constraint_7x7) {
           values ( \
-            "0.0675719, 0.422463", \
-            "0.362966, 0.767793" \
+            "0.0692005, 0.0917166, 0.11569, 0.152172, 0.211206, 0.294938, 0.422442", \
+            "0.0979807, 0.119295, 0.139403, 0.173749, 0.226603, 0.303633, 0.450244", \
+            "0.122937, 0.140903, 0.159671, 0.187329, 0.242911, 0.324186, 0.459364", \
+            "0.158243, 0.169201, 0.188408, 0.21759, 0.269963, 0.342326, 0.477568", \
+            "0.207359, 0.218402, 0.22908, 0.256225, 0.308598, 0.393801, 0.536934", \
+            "0.273826, 0.286475, 0.298922, 0.333385, 0.385679, 0.470911, 0.64086", \
+            "0.363008, 0.383204, 0.414245, 0.46689, 0.516862, 0.597781, 0.802921" \
           );
         }
-        fall_constraint (constraint_2x2) {
+        fall_constraint (constraint_7x7) {
           values ( \
-            "0.18208, 0.609944", \
-            "1.41334, 1.12813" \
+            "0.1862, 0.179128, 0.191438, 0.235947, 0.311568, 0.422092, 0.609944", \
+            "0.207493, 0.202527, 0.213188, 0.259513, 0.331273, 0.445009, 0.640642", \
+            "0.223412, 0.216352, 0.227827, 0.27311, 0.343359, 0.455538, 0.650259", \
+            "0.254593, 0.245972, 0.251643, 0.286612, 0.358053, 0.47677, 0.669468", \
+            "0.360298, 0.347169, 0.331231, 0.337311, 0.393151, 0.502902, 0.682403", \
+            "0.70965, 0.642916, 0.584749, 0.555891, 0.544915, 0.583896, 0.725526", \
+            "1.46819, 1.36034, 1.26056, 1.16948, 1.11167, 1.14657, 1.16579" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_2x2) {
+        rise_constraint (constraint_7x7) {
           values ( \
-            "0.121865, 0.372125", \
-            "1.52306, 1.5063" \
+            "0.252908, 0.270084, 0.289686, 0.324856, 0.38929, 0.472459, 0.587829", \
+            "0.276215, 0.292131, 0.30737, 0.341376, 0.407713, 0.483731, 0.604906", \
+            "0.297043, 0.313596, 0.328042, 0.364658, 0.427315, 0.503274, 0.618857", \
+            "0.342538, 0.361713, 0.377796, 0.412218, 0.471941, 0.542164, 0.652512", \
+            "0.458366, 0.468242, 0.483369, 0.509788, 0.555205, 0.623022, 0.720073", \
+            "0.842008, 0.81725, 0.793928, 0.777236, 0.779471, 0.809553, 0.903803", \
+            "1.61447, 1.55034, 1.47754, 1.42296, 1.39654, 1.43273, 1.54394" \
           );
         }
-        fall_constraint (constraint_2x2) {
+        fall_constraint (constraint_7x7) {
           values ( \
-            "0.00219688, -0.0297011", \
-            "0.202379, 0.347314" \
+            "0.00219598, 0.0182339, 0.0289532, 0.0370655, 0.0381079, 0.0208347, -0.0320686", \
+            "-0.00914625, 0.0143183, 0.0259167, 0.0368353, 0.038603, 0.0181725, -0.0345819", \
+            "-0.0120372, 0.0200207, 0.0329108, 0.0447665, 0.0476077, 0.0261012, -0.0294274", \
+            "-0.00458223, 0.0337138, 0.0509132, 0.0649328, 0.0687578, 0.0432285, -0.0152732", \
+            "0.0239446, 0.0809599, 0.101903, 0.119821, 0.119996, 0.0833471, 0.01766", \
+            "0.0936435, 0.201691, 0.231, 0.25162, 0.244794, 0.190443, 0.112177", \
+            "0.22918, 0.467363, 0.550227, 0.570315, 0.516862, 0.421519, 0.347384" \
           );
         }
       }
@@ -511,32 +551,52 @@ library (emitcells_fast_1p32V_m40C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_2x2) {
+        rise_constraint (constraint_7x7) {
           values ( \
-            "0.00880375, -0.181989", \
-            "0.378432, 0.159803" \
+            "0.00880477, -0.0207323, -0.0431916, -0.0746997, -0.111689, -0.149012, -0.187253", \
+            "0.0404281, 0.00959863, -0.013219, -0.04512, -0.0830055, -0.12345, -0.158876", \
+            "0.0677852, 0.0347837, 0.0114357, -0.0209606, -0.0596753, -0.101464, -0.139596", \
+            "0.109269, 0.0761899, 0.0495881, 0.0170249, -0.0247697, -0.0698553, -0.10884", \
+            "0.165239, 0.134745, 0.11141, 0.0746729, 0.031077, -0.0155415, -0.0572224", \
+            "0.248828, 0.216442, 0.195176, 0.161714, 0.11777, 0.0686942, 0.0238814", \
+            "0.369234, 0.340054, 0.32212, 0.289345, 0.245577, 0.195331, 0.150467" \
           );
         }
-        fall_constraint (constraint_2x2) {
+        fall_constraint (constraint_7x7) {
           values ( \
-            "0.0427571, -0.0415008", \
-            "0.249205, 0.150652" \
+            "0.0446021, 0.0227761, 0.0102629, -0.00591782, -0.0231959, -0.0386821, -0.0415008", \
+            "0.0710346, 0.0484187, 0.0359863, 0.0198241, 0.00194117, -0.0139357, -0.017855", \
+            "0.0915888, 0.0671055, 0.0533037, 0.037874, 0.0200115, 0.00371187, 0.000491914", \
+            "0.119053, 0.0933692, 0.0796597, 0.0614633, 0.0430167, 0.0287242, 0.0261491", \
+            "0.157206, 0.127864, 0.111382, 0.0956565, 0.0751014, 0.0582397, 0.0569514", \
+            "0.198055, 0.165011, 0.148495, 0.129892, 0.112241, 0.0956447, 0.0971971", \
+            "0.240184, 0.206842, 0.189892, 0.166433, 0.147452, 0.13308, 0.13673" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_2x2) {
+        rise_constraint (constraint_7x7) {
           values ( \
-            "0.0205332, 0.229515", \
-            "-0.202158, -0.0345859" \
+            "0.0223811, 0.0512959, 0.0751957, 0.10372, 0.142999, 0.185664, 0.229515", \
+            "-0.00565146, 0.0242406, 0.0460303, 0.0755401, 0.115634, 0.155033, 0.198326", \
+            "-0.0243868, 0.00373539, 0.0261734, 0.0556942, 0.0974139, 0.141654, 0.182156", \
+            "-0.0495185, -0.0239361, -0.00334188, 0.0267055, 0.0667522, 0.111852, 0.153345", \
+            "-0.084793, -0.0632961, -0.0436145, -0.0165842, 0.0218138, 0.0663279, 0.112963", \
+            "-0.130397, -0.116244, -0.101146, -0.0753272, -0.041539, 0.000827048, 0.0483526", \
+            "-0.193127, -0.190453, -0.179727, -0.161103, -0.130724, -0.0935593, -0.0508198" \
           );
         }
-        fall_constraint (constraint_2x2) {
+        fall_constraint (constraint_7x7) {
           values ( \
-            "-0.0199019, 0.070827", \
-            "-0.137069, -0.101068" \
+            "-0.0210065, -0.000757754, 0.0109277, 0.0254696, 0.0403639, 0.0543543, 0.0576637", \
+            "-0.0464856, -0.0262119, -0.0143122, 0.00112, 0.0166719, 0.0316658, 0.0325715", \
+            "-0.0610132, -0.0418071, -0.0300171, -0.0162475, -0.000206992, 0.0143714, 0.0149321", \
+            "-0.0811509, -0.0614204, -0.0505206, -0.0376931, -0.0223142, -0.0102829, -0.00927523", \
+            "-0.103889, -0.0860996, -0.0765917, -0.0628409, -0.0489057, -0.0381867, -0.039956", \
+            "-0.127471, -0.107617, -0.100998, -0.0890434, -0.0770061, -0.0698169, -0.0727284", \
+            "-0.141669, -0.117749, -0.114361, -0.10258, -0.099447, -0.0944647, -0.105743" \
           );
         }
       }

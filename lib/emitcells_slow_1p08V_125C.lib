@@ -73,11 +73,11 @@ library (emitcells_slow_1p08V_125C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
   }
-  lu_table_template (constraint_2x2) {
+  lu_table_template (constraint_7x7) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 2.5074");
-    index_2 ("0.0186, 2.5074");
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
   lu_table_template (pulse_2) {
     variable_1 : related_pin_transition;
@@ -147,32 +147,52 @@ library (emitcells_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_2x2) {
+        rise_constraint (constraint_7x7) {
           values ( \
-            "0.201243, 0.870082", \
-            "0.893693, 1.3975" \
+            "0.204821, 0.22642, 0.249618, 0.306448, 0.418087, 0.605723, 0.870082", \
+            "0.237959, 0.258733, 0.279857, 0.336275, 0.447716, 0.615769, 0.879107", \
+            "0.267952, 0.290486, 0.31418, 0.369027, 0.468214, 0.641928, 0.915208", \
+            "0.334308, 0.353001, 0.37988, 0.425367, 0.524448, 0.680235, 0.936297", \
+            "0.463951, 0.480141, 0.5005, 0.540387, 0.626953, 0.782623, 1.03677", \
+            "0.633419, 0.642017, 0.664533, 0.706833, 0.790004, 0.929859, 1.16255", \
+            "0.91347, 0.90746, 0.933701, 0.949864, 1.032, 1.14758, 1.39746" \
           );
         }
-        fall_constraint (constraint_2x2) {
+        fall_constraint (constraint_7x7) {
           values ( \
-            "0.0855908, 0.148835", \
-            "1.3327, 0.874534" \
+            "0.105029, 0.0880979, 0.0806617, 0.0621655, 0.0544824, 0.0840772, 0.179502", \
+            "0.135149, 0.122474, 0.110584, 0.0947245, 0.0878246, 0.119483, 0.219306", \
+            "0.165855, 0.150819, 0.141683, 0.122189, 0.115134, 0.14989, 0.248712", \
+            "0.222255, 0.201429, 0.194647, 0.17805, 0.168078, 0.200842, 0.3047", \
+            "0.353435, 0.326949, 0.304742, 0.282945, 0.266915, 0.295472, 0.387355", \
+            "0.660347, 0.590258, 0.554866, 0.497988, 0.482843, 0.483032, 0.572842", \
+            "1.39101, 1.27488, 1.18504, 1.03859, 0.88651, 0.866272, 0.91467" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_2x2) {
+        rise_constraint (constraint_7x7) {
           values ( \
-            "0.140559, 0.467774", \
-            "1.48819, 1.28188" \
+            "0.310921, 0.340011, 0.358852, 0.415783, 0.505747, 0.654635, 0.804789", \
+            "0.339655, 0.360525, 0.386369, 0.438895, 0.537765, 0.688771, 0.845623", \
+            "0.364618, 0.384871, 0.419497, 0.458358, 0.553641, 0.712238, 0.867395", \
+            "0.421304, 0.43588, 0.462486, 0.517731, 0.607266, 0.745066, 0.907674", \
+            "0.522274, 0.535583, 0.560923, 0.60411, 0.687004, 0.822953, 0.976279", \
+            "0.841703, 0.821103, 0.82683, 0.817891, 0.862543, 0.978201, 1.10988", \
+            "1.56594, 1.51791, 1.47978, 1.42353, 1.34813, 1.33174, 1.36263" \
           );
         }
-        fall_constraint (constraint_2x2) {
+        fall_constraint (constraint_7x7) {
           values ( \
-            "0.0389542, 0.343379", \
-            "0.399263, 0.778914" \
+            "0.0389478, 0.0690878, 0.0944289, 0.13216, 0.18128, 0.245077, 0.330838", \
+            "0.0262399, 0.0560953, 0.0805281, 0.11913, 0.167296, 0.227378, 0.316548", \
+            "0.0280165, 0.0552248, 0.0786422, 0.113244, 0.163426, 0.224945, 0.315507", \
+            "0.039184, 0.0636236, 0.08894, 0.124225, 0.167776, 0.228893, 0.313384", \
+            "0.0722411, 0.0975299, 0.121282, 0.161449, 0.196617, 0.259333, 0.352787", \
+            "0.165977, 0.193272, 0.21832, 0.25881, 0.299977, 0.356093, 0.46644", \
+            "0.419041, 0.451391, 0.479848, 0.530914, 0.55975, 0.611979, 0.75827" \
           );
         }
       }
@@ -293,8 +313,8 @@ library (emitcells_slow_1p08V_125C) {
       timing () {
         related_pin     : "CLK";
         timing_type     : min_pulse_width;
-        rise_constraint (pulse_2) { values ("0.388977, 1.31003"); }
-        fall_constraint (pulse_2) { values ("1.22839, 1.66112"); }
+        rise_constraint (pulse_2) { values ("0.41148, 1.31003"); }
+        fall_constraint (pulse_2) { values ("1.24106, 1.66112"); }
       }
       internal_power () {
         when : "!D&!Q";
@@ -329,32 +349,52 @@ library (emitcells_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_2x2) {
+        rise_constraint (constraint_7x7) {
           values ( \
-            "0.153014, 0.80797", \
-            "0.74308, 1.2103" \
+            "0.156596, 0.181688, 0.209235, 0.270451, 0.380442, 0.558846, 0.80797", \
+            "0.187398, 0.214461, 0.242149, 0.297828, 0.408381, 0.566118, 0.81547", \
+            "0.220428, 0.241816, 0.273312, 0.328306, 0.426458, 0.590753, 0.824183", \
+            "0.282375, 0.308848, 0.332615, 0.388736, 0.478664, 0.625001, 0.868975", \
+            "0.392998, 0.412953, 0.429576, 0.471406, 0.557394, 0.699983, 0.935306", \
+            "0.534904, 0.552515, 0.572657, 0.607816, 0.676556, 0.826015, 1.04666", \
+            "0.743114, 0.754378, 0.756502, 0.78768, 0.856169, 0.997856, 1.20976" \
           );
         }
-        fall_constraint (constraint_2x2) {
+        fall_constraint (constraint_7x7) {
           values ( \
-            "0.45513, 1.01954", \
-            "1.44329, 1.36038" \
+            "0.464975, 0.443079, 0.435007, 0.447104, 0.550508, 0.741782, 1.01954", \
+            "0.498441, 0.48299, 0.466281, 0.485889, 0.585898, 0.770508, 1.05755", \
+            "0.526764, 0.512427, 0.499347, 0.50954, 0.611125, 0.800407, 1.0688", \
+            "0.569929, 0.551574, 0.538028, 0.550055, 0.651582, 0.844625, 1.12013", \
+            "0.63523, 0.614155, 0.605029, 0.613222, 0.70872, 0.897513, 1.1668", \
+            "0.834331, 0.812395, 0.798987, 0.771413, 0.803596, 0.978486, 1.22502", \
+            "1.50643, 1.43182, 1.37252, 1.28114, 1.21364, 1.1817, 1.36035" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_2x2) {
+        rise_constraint (constraint_7x7) {
           values ( \
-            "0.289704, 0.749191", \
-            "1.82305, 1.79285" \
+            "0.6335, 0.651436, 0.668719, 0.718742, 0.801478, 0.983491, 1.21553", \
+            "0.664731, 0.68424, 0.702992, 0.74912, 0.825907, 0.994218, 1.22886", \
+            "0.686684, 0.701371, 0.733058, 0.767679, 0.850983, 1.02295, 1.26219", \
+            "0.744349, 0.754052, 0.775625, 0.818691, 0.912825, 1.08329, 1.31062", \
+            "0.85523, 0.865025, 0.894309, 0.935124, 1.01349, 1.17863, 1.39486", \
+            "1.10555, 1.12383, 1.15289, 1.18779, 1.26321, 1.41269, 1.61549", \
+            "1.84398, 1.82499, 1.82462, 1.81252, 1.78561, 1.85682, 2.01856" \
           );
         }
-        fall_constraint (constraint_2x2) {
+        fall_constraint (constraint_7x7) {
           values ( \
-            "0.00307578, 0.251344", \
-            "0.00745215, 0.670254" \
+            "0.00489746, 0.0366297, 0.0628541, 0.10414, 0.154649, 0.209829, 0.245019", \
+            "-0.0188084, 0.0133653, 0.0348704, 0.0706513, 0.127477, 0.181512, 0.2223", \
+            "-0.0317103, 0.00407896, 0.0273981, 0.0612984, 0.112542, 0.168912, 0.212793", \
+            "-0.0473912, -0.00986068, 0.0223314, 0.0659564, 0.121301, 0.177794, 0.20664", \
+            "-0.0642042, -0.0230671, 0.0200366, 0.087586, 0.156569, 0.221741, 0.260297", \
+            "-0.0596861, -0.00271388, 0.0535108, 0.138353, 0.238515, 0.32212, 0.378365", \
+            "0.0323217, 0.103523, 0.188035, 0.314976, 0.454726, 0.580252, 0.649063" \
           );
         }
       }
@@ -475,8 +515,8 @@ library (emitcells_slow_1p08V_125C) {
       timing () {
         related_pin     : "CLK";
         timing_type     : min_pulse_width;
-        rise_constraint (pulse_2) { values ("0.211992, 1.1766"); }
-        fall_constraint (pulse_2) { values ("0.205134, 1.05654"); }
+        rise_constraint (pulse_2) { values ("0.215411, 1.1766"); }
+        fall_constraint (pulse_2) { values ("0.208553, 1.05654"); }
       }
       internal_power () {
         when : "!D&!Q";
@@ -511,32 +551,52 @@ library (emitcells_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_2x2) {
+        rise_constraint (constraint_7x7) {
           values ( \
-            "0.0242633, -0.487172", \
-            "0.703069, 0.138465" \
+            "0.0242625, -0.00961715, -0.0418021, -0.104004, -0.199258, -0.326345, -0.487173", \
+            "0.0601045, 0.0251248, -0.00804785, -0.070203, -0.165027, -0.292322, -0.43392", \
+            "0.0963598, 0.0594468, 0.0261463, -0.0363261, -0.126094, -0.255096, -0.406851", \
+            "0.167807, 0.126829, 0.0922786, 0.0286431, -0.0681784, -0.191482, -0.348268", \
+            "0.284989, 0.24875, 0.207281, 0.144116, 0.0394554, -0.0912979, -0.244993", \
+            "0.463601, 0.427259, 0.382066, 0.312907, 0.210529, 0.0693929, -0.0947587", \
+            "0.703069, 0.674496, 0.640722, 0.579203, 0.45869, 0.317601, 0.137921" \
           );
         }
-        fall_constraint (constraint_2x2) {
+        fall_constraint (constraint_7x7) {
           values ( \
-            "0.118541, -0.140903", \
-            "0.617695, 0.282652" \
+            "0.122736, 0.0891548, 0.065173, 0.0258167, -0.0272773, -0.0917131, -0.161253", \
+            "0.154858, 0.124489, 0.0993312, 0.0600248, 0.00739716, -0.0579109, -0.128292", \
+            "0.189766, 0.15577, 0.130012, 0.0912807, 0.0389979, -0.0277081, -0.100273", \
+            "0.243635, 0.21498, 0.187921, 0.148398, 0.0934337, 0.0256704, -0.0492162", \
+            "0.333953, 0.305578, 0.274602, 0.23105, 0.176606, 0.107007, 0.0306164", \
+            "0.464203, 0.424287, 0.387706, 0.348401, 0.280597, 0.213389, 0.133952", \
+            "0.617756, 0.570037, 0.537513, 0.47716, 0.413056, 0.338337, 0.260367" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_2x2) {
+        rise_constraint (constraint_7x7) {
           values ( \
-            "0.0681119, 0.564575", \
-            "-0.341222, 0.0659726" \
+            "0.0681075, 0.0993933, 0.131549, 0.197815, 0.290515, 0.414368, 0.564575", \
+            "0.0264912, 0.0597905, 0.0960594, 0.157879, 0.255402, 0.380487, 0.524297", \
+            "-0.00441231, 0.0270176, 0.0595417, 0.122194, 0.217567, 0.345239, 0.497409", \
+            "-0.0551664, -0.0242914, 0.00658148, 0.0671894, 0.159024, 0.287595, 0.440676", \
+            "-0.124028, -0.0932764, -0.0683203, -0.0152683, 0.0724828, 0.19585, 0.361757", \
+            "-0.212464, -0.183788, -0.163576, -0.121263, -0.0457346, 0.0698914, 0.2264", \
+            "-0.331004, -0.304054, -0.285264, -0.255512, -0.201149, -0.107943, 0.0383534" \
           );
         }
-        fall_constraint (constraint_2x2) {
+        fall_constraint (constraint_7x7) {
           values ( \
-            "-0.0535791, 0.240246", \
-            "-0.409311, -0.170773" \
+            "-0.0535781, -0.0264043, -0.00144456, 0.0357776, 0.0873657, 0.149626, 0.219256", \
+            "-0.0851737, -0.0608295, -0.0343936, 0.00315692, 0.0533842, 0.114591, 0.185236", \
+            "-0.117578, -0.091771, -0.0652105, -0.0277346, 0.0226305, 0.0855071, 0.158061", \
+            "-0.163987, -0.14136, -0.115718, -0.0783066, -0.0276793, 0.0350271, 0.105205", \
+            "-0.232446, -0.208218, -0.18574, -0.145201, -0.0995247, -0.0394486, 0.0290825", \
+            "-0.320558, -0.297174, -0.275682, -0.236615, -0.187719, -0.127955, -0.0654602", \
+            "-0.409311, -0.385029, -0.369417, -0.333655, -0.290346, -0.234603, -0.176728" \
           );
         }
       }

@@ -73,11 +73,11 @@ library (emitcells_typ_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
   }
-  lu_table_template (constraint_2x2) {
+  lu_table_template (constraint_7x7) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 2.5074");
-    index_2 ("0.0186, 2.5074");
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
   lu_table_template (pulse_2) {
     variable_1 : related_pin_transition;
@@ -111,7 +111,7 @@ library (emitcells_typ_1p20V_25C) {
       timing () {
         related_pin     : "CLK";
         timing_type     : min_pulse_width;
-        rise_constraint (pulse_2) { values ("0.140573, 0.864811"); }
+        rise_constraint (pulse_2) { values ("0.143629, 0.864811"); }
         fall_constraint (pulse_2) { values ("0.856192, 0.93083"); }
       }
       internal_power () {
@@ -147,32 +147,52 @@ library (emitcells_typ_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_2x2) {
+        rise_constraint (constraint_7x7) {
           values ( \
-            "0.123433, 0.618614", \
-            "0.683435, 1.08531" \
+            "0.125774, 0.14512, 0.167996, 0.221135, 0.310105, 0.43211, 0.618614", \
+            "0.156304, 0.177369, 0.201341, 0.246731, 0.327776, 0.454821, 0.649684", \
+            "0.188039, 0.208133, 0.230597, 0.275268, 0.355662, 0.478326, 0.65869", \
+            "0.252276, 0.263896, 0.283005, 0.32649, 0.396991, 0.51347, 0.70104", \
+            "0.333582, 0.346384, 0.369924, 0.405637, 0.467736, 0.589886, 0.765793", \
+            "0.46634, 0.468418, 0.483089, 0.518695, 0.584916, 0.682915, 0.876944", \
+            "0.683426, 0.688427, 0.725761, 0.76666, 0.795058, 0.898055, 1.08542" \
           );
         }
-        fall_constraint (constraint_2x2) {
+        fall_constraint (constraint_7x7) {
           values ( \
-            "0.0598962, 0.145964", \
-            "1.31097, 0.843259" \
+            "0.06635, 0.0581852, 0.0529485, 0.0509535, 0.0667811, 0.109793, 0.167886", \
+            "0.0946891, 0.086573, 0.0795824, 0.079375, 0.0948029, 0.143034, 0.199533", \
+            "0.122496, 0.109285, 0.104935, 0.10328, 0.117972, 0.161978, 0.22744", \
+            "0.181539, 0.162961, 0.156554, 0.153864, 0.163547, 0.20436, 0.268993", \
+            "0.31081, 0.275249, 0.260188, 0.24518, 0.26107, 0.290561, 0.349989", \
+            "0.64519, 0.557225, 0.494764, 0.444102, 0.425493, 0.461086, 0.518203", \
+            "1.32933, 1.18463, 1.08073, 0.93815, 0.852404, 0.856323, 0.919246" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_2x2) {
+        rise_constraint (constraint_7x7) {
           values ( \
-            "0.0964442, 0.321336", \
-            "1.42108, 1.22444" \
+            "0.203183, 0.224248, 0.252272, 0.294101, 0.372477, 0.458408, 0.566196", \
+            "0.225891, 0.251966, 0.2707, 0.31629, 0.39489, 0.472614, 0.58659", \
+            "0.246558, 0.272471, 0.292739, 0.335971, 0.411297, 0.493189, 0.597825", \
+            "0.29617, 0.31526, 0.339903, 0.374817, 0.449159, 0.526639, 0.627666", \
+            "0.41622, 0.415078, 0.423535, 0.456226, 0.511174, 0.588081, 0.682016", \
+            "0.757952, 0.722856, 0.707417, 0.683439, 0.665407, 0.704886, 0.780727", \
+            "1.43945, 1.35692, 1.27989, 1.21633, 1.16566, 1.17521, 1.26227" \
           );
         }
-        fall_constraint (constraint_2x2) {
+        fall_constraint (constraint_7x7) {
           values ( \
-            "0.0242886, 0.242445", \
-            "0.47938, 0.855366" \
+            "0.0231033, 0.05116, 0.068728, 0.0916264, 0.123096, 0.172293, 0.225849", \
+            "0.0200943, 0.0443674, 0.0600484, 0.0842571, 0.116172, 0.157826, 0.219673", \
+            "0.0245789, 0.0487769, 0.0635914, 0.0861906, 0.117989, 0.163269, 0.224909", \
+            "0.0409396, 0.0640147, 0.0827133, 0.100608, 0.133101, 0.183192, 0.236218", \
+            "0.086952, 0.109627, 0.127104, 0.147684, 0.18166, 0.240641, 0.294645", \
+            "0.205003, 0.230456, 0.246337, 0.267105, 0.301072, 0.377182, 0.468917", \
+            "0.497923, 0.513576, 0.543623, 0.571424, 0.600546, 0.693789, 0.855462" \
           );
         }
       }
@@ -293,8 +313,8 @@ library (emitcells_typ_1p20V_25C) {
       timing () {
         related_pin     : "CLK";
         timing_type     : min_pulse_width;
-        rise_constraint (pulse_2) { values ("0.239214, 0.978898"); }
-        fall_constraint (pulse_2) { values ("0.7546, 1.17706"); }
+        rise_constraint (pulse_2) { values ("0.251587, 0.978898"); }
+        fall_constraint (pulse_2) { values ("0.762627, 1.17706"); }
       }
       internal_power () {
         when : "!D&!Q";
@@ -329,32 +349,52 @@ library (emitcells_typ_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_2x2) {
+        rise_constraint (constraint_7x7) {
           values ( \
-            "0.0964619, 0.568389", \
-            "0.520144, 0.903591" \
+            "0.0964566, 0.120648, 0.146683, 0.199004, 0.282387, 0.395658, 0.568389", \
+            "0.126542, 0.153044, 0.177517, 0.222304, 0.297913, 0.416824, 0.57617", \
+            "0.156482, 0.180393, 0.203957, 0.248637, 0.32385, 0.439003, 0.58426", \
+            "0.211113, 0.228894, 0.250396, 0.287264, 0.360902, 0.471361, 0.624226", \
+            "0.278817, 0.295821, 0.31586, 0.343542, 0.410131, 0.525151, 0.684358", \
+            "0.375573, 0.385891, 0.396994, 0.438779, 0.48758, 0.60255, 0.757493", \
+            "0.52009, 0.521984, 0.534871, 0.565542, 0.61758, 0.727847, 0.903342" \
           );
         }
-        fall_constraint (constraint_2x2) {
+        fall_constraint (constraint_7x7) {
           values ( \
-            "0.281281, 0.7467", \
-            "1.46051, 1.11835" \
+            "0.287619, 0.27362, 0.26925, 0.312937, 0.40789, 0.549929, 0.7467", \
+            "0.31777, 0.305118, 0.303601, 0.345187, 0.438611, 0.575391, 0.779862", \
+            "0.336212, 0.324866, 0.324859, 0.365941, 0.451264, 0.601781, 0.814316", \
+            "0.367194, 0.352568, 0.35068, 0.394369, 0.487622, 0.624981, 0.834491", \
+            "0.448191, 0.435669, 0.422345, 0.441084, 0.527383, 0.653397, 0.875053", \
+            "0.720799, 0.68588, 0.654149, 0.621917, 0.628906, 0.720301, 0.924193", \
+            "1.49916, 1.42096, 1.33321, 1.21693, 1.08397, 1.07324, 1.11817" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_2x2) {
+        rise_constraint (constraint_7x7) {
           values ( \
-            "0.19002, 0.531833", \
-            "1.69287, 1.59925" \
+            "0.404466, 0.418019, 0.43624, 0.480014, 0.562076, 0.693722, 0.841346", \
+            "0.424479, 0.446013, 0.46521, 0.506301, 0.582001, 0.718463, 0.855197", \
+            "0.454112, 0.465603, 0.485665, 0.523201, 0.604277, 0.731261, 0.881738", \
+            "0.496335, 0.519676, 0.536437, 0.573017, 0.650934, 0.78468, 0.9243", \
+            "0.613707, 0.628842, 0.655075, 0.693154, 0.7639, 0.879059, 1.00409", \
+            "0.923403, 0.913782, 0.908983, 0.926926, 0.972297, 1.06592, 1.18276", \
+            "1.73151, 1.6823, 1.66681, 1.59705, 1.56307, 1.56026, 1.59903" \
           );
         }
-        fall_constraint (constraint_2x2) {
+        fall_constraint (constraint_7x7) {
           values ( \
-            "0.00321531, 0.113767", \
-            "0.110806, 0.44932" \
+            "0.00321465, 0.0270536, 0.0458917, 0.0702441, 0.0942142, 0.112157, 0.0975301", \
+            "-0.0141157, 0.0143811, 0.0280257, 0.0525046, 0.0783311, 0.0951909, 0.0805498", \
+            "-0.0222864, 0.00941491, 0.0280139, 0.0549633, 0.0800187, 0.0948385, 0.0773544", \
+            "-0.0318709, 0.00740228, 0.0371192, 0.0682811, 0.0985234, 0.11743, 0.0916827", \
+            "-0.0306045, 0.0239138, 0.0599009, 0.103868, 0.136809, 0.161954, 0.13833", \
+            "0.0106618, 0.0852399, 0.138447, 0.196588, 0.248586, 0.274733, 0.229432", \
+            "0.129376, 0.267705, 0.351084, 0.433846, 0.519201, 0.537649, 0.468047" \
           );
         }
       }
@@ -511,32 +551,52 @@ library (emitcells_typ_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_2x2) {
+        rise_constraint (constraint_7x7) {
           values ( \
-            "0.0117414, -0.32609", \
-            "0.501652, 0.160362" \
+            "0.0117359, -0.0218276, -0.0501102, -0.0989021, -0.162435, -0.243514, -0.32609", \
+            "0.0450122, 0.0119776, -0.0183052, -0.0666261, -0.127577, -0.20821, -0.290987", \
+            "0.0768978, 0.0431834, 0.0125641, -0.0362719, -0.100249, -0.177041, -0.266124", \
+            "0.136264, 0.0977416, 0.065719, 0.0159873, -0.0516525, -0.130771, -0.218428", \
+            "0.219257, 0.180613, 0.149747, 0.0980626, 0.0276135, -0.0577527, -0.148436", \
+            "0.336325, 0.307662, 0.268929, 0.219138, 0.145588, 0.0549277, -0.0439245", \
+            "0.501638, 0.474152, 0.440147, 0.384212, 0.315302, 0.223514, 0.124998" \
           );
         }
-        fall_constraint (constraint_2x2) {
+        fall_constraint (constraint_7x7) {
           values ( \
-            "0.0702105, -0.0980849", \
-            "0.408139, 0.182476" \
+            "0.0729183, 0.0444977, 0.025795, -0.000844805, -0.0342523, -0.0707614, -0.106906", \
+            "0.102272, 0.076852, 0.0580812, 0.030178, -0.00353916, -0.042002, -0.0769275", \
+            "0.13158, 0.103688, 0.0830191, 0.0574073, 0.0219387, -0.017873, -0.0527027", \
+            "0.176567, 0.144755, 0.12501, 0.0951634, 0.0603558, 0.0210141, -0.0146396", \
+            "0.234025, 0.206513, 0.180718, 0.149102, 0.112843, 0.0744968, 0.0377901", \
+            "0.310968, 0.274471, 0.251339, 0.214101, 0.183812, 0.136102, 0.103798", \
+            "0.408133, 0.369876, 0.334587, 0.29828, 0.257679, 0.216977, 0.177271" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_2x2) {
+        rise_constraint (constraint_7x7) {
           values ( \
-            "0.0403459, 0.395755", \
-            "-0.253961, 0.0236048" \
+            "0.0403416, 0.0716031, 0.106586, 0.152062, 0.21894, 0.289912, 0.383991", \
+            "0.00720756, 0.0376964, 0.0680748, 0.114647, 0.17715, 0.254604, 0.34934", \
+            "-0.0193409, 0.0111769, 0.0403896, 0.0894886, 0.150873, 0.232114, 0.325798", \
+            "-0.0556026, -0.0271919, 0.00127168, 0.0463152, 0.109972, 0.190729, 0.27577", \
+            "-0.100856, -0.0770859, -0.0541195, -0.0135933, 0.0475748, 0.129069, 0.218641", \
+            "-0.164923, -0.141413, -0.126374, -0.0916032, -0.0385337, 0.0387946, 0.131456", \
+            "-0.244505, -0.234527, -0.224091, -0.198358, -0.158224, -0.0902507, -0.00143245" \
           );
         }
-        fall_constraint (constraint_2x2) {
+        fall_constraint (constraint_7x7) {
           values ( \
-            "-0.0313043, 0.153369", \
-            "-0.259366, -0.12085" \
+            "-0.0329543, -0.00814754, 0.0109055, 0.0352268, 0.0648143, 0.101281, 0.135389", \
+            "-0.0638232, -0.0387296, -0.0197034, 0.0055235, 0.0374325, 0.072532, 0.103632", \
+            "-0.0851989, -0.0638538, -0.0453536, -0.0189044, 0.0121681, 0.0483522, 0.0804197", \
+            "-0.119782, -0.0985957, -0.0782269, -0.0549497, -0.0241196, 0.0111017, 0.0430773", \
+            "-0.163536, -0.14151, -0.12432, -0.0982696, -0.0677224, -0.0366944, -0.00660896", \
+            "-0.217155, -0.190945, -0.172805, -0.151088, -0.123886, -0.0916476, -0.0659701", \
+            "-0.259371, -0.240257, -0.219752, -0.205712, -0.180807, -0.154653, -0.13107" \
           );
         }
       }

@@ -22,10 +22,10 @@ module ltcff_neg_1 (CLK, D, Q);
     specify
         specparam clock_to_q_rise = 0.3066;
         specparam clock_to_q_fall = 0.2815;
-        specparam setup_time      = 0.2537;
-        specparam hold_time       = 0.2834;
+        specparam setup_time      = 0.3265;
+        specparam hold_time       = 0.3748;
         specparam active_width    = 0.8655;
-        specparam other_width     = 0.2310;
+        specparam other_width     = 0.2337;
 
         (negedge CLK => (Q +: D)) = (clock_to_q_rise, clock_to_q_fall);
         $setuphold(negedge CLK, D, setup_time, hold_time);

@@ -22,8 +22,8 @@ module tgff_neg_1 (CLK, D, Q);
     specify
         specparam clock_to_q_rise = 0.4117;
         specparam clock_to_q_fall = 0.3564;
-        specparam setup_time      = 0.0905;
-        specparam hold_time       = 0.0468;
+        specparam setup_time      = 0.0952;
+        specparam hold_time       = 0.0463;
         specparam active_width    = 0.2010;
         specparam other_width     = 0.2185;
 

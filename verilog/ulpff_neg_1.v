@@ -22,10 +22,10 @@ module ulpff_neg_1 (CLK, D, Q);
     specify
         specparam clock_to_q_rise = 0.3286;
         specparam clock_to_q_fall = 0.3759;
-        specparam setup_time      = 0.4741;
-        specparam hold_time       = 0.4136;
-        specparam active_width    = 0.8074;
-        specparam other_width     = 0.3316;
+        specparam setup_time      = 0.3944;
+        specparam hold_time       = 0.5730;
+        specparam active_width    = 0.8144;
+        specparam other_width     = 0.3424;
 
         (negedge CLK => (Q +: D)) = (clock_to_q_rise, clock_to_q_fall);
         $setuphold(negedge CLK, D, setup_time, hold_time);

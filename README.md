@@ -103,40 +103,48 @@ In the same build the ULPFF's eight routings at T = 5 were undecided by z3 (61 t
 
 ## 8. Characterisation
 
-`emitcells characterise CELL...` measures each cell on the netlist that `signoff extract` writes, `build/extracted/<cell>.spice`, at the corners of the sign-off configuration, and writes `build/lib/emitcells_<corner>.lib`. The corners come from `signoff/emitcells.toml` and the locked limits file it includes. Each corner's process selects the same section of the kit's `cornerMOSlv.lib` that signoff's own decks take (`mos_tt`, `mos_ss` or `mos_ff`), and the slew and load indices are five of the seven points of `sg13g2_dfrbpq_1` in the kit's Liberty of that corner, 18.6 ps to 2.507 ns and 1 to 300 fF. Every measurement is one ngspice deck in a run folder of its own under `build/characterise/<corner>/<cell>/`, run as `ngspice -b` with one thread. The option `-j N` sets how many run at once, the core count by default, and `CHARACTERISE_JOBS=N` passes it from make. A deck whose log lacks a measure, reports a failed one or ends before its last line fails its cell with the deck's name, and so do a missing ngspice and a missing netlist. Inputs are straight ramps from rail to rail lasting the slew divided by 0.6, delays run between the 50% points and slews between 20% and 80%, as the Liberty header states.
+`emitcells characterise CELL...` measures each cell on the netlist that `signoff extract` writes, `build/extracted/<cell>.spice`, at the corners of the sign-off configuration, and writes `build/lib/emitcells_<corner>.lib`. The corners come from `signoff/emitcells.toml` and the locked limits file it includes. Each corner's process selects the same section of the kit's `cornerMOSlv.lib` that signoff's own decks take (`mos_tt`, `mos_ss` or `mos_ff`). The delay tables take five of the seven slews and loads of `sg13g2_dfrbpq_1` in the kit's Liberty of that corner, 18.6 ps to 2.507 ns and 1 to 300 fF. The setup and hold tables take all seven slews on both D and CLK, 18.6, 96.6, 174, 329.4, 640.8, 1,263 and 2,507.4 ps, because between fewer points the boundary bends too far from a straight line (Section 10 gives the check). Inputs are straight ramps from rail to rail lasting the slew divided by 0.6, delays run between the 50% points and slews between 20% and 80%, as the Liberty header states.
+
+Every measurement runs in a folder of its own under `build/characterise/<corner>/<cell>/`, with ngspice on one thread. A setup or hold search is one ngspice process in pipe mode that holds the arc's circuit and runs it again for each margin, since loading the models takes about as long as a short run, and every other measurement is one deck run as `ngspice -b`. The option `-j N` sets how many processes run at once, the core count by default, and `CHARACTERISE_JOBS=N` passes it from make. A run whose output lacks a measure, reports a failed one or ends before its last line fails its cell with the run's name, and so do a missing ngspice and a missing netlist.
+
+`make` characterises each cell as soon as its netlist is extracted, with `emitcells characterise CELL --figures build/lib/figures`, which writes the cell's figures at every corner and no Liberty. These runs have the lowest priority, so they take the cores that a slower cell's search leaves idle. `emitcells characterise CELL... --from build/lib/figures` then writes the Liberty of each corner from those figures without a run.
 
 The following table lists the runs of one cell at one corner.
 
-| measurement    | runs | method                                                                                                                              |
-|----------------|------|-------------------------------------------------------------------------------------------------------------------------------------|
-| CLK to Q       | 25   | 5 slews by 5 loads, 17 clock edges a run; D changes in an active and in an inactive phase before each capture, and the slower is written |
-| D pin          | 1    | D toggles in each state of CLK and Q; capacitance and internal energy                                                               |
-| leakage        | 1    | one operating point of eight copies of the cell, each held in one state of CLK, D and Q from the static check; power from VDD        |
-| setup and hold | 160  | 16 searches at the first and last slew, each a reference run, 8 bisection steps and one run 30% short of the answer                   |
-| pulse width    | 40   | CLK low and CLK high at the first and last slew, each capturing 1 and 0 in every run, searched as setup is                           |
+| measurement    | runs                 | method                                                                                                                                                            |
+|----------------|----------------------|-------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| CLK to Q       | 25                   | 5 slews by 5 loads, 17 clock edges a run; D changes in an active and in an inactive phase before each capture, and the slower is written                          |
+| D pin          | 1                    | D toggles in each state of CLK and Q; capacitance and internal energy                                                                                             |
+| leakage        | 1                    | one operating point of eight copies of the cell, each held in one state of CLK, D and Q from the static check; power from VDD                                     |
+| setup and hold | about 2,250 to 2,650 | 196 searches on 7 by 7 slews, each a reference run, 8 to 12 bisection steps and one run 30% short of the answer; where a device reads Q, each hold also at 300 fF |
+| pulse width    | about 40             | CLK low and CLK high at the first and last slew, each capturing 1 and 0 in every run, searched as setup is                                                        |
 
-A search's boundary is where the clock-to-Q delay grows 10% past its value with a long margin. The cell must cross Q's middle by then and end within a tenth of its rail. The value written is the bisection's passing end, and a run 30% short of it must fail, which held for all 54 searches of `ltcff_neg_1`. A value that still passes 30% short is printed as a note and not padded. The CLK energy with D and Q held, and CLK's capacitance, come from the second of two held cycles, since the first after a capture still moves charge that the capture left. Pulse widths are written as tables over the clock slews of setup and hold, as the kit's cells give them over clock slew. The CLK-low width of a cell in which a device takes Q on its gate is taken at Q's largest load, because its secondary latch feeds back from the loaded Q pin, and every other width at the lightest load. `tests/characterise_ngspice.rs` shows the need at the first slew: a low pulse of half the loaded width captures both values in the LTCFF and ULPFF with Q at 1 fF and loses them at 300 fF, because the pulse ends before Q's own edge has turned the feedback through P6 and N6, while the TGFF keeps both values at 300 fF with its width taken at 1 fF. Signoff's arcs check times pulses at the lightest load, where the loaded width still works 30% short, so those pulse items stay open on `signoff/pending` with a reason that starts with 'tool:', and the test of the same file that sweeps the CLK-low width at 300 fF stands in.
+A search's boundary is where the clock-to-Q delay grows 10% past its value with a long margin. Q must be past its middle at that limit itself, its value found at that instant, and at every later time point, and must end within a tenth of its rail. Q's value at the next time point does not stand in for it, since that point can come tens of picoseconds after the limit. The bisection halves its range eight times, then goes on, up to twelve times, while its failing end lies more than 5% or 2 ps below its passing end, and the value written is the passing end. A run 30% short of it must fail, which held for all but 11 of the 1,764 setup and hold searches in the build that this section's last paragraph names, each of those 11 within 3 ps of zero, and a value that still passes 30% short is printed as a note and not padded. The step of a setup or hold run may grow to ten times its printing step and at most 100 ps, and in every other deck to 50 ps.
+
+Hold of a cell in which a device takes Q on its gate, the LTCFF and the ULPFF, is taken with Q at 1 fF and again at 300 fF, its largest load, and the larger margin is written, since a hold table has no load axis and STA applies it at every load up to `max_capacitance`. A loaded Q turns the secondary latch's feedback late, so D rising just after the edge needs about twice the light margin at the first slews, while at slow data slews the light load needs more, because the loaded delay also widens the 10% that the boundary allows. The 300 fF search starts as one run at the 1 fF answer and searches upwards only where that run fails. Setup is taken at 1 fF alone: at `typ_1p20V_25C`, searches with Q at 300 fF at the four corners of the index and at the middle slew, for both cells and both edges of D, each found less setup than the table. Against a back-to-back pair of the same cell this hold is pessimistic: at `typ_1p20V_25C` and the first slews it reads 0.203 ns for `ltcff_neg_1` and 0.404 ns for `ulpff_neg_1`, against a CLK to Q of 0.161 and 0.184 ns into 1 fF, so STA of such a pair with no clock skew reports negative hold slack, although the 1 fF search alone needs about half that hold. Signoff's arcs check times hold with Q at the lightest load, so where the 300 fF search sets the table it finds the table padded, as at the point it takes for `ulpff_neg_1` at `fast_1p32V_m40C` with D rising. That item stands on `signoff/pending` with a reason that starts with 'tool:', and the rows of Section 10 that bracket the hold at both loads stand in.
+
+The CLK energy with D and Q held, and CLK's capacitance, come from the second of two held cycles, since the first after a capture still moves charge that the capture left. Pulse widths are written as tables over the first and last clock slew, as the kit's cells give them over clock slew. The CLK-low width of a cell in which a device takes Q on its gate is taken at Q's largest load, because its secondary latch feeds back from the loaded Q pin, and every other width at the lightest load. `tests/characterise_ngspice.rs` shows the need at the first slew: a low pulse of half the loaded width captures both values in the LTCFF and ULPFF with Q at 1 fF and loses them at 300 fF, because the pulse ends before Q's own edge has turned the feedback through P6 and N6, while the TGFF keeps both values at 300 fF with its width taken at 1 fF. Signoff's arcs check times pulses at the lightest load, where the loaded width still works 30% short, so those pulse items stay open on `signoff/pending` with a reason that starts with 'tool:', and the test of the same file that sweeps the CLK-low width at 300 fF stands in.
 
 `emitcells verilog CELL...` writes `build/verilog/<cell>.v` from the typical Liberty, with each specify delay, setup and hold read at the middle slew of 0.3294 ns and four `sg13g2_inv_1` inputs (11.47 fF). `make` runs `signoff extract`, the characterisation and the models after the GDS, and `make views` copies the Liberty and Verilog into `lib/` and `verilog/`, which the sign-off compares with the build as it does the LEF.
 
-The following table compares `ltcff_neg_1` with the kit's `sg13g2_dfrbpq_1` at `typ_1p20V_25C`, read from `lib/emitcells_typ_1p20V_25C.lib` and the kit's Liberty at the same points. Setup and hold are at 18.6 ps on both pins, the larger of D's rise and fall.
+The following table compares `ltcff_neg_1` with the kit's `sg13g2_dfrbpq_1` at `typ_1p20V_25C`, read from `lib/emitcells_typ_1p20V_25C.lib` and the kit's Liberty at the same points. Setup and hold are at 18.6 ps on both pins, the larger of D's rise and fall, and the hold of `ltcff_neg_1` there is the one taken with Q at 300 fF.
 
 | figure                                      | `ltcff_neg_1`      | `sg13g2_dfrbpq_1`  |
 |---------------------------------------------|--------------------|--------------------|
-| CLK to Q rise and fall, 0.3294 ns, 11.47 fF | 319.5 and 281.3 ps | 288.7 and 279.4 ps |
-| setup                                       | 134.2 ps           | 112.5 ps           |
-| hold                                        | 95.6 ps            | -34.2 ps           |
-| CLK internal energy a cycle, D = Q = 1      | 11.31 fJ           | 32.13 fJ           |
-| CLK capacitance                             | 5.37 fF            | 2.77 fF            |
+| CLK to Q rise and fall, 0.3294 ns, 11.47 fF | 306.6 and 281.5 ps | 288.7 and 279.4 ps |
+| setup                                       | 125.8 ps           | 112.5 ps           |
+| hold                                        | 203.2 ps           | -34.2 ps           |
+| CLK internal energy a cycle, D = Q = 1      | 10.70 fJ           | 32.13 fJ           |
+| CLK capacitance                             | 4.88 fF            | 2.77 fF            |
 | leakage, mean of the states                 | 199.4 pW           | 510.5 pW           |
 
-One corner of `ltcff_neg_1` takes 207 ngspice runs and 82 to 122 s of CPU time, and the three corners took 90 s of wall time at `-j 4` on the shared 8-core machine.
+In `make -j8 lib` on the 8-core development machine with nothing beside it, the three cells took 22,889 ngspice runs, 6,056 s of CPU time and 762 s of wall time, each cell in a process of its own at the lowest priority. `ltcff_neg_1` took 2,570 to 2,647 runs a corner (488 to 503 s of CPU), `ulpff_neg_1` 2,620 to 2,708 (736 to 796 s) and `tgff_neg_1` 2,323 to 2,395 (706 to 801 s).
 
 ## 9. Demonstrator block
 
 The block `emitcells_block` is an 8-bit counter beside an 8-bit shift register on one falling-edge clock, placed and routed with the project's cells as EmitCells Architecture, Section 9, describes. Its ports are `clk`, `clear`, `enable`, `serial_in`, `count[7:0]` and `taps[7:0]`. The RTL in `block/rtl/` names a project cell for each of the 16 registers, and the counter's next state, zero on `clear` and otherwise one more while `enable` is high, is plain RTL that Yosys maps to kit cells. `block/cells.mk` lists the cells that the block uses. The counter's eight bits are `ltcff_neg_1`, and the shift register's first four stages `ulpff_neg_1` and its last four `tgff_neg_1`. A new cell joins by being listed there and taking over stages or counter bits in the RTL.
 
-The clock period of 4 ns is read from the typical Liberty. Its widest limit, on `ltcff_neg_1`, is the CLK-low width of 0.863 ns, against 0.31 ns of CLK to Q and 0.12 ns of setup, and the period is four times that width rounded up to a whole nanosecond. One factor of two gives the low half of a 50% duty cycle room for the width, and the other lets the slow corner's width of 1.350 ns fit too. Inputs and outputs have 20% of the period from the falling edge, and outputs drive 10 fF.
+The clock period of 4 ns is read from the typical Liberty. Its widest limit, on `ltcff_neg_1`, is the CLK-low width of 0.866 ns at the middle slew, against 0.31 ns of CLK to Q and 0.33 ns of setup there, and the period is four times that width rounded up to a whole nanosecond. One factor of two gives the low half of a 50% duty cycle room for the width, and the other lets the slow corner's width of 1.344 ns fit too. Inputs and outputs have 20% of the period from the falling edge, and outputs drive 10 fF.
 
 `make block` runs `block/flow.sh`, which calls OpenROAD-flow-scripts at `FLOW_HOME` with `block/config.mk` and with `WORK_HOME` set to `build/block`, where all of the flow's work, logs and reports stay. Every run starts from synthesis. The script copies `6_final.odb`, `6_final.gds`, the routed netlist `6_final.v`, its parasitics `6_final.spef` and the flow's picture of the routed block, `6_final.png`, to `build/block`, and prints the flow's wall time. OpenSTA then times the routed netlist with its parasitics at `typ_1p20V_25C` and `slow_1p08V_125C`, with the kit's Liberty and the project's, and writes `build/block/timing_<corner>.txt`. A corner where a net lacks parasitics, no path is constrained or either slack is negative fails the build. The sign-off's fault builds run `make gds` and `make reroute`, which leave the block alone.
 
@@ -157,18 +165,18 @@ The following table lists the flow's settings that differ from the platform's.
 
 The core starts a whole number of sites and rows from the die's origin, where the tracks start, so every placed cell meets the tracks as its own grid has them and each pin's access point lies on a Metal2 track. The platform's TopMetal stripes do not fit a core 48 um wide, so the rails are fed by the ring alone.
 
-The following table gives the results of the block's step in one `make -j8 all` on the 8-core development machine, run after the cells' searches with nothing beside it.
+The following table gives the results of `make -j8 block` on the 8-core development machine with the Liberty and Verilog of Section 8, run after the cells' searches with one short simulation beside it.
 
 | figure                                  | value                                                                                                                     |
 |-----------------------------------------|---------------------------------------------------------------------------------------------------------------------------|
-| cells                                   | 71, of which 8 are `ltcff_neg_1`, 4 `ulpff_neg_1`, 4 `tgff_neg_1`, 30 kit logic and delay cells and 25 buffers at ports, in repair and in the clock tree |
-| fill                                    | 145 cells                                                                                                                 |
+| cells                                   | 72, of which 8 are `ltcff_neg_1`, 4 `ulpff_neg_1`, 4 `tgff_neg_1`, 31 kit logic and delay cells and 25 buffers at ports, in repair and in the clock tree |
+| fill                                    | 144 cells                                                                                                                 |
 | core area                               | 2,358.7 um2 (48.00 by 49.14 um)                                                                                           |
-| utilisation                             | 41% (960 um2 of cells)                                                                                                    |
-| setup and hold slack, `typ_1p20V_25C`   | 2.583 ns and 0.168 ns                                                                                                     |
-| setup and hold slack, `slow_1p08V_125C` | 2.203 ns and 0.270 ns                                                                                                     |
-| flow time                               | 113.1 s wall, synthesis to the final GDS and pictures                                                                     |
-| pin access                              | access points for all 202 pins (`#stdCellPinNoAp = 0`)                                                                    |
+| utilisation                             | 41% (976 um2 of cells)                                                                                                    |
+| setup and hold slack, `typ_1p20V_25C`   | 2.570 ns and 0.110 ns                                                                                                     |
+| setup and hold slack, `slow_1p08V_125C` | 2.186 ns and 0.183 ns                                                                                                     |
+| flow time                               | 171.9 s wall, synthesis to the final GDS and pictures                                                                     |
+| pin access                              | access points for all 204 pins (`#stdCellPinNoAp = 0`)                                                                    |
 | detailed routing                        | 0 violations after six passes (28, 7, 8, 3, 3 and 0)                                                                      |
 
 With dummy loads the clock tree had left two load cells whose outputs drive no net, which the parasitics cannot cover, so the block's timing failed until `CTS_ARGS` left them out.
@@ -194,6 +202,28 @@ The LTCFF's A1 is the inverse of the clock while D and Q are 1, so counted from 
 `clock_energy.sp` runs each cell in three copies, with D held at 1, held at 0, and changing twice in 20 cycles (10% activity), each copy with its own supply, clock and data sources. A copy's energy a cycle is what its VDD delivers over 20 whole cycles of 2 ns, plus what a CMOS driver on the same supply spends charging CLK and D, VDD times the charge drawn into each pin, divided by 20. The bench prints the four ratios that the specification's rows name and the nine energies in fJ. A copy whose Q lost its state, or whose sources delivered nothing, prints no figure and leaves its ratios out.
 
 `capture.sp` holds all three cells under a fixed 16-cycle pattern at the row's period and setup, and injects the row's charge into each storage node in its hold phase, A3, A6 and Q in the LTCFF and ULPFF and M, MB, S and SB in the TGFF, pushing each away from the value it stores. A cycle fails where a checked node lies on the wrong side of VDD/2 at the end of either clock phase. The margin is the least charge that fails cycles 0 and 1, found by one run at 16 times the row's charge and eight bisection steps in the deck's control block, so one run is one mismatch sample. `doc/capture_study.md` gives the bench in full and the results at the five supplies, with 20 samples each. `doc/sizing_study.md` runs the same benches on the schematic netlists of five candidate sizings of the LTCFF and ULPFF beside the committed ones, and keeps the committed sizes, which are the smallest in area that meet the capture rows at 1.20, 0.90 and 0.70 V.
+
+`emitcells constraints CELL --liberty FILE` is the bench of setup and hold. Signoff runs it as the command of the benches `constraints_ltcff`, `constraints_ulpff` and `constraints_tgff`, at every corner, on its own netlist of the cell and with its own header of models, and the command compares the committed Liberty of that corner with fresh runs of the characteriser's own decks under the judgement of Section 8. It prints for each check the count of points that miss, and `constraints.txt` in signoff's run folder gives every point with its runs. Between index points it takes D and CLK both at the middle slew of the delay index, 0.3294 ns, where the Verilog models read, and at the middle of each pair of neighbouring constraint slews, for setup and hold and both edges of D. There two runs at each of the table's loads bracket the table's value, read as STA reads it: the cell must capture at the upper end of the allowance, the largest boundary that lies within 5% of itself or 2 ps of the value, at every load, and fail at the lower end at one load at least. A point where some load fails at the upper end is counted again as one where the table is optimistic. At the four corners of the constraint index one run at the table's value must have Q cross its middle no later than 10% past the delay with a long margin, at each load. For the LTCFF and ULPFF the hold is bracketed with Q at 1 and at 300 fF at those four corners and at the middle slew. A point that misses is searched in full at each load, and the report gives its boundaries.
+
+The following table gives the rows and what `signoff run` of this build printed at each corner, as typical, slow and fast.
+
+| row                               | figure                                  | limit | typ | slow | fast |
+|-----------------------------------|-----------------------------------------|-------|-----|------|------|
+| `ltcff_constraints_between`       | `constraints_ltcff.between_outside`     | 0     | 1   | 1    | 0    |
+| `ltcff_constraints_between_above` | `constraints_ltcff.between_above`       | 0     | 0   | 0    | 0    |
+| `ltcff_constraints_in_time`       | `constraints_ltcff.late_at_table`       | 0     | 0   | 0    | 0    |
+| `ltcff_hold_loaded`               | `constraints_ltcff.loaded_hold_outside` | 0     | 0   | 0    | 0    |
+| `ulpff_constraints_between`       | `constraints_ulpff.between_outside`     | 0     | 1   | 0    | 2    |
+| `ulpff_constraints_between_above` | `constraints_ulpff.between_above`       | 0     | 0   | 0    | 0    |
+| `ulpff_constraints_in_time`       | `constraints_ulpff.late_at_table`       | 0     | 0   | 0    | 0    |
+| `ulpff_hold_loaded`               | `constraints_ulpff.loaded_hold_outside` | 0     | 0   | 0    | 0    |
+| `tgff_constraints_between`        | `constraints_tgff.between_outside`      | 0     | 3   | 4    | 0    |
+| `tgff_constraints_between_above`  | `constraints_tgff.between_above`        | 0     | 0   | 0    | 0    |
+| `tgff_constraints_in_time`        | `constraints_tgff.late_at_table`        | 0     | 0   | 0    | 0    |
+
+Every point that misses lies below the allowance, where the table is pessimistic, and no run at a table's value at the corners of the index was late. The misses are hold with D falling at 57.6 ps on both pins in `ltcff_neg_1`, setup with D falling at 0.952 and 1.885 ns in `ulpff_neg_1`, and in `tgff_neg_1` setup with D rising at 0.485 to 1.885 ns and hold with D rising at 57.6 ps, where tables of 22 to 108 ps lie 1.3 to 4.2 ps above the boundary. The three rows stand on `signoff/pending`. The bench took 116 to 260 ngspice runs and 44 to 89 s of CPU a cell and corner.
+
+`tests/constraints.rs` holds the allowance against a boundary just inside and just past each of its ends, for large, small, zero and negative values, the bracket over two loads in both orders, the points of each check, tables read between points with the slews of D and CLK kept apart, and a missing variable, netlist, library or cell, each of which fails the command before it prints a figure. `tests/characterise.rs` holds the larger margin over two loads in both orders and the halving past the fixed count. `tests/characterise_ngspice.rs` compares the limit check's crossing and delay at the first slews with a direct deck of another clock history, within a tenth, and the typical setup of D rising with a direct sweep of the margin in steps of 5%, at the first slew and halfway between 329.4 and 640.8 ps.
 
 The tests of each bench run it with ngspice directly on stand-in cells with known waveforms, just inside and outside each window and limit, with unequal figures in the three cells, and on stand-ins that lack a net, which must print nothing. Each kind of figure is also compared once with a second method: the A1 count with the clock's edges, the delays with the Liberty's first table entry (within 7%), the VDD part of the held clock energy with the Liberty's CLK energy (within 5%), the capture margin of the LTCFF's A6 with its capacitance times VDD/2, and one mismatch sample of signoff's capture run with the same deck run again under its seed, which gives the same failures and margins.
 
