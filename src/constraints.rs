@@ -391,7 +391,11 @@ pub fn main(words: &[String]) -> Result<()> {
 
     // signoff's header names the models, and the run folder loads the
     // kit's compiled devices as signoff's own runs do.
-    let kit = Kit::new(&PathBuf::from(variable("PDK_ROOT")?), &read_configuration(&config)?.kit)?;
+    let pdk_root = match std::env::var("PDK_ROOT") {
+        Ok(path) if !path.is_empty() => PathBuf::from(path),
+        _ => bail!("PDK_ROOT is not set"),
+    };
+    let kit = Kit::new(&pdk_root, &read_configuration(&config)?.kit)?;
     let runner = Runner::new(jobs, &ngspice_path(), &kit.osdi)?;
     let tally = Tally::default();
     let absolute = |path: &Path| std::fs::canonicalize(path).with_context(|| format!("cannot find {}", path.display()));

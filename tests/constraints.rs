@@ -185,6 +185,7 @@ fn constraints(folder: &Path, liberty: &Path, unset: &[&str], netlist: &Path) ->
         ("SIGNOFF_HEADER", header.display().to_string()),
         ("SIGNOFF_NETLIST", netlist.display().to_string()),
         ("SIGNOFF_DIR", folder.display().to_string()),
+        ("PDK_ROOT", std::env::var("PDK_ROOT").unwrap_or_default()),
     ] {
         if unset.contains(&key) {
             command.env_remove(key);
@@ -204,6 +205,11 @@ fn a_missing_variable_netlist_or_library_fails_by_name() {
     let folder = common::scratch("constraints", "no_header");
     let (passed, printed) = constraints(&folder, &library, &["SIGNOFF_HEADER"], netlist);
     assert!(!passed && printed.contains("SIGNOFF_HEADER is not set"), "{printed}");
+
+    // The committed library holds the cell, so only the kit is missing.
+    let folder = common::scratch("constraints", "no_kit");
+    let (passed, printed) = constraints(&folder, Path::new("lib/emitcells_typ_1p20V_25C.lib"), &["PDK_ROOT"], netlist);
+    assert!(!passed && printed.contains("PDK_ROOT is not set"), "{printed}");
 
     let folder = common::scratch("constraints", "no_netlist");
     let (passed, printed) = constraints(&folder, &library, &[], &folder.join("cells.spice"));
