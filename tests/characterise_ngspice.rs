@@ -289,6 +289,52 @@ fn setup_between_index_points_agrees_with_a_direct_capture_sweep() {
     setup_sweep(485.1e-12, "characterise_setup_between");
 }
 
+// Hold with D rising at the first slews, with Q at its largest load, where
+// the loaded search sets the table. The clock's first fall captures 1, D
+// falls at 6 ns, and the fall at 10 ns captures 0 while D rises again the
+// hold time after it. The sweep steps the margin by 5% from half the
+// stated hold to half as much again, then runs at the value and 30% short.
+#[test]
+fn the_loaded_hold_agrees_with_a_direct_sweep_at_the_largest_load() {
+    let library = library();
+    let cell = library.cell(CELL).unwrap();
+    let timing = cell.pin("D").unwrap().timing("CLK", "hold_falling").unwrap();
+    let constraint = table(timing, "rise_constraint", &library);
+    let (slew, stated) = (constraint.first[0] * 1e-9, constraint.values[0][0] * 1e-9);
+    let load = cell.pin("Q").unwrap().number("max_capacitance").unwrap() * 1e-12;
+    let ramp = slew / 0.6;
+    let edge = 10e-9;
+    let clock = format!("vclk clk 0 {}\n", pwl(&[(0.0, VDD), (1e-9, VDD), (1e-9 + ramp, 0.0), (5e-9, 0.0), (5e-9 + ramp, VDD), (edge - ramp / 2.0, VDD), (edge + ramp / 2.0, 0.0)]));
+    let data = |hold: f64| {
+        let rise = edge + hold;
+        format!("vd d 0 {}\ncload q 0 {load:e}\n", pwl(&[(0.0, VDD), (6e-9, VDD), (6e-9 + ramp, 0.0), (rise - ramp / 2.0, 0.0), (rise + ramp / 2.0, VDD)]))
+    };
+    let measure = format!("meas tran tq when v(q)=0.6 fall=last td={:e}\nmeas tran qend find v(q) at=29n\n", edge - ramp / 2.0);
+
+    let reference = capture_decks("hold", &[("reference".to_string(), clock.clone() + &data(3e-9))], &measure);
+    let delay = run_all("characterise_hold", reference)[0]["tq"].unwrap() - edge;
+
+    let step = 0.05 * stated;
+    let mut margins: Vec<f64> = (0..=20).map(|k| 0.5 * stated + k as f64 * step).collect();
+    margins.extend([stated, 0.7 * stated]);
+    let runs: Vec<(String, String)> = margins.iter().enumerate().map(|(k, margin)| (format!("{k}"), clock.clone() + &data(*margin))).collect();
+    let results = run_all("characterise_hold", capture_decks("hold", &runs, &measure));
+    let mut captured: Vec<bool> = results
+        .iter()
+        .map(|values| values["tq"].is_some_and(|time| time - edge <= 1.1 * delay) && values["qend"].unwrap() < 0.1 * VDD)
+        .collect();
+    let short = captured.pop().unwrap();
+    let at_stated = captured.pop().unwrap();
+
+    let first = captured.iter().position(|&passed| passed).expect("no margin of the sweep captures");
+    assert!(captured[first..].iter().all(|&passed| passed), "{captured:?}");
+    assert!(first > 0, "the sweep captures from half the stated hold: {captured:?}");
+    assert!((stated - margins[first]).abs() < step,
+            "hold {stated:e} s in Liberty, the sweep captures from {:e} s in steps of {step:e} s at {load:e} F", margins[first]);
+    assert!(at_stated, "the cell does not capture at the stated hold {stated:e} s");
+    assert!(!short, "the cell still captures 30% short of the stated hold {stated:e} s");
+}
+
 // A low pulse of the given width captures 1 at 10 ns and another captures
 // 0 at 20 ns, with Q at its largest load and the clock at the first slew
 // of the width's table.

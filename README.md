@@ -223,7 +223,7 @@ The following table gives the rows and what `signoff run` of this build printed 
 
 Every point that misses lies below the allowance, where the table is pessimistic, and no run at a table's value at the corners of the index was late. The misses are hold with D falling at 57.6 ps on both pins in `ltcff_neg_1`, setup with D falling at 0.952 and 1.885 ns in `ulpff_neg_1`, and in `tgff_neg_1` setup with D rising at 0.485 to 1.885 ns and hold with D rising at 57.6 ps, where tables of 22 to 108 ps lie 1.3 to 4.2 ps above the boundary. The three rows stand on `signoff/pending`. The bench took 116 to 260 ngspice runs and 44 to 89 s of CPU a cell and corner.
 
-`tests/constraints.rs` holds the allowance against a boundary just inside and just past each of its ends, for large, small, zero and negative values, the bracket over two loads in both orders, the points of each check, tables read between points with the slews of D and CLK kept apart, and a missing variable, netlist, library or cell, each of which fails the command before it prints a figure. `tests/characterise.rs` holds the larger margin over two loads in both orders and the halving past the fixed count. `tests/characterise_ngspice.rs` compares the limit check's crossing and delay at the first slews with a direct deck of another clock history, within a tenth, and the typical setup of D rising with a direct sweep of the margin in steps of 5%, at the first slew and halfway between 329.4 and 640.8 ps.
+`tests/constraints.rs` holds the allowance against a boundary just inside and just past each of its ends, for large, small, zero and negative values, the bracket over two loads in both orders, the points of each check, tables read between points with the slews of D and CLK kept apart, and a missing variable, netlist, library or cell, each of which fails the command before it prints a figure. `tests/characterise.rs` holds the larger margin over two loads in both orders, the halving past the fixed count, and a session in pipe mode against a stand-in that answers every measure, fails one or ends after the first run. `tests/characterise_ngspice.rs` compares the limit check's crossing and delay at the first slews with a direct deck of another clock history, within a tenth, and, with a direct sweep of the margin in steps of 5%, the typical setup of D rising at the first slew and halfway between 329.4 and 640.8 ps, and the typical hold of D rising at the first slew with Q at 300 fF.
 
 The tests of each bench run it with ngspice directly on stand-in cells with known waveforms, just inside and outside each window and limit, with unequal figures in the three cells, and on stand-ins that lack a net, which must print nothing. Each kind of figure is also compared once with a second method: the A1 count with the clock's edges, the delays with the Liberty's first table entry (within 7%), the VDD part of the held clock energy with the Liberty's CLK energy (within 5%), the capture margin of the LTCFF's A6 with its capacitance times VDD/2, and one mismatch sample of signoff's capture run with the same deck run again under its seed, which gives the same failures and margins.
 
