@@ -232,51 +232,66 @@ fn capture_decks(name: &str, runs: &[(String, String)], extra: &str) -> Vec<(Str
         .collect()
 }
 
-// Setup with D rising, read from the table at one slew on both pins,
-// against a sweep of the margin in steps of 5% from half the value to
-// half as much again, then at the value and 30% short of it.
-fn setup_sweep(slew: f64, group: &str) {
-    let library = library();
-    let cell = library.cell(CELL).unwrap();
-    let timing = cell.pin("D").unwrap().timing("CLK", "setup_falling").unwrap();
-    let stated = table(timing, "rise_constraint", &library).at(slew * 1e9, slew * 1e9) * 1e-9;
-    let ramp = slew / 0.6;
-    let edge = 10e-9;
-    let clock = format!("vclk clk 0 {}\n", pwl(&[(0.0, VDD), (1e-9, VDD), (1e-9 + ramp, 0.0), (5e-9, 0.0), (5e-9 + ramp, VDD), (edge - ramp / 2.0, VDD), (edge + ramp / 2.0, 0.0)]));
-    let data = |setup: f64| format!("vd d 0 {}\ncload q 0 1f\n", pwl(&[(0.0, 0.0), (edge - setup - ramp / 2.0, 0.0), (edge - setup + ramp / 2.0, VDD)]));
-    let measure = format!("meas tran tq when v(q)=0.6 rise=last td={:e}\nmeas tran qend find v(q) at=29n\n", edge - ramp / 2.0);
+// A direct sweep of one constraint. The clock falls at 1 ns, rises at
+// 5 ns and falls again at EDGE, and the data source holds D and the load
+// for a margin. Q counts as captured where its last crossing of its middle
+// towards the captured value comes no later than 10% past the delay with
+// a 3 ns margin and it ends within a tenth of that rail. The margin steps
+// by 5% from half the stated value to half as much again, then runs at the
+// value and 30% short of it.
+const EDGE: f64 = 10e-9;
 
-    let reference = capture_decks("setup", &[("reference".to_string(), clock.clone() + &data(3e-9))], &measure);
-    let delay = run_all(group, reference)[0]["tq"].unwrap() - edge;
+fn direct_clock(ramp: f64) -> String {
+    format!("vclk clk 0 {}\n", pwl(&[(0.0, VDD), (1e-9, VDD), (1e-9 + ramp, 0.0), (5e-9, 0.0), (5e-9 + ramp, VDD), (EDGE - ramp / 2.0, VDD), (EDGE + ramp / 2.0, 0.0)]))
+}
+
+// D rising the margin before EDGE, with Q at 1 fF
+fn setup_data(setup: f64, ramp: f64) -> String {
+    format!("vd d 0 {}\ncload q 0 1f\n", pwl(&[(0.0, 0.0), (EDGE - setup - ramp / 2.0, 0.0), (EDGE - setup + ramp / 2.0, VDD)]))
+}
+
+fn sweep(group: &str, kind: &str, stated: f64, slew: f64, high: bool, data: impl Fn(f64) -> String) {
+    let ramp = slew / 0.6;
+    let clock = direct_clock(ramp);
+    let edge_word = if high { "rise" } else { "fall" };
+    let measure = format!("meas tran tq when v(q)=0.6 {edge_word}=last td={:e}\nmeas tran qend find v(q) at=29n\n", EDGE - ramp / 2.0);
+
+    let reference = capture_decks(kind, &[("reference".to_string(), clock.clone() + &data(3e-9))], &measure);
+    let delay = run_all(group, reference)[0]["tq"].unwrap() - EDGE;
 
     let step = 0.05 * stated;
     let mut margins: Vec<f64> = (0..=20).map(|k| 0.5 * stated + k as f64 * step).collect();
     margins.extend([stated, 0.7 * stated]);
     let runs: Vec<(String, String)> = margins.iter().enumerate().map(|(k, margin)| (format!("{k}"), clock.clone() + &data(*margin))).collect();
-    let results = run_all(group, capture_decks("setup", &runs, &measure));
+    let results = run_all(group, capture_decks(kind, &runs, &measure));
+    let ended = |volts: f64| if high { volts > 0.9 * VDD } else { volts < 0.1 * VDD };
     let mut captured: Vec<bool> = results
         .iter()
-        .map(|values| values["tq"].is_some_and(|time| time - edge <= 1.1 * delay) && values["qend"].unwrap() > 0.9 * VDD)
+        .map(|values| values["tq"].is_some_and(|time| time - EDGE <= 1.1 * delay) && ended(values["qend"].unwrap()))
         .collect();
     let short = captured.pop().unwrap();
     let at_stated = captured.pop().unwrap();
-    margins.truncate(21);
 
     // The sweep passes from one margin on and fails below it, and the
     // stated value lies within a step of that margin.
     let first = captured.iter().position(|&passed| passed).expect("no margin of the sweep captures");
     assert!(captured[first..].iter().all(|&passed| passed), "{captured:?}");
-    assert!(first > 0, "the sweep captures from half the stated setup: {captured:?}");
+    assert!(first > 0, "the sweep captures from half the stated {kind}: {captured:?}");
     assert!((stated - margins[first]).abs() < step,
-            "setup {stated:e} s in Liberty, the sweep captures from {:e} s in steps of {step:e} s", margins[first]);
-    assert!(at_stated, "the cell does not capture at the stated setup {stated:e} s");
-    assert!(!short, "the cell still captures 30% short of the stated setup {stated:e} s");
+            "{kind} {stated:e} s in Liberty, the sweep captures from {:e} s in steps of {step:e} s", margins[first]);
+    assert!(at_stated, "the cell does not capture at the stated {kind} {stated:e} s");
+    assert!(!short, "the cell still captures 30% short of the stated {kind} {stated:e} s");
 }
 
-// The clock falls at 10 ns after a fall at 1 ns and a rise at 5 ns. Q
-// counts as captured where its last crossing of its middle comes no later
-// than 10% past the delay with a long margin and it ends within a tenth of
-// its rail.
+// Setup with D rising, read from the table at one slew on both pins
+fn setup_sweep(slew: f64, group: &str) {
+    let library = library();
+    let cell = library.cell(CELL).unwrap();
+    let timing = cell.pin("D").unwrap().timing("CLK", "setup_falling").unwrap();
+    let stated = table(timing, "rise_constraint", &library).at(slew * 1e9, slew * 1e9) * 1e-9;
+    sweep(group, "setup", stated, slew, true, |setup| setup_data(setup, slew / 0.6));
+}
+
 #[test]
 fn setup_agrees_with_a_direct_capture_sweep() {
     setup_sweep(18.6e-12, "characterise_setup");
@@ -291,9 +306,8 @@ fn setup_between_index_points_agrees_with_a_direct_capture_sweep() {
 
 // Hold with D rising at the first slews, with Q at its largest load, where
 // the loaded search sets the table. The clock's first fall captures 1, D
-// falls at 6 ns, and the fall at 10 ns captures 0 while D rises again the
-// hold time after it. The sweep steps the margin by 5% from half the
-// stated hold to half as much again, then runs at the value and 30% short.
+// falls at 6 ns, and the fall at EDGE captures 0 while D rises again the
+// hold time after it.
 #[test]
 fn the_loaded_hold_agrees_with_a_direct_sweep_at_the_largest_load() {
     let library = library();
@@ -303,36 +317,10 @@ fn the_loaded_hold_agrees_with_a_direct_sweep_at_the_largest_load() {
     let (slew, stated) = (constraint.first[0] * 1e-9, constraint.values[0][0] * 1e-9);
     let load = cell.pin("Q").unwrap().number("max_capacitance").unwrap() * 1e-12;
     let ramp = slew / 0.6;
-    let edge = 10e-9;
-    let clock = format!("vclk clk 0 {}\n", pwl(&[(0.0, VDD), (1e-9, VDD), (1e-9 + ramp, 0.0), (5e-9, 0.0), (5e-9 + ramp, VDD), (edge - ramp / 2.0, VDD), (edge + ramp / 2.0, 0.0)]));
-    let data = |hold: f64| {
-        let rise = edge + hold;
+    sweep("characterise_hold", "hold", stated, slew, false, |hold| {
+        let rise = EDGE + hold;
         format!("vd d 0 {}\ncload q 0 {load:e}\n", pwl(&[(0.0, VDD), (6e-9, VDD), (6e-9 + ramp, 0.0), (rise - ramp / 2.0, 0.0), (rise + ramp / 2.0, VDD)]))
-    };
-    let measure = format!("meas tran tq when v(q)=0.6 fall=last td={:e}\nmeas tran qend find v(q) at=29n\n", edge - ramp / 2.0);
-
-    let reference = capture_decks("hold", &[("reference".to_string(), clock.clone() + &data(3e-9))], &measure);
-    let delay = run_all("characterise_hold", reference)[0]["tq"].unwrap() - edge;
-
-    let step = 0.05 * stated;
-    let mut margins: Vec<f64> = (0..=20).map(|k| 0.5 * stated + k as f64 * step).collect();
-    margins.extend([stated, 0.7 * stated]);
-    let runs: Vec<(String, String)> = margins.iter().enumerate().map(|(k, margin)| (format!("{k}"), clock.clone() + &data(*margin))).collect();
-    let results = run_all("characterise_hold", capture_decks("hold", &runs, &measure));
-    let mut captured: Vec<bool> = results
-        .iter()
-        .map(|values| values["tq"].is_some_and(|time| time - edge <= 1.1 * delay) && values["qend"].unwrap() < 0.1 * VDD)
-        .collect();
-    let short = captured.pop().unwrap();
-    let at_stated = captured.pop().unwrap();
-
-    let first = captured.iter().position(|&passed| passed).expect("no margin of the sweep captures");
-    assert!(captured[first..].iter().all(|&passed| passed), "{captured:?}");
-    assert!(first > 0, "the sweep captures from half the stated hold: {captured:?}");
-    assert!((stated - margins[first]).abs() < step,
-            "hold {stated:e} s in Liberty, the sweep captures from {:e} s in steps of {step:e} s at {load:e} F", margins[first]);
-    assert!(at_stated, "the cell does not capture at the stated hold {stated:e} s");
-    assert!(!short, "the cell still captures 30% short of the stated hold {stated:e} s");
+    });
 }
 
 // A low pulse of the given width captures 1 at 10 ns and another captures
@@ -480,14 +468,12 @@ fn the_crossing_at_the_table_setup_agrees_with_a_direct_deck() {
     let table_value = ns_after(line, "table") * 1e-9;
 
     let ramp = 18.6e-12 / 0.6;
-    let edge = 10e-9;
-    let clock = format!("vclk clk 0 {}\n", pwl(&[(0.0, VDD), (1e-9, VDD), (1e-9 + ramp, 0.0), (5e-9, 0.0), (5e-9 + ramp, VDD), (edge - ramp / 2.0, VDD), (edge + ramp / 2.0, 0.0)]));
-    let data = |setup: f64| format!("vd d 0 {}\ncload q 0 1f\n", pwl(&[(0.0, 0.0), (edge - setup - ramp / 2.0, 0.0), (edge - setup + ramp / 2.0, VDD)]));
-    let measure = format!("meas tran tq when v(q)=0.6 rise=last td={:e}\n", edge - ramp / 2.0);
-    let runs = [("reference".to_string(), clock.clone() + &data(3e-9)), ("table".to_string(), clock + &data(table_value))];
+    let clock = direct_clock(ramp);
+    let measure = format!("meas tran tq when v(q)=0.6 rise=last td={:e}\n", EDGE - ramp / 2.0);
+    let runs = [("reference".to_string(), clock.clone() + &setup_data(3e-9, ramp)), ("table".to_string(), clock + &setup_data(table_value, ramp))];
     let results = run_all("characterise_crossing", capture_decks("crossing", &runs, &measure));
-    let direct_delay = results[0]["tq"].unwrap() - edge;
-    let direct_crossing = results[1]["tq"].unwrap() - edge;
+    let direct_delay = results[0]["tq"].unwrap() - EDGE;
+    let direct_crossing = results[1]["tq"].unwrap() - EDGE;
     assert!((delay - direct_delay).abs() <= 0.1 * direct_delay, "long margin: {delay:e} s in the check, {direct_delay:e} s direct");
     assert!((crossing - direct_crossing).abs() <= 0.1 * direct_crossing, "at {table_value:e} s: {crossing:e} s in the check, {direct_crossing:e} s direct");
     assert!(crossing > delay, "Q crosses at the table's margin no earlier than with a long one");
