@@ -21,12 +21,14 @@
    and slews from 20% to 80%. Every input is driven by a straight ramp
    from rail to rail that lasts 1.66667 times the slew. The slew and load
    indices are taken from sg13g2_dfrbpq_1 in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib.
-   Pulse widths are taken at the clock slews of setup and hold, and pin
-   capacitance and the energy of D at 0.0186 ns. The capacitance of CLK is the
-   mean charge over swing of its edges with D and Q held, that of D the
-   mean of its edges in every state of CLK and Q, and each range spans
-   every edge measured. Leakage is the power that VDD delivers at an
-   operating point of each state.
+   Setup and hold are taken with Q at 0.001 pF, and hold also at 0.3 pF in
+   a cell in which a device takes Q on its gate, the larger margin
+   written. Pulse widths are taken at the first and last clock slew of
+   setup and hold, and pin capacitance and the energy of D at 0.0186 ns.
+   The capacitance of CLK is the mean charge over swing of its edges
+   with D and Q held, that of D the mean of its edges in every state of
+   CLK and Q, and each range spans every edge measured. Leakage is the
+   power that VDD delivers at an operating point of each state.
    ==================================================================== */
 
 library (emitcells_fast_1p32V_m40C) {

@@ -563,12 +563,15 @@ impl LibraryFigures {
         let _ = writeln!(text, "   and slews from 20% to 80%. Every input is driven by a straight ramp");
         let _ = writeln!(text, "   from rail to rail that lasts {} times the slew. The slew and load", figure(ramp));
         let _ = writeln!(text, "   indices are taken from {}.", self.kit_reference);
-        let _ = writeln!(text, "   Pulse widths are taken at the clock slews of setup and hold, and pin");
-        let _ = writeln!(text, "   capacitance and the energy of D at {} ns. The capacitance of CLK is the", figure(self.capacitance_slew / TIME_UNIT));
-        let _ = writeln!(text, "   mean charge over swing of its edges with D and Q held, that of D the");
-        let _ = writeln!(text, "   mean of its edges in every state of CLK and Q, and each range spans");
-        let _ = writeln!(text, "   every edge measured. Leakage is the power that VDD delivers at an");
-        let _ = writeln!(text, "   operating point of each state.");
+        let _ = writeln!(text, "   Setup and hold are taken with Q at {} pF, and hold also at {} pF in", figure(self.loads[0] / CAPACITANCE_UNIT),
+                         figure(self.loads[self.loads.len() - 1] / CAPACITANCE_UNIT));
+        let _ = writeln!(text, "   a cell in which a device takes Q on its gate, the larger margin");
+        let _ = writeln!(text, "   written. Pulse widths are taken at the first and last clock slew of");
+        let _ = writeln!(text, "   setup and hold, and pin capacitance and the energy of D at {} ns.", figure(self.capacitance_slew / TIME_UNIT));
+        let _ = writeln!(text, "   The capacitance of CLK is the mean charge over swing of its edges");
+        let _ = writeln!(text, "   with D and Q held, that of D the mean of its edges in every state of");
+        let _ = writeln!(text, "   CLK and Q, and each range spans every edge measured. Leakage is the");
+        let _ = writeln!(text, "   power that VDD delivers at an operating point of each state.");
         let _ = writeln!(text, "   ==================================================================== */");
         let _ = writeln!(text);
 
